@@ -1,0 +1,105 @@
+from .layout import CellLayout, Rect
+
+STYLES = ("isolated", "plain")
+
+
+class Template:
+    def __init__(self, R):
+        self.R = R
+        self.height = R("row_height")
+        self.site = R("site_width")
+        self.pitch = R("track_pitch")
+
+    def track_y(self, index):
+        return index * self.pitch
+
+    def track_x(self, index):
+        return index * self.site
+
+    def ports(self, style):
+        return ["VDD", "VSS", "VNW"] + (["VPW"] if style == "isolated" else [])
+
+    def frame(self, layout: CellLayout, sites, style, tie_bands=()):
+        """Boundary, rails, wells, pSD and bias tracks of one cell.
+
+        tie_bands: (y0, y1) spans of N+ ties in the PMOS band, which pSD must leave open.
+        """
+        if style not in STYLES:
+            raise ValueError(f"style {style!r} is not one of {', '.join(STYLES)}")
+        R = self.R
+        width = sites * self.site
+        layout.set_boundary(width, self.height)
+
+        # RAILS
+        half = R("rail_width") / 2
+        vss = layout.rect("Metal1", 0, -half, width, half, net="VSS")
+        vdd = layout.rect("Metal1", 0, self.height - half, width, self.height + half, net="VDD")
+        layout.pin("VSS", "Metal1", vss, use="GROUND")
+        layout.pin("VDD", "Metal1", vdd, use="POWER")
+
+        # WELLS
+        side = R("well_side_overhang")
+        top = self.height + R("well_top_overhang")
+        layout.rect("NWell", -side, R("nwell_y"), width + side, top)
+        if style == "isolated":
+            layout.rect("nBuLay", -side, 0, width + side, top)
+            layout.rect("NWell", -side, 0, width + side, R("ring_strip"))
+
+        # PSD OVER THE PMOS BAND
+        edges = [R("nwell_y")]
+        for y0, y1 in sorted(tie_bands):
+            edges += [y0 - R("pSD.d1"), y1 + R("pSD.d1")]
+        edges.append(self.height)
+        for y0, y1 in zip(edges[::2], edges[1::2]):
+            if y1 - y0 < R("pSD.a"):
+                raise ValueError(f"{layout.name}: pSD strip {y0:.3f}..{y1:.3f} narrower than pSD.a")
+            layout.rect("pSD", 0, y0, width, y1)
+
+        # BIAS TRACKS
+        track = R("bias_track_width") / 2
+        bias = [("VNW", "vnw_track", "POWER")]
+        if style == "isolated":
+            bias.append(("VPW", "vpw_track", "GROUND"))
+        for net, entry, use in bias:
+            y = self.track_y(R.count(entry))
+            box = layout.rect("Metal3", 0, y - track, width, y + track, net=net)
+            layout.pin(net, "Metal3", box, use=use)
+
+        # WELL LABELS
+        # Magic names the isolated p-well, or the substrate, by a Substrate text inside it,
+        # and the NWell by a text on the NWell pin purpose.
+        body = "VPW" if style == "isolated" else "VSS"
+        layout.text("Substrate_text", body, width / 2, (R("ring_strip") + R("nmos_y0")) / 2)
+        label_y = R("nwell_y") + R("NW.c") / 2
+        well = square(layout, "NWell_pin", width / 2, label_y, R("well_pin_size"))
+        layout.text("NWell_pin", "VNW", well.cx, well.cy)
+        return width
+
+
+def contacts_along(layout, start, stop):
+    """Centres of the Cont squares that fit in [start, stop] with the Activ enclosure."""
+    R = layout.R
+    size, space, enclosure = R("Cnt.a"), R("Cnt.b"), R("Cnt.c")
+    span = stop - start - 2 * enclosure
+    count = layout.grid.fits(span + space, size + space)
+    if count < 1:
+        raise ValueError(f"no contact fits in {start:.3f}..{stop:.3f}")
+    used = count * size + (count - 1) * space
+    first = start + enclosure + (span - used) / 2 + size / 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+def square(layout, layer, cx, cy, size):
+    return layout.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def via_stack(layout, x, y, net, top="Metal3"):
+    """Via1 (and Via2 when top is Metal3) centred at (x, y) with a Metal2 pad."""
+    R = layout.R
+    square(layout, "Via1", x, y, R("V1.a"))
+    pad = R("via_pad") / 2
+    length = layout.grid.up(R("m2_pad_length")) / 2
+    layout.rect("Metal2", x - pad, y - length, x + pad, y + length, net=net)
+    if top == "Metal3":
+        square(layout, "Via2", x, y, R("Vn.a"))
+    return Rect(x - pad, y - length, x + pad, y + length)

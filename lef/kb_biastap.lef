@@ -1,0 +1,55 @@
+# written by python3 -m kobiasgen.build
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO kb_biastap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN kb_biastap 0 0 ;
+  SIZE 0.96 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE KobiasSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.4 0.96 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 3.48 0.585 4.08 ;
+      LAYER Metal2 ;
+        RECT 0.335 3.53 0.625 4.03 ;
+      LAYER Metal3 ;
+        RECT 0 3.635 0.96 3.925 ;
+    END
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 0.695 0.585 1.86 ;
+      LAYER Metal2 ;
+        RECT 0.335 0.59 0.625 1.09 ;
+      LAYER Metal3 ;
+        RECT 0 0.695 0.96 0.985 ;
+    END
+  END VPW
+END kb_biastap
+END LIBRARY

@@ -1,0 +1,34 @@
+# kobiasgen
+
+kobiasgen draws standard cells for IHP SG13G2 as gdstk polygons, for TMR registers whose NMOS sit in an isolated p-well that can be biased apart from the substrate. Every cell is built from a parameter set in `cells/`, and every length it draws comes from one rule table, `kobiasgen/rules/sg13g2.toml`, transcribed from the kit's DRC deck. Each parameter set gives two cells: the isolated style (`kb_inv_1`, ports VDD, VSS, VNW, VPW) and the plain style (`kb_inv_1_plain`, NMOS bodies on the substrate and VSS, ports VDD, VSS, VNW).
+
+The row template is 11 tracks of 0.42 um (4.62 um) on a 0.48 um site, `KobiasSite`. doc/template.rst gives its budget.
+
+## Set-up and use
+
+On a fresh machine with the kit under `$PDK_ROOT` and the EDA tools on the path:
+
+    make          # draw every cell, write build/gds, and refresh the committed cdl/ and lef/
+    make test     # rebuild into build/, run the unit tests, then signoff on each configuration
+
+`make test` needs `signoff`, the sign-off command installed on the machine. It runs `signoff run` on `signoff/central.toml` and `signoff/plain.toml` in that order and stops at the first that fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which also names every cell, view, block, study and fault of the specification that is not built yet.
+
+Python packages are pinned in `requirements.txt` (gdstk and pytest from PyPI). `.ci/run` installs them and runs `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| kobiasgen/ | rule table, template, drawing helpers, cell drawers, CDL and LEF writers |
+| cells/ | one parameter set per cell |
+| cdl/, lef/ | committed views, written by `make` |
+| signoff/ | signoff configurations and the pending list |
+| doc/ | template budget, design review |
+| tests/ | unit tests; tests/cases for our own inputs, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs |
+
+## Our own checks
+
+| command | what it holds |
+|---|---|
+| `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
+| `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
