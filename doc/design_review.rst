@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work, from the requirements and the plan alone. Each
+finding below gives the failing case, its severity, the fix taken into the plan and the test
+or run that covers it. Findings 12 to 14 came later, from throwaway prototypes. Findings R2.x
+come from a second reading of the plan, in which nothing was simulated. Rows marked open have
+no covering test yet and stand in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - NWell over nBuLay 2.14 um tall (2.48 to 4.62) in a lone isolated cell. Magic reads it
+       as pnp area, so every PMOS extracts as pnpMPA and LVS fails.
+     - high
+     - NWell and nBuLay overhang the VDD edge by 0.24 um and each side by 1.0 um, so the band
+       is at least 2.38 um by W + 2.0 um.
+     - ``tests/test_pnp.py`` (every lone isolated cell passes, a 2.14 um band fails, 2.30 um
+       fails and 2.31 um passes); signoff lvs on ``kb_inv_1`` in ``signoff/central.toml``.
+   * - 2
+     - Plain cells labelled VPW on the substrate while the tap tied the substrate to VSS, so
+       any plain block shorts VPW to VSS and forward bias drives VSS.
+     - high
+     - The substrate is VSS in every block. Plain cells have no VPW, their NMOS bodies are
+       VSS, and their forward-bias corner biases VNW alone.
+     - ``tests/test_cells.py`` (no VPW in a plain cell's ports, CDL, LEF or labels; plain
+       NMOS body is VSS); signoff lvs on ``kb_inv_1_plain`` and ``kb_biastap_plain`` in
+       ``signoff/plain.toml``. The plain block is open.
+   * - 3
+     - An isolated neighbour's nBuLay overhang depended on its own active margin, so next
+       to the ΔTMR island it left a gap that breaks NBL.b and opens the ring.
+     - high
+     - Every isolated cell overhangs nBuLay by exactly 1.0 um at each side and keeps
+       Iso-PWell-Activ 0.24 um from its side edges. The island starts its nBuLay 1.0 um inside.
+     - ``tests/test_cells.py`` holds the overhang and margin for every isolated cell. Abutment
+       against ``kb_endcap`` and ``kb_dtmr`` and the isolation check are open.
+   * - 4
+     - One Liberty file holding cells of several configurations, with the ΔTMR in one without
+       ``differs``, fails arcs.
+     - medium
+     - One Liberty file per signoff configuration and corner; the ΔTMR in its own
+       configuration.
+     - open: no Liberty yet.
+   * - 5
+     - The central set had no fill and no end-cap, so no row of it could be closed.
+     - medium
+     - Fills and the end-cap join the central set, ahead of the specification's order.
+     - open: fills, end-cap and blocks not drawn.
+   * - 6
+     - Characterisation with a process per point takes about 58 min on 2 cores.
+     - high
+     - One ngspice process per cell and corner with alter loops, 3 x 3 constraint tables,
+       stage times measured on 8 and 2 cores.
+     - Stage times of this issue are in its closing note. Characterisation is open.
+   * - 7
+     - The ΔTMR island is wider than the tap pitch OpenROAD leaves before placement.
+     - high
+     - Islands carry their own taps and are placed as fixed instances before tap cells.
+     - open: no island or block yet.
+   * - 8
+     - At a row end the first VPW tie could be 27 um from an NMOS, past LU.b, and the kit deck
+       does not see it because it grows P+ ties through the ring.
+     - medium
+     - ``kb_endcap`` holds VPW and VNW ties inside its wall; our isolation check measures LU.b
+       inside each ring.
+     - open: end-cap and isolation check not written.
+   * - 9
+     - The ΔTMR's Q keeps toggling while ff2 alone misses, so a toggle rate read at Q
+       overstates the triplet by about 1.45x.
+     - medium
+     - A cycle counts only when all three stages capture.
+     - open: toggle bench not written.
+   * - 10
+     - Area rules off the 5 nm grid (Act.d 0.122 um2) pass a wrong 0.120 when both are snapped.
+     - low
+     - Entries keep the deck's unit and are compared as exact decimals; only drawn coordinates
+       are snapped. nmosi values come from the deck file.
+     - ``tests/test_rules.py`` (0.120 against 0.122 fails, one grid step either way fails, a
+       garbled deck line or value fails, nokit fails); ``python3 -m kobiasgen.rules`` in
+       ``make test``.
+   * - 11
+     - The plan gave the VNW to VPW margin as 0.6 V, but at ss_fb it is 1.08 - 2 x 0.3 = 0.48 V.
+     - low
+     - The margin is stated as vdd - 2 fbb.
+     - ``doc/template.rst``, Bias. The datasheet figure is open.
+   * - 12
+     - A tap and a fill without pSD in the PMOS band left two cells of N and FS rows touching
+       only at a pSD corner across VDD, which fires pSD.a and pSD.b.
+     - high
+     - pSD covers the PMOS band across every cell, as full-width strips around an N+ tie.
+     - signoff abutment on both configurations (``kb_biastap`` holds the strips). Routed
+       blocks are open.
+   * - 13
+     - The deck checks nmosi.c only inside a closed ring, so an open row between taps never
+       tests it.
+     - medium
+     - Every configuration names ``kb_endcap`` as ``library.endcap`` once it exists; our
+       isolation check runs on closed rows.
+     - open: end-cap not drawn.
+   * - 14
+     - Cell-level LVS matched an inverter with its well labels removed, because bodies are
+       matched by topology.
+     - low
+     - None at cell level; the routed block's LVS compares every body.
+     - open: no routed block yet.
+   * - R2.1
+     - Retention of the TSPC stage is quoted at ss, 125 C and forward bias, but leakage is
+       worst at ff, so a 1 MHz clock can lose QN on a fast, hot die.
+     - high
+     - Retention is measured at ff, 125 C, the highest supply and forward bias, for both stored
+       values and both clock phases; the shortest is the datasheet limit, with a spec row.
+     - open: ``kb_tspc_1`` not drawn.
+   * - R2.2
+     - A 1 ns falling clock edge can discharge a stored QN = 1 through N(CLK) and N(Y) while
+       every rising-edge arc still passes.
+     - high
+     - The clock max_transition also requires QN to keep a stated level after the falling
+       edge and through the low phase, at every corner and both biases.
+     - open: ``kb_tspc_1`` not drawn.
+   * - R2.3
+     - QN of ``kb_tspc_1`` floats while CLK is low and is a routed output, so coupling from
+       neighbouring wires can flip it.
+     - high
+     - QN may drive only an adjacent ``kb_inv_1`` over a short net with a stated coupling
+       limit, enforced by the block scripts and benched with CLK low.
+     - open: ``kb_tspc_1`` and blocks not built.
+   * - R2.4
+     - Critical charge taken with CLK at one level overstates the weaker node (QN with CLK
+       low, X with CLK high).
+     - medium
+     - Strikes at each node with CLK low and high, both stored values and both D levels; the
+       lowest critical charge and its condition are reported.
+     - open: SET study not written.

@@ -1,0 +1,115 @@
+Row template
+============
+
+The kobiasgen row is 11 horizontal tracks of 0.42 um (4.62 um) on a site of 0.48 um, the
+Metal2 pitch. It is taller than sg13g2_stdcell's 3.78 um because an isolated NMOS must sit
+nmosi.b (1.24 um) inside the nBuLay edge and nmosi.c (0.39 um) from the NWell of its ring.
+Every value below is an entry of ``kobiasgen/rules/sg13g2.toml``, either a deck rule or a
+template entry built from deck rules.
+
+Rows alternate N and FS and share their rails. Both well styles keep every y coordinate of
+this page, so isolated and plain rows abut at both rails.
+
+Vertical budget
+---------------
+
+Heights are from the VSS edge of an isolated cell.
+
+============  ============  ==========================================  ==========================
+from y (um)   to y (um)     content                                     rule or entry
+============  ============  ==========================================  ==========================
+0.00          0.22          upper half of the VSS rail (Metal1, 0.44)   rail_width
+0.00          0.62          ring strip: NWell over nBuLay               nmosi.d, NW.a
+0.62          1.24          p-well margin                               nmosi.b from nBuLay at y = 0
+1.24          2.09          NMOS band, a finger at most 0.85 um         nmos_band
+2.09          2.48          space from NMOS to the NWell band           nmosi.c
+2.48          2.79          NWell enclosure of P+Activ                  NW.c
+2.79          4.19          PMOS band, a finger at most 1.40 um         pmos_band
+4.19          4.40          drain contact and Metal1 end to the rail    Cnt.c, M1.c1, M1.b
+4.40          4.62          lower half of the VDD rail                  rail_width
+4.62          4.86          NWell and nBuLay over the row above         well_top_overhang
+============  ============  ==========================================  ==========================
+
+The PMOS band ends 0.21 um below the VDD rail. A drain contact then ends 0.07 um inside the
+Activ, its Metal1 0.05 um further, and the rail lies 0.23 um above, which meets M1.b. The bands
+need 4.57 um with both rails, so 10 tracks (4.20 um) cannot hold them and 11 is the fewest.
+
+pSD covers the PMOS band from y = 2.48 to the VDD edge across the full width of every cell.
+Where a cell holds an N+ tie in the band (``kb_biastap``), pSD runs as full-width strips above
+and below the tie, pSD.d1 clear of it. Two cells that meet across a shared VDD edge therefore
+never touch at a pSD corner.
+
+Horizontal rules
+----------------
+
+==============================================  ===========================================
+item                                            value
+==============================================  ===========================================
+cell width                                      whole sites of 0.48 um
+Metal2 tracks                                   x = 0.48 j, on the site edges
+Iso-PWell-Activ from a side edge                at least 0.24 um (iso_side_margin)
+nBuLay and NWell past each side edge            exactly 1.0 um (well_side_overhang)
+Metal1, GatPoly and PMOS Activ from a side edge  half of M1.b, Gat.b and Act.b
+==============================================  ===========================================
+
+The side overhang is the same in every isolated cell, so neighbours' nBuLay always overlaps
+and NBL.b never sees a gap. A lone cell then meets nmosi.b, 1.0 + 0.24 = 1.24 um.
+
+Magic reads NWell over nBuLay narrower than 2.28 um as pnp area and extracts a PMOS in it as
+a pnpMPA. With the top overhang the band of a lone cell is 4.86 - 2.48 = 2.38 um tall and
+W + 2.0 um wide. ``tests/test_pnp.py`` holds every P+ diffusion of every lone isolated cell
+inside the part of NWell over nBuLay that survives a 1.15 um shrink, and shows that a band of
+2.14 um fails.
+
+Tracks and pins
+---------------
+
+=====================  ==========  ================================  ==========================
+net                    layer       position                          width
+=====================  ==========  ================================  ==========================
+VSS                    Metal1      centred on y = 0                  0.44 um
+VDD                    Metal1      centred on y = 4.62               0.44 um
+VPW (isolated only)    Metal3      track 2, y = 0.84                 0.29 um (bias_track_width)
+VNW                    Metal3      track 9, y = 3.78                 0.29 um
+signal pins            Metal1      cover a crossing of y = 0.42 k    0.21 um or more (pin_width)
+                                   and x = 0.48 j
+=====================  ==========  ================================  ==========================
+
+The bias tracks run the full cell width, so they join in a row, and the power grid strapping
+them never touches the shared rails. A signal pin is wide enough for a Via1 with its Metal1
+enclosure at the crossing it covers.
+
+Well labels
+-----------
+
+The wells are labelled for Magic as the prototype showed: the isolated p-well by a Substrate
+text ``VPW`` (40/25) inside it, and the NWell by a ``VNW`` text on the NWell pin purpose
+(31/2). In the plain style the Substrate text is ``VSS``, and there is no VPW anywhere. The
+wells and the Metal3 tracks of a cell are separate pieces of one net. The tap cells join them,
+and signoff takes them as joined by the level above.
+
+Tap policy
+----------
+
+Cells are tapless except ``kb_biastap`` (and, when drawn, ``kb_endcap`` and the ΔTMR island).
+``kb_biastap`` is two sites wide. In the isolated style it holds a P+ tie in the p-well,
+strapped by Metal1, Via1 and Via2 to the VPW track, and an N+ tie in the NWell band strapped
+the same way to the VNW track. In the plain style the P+ tie goes to the VSS rail instead.
+Every N+Activ in a p-well must lie within LU.b (20 um) of a p-well tie in the same isolated
+well, and every P+Activ in an NWell within LU.a of an NWell tie, so a block places the tap at
+a pitch under 40 um.
+
+Bias
+----
+
+=====  ===========================================  ===========================  =====  =========
+port   isolated style                               plain style                  zero   forward
+=====  ===========================================  ===========================  =====  =========
+VDD    PMOS sources                                 same                         vdd    vdd
+VSS    NMOS sources                                 NMOS sources and bodies      0      0
+VPW    isolated p-well, NMOS bodies                 none                         0      fbb
+VNW    NWell, ring and nBuLay, PMOS bodies          NWell, PMOS bodies           vdd    vdd - fbb
+=====  ===========================================  ===========================  =====  =========
+
+The forward bias is fbb = 0.3 V. VNW stays vdd - 2 fbb above VPW, 0.48 V at the slow corner,
+so the ring and nBuLay junctions stay reverse biased.
