@@ -1,10 +1,9 @@
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
 from ..layout import CellLayout
-from ..rules import load
+from ..rules import load, read_toml
 from ..template import STYLES, Template
 from . import biastap, inverter
 
@@ -33,13 +32,7 @@ def cell_name(base, style):
 
 
 def read_parameters(base, folder=PARAMETERS):
-    path = Path(folder) / f"{base}.toml"
-    try:
-        params = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CellError(f"{base}: no parameter set {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{base}: {path.name}: {error}") from None
+    params = read_toml(Path(folder) / f"{base}.toml", CellError, f"{base}: parameter set")
     if params.get("drawer") not in DRAWERS:
         raise CellError(f"{base}: drawer {params.get('drawer')!r} is not one of {', '.join(DRAWERS)}")
     DRAWERS[params["drawer"]].check(base, params)

@@ -118,14 +118,19 @@ def _dotted(node):
     return f"{_dotted(node.value)}.{node.attr}"
 
 
-def load(path=TABLE):
+def read_toml(path, error, what):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise RuleError(f"rule table {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"rule table {path}: {error}") from None
+        raise error(f"{what}: {path} not found") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{what}: {path.name}: {problem}") from None
+
+
+def load(path=TABLE):
+    path = Path(path)
+    data = read_toml(path, RuleError, "rule table")
     for section in ("deck", "template", "layers"):
         if section not in data:
             raise RuleError(f"rule table {path}: section [{section}] missing")
