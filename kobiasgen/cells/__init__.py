@@ -5,9 +5,9 @@ from pathlib import Path
 from ..layout import CellLayout
 from ..rules import load, read_toml
 from ..template import STYLES, Template
-from . import biastap, inverter
+from . import biastap, filler, inverter
 
-DRAWERS = {"inverter": inverter, "biastap": biastap}
+DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler}
 PARAMETERS = Path(__file__).resolve().parents[2] / "cells"
 
 

@@ -1,0 +1,39 @@
+# written by python3 -m kobiasgen.build
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO kb_fill_4_plain
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN kb_fill_4_plain 0 0 ;
+  SIZE 1.92 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE KobiasSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.4 1.92 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 3.635 1.92 3.925 ;
+    END
+  END VNW
+END kb_fill_4_plain
+END LIBRARY
