@@ -45,6 +45,10 @@ class Grid:
     def down(self, value):
         return math.floor(value / self.step + 1e-6) * self.step
 
+    def pitches_up(self, span, pitch):
+        """Fewest pitches that reach span, with a tenth of a grid step of slack."""
+        return math.ceil((span - self.step / 10) / pitch)
+
     def fits(self, span, pitch):
         """How many pitches fit in span, with a tenth of a grid step of slack."""
         return math.floor((span + self.step / 10) / pitch)

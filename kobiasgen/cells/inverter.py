@@ -20,8 +20,9 @@ def check(base, params):
     for device in ("nmos", "pmos"):
         for key in ("w", "l"):
             _size(base, params, device, key)
-    if params.get("fingers") != 1:
-        raise ValueError(f"{base}: the inverter drawer takes fingers = 1 only")
+    fingers = params.get("fingers")
+    if not isinstance(fingers, int) or fingers < 1 or (fingers > 1 and fingers % 2):
+        raise ValueError(f"{base}: fingers must be 1 or an even whole number")
     if not isinstance(params.get("sites"), int) or params["sites"] < 1:
         raise ValueError(f"{base}: sites must be a whole number")
 
@@ -33,71 +34,136 @@ def signals(params):
 def devices(params, style):
     body = "VPW" if style == "isolated" else "VSS"
     nmos, pmos = params["nmos"], params["pmos"]
-    return [
-        ("MN0", "sg13_lv_nmos", "Y", "A", "VSS", body, Decimal(nmos["w"]), Decimal(nmos["l"])),
-        ("MP0", "sg13_lv_pmos", "Y", "A", "VDD", "VNW", Decimal(pmos["w"]), Decimal(pmos["l"])),
-    ]
+    found = []
+    for finger in range(params["fingers"]):
+        found += [
+            (f"MN{finger}", "sg13_lv_nmos", "Y", "A", "VSS", body, Decimal(nmos["w"]), Decimal(nmos["l"])),
+            (f"MP{finger}", "sg13_lv_pmos", "Y", "A", "VDD", "VNW", Decimal(pmos["w"]), Decimal(pmos["l"])),
+        ]
+    return found
 
 
-def draw(layout, template, params, style):
+def device_rows(layout, template, params, first_drain_x):
+    """Both Activ rows, gates and contacts; diffusion columns alternate source and drain."""
     R = layout.R
-    sites = params["sites"]
-    width = template.frame(layout, sites, style)
-    wn, ln = float(params["nmos"]["w"]), float(params["nmos"]["l"])
-    wp, lp = float(params["pmos"]["w"]), float(params["pmos"]["l"])
+    fingers = params["fingers"]
+    wn, length = float(params["nmos"]["w"]), float(params["nmos"]["l"])
+    wp = float(params["pmos"]["w"])
     if wn > R("nmos_band") or wp > R("pmos_band"):
         raise ValueError(f"{layout.name}: a finger is wider than its band")
-    if ln != lp:
+    if params["nmos"]["l"] != params["pmos"]["l"]:
         raise ValueError(f"{layout.name}: one gate strip serves both devices, so the lengths must match")
 
     # COLUMNS
-    # The drain column sits on the last Metal2 track inside the cell, the gate contact on the first.
+    pitch = length + 2 * R("Cnt.f") + R("Cnt.a")
     end = R("Cnt.c") + R("Cnt.a") + R("Cnt.f")
-    drain_x = template.track_x(sites - 1)
-    gate_x1 = drain_x - R("Cnt.a") / 2 - R("Cnt.f")
-    gate_x0 = gate_x1 - ln
-    x0 = gate_x0 - end
-    x1 = gate_x1 + end
-    source_x = x0 + R("Cnt.c") + R("Cnt.a") / 2
+    x0 = first_drain_x - R("Cnt.a") / 2 - R("Cnt.f") - length - end
+    columns = [x0 + R("Cnt.c") + R("Cnt.a") / 2 + index * pitch for index in range(fingers + 1)]
+    gates = [column + R("Cnt.a") / 2 + R("Cnt.f") for column in columns[:-1]]
+    x1 = gates[-1] + length + end
+    width = layout.boundary.width
     if x0 < R("iso_side_margin") or width - x1 < R("iso_side_margin"):
-        raise ValueError(f"{layout.name}: devices do not fit {sites} sites")
+        raise ValueError(f"{layout.name}: devices do not fit {params['sites']} sites")
 
-    # DEVICES
+    # ACTIV, GATES, CONTACTS
     ny0, ny1 = R("nmos_y0"), R("nmos_y0") + wn
     py0, py1 = R("pmos_y1") - wp, R("pmos_y1")
     layout.rect("Activ", x0, ny0, x1, ny1)
     layout.rect("Activ", x0, py0, x1, py1)
-    layout.rect("GatPoly", gate_x0, ny0 - R("Gat.c"), gate_x1, py1 + R("Gat.c"))
     n_contacts = contacts_along(layout, ny0, ny1)
     p_contacts = contacts_along(layout, py0, py1)
-    for x in (source_x, drain_x):
+    for x in columns:
         for y in n_contacts + p_contacts:
             square(layout, "Cont", x, y, R("Cnt.a"))
 
     # SUPPLY STRAPS
     half = R("Cnt.a") / 2
-    layout.rect("Metal1", source_x - half, 0, source_x + half, n_contacts[-1] + half + R("M1.c1"), net="VSS")
-    layout.rect("Metal1", source_x - half, p_contacts[0] - half - R("M1.c1"), source_x + half,
-                template.height, net="VDD")
+    for x in columns[::2]:
+        layout.rect("Metal1", x - half, 0, x + half, n_contacts[-1] + half + R("M1.c1"), net="VSS")
+        layout.rect("Metal1", x - half, p_contacts[0] - half - R("M1.c1"), x + half, template.height, net="VDD")
+    return {
+        "columns": columns, "gates": gates, "length": length,
+        "nmos": (ny0, ny1), "pmos": (py0, py1),
+        "strap_top": n_contacts[-1] + half + R("M1.c1"),
+        "strap_bottom": p_contacts[0] - half - R("M1.c1"),
+        "drain_bottom": n_contacts[0] - half - R("M1.c1"),
+        "drain_top": p_contacts[-1] + half + R("M1.c1"),
+    }
+
+
+def draw(layout, template, params, style):
+    template.frame(layout, params["sites"], style)
+    if params["fingers"] == 1:
+        draw_single(layout, template, params)
+    else:
+        draw_comb(layout, template, params)
+
+
+def draw_single(layout, template, params):
+    R = layout.R
+    sites = params["sites"]
+
+    # The drain column sits on the last Metal2 track inside the cell, the gate contact on the first.
+    drain_x = template.track_x(sites - 1)
+    rows = device_rows(layout, template, params, drain_x)
+    gate_x0 = rows["gates"][0]
+    gate_x1 = gate_x0 + rows["length"]
+    ny1, py0 = rows["nmos"][1], rows["pmos"][0]
+    layout.rect("GatPoly", gate_x0, rows["nmos"][0] - R("Gat.c"), gate_x1, rows["pmos"][1] + R("Gat.c"))
 
     # OUTPUT
     strip = R("pin_width") / 2
-    y_bottom = n_contacts[0] - half - R("M1.c1")
-    y_top = p_contacts[-1] + half + R("M1.c1")
-    output = layout.rect("Metal1", drain_x - strip, y_bottom, drain_x + strip, y_top, net="Y")
+    output = layout.rect("Metal1", drain_x - strip, rows["drain_bottom"], drain_x + strip, rows["drain_top"], net="Y")
     layout.pin("Y", "Metal1", output, direction="OUTPUT")
 
     # GATE CONTACT
     # In the gap between the devices, on the first Metal2 track and the track nearest the gap's middle.
     contact_x = template.track_x(1)
-    gap_low = n_contacts[-1] + half + R("M1.c1") + R("M1.b")
-    gap_high = p_contacts[0] - half - R("M1.c1") - R("M1.b")
-    track = round((ny1 + py0) / 2 / template.pitch)
-    contact_y = template.track_y(track)
+    contact_y = template.track_y(round((ny1 + py0) / 2 / template.pitch))
     poly = R("Cnt.a") / 2 + R("Cnt.d")
     layout.rect("GatPoly", contact_x - poly, contact_y - poly, gate_x1, contact_y + poly)
     square(layout, "Cont", contact_x, contact_y, R("Cnt.a"))
     if contact_y - poly - ny1 < R("Gat.d") or py0 - contact_y - poly < R("Gat.d"):
         raise ValueError(f"{layout.name}: gate contact too close to Activ")
-    pin = layout.rect("Metal1", R("M1.b") / 2, gap_low, drain_x - strip - R("M1.b"), gap_high, net="A")
+    pin = layout.rect("Metal1", R("M1.b") / 2, rows["strap_top"] + R("M1.b"), drain_x - strip - R("M1.b"),
+                      rows["strap_bottom"] - R("M1.b"), net="A")
     layout.pin("A", "Metal1", pin, direction="INPUT")
+
+
+def draw_comb(layout, template, params):
+    R = layout.R
+
+    # The first drain column sits on the first Metal2 track past the source column and the side margin.
+    margin = R("iso_side_margin") + R("Cnt.c") + R("Cnt.a") + R("Cnt.f") + float(params["nmos"]["l"]) \
+        + R("Cnt.f") + R("Cnt.a") / 2
+    first_drain = template.track_x(layout.grid.pitches_up(margin, template.site))
+    rows = device_rows(layout, template, params, first_drain)
+    drains = rows["columns"][1::2]
+    length = rows["length"]
+
+    # GATE BAR
+    # Gates join in a poly bar in the p-well margin, under the drain columns, where no supply strap runs.
+    bar_y = template.track_y(R.count("vpw_track"))
+    poly = R("Cnt.a") / 2 + R("Cnt.d")
+    layout.rect("GatPoly", rows["gates"][0], bar_y - poly, rows["gates"][-1] + length, bar_y + poly)
+    for gate in rows["gates"]:
+        layout.rect("GatPoly", gate, bar_y, gate + length, rows["pmos"][1] + R("Gat.c"))
+    if rows["nmos"][0] - bar_y - poly < R("Gat.d"):
+        raise ValueError(f"{layout.name}: gate bar too close to Activ")
+    pad = R("Cnt.a") / 2 + R("M1.c1")
+    pad_height = layout.grid.up(R("M1.d") / (2 * pad)) / 2
+    for x in drains:
+        square(layout, "Cont", x, bar_y, R("Cnt.a"))
+        box = layout.rect("Metal1", x - pad, bar_y - pad_height, x + pad, bar_y + pad_height, net="A")
+        layout.pin("A", "Metal1", box, direction="INPUT")
+
+    # OUTPUT COMB
+    half = R("Cnt.a") / 2
+    for x in drains:
+        layout.rect("Metal1", x - half, rows["drain_bottom"], x + half, rows["drain_top"], net="Y")
+    bar = R("pin_width") / 2
+    y = template.track_y(round((rows["nmos"][1] + rows["pmos"][0]) / 2 / template.pitch))
+    if y - bar - rows["strap_top"] < R("M1.b") or rows["strap_bottom"] - y - bar < R("M1.b"):
+        raise ValueError(f"{layout.name}: output bar too close to the supply straps")
+    box = layout.rect("Metal1", drains[0] - half, y - bar, drains[-1] + half, y + bar, net="Y")
+    layout.pin("Y", "Metal1", box, direction="OUTPUT")
