@@ -19,10 +19,12 @@ class Template:
     def ports(self, style):
         return ["VDD", "VSS", "VNW"] + (["VPW"] if style == "isolated" else [])
 
-    def frame(self, layout: CellLayout, sites, style, tie_bands=()):
+    def frame(self, layout: CellLayout, sites, style, tie_bands=(), wells_from=None, label_x=None):
         """Boundary, rails, wells, pSD and bias tracks of one cell.
 
         tie_bands: (y0, y1) spans of N+ ties in the PMOS band, which pSD must leave open.
+        wells_from: left end of NWell and nBuLay, where an end-cap's wall starts.
+        label_x: where the well labels go, which must be inside the wells.
         """
         if style not in STYLES:
             raise ValueError(f"style {style!r} is not one of {', '.join(STYLES)}")
@@ -39,11 +41,12 @@ class Template:
 
         # WELLS
         side = R("well_side_overhang")
+        left = -side if wells_from is None else wells_from
         top = self.height + R("well_top_overhang")
-        layout.rect("NWell", -side, R("nwell_y"), width + side, top)
+        layout.rect("NWell", left, R("nwell_y"), width + side, top)
         if style == "isolated":
-            layout.rect("nBuLay", -side, 0, width + side, top)
-            layout.rect("NWell", -side, 0, width + side, R("ring_strip"))
+            layout.rect("nBuLay", left, 0, width + side, top)
+            layout.rect("NWell", left, 0, width + side, R("ring_strip"))
 
         # PSD OVER THE PMOS BAND
         edges = [R("nwell_y")]
@@ -68,10 +71,11 @@ class Template:
         # WELL LABELS
         # Magic names the isolated p-well, or the substrate, by a Substrate text inside it,
         # and the NWell by a text on the NWell pin purpose.
+        label_x = width / 2 if label_x is None else label_x
         body = "VPW" if style == "isolated" else "VSS"
-        layout.text("Substrate_text", body, width / 2, (R("ring_strip") + R("nmos_y0")) / 2)
+        layout.text("Substrate_text", body, label_x, (R("ring_strip") + R("nmos_y0")) / 2)
         label_y = R("nwell_y") + R("NW.c") / 2
-        well = square(layout, "NWell_pin", width / 2, label_y, R("well_pin_size"))
+        well = square(layout, "NWell_pin", label_x, label_y, R("well_pin_size"))
         layout.text("NWell_pin", "VNW", well.cx, well.cy)
         return width
 

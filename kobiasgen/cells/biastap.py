@@ -28,35 +28,52 @@ def tie(layout, x, y0, contacts, net):
     return box, centres
 
 
-def draw(layout, template, params, style):
+def nwell_tie_band(layout, template, contacts):
+    """N+ tie span centred on the VNW track; pSD stays open over it in full-width strips."""
     R = layout.R
-    sites = params["sites"]
-    contacts = params["tie_contacts"]
-    x = template.track_x(sites // 2)
+    height = contacts * R("Cnt.a") + (contacts - 1) * R("Cnt.b") + 2 * R("Cnt.c")
+    y0 = layout.grid.near(template.track_y(R.count("vnw_track")) - height / 2)
+    return y0, y0 + height
+
+
+def ptie(layout, x, contacts, net):
+    """P+ tie in the p-well or substrate, with its own pSD, strapped down to VSS or up to nothing."""
+    R = layout.R
+    box, centres = tie(layout, x, R("nmos_y0"), contacts, net)
+    grow = R("pSD.c1")
+    psd_width = max(box.width + 2 * grow, R("pSD.a"))
+    psd_height = max(box.height + 2 * grow, layout.grid.up(R("pSD.k") / psd_width))
+    layout.rect("pSD", x - psd_width / 2, box.cy - psd_height / 2, x + psd_width / 2, box.cy + psd_height / 2)
+    top = centres[-1] + R("Cnt.a") / 2 + R("M1.c1")
+    if net == "VSS":
+        layout.rect("Metal1", x - R("pin_width") / 2, 0, x + R("pin_width") / 2, top, net="VSS")
+    return top
+
+
+def well_ties(layout, template, x, style, contacts, band):
+    """NWell tie to the VNW track and p-well tie to the VPW track (isolated) or VSS rail (plain)."""
+    R = layout.R
     strip = R("pin_width") / 2
     half = R("Cnt.a") / 2
 
     # NWELL TIE
-    # N+ tie centred on the VNW track; pSD stays open over it in full-width strips.
-    vnw_y = template.track_y(R.count("vnw_track"))
-    height = contacts * R("Cnt.a") + (contacts - 1) * R("Cnt.b") + 2 * R("Cnt.c")
-    n_y0 = layout.grid.near(vnw_y - height / 2)
-    template.frame(layout, sites, style, tie_bands=[(n_y0, n_y0 + height)])
-    ntie, n_centres = tie(layout, x, n_y0, contacts, "VNW")
+    ntie, n_centres = tie(layout, x, band[0], contacts, "VNW")
     layout.rect("Metal1", x - strip, n_centres[0] - half - R("M1.c1"), x + strip,
                 n_centres[-1] + half + R("M1.c1"), net="VNW")
-    via_stack(layout, x, vnw_y, "VNW")
+    via_stack(layout, x, template.track_y(R.count("vnw_track")), "VNW")
 
     # P-WELL OR SUBSTRATE TIE
-    ptie, p_centres = tie(layout, x, R("nmos_y0"), contacts, "VPW")
-    grow = R("pSD.c1")
-    psd_width = max(ptie.width + 2 * grow, R("pSD.a"))
-    psd_height = max(ptie.height + 2 * grow, layout.grid.up(R("pSD.k") / psd_width))
-    layout.rect("pSD", x - psd_width / 2, ptie.cy - psd_height / 2, x + psd_width / 2, ptie.cy + psd_height / 2)
-    top = p_centres[-1] + half + R("M1.c1")
     if style == "isolated":
+        top = ptie(layout, x, contacts, "VPW")
         vpw_y = template.track_y(R.count("vpw_track"))
         layout.rect("Metal1", x - strip, vpw_y - R("pin_pad") / 2, x + strip, top, net="VPW")
         via_stack(layout, x, vpw_y, "VPW")
     else:
-        layout.rect("Metal1", x - strip, 0, x + strip, top, net="VSS")
+        ptie(layout, x, contacts, "VSS")
+
+
+def draw(layout, template, params, style):
+    contacts = params["tie_contacts"]
+    band = nwell_tie_band(layout, template, contacts)
+    template.frame(layout, params["sites"], style, tie_bands=[band])
+    well_ties(layout, template, template.track_x(params["sites"] // 2), style, contacts, band)
