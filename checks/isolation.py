@@ -100,7 +100,7 @@ def box_text(box, dbu):
 
 # CHECK
 def check_layout(layout, top=None, rules=None):
-    rules = rules or load()
+    rules = load() if rules is None else rules
     cell = top_cell(layout, top)
     dbu = layout.dbu
     ring_width = to_dbu(rules("nmosi.d"), dbu)
@@ -141,8 +141,11 @@ def check_layout(layout, top=None, rules=None):
         grown = inner.sized(ring_width)
         if not well.closed:
             leak = outside & grown
-            where = (inner if leak.is_empty() else leak).bbox().to_dtype(dbu)
-            well.violations.append(Violation(number, "open", where, f"open near {box_text(where, dbu)}"))
+            if leak.is_empty():
+                leak = inner
+            where = leak.bbox().to_dtype(dbu)
+            spots = ", ".join(box_text(polygon.bbox().to_dtype(dbu), dbu) for polygon in leak.each())
+            well.violations.append(Violation(number, "open", where, f"open near {spots}"))
         else:
             gap = grown - inner - deep_nwell
             if not gap.is_empty():

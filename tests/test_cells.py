@@ -56,7 +56,9 @@ def test_isolated_overhangs(base):
     layout = Cell(base, "isolated", R).draw()
     width, side = layout.boundary.width, R("well_side_overhang")
     (x0, y0), (x1, y1) = shapes(layout, "nBuLay")[0]
-    assert x0 == pytest.approx(-side) and x1 == pytest.approx(width + side)
+    if Cell(base, "isolated", R).params["drawer"] != "endcap":
+        assert x0 == pytest.approx(-side)
+    assert x1 == pytest.approx(width + side)
     assert y0 == pytest.approx(0) and y1 == pytest.approx(R("row_height") + R("well_top_overhang"))
     nwell = gdstk.boolean([gdstk.rectangle(*box) for box in shapes(layout, "NWell")], [], "or")
     active = [gdstk.rectangle(*box) for box in shapes(layout, "Activ")]

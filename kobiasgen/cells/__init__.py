@@ -5,9 +5,9 @@ from pathlib import Path
 from ..layout import CellLayout
 from ..rules import load, read_toml
 from ..template import STYLES, Template
-from . import biastap, filler, inverter
+from . import biastap, endcap, filler, inverter
 
-DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler}
+DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler, "endcap": endcap}
 PARAMETERS = Path(__file__).resolve().parents[2] / "cells"
 
 

@@ -1,0 +1,44 @@
+# written by python3 -m kobiasgen.build
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO kb_endcap_plain
+  CLASS ENDCAP PRE ;
+  ORIGIN 0 0 ;
+  FOREIGN kb_endcap_plain 0 0 ;
+  SIZE 0.96 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE KobiasSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.4 0.96 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+        RECT 0.375 0 0.585 1.86 ;
+    END
+  END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 3.48 0.585 4.08 ;
+      LAYER Metal2 ;
+        RECT 0.335 3.53 0.625 4.03 ;
+      LAYER Metal3 ;
+        RECT 0 3.635 0.96 3.925 ;
+    END
+  END VNW
+END kb_endcap_plain
+END LIBRARY
