@@ -4,7 +4,7 @@ CONFIGS := central plain
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all build views unit rules test $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all build views unit rules isolation test $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -19,13 +19,18 @@ views: build
 rules:
 	@$(call timed,$(PYTHON) -m kobiasgen.rules,rules)
 
+# each isolated cell in a row closed by end-caps
+isolation: build
+	@$(call timed,$(PYTHON) -m kobiasgen.rows --out build/rows && \
+	  for row in build/rows/*.gds; do $(PYTHON) checks/isolation.py $$row || exit 1; done,isolation)
+
 unit:
 	@$(call timed,$(PYTHON) -m pytest -q tests,unit)
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
-test: build rules unit
+test: build rules unit isolation
 	@$(MAKE) --no-print-directory $(addprefix signoff-,$(CONFIGS))
 
 clean:

@@ -1,0 +1,81 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+from .cells import CellError, bases
+from .rules import RuleError, load
+
+ENDCAP = "kb_endcap"
+TAP = "kb_biastap"
+
+
+def read_cell(folder, name):
+    path = Path(folder) / f"{name}.gds"
+    if not path.is_file():
+        raise CellError(f"{path} not built")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    if name not in cells:
+        raise CellError(f"{path} has no cell {name}")
+    return cells[name]
+
+
+def boundary_width(cell, R):
+    layer, datatype = R.layer("prBoundary")
+    boxes = [polygon.bounding_box() for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    if len(boxes) != 1:
+        raise CellError(f"{cell.name}: expected one prBoundary, found {len(boxes)}")
+    (x0, _), (x1, _) = boxes[0]
+    return x1 - x0
+
+
+def row(name, members, folder, R):
+    """One isolated row: the end-cap, the members left to right, the end-cap flipped (FN)."""
+    top = gdstk.Cell(name)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    used = {}
+    x = 0.0
+    for index, member in enumerate([ENDCAP] + members + [ENDCAP]):
+        if member not in used:
+            used[member] = read_cell(folder, member)
+            library.add(used[member])
+        width = boundary_width(used[member], R)
+        if index == len(members) + 1:
+            top.add(gdstk.Reference(used[member], (x + width, 0), rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(used[member], (x, 0)))
+        x += width
+    library.add(top)
+    return library
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.rows",
+                                     description="isolated rows of each cell between end-caps, for the isolation check")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="build/rows")
+    args = parser.parse_args(argv)
+    try:
+        R = load()
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        written = []
+        for base in bases():
+            if base == ENDCAP:
+                continue
+            members = [base] if base == TAP else [TAP, base]
+            name = f"row_{base}"
+            row(name, members, args.gds, R).write_gds(str(out / f"{name}.gds"))
+            written.append(name)
+    except (CellError, RuleError) as error:
+        print(f"rows: ERROR {error}", file=sys.stderr)
+        return 2
+    print(f"rows: {len(written)} rows in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
