@@ -42,8 +42,10 @@ Findings
      - high
      - Every isolated cell overhangs nBuLay by exactly 1.0 um at each side and keeps
        Iso-PWell-Activ 0.24 um from its side edges. The island starts its nBuLay 1.0 um inside.
-     - ``tests/test_cells.py`` holds the overhang and margin for every isolated cell. Abutment
-       against ``kb_endcap`` and ``kb_dtmr`` and the isolation check are open.
+     - ``tests/test_cells.py`` holds the overhang and margin for every isolated cell; signoff
+       abutment in ``signoff/central.toml`` pairs every cell with ``kb_endcap``; ``make
+       isolation`` finds the ring of a row of each cell between end-caps closed. Abutment against
+       ``kb_dtmr`` is open.
    * - 4
      - One Liberty file holding cells of several configurations, with the ΔTMR in one without
        ``differs``, fails arcs.
@@ -55,7 +57,8 @@ Findings
      - The central set had no fill and no end-cap, so no row of it could be closed.
      - medium
      - Fills and the end-cap join the central set, ahead of the specification's order.
-     - open: fills, end-cap and blocks not drawn.
+     - ``kb_fill_1``, ``_2``, ``_4`` and ``kb_endcap`` pass drc, abutment, lvs, pex, lef in both
+       configurations. The blocks are open.
    * - 6
      - Characterisation with a process per point takes about 58 min on 2 cores.
      - high
@@ -73,7 +76,9 @@ Findings
      - medium
      - ``kb_endcap`` holds VPW and VNW ties inside its wall; our isolation check measures LU.b
        inside each ring.
-     - open: end-cap and isolation check not written.
+     - ``tests/test_isolation.py`` (an N+Activ 20.5 um from its only tie fails, 19.5 um passes;
+       a tie in another ring or in the substrate does not count); ``make isolation`` on a row of
+       each isolated cell. The check on blocks is open.
    * - 9
      - The ΔTMR's Q keeps toggling while ff2 alone misses, so a toggle rate read at Q
        overstates the triplet by about 1.45x.
@@ -106,7 +111,8 @@ Findings
      - medium
      - Every configuration names ``kb_endcap`` as ``library.endcap`` once it exists; our
        isolation check runs on closed rows.
-     - open: end-cap not drawn.
+     - ``library.endcap`` names ``kb_endcap`` in both configurations, and signoff drc passes;
+       ``make isolation`` on closed rows.
    * - 14
      - Cell-level LVS matched an inverter with its well labels removed, because bodies are
        matched by topology.

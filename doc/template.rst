@@ -91,10 +91,19 @@ and signoff takes them as joined by the level above.
 Tap policy
 ----------
 
-Cells are tapless except ``kb_biastap`` (and, when drawn, ``kb_endcap`` and the ΔTMR island).
+Cells are tapless except ``kb_biastap``, ``kb_endcap`` and, when drawn, the ΔTMR island.
 ``kb_biastap`` is two sites wide. In the isolated style it holds a P+ tie in the p-well,
 strapped by Metal1, Via1 and Via2 to the VPW track, and an N+ tie in the NWell band strapped
 the same way to the VNW track. In the plain style the P+ tie goes to the VSS rail instead.
+The isolated ``kb_endcap`` (nine sites) is an ordinary isolated cell on its row side, with the
+same tie column one site in from that edge. Its wall, NWell over nBuLay from the VSS edge to
+the top overhang, stands nmosi.c from the p-well tie, and its nBuLay ends under the wall's
+outer edge. A substrate tie to VSS sits NBL.f beyond the wall and NBL.f clear of the nBuLay a
+neighbour on the outer side would overhang, so the end-cap abuts any cell in any flip. The
+plain ``kb_endcap_plain`` is the plain tap column in two sites. A row of isolated cells is one
+p-well strip, closed below by the ring strip, above by the NWell band and at both ends by the
+walls.
+
 Every N+Activ in a p-well must lie within LU.b (20 um) of a p-well tie in the same isolated
 well, and every P+Activ in an NWell within LU.a of an NWell tie, so a block places the tap at
 a pitch under 40 um.

@@ -31,4 +31,5 @@ Python packages are pinned in `requirements.txt` (gdstk and pytest from PyPI). `
 | command | what it holds |
 |---|---|
 | `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
+| `make isolation` | a row of each isolated cell between end-caps is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
