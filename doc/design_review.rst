@@ -35,7 +35,7 @@ Findings
        VSS, and their forward-bias corner biases VNW alone.
      - ``tests/test_cells.py`` (no VPW in a plain cell's ports, CDL, LEF or labels; plain
        NMOS body is VSS); signoff lvs on ``kb_inv_1_plain`` and ``kb_biastap_plain`` in
-       ``signoff/plain.toml``. The plain block is open.
+       ``signoff/plain.toml``, and routed on the plain block.
    * - 3
      - An isolated neighbour's nBuLay overhang depended on its own active margin, so next
        to the ΔTMR island it left a gap that breaks NBL.b and opens the ring.
@@ -58,7 +58,8 @@ Findings
      - medium
      - Fills and the end-cap join the central set, ahead of the specification's order.
      - ``kb_fill_1``, ``_2``, ``_4`` and ``kb_endcap`` pass drc, abutment, lvs, pex, lef in both
-       configurations. The blocks are open.
+       configurations; signoff routed passes on the block of each configuration (``make
+       block-central``, ``make block-plain``).
    * - 6
      - Characterisation with a process per point takes about 58 min on 2 cores.
      - high
@@ -78,7 +79,7 @@ Findings
        inside each ring.
      - ``tests/test_isolation.py`` (an N+Activ 20.5 um from its only tie fails, 19.5 um passes;
        a tie in another ring or in the substrate does not count); ``make isolation`` on a row of
-       each isolated cell. The check on blocks is open.
+       each isolated cell and ``make isolation-block`` on the routed isolated block.
    * - 9
      - The ΔTMR's Q keeps toggling while ff2 alone misses, so a toggle rate read at Q
        overstates the triplet by about 1.45x.
@@ -103,8 +104,8 @@ Findings
        only at a pSD corner across VDD, which fires pSD.a and pSD.b.
      - high
      - pSD covers the PMOS band across every cell, as full-width strips around an N+ tie.
-     - signoff abutment on both configurations (``kb_biastap`` holds the strips). Routed
-       blocks are open.
+     - signoff abutment and routed on both configurations (``kb_biastap`` and ``kb_endcap``
+       hold the strips).
    * - 13
      - The deck checks nmosi.c only inside a closed ring, so an open row between taps never
        tests it.
@@ -112,13 +113,13 @@ Findings
      - Every configuration names ``kb_endcap`` as ``library.endcap`` once it exists; our
        isolation check runs on closed rows.
      - ``library.endcap`` names ``kb_endcap`` in both configurations, and signoff drc passes;
-       ``make isolation`` on closed rows.
+       ``make isolation`` on closed rows and ``make isolation-block`` on the routed block.
    * - 14
      - Cell-level LVS matched an inverter with its well labels removed, because bodies are
        matched by topology.
      - low
      - None at cell level; the routed block's LVS compares every body.
-     - open: no routed block yet.
+     - signoff routed on both configurations.
    * - R2.1
      - Retention of the TSPC stage is quoted at ss, 125 C and forward bias, but leakage is
        worst at ff, so a 1 MHz clock can lose QN on a fast, hot die.

@@ -122,3 +122,16 @@ VNW    NWell, ring and nBuLay, PMOS bodies          NWell, PMOS bodies          
 
 The forward bias is fbb = 0.3 V. VNW stays vdd - 2 fbb above VPW, 0.48 V at the slow corner,
 so the ring and nBuLay junctions stay reverse biased.
+
+Blocks
+------
+
+``block/netlist.py`` writes a block of inverter chains that uses every logic row cell of a
+signoff configuration, and ``block/flow.tcl`` places and routes it in OpenROAD on
+``KobiasSite``. The floorplan puts the core's lower edge on a whole number of rows. End-caps
+close every row, ``kb_biastap`` goes in every 16 um, and fills close the rows end to end. The
+grid has Metal1 followpins for VDD and VSS, Metal3 stripes on the bias tracks (mirrored in FS
+rows, with ``-skip_trim`` so they run the full row), and Metal4 straps on the 0.48 um track
+grid joined to both. ``block/stream.py`` writes the GDS with KLayout from the DEF, the kit's
+technology LEF and layer map, and our cells' GDS. signoff's routed check runs on each block,
+and ``checks/isolation.py`` on the isolated one.

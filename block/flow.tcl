@@ -1,0 +1,231 @@
+# HELPERS
+
+proc setting {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} {
+    return $::env($name)
+  }
+  return $default
+}
+
+proc um {dbu} {
+  return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}]
+}
+
+proc snap {value pitch} {
+  return [expr {ceil($value / $pitch - 1e-9) * $pitch}]
+}
+
+proc master_width {name} {
+  set master [[ord::get_db] findMaster $name]
+  if {$master eq "NULL"} {
+    error "no LEF master $name"
+  }
+  return [um [$master getWidth]]
+}
+
+proc area_of {insts} {
+  set area 0.0
+  foreach inst $insts {
+    set master [$inst getMaster]
+    set area [expr {$area + [um [$master getWidth]] * [um [$master getHeight]]}]
+  }
+  return $area
+}
+
+# SETTINGS
+
+if {![info exists ::env(BLOCK_DIR)]} {
+  error "BLOCK_DIR must name the block's folder, which holds the settings.tcl of block/netlist.py"
+}
+set block_dir $::env(BLOCK_DIR)
+source $block_dir/settings.tcl
+set tech_lef [setting TECH_LEF $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
+set num_cores [setting NUM_CORES 4]
+set utilisation [setting BLOCK_UTILISATION 0.5]
+set site KobiasSite
+set track_pitch_x $site_width
+set track_pitch_y $track_pitch
+set isolated [expr {"VPW" in $supply_nets}]
+
+set_thread_count $num_cores
+
+# READ
+
+read_lef $tech_lef
+foreach lef $block_lefs {
+  read_lef $lef
+}
+read_verilog $block_verilog
+link_design $block_top
+
+# PHYSICAL CELLS
+
+if {![info exists endcap_master]} {
+  error "the configuration names no end-cap (library.endcap), so its rows cannot be closed"
+}
+
+# tapcell sets a row's taps twice the distance apart, starting one or two distances from the
+# row's start in alternate rows. Each isolated row is a well of its own and LU.b wants a tie
+# within 20 um of each N+ diffusion, counting the end-caps' ties.
+set tap_distance [setting TAP_DISTANCE 16]
+
+# FLOORPLAN
+
+# row count and core size
+set cell_width 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+  set cell_width [expr {$cell_width + [um [[$inst getMaster] getWidth]]}]
+}
+set endcap_width [master_width $endcap_master]
+set tap_width [master_width $tap_master]
+
+set rows [expr {max(2, round(sqrt($cell_width * $row_height / $utilisation) / $row_height))}]
+set row_width [expr {$cell_width / $utilisation / $rows}]
+set taps_per_row [expr {int($row_width / $tap_distance) + 1}]
+set core_width [snap [expr {$row_width + 2 * $endcap_width + $taps_per_row * $tap_width}] $site_width]
+set core_height [expr {$rows * $row_height}]
+
+# The core's lower edge must sit on a whole row height, or the floorplan moves it up by a row.
+# The side margins leave room for the wells' 1.0 um overhang and the routes to the pins.
+set margin_x [expr {10 * $site_width}]
+set margin_y $row_height
+set core_box [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+set die_box [list 0 0 [expr {2 * $margin_x + $core_width}] [expr {2 * $margin_y + $core_height}]]
+initialize_floorplan -die_area $die_box -core_area $core_box -site $site
+
+# tracks
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0 -x_pitch $track_pitch_x -y_offset 0 -y_pitch $track_pitch_y
+}
+
+# END-CAPS AND TAPS
+
+tapcell -endcap_master $endcap_master -tapcell_master $tap_master -distance $tap_distance
+
+# GLOBAL CONNECTIONS
+
+foreach net $supply_nets {
+  add_global_connection -net $net -pin_pattern "^${net}\$" [expr {$net in {VSS VPW} ? "-ground" : "-power"}]
+}
+global_connect
+
+# POWER GRID
+
+set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power [lrange $supply_nets 2 end]
+define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+
+# rails
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins -nets {VDD VSS}
+
+# Bias stripes lie on the template's tracks: VPW on track 2 and VNW on track 9 of an N row,
+# mirrored in an FS row. pdngen counts a stripe's offset from the core's lower edge to its centre.
+set bias_tracks [list VNW [list $vnw_track_y [expr {2 * $row_height - $vnw_track_y}]]]
+if {$isolated} {
+  lappend bias_tracks VPW [list $vpw_track_y [expr {2 * $row_height - $vpw_track_y}]]
+}
+foreach {net offsets} $bias_tracks {
+  foreach offset $offsets {
+    add_pdn_stripe -grid core -layer Metal3 -width $bias_track_width -pitch [expr {2 * $row_height}] -offset $offset -nets $net
+  }
+}
+
+# Straps sit on Metal4 tracks, so each offset is a whole number of 0.48 um pitches.
+set strap_pitch [snap [expr {min(19.2, $core_width / 2)}] $site_width]
+set strap_offset [expr {4 * $site_width}]
+foreach net $supply_nets {
+  add_pdn_stripe -grid core -layer Metal4 -width $rail_width -pitch $strap_pitch -offset $strap_offset -nets $net
+  set strap_offset [expr {$strap_offset + 2 * $site_width}]
+}
+
+# vias to the straps
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal3 Metal4}
+
+# Trimming would cut the Metal3 stripes back to the outermost straps; they must span each row.
+pdngen -skip_trim
+
+# PINS
+
+place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude left:* -exclude right:*
+
+# PLACEMENT
+
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set core_area [expr {[um [$core dx]] * [um [$core dy]]}]
+set fixed {}
+foreach inst [$block getInsts] {
+  if {[$inst isFixed]} {
+    lappend fixed $inst
+  }
+}
+set fixed_area [area_of $fixed]
+set logic_area [expr {$cell_width * $row_height}]
+# density just above the logic's share of the free rows
+set density [expr {min(0.95, $logic_area / ($core_area - $fixed_area) + 0.05)}]
+
+global_placement -density $density
+detailed_placement
+check_placement -verbose
+
+# ROUTING
+
+set_routing_layers -signal Metal2-Metal5
+global_route -congestion_iterations 50
+detailed_route -droute_end_iter 64 -verbose 1 -output_drc $block_dir/route_drc.rpt
+if {[file exists $block_dir/route_drc.rpt] && [file size $block_dir/route_drc.rpt] > 0} {
+  error "detailed routing left violations, listed in $block_dir/route_drc.rpt"
+}
+
+# FILL
+
+filler_placement $fill_masters
+global_connect
+check_placement -verbose
+
+# rows filled end to end
+foreach row [$block getRows] {
+  set box [$row getBBox]
+  set spans {}
+  foreach inst [$block getInsts] {
+    set inst_box [$inst getBBox]
+    if {[$inst_box yMin] == [$box yMin] && [$inst_box xMin] >= [$box xMin] && [$inst_box xMax] <= [$box xMax]} {
+      lappend spans [list [$inst_box xMin] [$inst_box xMax]]
+    }
+  }
+  set reach [$box xMin]
+  foreach span [lsort -integer -index 0 $spans] {
+    if {[lindex $span 0] != $reach} {
+      error "row [$row getName] has a gap at x = [um $reach] um"
+    }
+    set reach [lindex $span 1]
+  }
+  if {$reach != [$box xMax]} {
+    error "row [$row getName] ends at x = [um $reach] um, short of [um [$box xMax]] um"
+  }
+}
+
+# supply nets in one piece
+foreach net $supply_nets {
+  check_power_grid -net $net
+}
+
+# OUTPUT
+
+write_db $block_dir/$block_top.odb
+write_def $block_dir/$block_top.def
+
+# figures
+set counts [dict create]
+set placed_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  dict incr counts [$master getName]
+  if {[$master getType] ne "CORE_SPACER"} {
+    set placed_area [expr {$placed_area + [um [$master getWidth]] * [um [$master getHeight]]}]
+  }
+}
+puts "block: $block_top, $rows rows, core [format %.2f [um [$core dx]]] x [format %.2f [um [$core dy]]] um = [format %.1f $core_area] um2"
+puts "block: [llength [$block getInsts]] instances: [join [lmap {name count} $counts {string cat $name = $count}] {, }]"
+puts "block: utilisation [format %.1f [expr {100 * $logic_area / $core_area}]] % by logic cells,\
+  [format %.1f [expr {100 * $placed_area / $core_area}]] % with taps and end-caps"
