@@ -6,7 +6,8 @@ BLOCKS := $(addprefix block-,$(CONFIGS))
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all build views unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean
+.PHONY: all build views models crosscheck unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
+	$(addprefix extract-,$(CONFIGS)) $(addprefix char-,$(CONFIGS)) $(addprefix models-,$(CONFIGS))
 
 all: views
 
@@ -14,9 +15,30 @@ build:
 	@$(call timed,$(PYTHON) -m kobiasgen.build --out build,build)
 
 # committed views are refreshed only here, so signoff's rebuilt check compares them with a fresh build
-views: build
+views: models
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# CHARACTERISATION
+# signoff extract checks each layout against the committed CDL and writes the netlist we characterise.
+$(addprefix extract-,$(CONFIGS)): extract-%: build
+	@$(call timed,signoff extract signoff/$*.toml > build/extract_$*.log || { cat build/extract_$*.log; exit 1; },extract $*)
+
+$(addprefix char-,$(CONFIGS)): char-%: extract-%
+	@$(call timed,$(PYTHON) -m kobiasgen.characterise signoff/$*.toml --out build/char/$*,characterise $*)
+
+$(addprefix models-,$(CONFIGS)): models-%: char-%
+	@$(call timed,$(PYTHON) -m kobiasgen.liberty signoff/$*.toml --char build/char/$* --out build/lib && \
+	  $(PYTHON) -m kobiasgen.verilog signoff/$*.toml --lib build/lib/$*_tt_zb.lib --out build/verilog,liberty $*)
+
+models: $(addprefix models-,$(CONFIGS))
+
+# forward-bias speed-up and delays of kb_inv_1 against a second simulation
+crosscheck: models-central
+	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck signoff/central.toml kb_inv_1,crosscheck)
 
 rules:
 	@$(call timed,$(PYTHON) -m kobiasgen.rules,rules)
@@ -40,11 +62,12 @@ isolation-block: block-central
 unit:
 	@$(call timed,$(PYTHON) -m pytest -q tests,unit)
 
-$(addprefix signoff-,$(CONFIGS)): signoff-%: block-%
+$(addprefix signoff-,$(CONFIGS)): signoff-%: block-% models
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
-test: build rules unit isolation isolation-block
-	@$(MAKE) --no-print-directory $(addprefix signoff-,$(CONFIGS))
+# one make run builds each prerequisite once; the configurations are signed off in order
+test: build rules unit isolation isolation-block models crosscheck $(BLOCKS)
+	@$(foreach config,$(CONFIGS),($(call timed,signoff run signoff/$(config).toml,signoff $(config))) || exit 1;)
 
 clean:
 	rm -rf build

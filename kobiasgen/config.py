@@ -1,0 +1,105 @@
+import ast
+import operator
+import os
+import re
+from pathlib import Path
+
+from .rules import read_toml
+
+ARITHMETIC = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+class ConfigError(Exception):
+    pass
+
+
+def style_of(cell):
+    return "plain" if cell.endswith("_plain") else "isolated"
+
+
+def supplies_of(style):
+    return ["VDD", "VSS", "VNW"] + (["VPW"] if style == "isolated" else [])
+
+
+# CONFIGURATION
+def read_config(path):
+    config = read_toml(path, ConfigError, "configuration")
+    library = config.get("library", {})
+    if not library.get("cells"):
+        raise ConfigError(f"{path}: [library].cells is empty")
+    corners = {}
+    for corner in config.get("corner", []):
+        try:
+            corners[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
+                                       "temp": float(corner["temp"]), **corner.get("params", {})}
+        except (KeyError, TypeError, ValueError):
+            raise ConfigError(f"{path}: [[corner]] {corner.get('name', '?')} needs a name, process, "
+                               "and vdd and temp as numbers") from None
+        if "fbb" not in corners[corner["name"]]:
+            raise ConfigError(f"{path}: corner {corner['name']} has no params.fbb")
+    if not corners:
+        raise ConfigError(f"{path}: no [[corner]]")
+    return {"name": Path(path).stem, "cells": list(library["cells"]),
+            "schematic": library.get("schematic", "cdl/{cell}.cdl"),
+            "bias": {"VDD": "vdd", "VSS": "0", **library.get("bias", {})}, "corners": corners}
+
+
+def evaluate(text, names):
+    """Value of a bias such as "vdd - fbb" from the corner's vdd, temp and params."""
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name) and type(names.get(node.id)) in (int, float):
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in ARITHMETIC:
+            return ARITHMETIC[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise ConfigError(f"bias {text!r}: only numbers, vdd, temp, corner params and + - * / are read")
+
+    try:
+        return value(ast.parse(str(text), mode="eval").body)
+    except SyntaxError:
+        raise ConfigError(f"bias {text!r} is not an expression") from None
+
+
+def voltages(config, corner, style):
+    names = config["corners"][corner]
+    found = {}
+    for supply in supplies_of(style):
+        if supply not in config["bias"]:
+            raise ConfigError(f"[library].bias gives no voltage for {supply}")
+        found[supply] = evaluate(config["bias"][supply], names)
+    return found
+
+
+def read_ports(pattern, cell):
+    """[(port, direction)] from the cell's .SUBCKT line and *.PININFO."""
+    path = Path(pattern.format(cell=cell))
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ConfigError(f"{cell}: schematic {path} not found") from None
+    header = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b(.*)$", text, re.M | re.I)
+    if not header:
+        raise ConfigError(f"{path} holds no subcircuit {cell}")
+    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
+    directions = dict(entry.split(":", 1) for entry in info[1].split()) if info else {}
+    return [(port, directions.get(port, "B").upper()) for port in header[1].split()]
+
+
+# FILES
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConfigError("PDK_ROOT is not set")
+    return root
+
+
+def write_files(texts):
+    """Write {path: text} once every text is ready, so a failure leaves no partial set."""
+    for path in texts:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        Path(path).write_text(text)
+    return list(texts)

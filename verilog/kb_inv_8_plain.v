@@ -1,0 +1,16 @@
+// written by python3 -m kobiasgen.verilog from build/lib/plain_tt_zb.lib
+// Logic and path delays of kb_inv_8_plain, taken from kobias_plain_tt_zb.
+`timescale 1ns/1ps
+
+`celldefine
+module kb_inv_8_plain (A, Y);
+  input A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.089275, 0.0828424);
+  endspecify
+endmodule
+`endcelldefine

@@ -8,12 +8,12 @@ The row template is 11 tracks of 0.42 um (4.62 um) on a 0.48 um site, `KobiasSit
 
 On a fresh machine with the kit under `$PDK_ROOT` and the EDA tools on the path:
 
-    make          # draw every cell, write build/gds, and refresh the committed cdl/ and lef/
-    make test     # rebuild into build/, run the unit tests, then signoff on each configuration
+    make          # draw, extract and characterise every cell, and refresh the committed views
+    make test     # rebuild everything into build/, run our own checks, then signoff on each configuration
 
 `make test` needs `signoff`, the sign-off command installed on the machine. It runs `signoff run` on `signoff/central.toml` and `signoff/plain.toml` in that order and stops at the first that fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which also names every cell, view, block, study and fault of the specification that is not built yet.
 
-Python packages are pinned in `requirements.txt` (gdstk and pytest from PyPI). `.ci/run` installs them and runs `make test`.
+Python packages are pinned in `requirements.txt` (gdstk, klayout and pytest from PyPI). `.ci/run` installs them and runs `make test`.
 
 ## Layout of the repository
 
@@ -21,9 +21,12 @@ Python packages are pinned in `requirements.txt` (gdstk and pytest from PyPI). `
 |---|---|
 | kobiasgen/ | rule table, template, drawing helpers, cell drawers, CDL and LEF writers |
 | cells/ | one parameter set per cell |
-| cdl/, lef/ | committed views, written by `make` |
+| cdl/, lef/, lib/, verilog/ | committed views, written by `make` |
+| block/ | block netlist writer, OpenROAD flow and KLayout stream-out for signoff's routed check |
+| benches/ | SPICE benches that signoff runs |
+| checks/ | our KLayout isolation check |
 | signoff/ | signoff configurations and the pending list |
-| doc/ | template budget, design review |
+| doc/ | template budget, characterisation, design review |
 | tests/ | unit tests; tests/cases for our own inputs, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs |
 
 ## Our own checks
@@ -32,4 +35,5 @@ Python packages are pinned in `requirements.txt` (gdstk and pytest from PyPI). `
 |---|---|
 | `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
 | `make isolation` | a row of each isolated cell between end-caps is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
+| `make crosscheck` | the delays of kb_inv_1 at zero and forward bias, and so its forward-bias speed-up, agree with a second ngspice run within 3 % |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
