@@ -35,8 +35,8 @@ Method
   on a rising output, less the load's C vdd². An input edge can return charge through the gate
   capacitance to VDD, so the energy of a falling output can be slightly negative. The sum of the
   two edges is the meaningful figure.
-- Input capacitance is the charge the input source delivers over an edge divided by vdd, at the
-  median table point, for each edge.
+- Input capacitance is the charge the input source delivers over an edge divided by vdd, the
+  median over the table points, for each edge.
 - Leakage is read by ``op`` with the input held at each level, as the power of all sources, so
   the high state includes the gate leakage drawn from the input driver.
 

@@ -52,7 +52,8 @@ Findings
      - medium
      - One Liberty file per signoff configuration and corner; the ΔTMR in its own
        configuration.
-     - open: no Liberty yet.
+     - ``lib/CONFIG_CORNER.lib`` for each configuration and corner; signoff liberty and arcs
+       pass on both configurations. The ΔTMR configuration is open.
    * - 5
      - The central set had no fill and no end-cap, so no row of it could be closed.
      - medium
@@ -65,7 +66,8 @@ Findings
      - high
      - One ngspice process per cell and corner with alter loops, 3 x 3 constraint tables,
        stage times measured on 8 and 2 cores.
-     - Stage times of this issue are in its closing note. Characterisation is open.
+     - ``make test`` prints the time of every stage; the closing notes give them on 8 cores and
+       under ``taskset -c 0,1``.
    * - 7
      - The ΔTMR island is wider than the tap pitch OpenROAD leaves before placement.
      - high
