@@ -45,7 +45,7 @@ rules:
 
 # each isolated cell in a row closed by end-caps
 isolation: build
-	@$(call timed,$(PYTHON) -m kobiasgen.rows --out build/rows && \
+	@$(call timed,$(PYTHON) -m kobiasgen.rows signoff/central.toml --out build/rows && \
 	  for row in build/rows/*.gds; do $(PYTHON) checks/isolation.py $$row || exit 1; done,isolation)
 
 # a placed and routed block of each configuration's row cells, for signoff's check routed

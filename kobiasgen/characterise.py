@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .cells import PARAMETERS, read_parameters
-from .config import ConfigError, pdk_root, read_config, read_ports, style_of, voltages
+from .config import ConfigError, base_of, pdk_root, read_config, read_ports, style_of, voltages
 
 # input transition (20 to 80 %), ns, and load per unit of drive, pF
 SLEWS = [0.01, 0.04, 0.12, 0.35, 1.0]
@@ -31,8 +31,7 @@ class CharError(Exception):
 
 def logic_of(cell, folder=PARAMETERS):
     """(input, output, function, sense) of a one-input cell, or None for a cell with no logic."""
-    base = cell[: -len("_plain")] if style_of(cell) == "plain" else cell
-    params = read_parameters(base, folder)
+    params = read_parameters(base_of(cell), folder)
     if "function" not in params:
         return None
     match = re.fullmatch(r"\s*(\w+)\s*=\s*(!?)\s*(\w+)\s*", params["function"])

@@ -21,6 +21,10 @@ def supplies_of(style):
     return ["VDD", "VSS", "VNW"] + (["VPW"] if style == "isolated" else [])
 
 
+def base_of(cell):
+    return cell[: -len("_plain")] if style_of(cell) == "plain" else cell
+
+
 # CONFIGURATION
 def read_config(path):
     config = read_toml(path, ConfigError, "configuration")
@@ -41,7 +45,8 @@ def read_config(path):
         raise ConfigError(f"{path}: no [[corner]]")
     return {"name": Path(path).stem, "cells": list(library["cells"]),
             "schematic": library.get("schematic", "cdl/{cell}.cdl"),
-            "bias": {"VDD": "vdd", "VSS": "0", **library.get("bias", {})}, "corners": corners}
+            "bias": {"VDD": "vdd", "VSS": "0", **library.get("bias", {})}, "corners": corners,
+            "tap": library.get("tap"), "endcap": library.get("endcap")}
 
 
 def evaluate(text, names):

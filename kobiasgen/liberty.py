@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from .characterise import SLEW_HIGH, SLEW_LOW, THRESHOLD
 from .config import ConfigError, read_config, read_ports, style_of, supplies_of, voltages, write_files
 
 WRITER = "python3 -m kobiasgen.liberty"
@@ -190,14 +191,10 @@ def header(config, corner, char, cells):
         '  current_unit : "1uA";',
         '  leakage_power_unit : "1pW";',
         "  capacitive_load_unit (1, pf);",
-        "  input_threshold_pct_rise : 50;",
-        "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  slew_upper_threshold_pct_fall : 80;",
+        *(f"  {kind}_threshold_pct_{edge} : {number(100 * share)};"
+          for kind, share in (("input", THRESHOLD), ("output", THRESHOLD), ("slew_lower", SLEW_LOW),
+                              ("slew_upper", SLEW_HIGH))
+          for edge in ("rise", "fall")),
         "  slew_derate_from_library : 1;",
     ]
 

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import gdstk
 
-from .cells import CellError, bases
+from .cells import CellError
+from .config import ConfigError, read_config, style_of
 from .rules import RuleError, load
 
-ENDCAP = "kb_endcap"
-TAP = "kb_biastap"
 
 
 def read_cell(folder, name):
@@ -32,13 +31,13 @@ def boundary_width(cell, R):
     return x1 - x0
 
 
-def row(name, members, folder, R):
+def row(name, members, folder, R, endcap):
     """One isolated row: the end-cap, the members left to right, the end-cap flipped (FN)."""
     top = gdstk.Cell(name)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     used = {}
     x = 0.0
-    for index, member in enumerate([ENDCAP] + members + [ENDCAP]):
+    for index, member in enumerate([endcap] + members + [endcap]):
         if member not in used:
             used[member] = read_cell(folder, member)
             library.add(used[member])
@@ -55,22 +54,27 @@ def row(name, members, folder, R):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.rows",
                                      description="isolated rows of each cell between end-caps, for the isolation check")
+    parser.add_argument("config", help="signoff configuration of the isolated cells, which names tap and end-cap")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/rows")
     args = parser.parse_args(argv)
     try:
         R = load()
+        config = read_config(args.config)
+        tap, endcap = config["tap"], config["endcap"]
+        if not tap or not endcap or any(style_of(cell) != "isolated" for cell in config["cells"]):
+            raise CellError(f"{args.config}: rows need isolated cells, a tap and an end-cap")
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         written = []
-        for base in bases():
-            if base == ENDCAP:
+        for base in config["cells"]:
+            if base == endcap:
                 continue
-            members = [base] if base == TAP else [TAP, base]
+            members = [base] if base == tap else [tap, base]
             name = f"row_{base}"
-            row(name, members, args.gds, R).write_gds(str(out / f"{name}.gds"))
+            row(name, members, args.gds, R, endcap).write_gds(str(out / f"{name}.gds"))
             written.append(name)
-    except (CellError, RuleError) as error:
+    except (CellError, ConfigError, RuleError) as error:
         print(f"rows: ERROR {error}", file=sys.stderr)
         return 2
     print(f"rows: {len(written)} rows in {args.out}")

@@ -1,3 +1,4 @@
+from .config import supplies_of
 from .layout import CellLayout, Rect
 
 STYLES = ("isolated", "plain")
@@ -17,7 +18,7 @@ class Template:
         return index * self.site
 
     def ports(self, style):
-        return ["VDD", "VSS", "VNW"] + (["VPW"] if style == "isolated" else [])
+        return supplies_of(style)
 
     def frame(self, layout: CellLayout, sites, style, tie_bands=(), wells_from=None, label_x=None):
         """Boundary, rails, wells, pSD and bias tracks of one cell.

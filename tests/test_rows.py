@@ -22,7 +22,7 @@ def gds_folder(tmp_path):
 
 def check_row(folder, members, tmp_path):
     path = tmp_path / "row.gds"
-    rows.row("row", members, folder, R).write_gds(str(path))
+    rows.row("row", members, folder, R, "kb_endcap").write_gds(str(path))
     return isolation.check_layout(isolation.read_layout(path), rules=R)
 
 
@@ -32,7 +32,7 @@ def test_row_between_endcaps_is_closed(gds_folder, tmp_path):
 
 
 def test_right_endcap_is_flipped(gds_folder, tmp_path):
-    library = rows.row("row", ["kb_inv_1"], gds_folder, R)
+    library = rows.row("row", ["kb_inv_1"], gds_folder, R, "kb_endcap")
     top = next(cell for cell in library.cells if cell.name == "row")
     last = top.references[-1]
     assert last.x_reflection and last.rotation == pytest.approx(3.14159265, abs=1e-6)
@@ -44,4 +44,9 @@ def test_right_endcap_is_flipped(gds_folder, tmp_path):
 
 def test_missing_cell_gds_fails(gds_folder):
     with pytest.raises(CellError, match="not built"):
-        rows.row("row", ["kb_fill_1"], gds_folder, R)
+        rows.row("row", ["kb_fill_1"], gds_folder, R, "kb_endcap")
+
+
+def test_plain_configuration_is_refused(capsys):
+    assert rows.main(["signoff/plain.toml", "--out", "build/rows_refused"]) == 2
+    assert "isolated cells" in capsys.readouterr().err
