@@ -6,12 +6,20 @@ BLOCKS := $(addprefix block-,$(CONFIGS))
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all build views models crosscheck unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
+.PHONY: all packages build views models crosscheck steps unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
 	$(addprefix extract-,$(CONFIGS)) $(addprefix char-,$(CONFIGS)) $(addprefix models-,$(CONFIGS))
 
 all: views
 
-build:
+# Python packages: installed once for each interpreter and requirements.txt, as the stamp records
+STAMP := build/packages.stamp
+packages:
+	@mkdir -p build; want="$$($(PYTHON) -c 'import sys; print(sys.prefix)') $$(cksum < requirements.txt)"; \
+	if [ "$$(cat $(STAMP) 2>/dev/null)" != "$$want" ]; then \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt && echo "$$want" > $(STAMP); \
+	fi
+
+build: packages
 	@$(call timed,$(PYTHON) -m kobiasgen.build --out build,build)
 
 # committed views are refreshed only here, so signoff's rebuilt check compares them with a fresh build
@@ -36,11 +44,15 @@ $(addprefix models-,$(CONFIGS)): models-%: char-%
 
 models: $(addprefix models-,$(CONFIGS))
 
-# forward-bias speed-up and delays of kb_inv_1 against a second simulation
-crosscheck: models-central
-	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck signoff/central.toml kb_inv_1,crosscheck)
+# one point of every committed Liberty file against a second simulation
+crosscheck: $(addprefix extract-,$(CONFIGS))
+	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))),crosscheck)
 
-rules:
+# the characteriser's time steps against 1 ps steps
+steps: extract-central
+	@$(call timed,$(PYTHON) -m kobiasgen.stepcheck signoff/central.toml,steps)
+
+rules: packages
 	@$(call timed,$(PYTHON) -m kobiasgen.rules,rules)
 
 # each isolated cell in a row closed by end-caps
@@ -59,14 +71,14 @@ $(BLOCKS): block-%: build
 isolation-block: block-central
 	@$(call timed,$(PYTHON) checks/isolation.py build/block/central/central_block.gds,isolation block)
 
-unit:
+unit: packages
 	@$(call timed,$(PYTHON) -m pytest -q tests,unit)
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: block-% models
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
 # one make run builds each prerequisite once; the configurations are signed off in order
-test: build rules unit isolation isolation-block models crosscheck $(BLOCKS)
+test: build rules unit isolation isolation-block steps models crosscheck $(BLOCKS)
 	@$(foreach config,$(CONFIGS),($(call timed,signoff run signoff/$(config).toml,signoff $(config))) || exit 1;)
 
 clean:

@@ -1,13 +1,13 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from kobiasgen.config import ConfigError, read_merged  # noqa: E402
 from kobiasgen.rules import load  # noqa: E402
 
 SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
@@ -21,11 +21,9 @@ class NetlistError(Exception):
 
 def read_config(path):
     try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise NetlistError(f"{path} not found") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise NetlistError(f"{path}: {problem}") from None
+        return read_merged(path)
+    except ConfigError as problem:
+        raise NetlistError(str(problem)) from None
 
 
 def read_ports(path, cell):

@@ -4,24 +4,31 @@ Characterisation
 We characterise every cell on the netlist that ``signoff extract`` writes
 (``build/extracted/CELL.spice``, Magic's extraction with wiring capacitance), with the kit's
 PSP models for ngspice. ``python3 -m kobiasgen.characterise signoff/CONFIG.toml`` runs one
-ngspice process for each cell and corner, with one thread, in a run folder of its own, and a
-process pool as wide as the machine. Each process loads the models once and steps through the
-table points with ``alterparam`` and ``reset``.
+ngspice process for each cell and corner, with one thread, in a run folder of its own. The
+process pool is as wide as the cores the process may use (its CPU affinity, so ``taskset``
+narrows it). Each process loads the models once and steps through the table points with
+``alterparam`` and ``reset``.
 
 Corners
 -------
 
-=======  =======  ========  ========  ========
-corner   process  vdd (V)   temp (C)  fbb (V)
-=======  =======  ========  ========  ========
-tt_zb    tt       1.20      25        0.0
-ss_zb    ss       1.08      125       0.0
-tt_fb    tt       1.20      25        0.3
-ss_fb    ss       1.08      125       0.3
-=======  =======  ========  ========  ========
+The corners are the locked part of each configuration (``signoff/CONFIG.limits.toml``). The
+configuration adds only the Liberty file of each corner that has one.
+
+=======  =======  ========  ========  ========  =======
+corner   process  vdd (V)   temp (C)  fbb (V)   Liberty
+=======  =======  ========  ========  ========  =======
+tt_zb    tt       1.20      25        0.0       yes
+ss_zb    ss       1.08      125       0.0       yes
+tt_fb    tt       1.20      25        0.3       yes
+ss_fb    ss       1.08      125       0.3       yes
+ff_fb    ff       1.32      125       0.3       no
+=======  =======  ========  ========  ========  =======
 
 The bias follows the style. In the isolated style VNW is vdd - fbb and VPW is fbb. The plain
-style has no VPW, so its forward-bias corners bias the PMOS alone.
+style has no VPW, so its forward-bias corners bias the PMOS alone. ff_fb is the leakiest
+corner. No timing view is sold there, so the characteriser and the Liberty writer skip it and
+say so, while signoff runs logic and the well-tie bench at all five corners.
 
 Method
 ------
@@ -31,14 +38,48 @@ Method
 - Delays are taken at 50 % of vdd, slews from 20 % to 80 %, as in sg13g2_stdcell.
 - Tables are 5 x 5: input transitions of 10, 40, 120, 350 and 1000 ps, and loads of 1, 4, 12,
   35 and 100 fF per unit of drive (eight times these for ``kb_inv_8``).
-- Energy per arc is the energy that all supplies deliver during the edge, less leakage and,
-  on a rising output, less the load's C vdd². An input edge can return charge through the gate
-  capacitance to VDD, so the energy of a falling output can be slightly negative. The sum of the
-  two edges is the meaningful figure.
+- The largest time step of a point is a tenth of the faster of the input ramp and the output
+  transition we expect there. The expected transition is 5 ps, plus 0.08 of the input
+  transition, plus 2.5 ns per pF of load per unit of drive, which lies below every inverter
+  edge we measured at tt. After each edge the run waits 0.5 ns plus 40 ns per pF per unit of
+  drive.
+- Supply energy and input charge are integrated by ngspice itself, on 1 pF capacitors fed by
+  current-controlled sources, because ``meas integ`` over the source currents drifts with the
+  step at every breakpoint. The meters start each run at 0 V, because ``meas`` keeps only seven
+  digits.
 - Input capacitance is the charge the input source delivers over an edge divided by vdd, the
   median over the table points, for each edge.
 - Leakage is read by ``op`` with the input held at each level, as the power of all sources, so
-  the high state includes the gate leakage drawn from the input driver.
+  the high state includes the gate leakage drawn from the input driver. Each state is named by
+  the input level applied (``!A``, ``A``), so a non-inverting cell gets the same names as an
+  inverting one.
+
+``python3 -m kobiasgen.stepcheck signoff/central.toml`` (``make steps``) holds the step rule.
+It runs ``kb_inv_1`` and ``kb_inv_8`` at tt_zb and ss_fb at the four corners and the middle
+of the table, once with the rule and once with 1 ps steps, and fails if any delay, slew or
+energy entry moves by more than 1 %. Over the whole 5 x 5 grid the largest move was 0.36 %
+(an energy of ``kb_inv_8`` at tt_zb, ``--all-points`` run on the development machine for the
+commit that added this note).
+
+Internal energy
+---------------
+
+The internal energy of an edge is the mean of the energy drawn from the supplies and the
+energy delivered to ground, less half the load's C vdd² and less leakage. The switching energy
+of the load, C vdd² / 2 for every edge, is left to the power tool. By charge conservation the
+mean equals the supplies' energy, plus vdd / 2 times the charge into the input, less C vdd²
+where the output rises, which is how the characteriser computes it. A cell's own capacitance
+is then shared between the edges, no arc is negative, and the two edges of an inverter are
+close, as in sg13g2_stdcell.
+
+We took this definition from the kit's Liberty. Counting the supplies alone gave a falling
+edge of about -0.5 fJ for ``kb_inv_1`` and a rising edge three times the kit's. On the kit's
+own ``sg13g2_inv_1``, extracted by ``signoff extract`` and run through the characteriser's deck
+at tt (a one-off run on the development machine, not repeated in CI), the definition gave the
+kit's rise_power within 3 % at three table points (1.567 against 1.568 fJ at 40 ps and 4 fF)
+and a fall_power 8 to 9 % higher. The difference lies in the falling edge alone, where a
+capacitance from the output to VDD counts in full. We have not found which extraction the
+kit's tables were made from.
 
 ``python3 -m kobiasgen.liberty`` writes one Liberty file for each configuration and corner
 (``lib/CONFIG_CORNER.lib``) with pg_pin groups for VDD, VSS, VNW (nwell) and, in the isolated
@@ -51,21 +92,31 @@ and no Verilog. signoff judges their tie bench ``well_ties`` instead, which hold
 Cross-checks
 ------------
 
-signoff re-simulates the delay, slew, capacitance, leakage and energy of each Liberty file.
-Two figures are not re-simulated by signoff, and we check them ourselves.
+signoff re-simulates the delay, slew, capacitance, leakage and the sum of the two energies of
+each Liberty file. We check the rest ourselves.
 
 - The Verilog specify delays equal the Liberty entries they came from (``tests/test_verilog.py``,
   with unequal rise and fall so a swap is caught).
-- The forward-bias speed-up is compared with a second ngspice run that uses a deck of its own
-  (pulse stimulus, both biases in one run). ``make crosscheck`` runs it for ``kb_inv_1`` at tt
-  and ss at 40 ps and 4 fF, and fails above a 3 % difference.
+- ``make crosscheck`` reads ``kb_inv_1`` at 40 ps and 4 fF from every committed Liberty file of
+  both configurations and runs a second ngspice deck of its own at that corner: a pulse
+  stimulus, 1 ps steps, and the energy as the mean of supply-side and ground-side meters, with
+  the substrate's return current measured on its own source. Each delay and each edge's energy
+  must agree within 1 %, and so must the forward-bias speed-up of each delay. The two runs
+  agree to 0.02 % and the two energy edges of ``kb_inv_1`` differ by 4 % or more, so a swapped
+  edge fails, and so does the 0.951 scaling that once passed in a shipped file.
+- The edge assignment of the energy is held by test records whose two windows differ twenty
+  times, in both orders and for both senses (``tests/test_characterise.py``).
+- Each energy edge of ``kb_inv_1`` at tt_zb lies within a factor of 1.5 of ``sg13g2_inv_1``'s at
+  100 ps and 10 fF (``tests/test_compare.py``), so a factor of 2 fails. The kit's two edges
+  differ by only 2 %, so this cannot see a swap.
 
 Results
 -------
 
 The tables below are written by ``python3 -m kobiasgen.compare`` from the committed Liberty
 files, which ``make views`` produced on the 8-core development machine for the commit that
-added this note, and from the kit's sg13g2_stdcell Liberty at the matching corner. Both are read
+adopted the kit's energy definition, and from the kit's sg13g2_stdcell Liberty at the matching
+corner. Both are read
 by bilinear interpolation at the same input slew and load. The kit has no forward-bias corner.
 
 .. include:: characterisation_tables.rst
@@ -73,8 +124,11 @@ by bilinear interpolation at the same input slew and load. The kit has no forwar
 Notes on the figures:
 
 - Our inverters are slightly faster on the falling edge than the kit's and about equal on the
-  rising edge, with 14 to 28 % more input capacitance and about 20 % more switching energy
-  for the x1, because the devices are wider (0.80 and 1.20 um against 0.74 and 1.12 um).
+  rising edge, with 14 to 28 % more input capacitance, because the devices are wider (0.80
+  and 1.20 um against 0.74 and 1.12 um).
+- ``kb_inv_1`` takes 12 % more internal energy than ``sg13g2_inv_1`` on the rising edge and
+  25 % more on the falling edge at tt_zb. Our falling edge is the larger one, the kit's the
+  smaller, as the run on the kit's extracted cell above would lead one to expect.
 - Forward bias of 0.3 V speeds the isolated inverters up by about 10 % on both edges. The plain
   inverters gain only on the rising edge, because their NMOS body stays on VSS.
 - Forward bias raises leakage three to four times at tt and four to five times at ss.

@@ -11,7 +11,8 @@
      - slew fall (ps)
      - input (fF)
      - leakage (pW)
-     - energy (fJ)
+     - energy rise (fJ)
+     - energy fall (fJ)
    * - sg13g2_inv_1
      - kit typ_1p20V_25C
      - 75.85
@@ -20,43 +21,48 @@
      - 51.38
      - 2.867
      - 63
-     - 3.162
+     - 1.599
+     - 1.562
    * - kb_inv_1
-     - tt_zb
-     - 76.18
-     - 70.29
-     - 55.68
-     - 44.34
-     - 3.66
-     - 62.53
-     - 3.753
-   * - kb_inv_1
-     - tt_fb
-     - 68.94
-     - 64.12
-     - 53.25
-     - 43.07
-     - 3.69
-     - 221.6
-     - 4.035
-   * - kb_inv_1_plain
      - tt_zb
      - 76.17
      - 70.27
-     - 55.67
-     - 44.33
-     - 3.654
+     - 55.76
+     - 44.47
+     - 3.661
      - 62.53
-     - 3.746
+     - 1.798
+     - 1.955
+   * - kb_inv_1
+     - tt_fb
+     - 68.93
+     - 64.1
+     - 53.35
+     - 43.14
+     - 3.69
+     - 221.6
+     - 1.976
+     - 2.059
+   * - kb_inv_1_plain
+     - tt_zb
+     - 76.15
+     - 70.26
+     - 55.75
+     - 44.46
+     - 3.655
+     - 62.53
+     - 1.792
+     - 1.955
    * - kb_inv_1_plain
      - tt_fb
-     - 68.63
-     - 70.49
-     - 53.38
-     - 44.3
+     - 68.62
+     - 70.48
+     - 53.47
+     - 44.42
      - 3.67
      - 186.9
-     - 3.882
+     - 1.985
+     - 1.898
    * - sg13g2_inv_1
      - kit slow_1p08V_125C
      - 103.6
@@ -65,43 +71,48 @@
      - 72.43
      - 2.703
      - 306.5
-     - 2.597
+     - 1.297
+     - 1.3
    * - kb_inv_1
      - ss_zb
      - 100.2
-     - 92.67
-     - 75.07
-     - 60.61
+     - 92.66
+     - 75.13
+     - 60.68
      - 3.533
      - 327.4
-     - 3.156
+     - 1.504
+     - 1.652
    * - kb_inv_1
      - ss_fb
      - 90.3
-     - 85.13
-     - 69.53
-     - 56.99
-     - 3.567
+     - 85.11
+     - 69.6
+     - 57.05
+     - 3.568
      - 1688
-     - 3.307
+     - 1.611
+     - 1.697
    * - kb_inv_1_plain
      - ss_zb
      - 100.2
-     - 92.65
-     - 75.05
-     - 60.59
-     - 3.527
+     - 92.64
+     - 75.11
+     - 60.67
+     - 3.528
      - 327.4
-     - 3.15
+     - 1.499
+     - 1.652
    * - kb_inv_1_plain
      - ss_fb
-     - 90.08
+     - 90.07
      - 92.87
-     - 69.4
-     - 60.77
+     - 69.47
+     - 60.84
      - 3.545
      - 1397
-     - 3.229
+     - 1.662
+     - 1.567
    * - sg13g2_inv_8
      - kit typ_1p20V_25C
      - 71.98
@@ -110,43 +121,48 @@
      - 49.69
      - 22.45
      - 503.8
-     - 22.1
+     - 11.82
+     - 10.28
    * - kb_inv_8
      - tt_zb
-     - 73.73
-     - 68.16
-     - 54.12
-     - 43.38
-     - 25.57
+     - 73.72
+     - 68.14
+     - 54.21
+     - 43.5
+     - 25.58
      - 500.2
-     - 22.65
+     - 10.46
+     - 12.2
    * - kb_inv_8
      - tt_fb
-     - 66.55
-     - 62.03
-     - 51.76
-     - 42.1
+     - 66.54
+     - 62.01
+     - 51.88
+     - 42.2
      - 25.81
      - 1772
-     - 24.72
+     - 11.72
+     - 13.01
    * - kb_inv_8_plain
      - tt_zb
-     - 73.71
-     - 68.15
-     - 54.1
-     - 43.37
-     - 25.54
+     - 73.7
+     - 68.12
+     - 54.2
+     - 43.49
+     - 25.55
      - 500.2
-     - 22.59
+     - 10.31
+     - 12.29
    * - kb_inv_8_plain
      - tt_fb
-     - 66.24
-     - 68.35
-     - 51.95
-     - 43.28
+     - 66.23
+     - 68.33
+     - 52.06
+     - 43.4
      - 25.67
      - 1495
-     - 23.57
+     - 11.4
+     - 12.18
    * - sg13g2_inv_8
      - kit slow_1p08V_125C
      - 98.55
@@ -155,43 +171,48 @@
      - 70.37
      - 21.12
      - 2451
-     - 17.59
+     - 9.329
+     - 8.261
    * - kb_inv_8
      - ss_zb
-     - 96.59
-     - 89.54
-     - 72.3
-     - 58.57
+     - 96.58
+     - 89.52
+     - 72.35
+     - 58.66
      - 24.56
      - 2619
-     - 18.64
+     - 8.548
+     - 10.09
    * - kb_inv_8
      - ss_fb
-     - 86.91
-     - 82.1
-     - 66.95
-     - 55.11
-     - 24.83
+     - 86.9
+     - 82.09
+     - 67.01
+     - 55.19
+     - 24.84
      - 1.312e+04
-     - 19.52
+     - 9.165
+     - 10.35
    * - kb_inv_8_plain
      - ss_zb
-     - 96.57
-     - 89.52
-     - 72.28
-     - 58.55
+     - 96.56
+     - 89.5
+     - 72.33
+     - 58.64
      - 24.53
      - 2619
-     - 18.6
+     - 8.429
+     - 10.17
    * - kb_inv_8_plain
      - ss_fb
      - 86.75
-     - 89.65
-     - 66.9
-     - 58.65
+     - 89.63
+     - 66.96
+     - 58.73
      - 24.67
      - 1.109e+04
-     - 19.03
+     - 9.234
+     - 9.793
 
 .. list-table:: Forward-bias speed-up, delay at zero bias over delay at 0.3 V
    :header-rows: 1

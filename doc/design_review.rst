@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work, from the requirements and the plan alone. Each
 finding below gives the failing case, its severity, the fix taken into the plan and the test
 or run that covers it. Findings 12 to 14 came later, from throwaway prototypes. Findings R2.x
-come from a second reading of the plan, in which nothing was simulated. Rows marked open have
-no covering test yet and stand in ``signoff/pending``.
+come from a second reading of the plan, in which nothing was simulated. Findings 18, 19a to 19c
+and 27 were found by runs of the characteriser against the kit's cells and a planted slip in a
+shipped Liberty file. Rows marked open have no covering test yet and stand in
+``signoff/pending``.
 
 Findings
 --------
@@ -150,3 +152,45 @@ Findings
      - Strikes at each node with CLK low and high, both stored values and both D levels; the
        lowest critical charge and its condition are reported.
      - open: SET study not written.
+   * - 18
+     - Every transient stepped at 1 ps from start to end, so ``kb_inv_8`` took about 20 s per
+       corner on one core and the full library would not fit CI on 2 cores.
+     - high
+     - The largest step is a tenth of the faster of the input ramp and the expected output
+       transition, and the settle tail follows the load. Supply energy and input charge are
+       integrated on meter capacitors, because ``meas integ`` drifted with the step.
+     - ``make steps`` (every delay, slew and energy entry of ``kb_inv_1`` and ``kb_inv_8`` at
+       tt_zb and ss_fb, four table corners and the middle, within 1 % of 1 ps steps);
+       ``tests/test_characterise.py`` (step rule, a case just past 1 % either way, a missing
+       point or entry fails).
+   * - 19a
+     - Leakage states were named as if every cell inverted, so a non-inverting cell had its two
+       leakage values exchanged.
+     - medium
+     - Each state is named by the input level applied (``!A``, ``A``).
+     - ``tests/test_characterise.py`` (unequal leakages in both orders keep their input level).
+   * - 19b
+     - A falling output of ``kb_inv_1`` reported -0.49 fJ of internal energy, because only the
+       supplies were counted and the input returns charge to VDD through the PMOS gate.
+     - medium
+     - The kit's definition: the mean of the energy from the supplies and the energy to ground,
+       less half the load's C vdd², less leakage (``doc/characterisation.rst``).
+     - ``tests/test_characterise.py`` (energy by hand; records whose windows differ twenty times,
+       both orders, both senses); ``tests/test_compare.py`` (each edge within 1.5 times
+       ``sg13g2_inv_1``'s, a factor of 2 fails); ``make crosscheck`` (each edge against a second
+       deck that takes ground-side and supply-side meters).
+   * - 19c
+     - ``make crosscheck`` read the characteriser's records, so a ``kb_inv_1`` cell_fall scaled
+       by 0.951 in ``lib/central_ss_zb.lib`` passed it and signoff's arcs.
+     - medium
+     - The compared point is read from each committed Liberty file, at every Liberty corner of
+       both configurations, with a 1 % bar.
+     - ``make crosscheck`` on eight files; ``tests/test_crosscheck.py`` (the 0.951 scaling in a
+       copy of the shipped file fails, a case just past 1 % either way, swapped edges and biases,
+       a missing or garbled file or log).
+   * - 27
+     - The pool took ``os.cpu_count()``, which is 8 even under ``taskset -c 0,1``, so a 2-core
+       run started four times as many ngspice processes as cores.
+     - low
+     - The pool takes the process's CPU affinity.
+     - ``tests/test_characterise.py`` (one allowed core gives one worker).

@@ -9,7 +9,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .cells import PARAMETERS, read_parameters
-from .config import ConfigError, base_of, pdk_root, read_config, read_ports, style_of, voltages
+from .config import (ConfigError, base_of, liberty_corners, pdk_root, read_config, read_ports, style_of,
+                     voltages)
 
 # input transition (20 to 80 %), ns, and load per unit of drive, pF
 SLEWS = [0.01, 0.04, 0.12, 0.35, 1.0]
@@ -17,6 +18,11 @@ LOADS = [0.001, 0.004, 0.012, 0.035, 0.1]
 SETTLE_NS = 0.5              # after the input edge, before the window closes
 SETTLE_NS_PER_PF = 40.0      # per pF of load per unit of drive
 START_NS = 0.1
+REFERENCE_STEP_NS = 0.001
+STEP_SHARE = 0.1             # of the faster of input ramp and expected output transition
+OUTPUT_NS = 0.005            # expected output transition: unloaded, share of the input
+OUTPUT_SLEW_SHARE = 0.08     # transition, and per pF per unit of drive; all below the
+OUTPUT_NS_PER_PF = 2.5       # fastest inverter edge at tt
 THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -59,6 +65,10 @@ def grid(params):
     return SLEWS, [load * drive for load in LOADS], drive
 
 
+def all_points(slews, loads):
+    return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+
+
 def edges(slew, load, drive):
     """Input edge times in ns: rise starts, fall starts, end of run."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
@@ -68,7 +78,14 @@ def edges(slew, load, drive):
     return rise, fall, fall + ramp + settle, ramp
 
 
-def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages):
+def largest_step(slew, load, drive):
+    """Largest time step in ns, a share of the faster of the input ramp and the expected output edge."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    expected = OUTPUT_NS + OUTPUT_SLEW_SHARE * slew + OUTPUT_NS_PER_PF * load / drive
+    return STEP_SHARE * min(ramp, expected)
+
+
+def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, points=None, reference=False):
     vdd = corner["vdd"]
     slews, loads, drive = grid(params)
     lines = [
@@ -91,33 +108,45 @@ def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages):
     lines.append(f"Xm {' '.join(f'{port}_m' for port in ports)} {cell}")
     lines.append(f"Cload {output}_m 0 {{cload}}")
 
+    # CHARGE METERS
+    # Supply energy and input charge are integrated by the simulator on capacitors of 1 pF, so
+    # they follow its own integration at every step. meas integ on the currents drifts with the
+    # step size (0.4 fJ on a 150 fJ edge at 1 ps), which a 1 % internal energy cannot afford.
+    # Each tran starts the meters at 0 V: meas keeps only 7 digits, and the leakage that the
+    # operating point drives into the 1 T resistors would put them near 1e4 V.
+    lines += [f"Fe_{port.lower()}_m 0 energy_meter v{port.lower()}_m {-value}"
+              for port, value in voltages.items() if value]
+    lines += ["Ce_m energy_meter 0 1p", "Re_m energy_meter 0 1T",
+              "Fq_m 0 charge_meter vin_m 1", "Cq_m charge_meter 0 1p", "Rq_m charge_meter 0 1T",
+              ".ic v(energy_meter)=0 v(charge_meter)=0"]
+
     # POINTS
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     supply_power = " + ".join(f"{value}*i(v{port.lower()}_m)" for port, value in voltages.items() if value)
     lines += [".control", "set num_threads=1"]
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            rise, fall, end, ramp = edges(slew, load, drive)
-            a, y = f"v({pin}_m)", f"v({output}_m)"
-            lines += [
-                f"alterparam tslew={slew}n", f"alterparam cload={load}p",
-                f"alterparam trise={rise}n", f"alterparam tfall={fall}n",
-                "reset",
-                f"tran {min(slew, 0.01) / 10}n {end}n",
-                f"meas tran in_rise trig {a} val={half} rise=1 targ {y} val={half} cross=1",
-                f"meas tran in_fall trig {a} val={half} fall=1 targ {y} val={half} cross=2",
-                f"meas tran out_fall_tran trig {y} val={high} fall=1 targ {y} val={low} fall=1",
-                f"meas tran out_rise_tran trig {y} val={low} rise=1 targ {y} val={high} rise=1",
-                f"let supply = -({supply_power})",
-                f"meas tran energy_1 integ supply from={rise}n to={fall}n",
-                f"meas tran energy_2 integ supply from={fall}n to={end}n",
-                f"meas tran charge_1 integ i(vin_m) from={rise}n to={fall}n",
-                f"meas tran charge_2 integ i(vin_m) from={fall}n to={end}n",
-                f"meas tran first_out find {y} at={rise}n",
-            ]
-            for name in ("in_rise", "in_fall", "out_fall_tran", "out_rise_tran",
-                         "energy_1", "energy_2", "charge_1", "charge_2", "first_out"):
-                lines.append(f'echo "POINT {i} {j} {name} $&{name}"')
+    for i, j in points or all_points(slews, loads):
+        slew, load = slews[i], loads[j]
+        rise, fall, end, ramp = edges(slew, load, drive)
+        step = REFERENCE_STEP_NS if reference else largest_step(slew, load, drive)
+        a, y = f"v({pin}_m)", f"v({output}_m)"
+        lines += [
+            f"alterparam tslew={slew}n", f"alterparam cload={load}p",
+            f"alterparam trise={rise}n", f"alterparam tfall={fall}n",
+            "reset",
+            f"tran {step:.6g}n {end + step:.6g}n 0 {step:.6g}n",
+            f"meas tran in_rise trig {a} val={half} rise=1 targ {y} val={half} cross=1",
+            f"meas tran in_fall trig {a} val={half} fall=1 targ {y} val={half} cross=2",
+            f"meas tran out_fall_tran trig {y} val={high} fall=1 targ {y} val={low} fall=1",
+            f"meas tran out_rise_tran trig {y} val={low} rise=1 targ {y} val={high} rise=1",
+            f"meas tran first_out find {y} at={rise}n",
+        ]
+        for meter in ("energy", "charge"):
+            lines += [f"meas tran {meter}_at_{k} find v({meter}_meter) at={time}n"
+                      for k, time in enumerate((rise, fall, end))]
+            lines += [f"let {meter}_1 = 1p * ({meter}_at_1 - {meter}_at_0)",
+                      f"let {meter}_2 = 1p * ({meter}_at_2 - {meter}_at_1)"]
+        for name in MEASURES:
+            lines.append(f'echo "POINT {i} {j} {name} $&{name}"')
 
     # LEAKAGE
     # The high state counts the gate leakage that the input draws from its driver too.
@@ -129,13 +158,16 @@ def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages):
 
 
 # RESULTS
+MEASURES = ("in_rise", "in_fall", "out_fall_tran", "out_rise_tran", "energy_1", "energy_2",
+            "charge_1", "charge_2", "first_out")
 
-def parse(text, slews, loads):
-    """Measured values by (i, j, name) and leakage by state; any error or gap fails."""
+
+def parse(text, points):
+    """Measured values by (i, j, name) and leakage by input level; any error or gap fails."""
     for line in text.splitlines():
         if re.search(r"\berror\b|failed|no such vector|singular", line, re.I):
             raise CharError(f"ngspice: {line.strip()}")
-    points, leakage = {}, {}
+    values, leakage = {}, {}
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["POINT"]:
@@ -145,73 +177,113 @@ def parse(text, slews, loads):
                 value = float(fields[4])
             except ValueError:
                 raise CharError(f"garbled value in {line!r}") from None
-            points[(int(fields[1]), int(fields[2]), fields[3])] = value
+            values[(int(fields[1]), int(fields[2]), fields[3])] = value
         elif fields[:1] == ["LEAK"]:
             try:
                 leakage[fields[1]] = float(fields[2])
             except (IndexError, ValueError):
                 raise CharError(f"garbled leakage line {line!r}") from None
-    names = ("in_rise", "in_fall", "out_fall_tran", "out_rise_tran", "energy_1", "energy_2",
-             "charge_1", "charge_2", "first_out")
-    missing = [(i, j, name) for i in range(len(slews)) for j in range(len(loads)) for name in names
-               if (i, j, name) not in points]
+    missing = [(i, j, name) for i, j in points for name in MEASURES if (i, j, name) not in values]
     if missing:
         raise CharError(f"{len(missing)} measurements missing, first {missing[0]}")
     if set(leakage) != {"l0", "l1"}:
         raise CharError("leakage of both input states not printed")
-    if any(not math.isfinite(value) for value in list(points.values()) + list(leakage.values())):
+    if any(not math.isfinite(value) for value in list(values.values()) + list(leakage.values())):
         raise CharError("a measurement is not finite")
-    return points, leakage
+    return values, leakage
 
 
-def tables(points, leakage, slews, loads, drive, vdd, sense):
-    """Liberty tables in ns, pF and pJ from one run's measurements."""
-    shape = [[0.0] * len(loads) for _ in slews]
-    result = {name: [row[:] for row in shape] for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    rise_caps, fall_caps = [], []
-    static = (leakage["l0"] + leakage["l1"]) / 2
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            get = lambda name: points[(i, j, name)]
-            rise, fall, end, _ = edges(slew, load, drive)
-            low_start = get("first_out") < THRESHOLD * vdd
-            # output edge after the input rises, then after it falls
-            if (sense == "negative_unate") != (not low_start):
-                raise CharError(f"point {i},{j}: output starts {'low' if low_start else 'high'}, "
-                                f"against a {sense} arc")
-            first_energy = get("energy_1") - static * (fall - rise) * 1e-9
-            second_energy = get("energy_2") - static * (end - fall) * 1e-9
-            charge = load * 1e-12 * vdd * vdd
-            if sense == "negative_unate":
-                result["cell_fall"][i][j], result["cell_rise"][i][j] = get("in_rise"), get("in_fall")
-                result["fall_power"][i][j] = first_energy
-                result["rise_power"][i][j] = second_energy - charge
-            else:
-                result["cell_rise"][i][j], result["cell_fall"][i][j] = get("in_rise"), get("in_fall")
-                result["rise_power"][i][j] = first_energy - charge
-                result["fall_power"][i][j] = second_energy
-            result["fall_transition"][i][j] = get("out_fall_tran")
-            result["rise_transition"][i][j] = get("out_rise_tran")
-            rise_caps.append(-get("charge_1") / vdd)
-            fall_caps.append(get("charge_2") / vdd)
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        result[name] = [[value * 1e9 for value in row] for row in result[name]]
-        if any(value <= 0 for row in result[name] for value in row):
-            raise CharError(f"{name}: a delay or transition is not positive")
+def point_entries(values, leakage, i, j, slew, load, drive, vdd, sense):
+    """Table entries of one point in ns and pJ, and the input capacitance of each edge in pF.
+
+    Internal energy of an edge is the mean of the energy drawn from the supplies and the energy
+    delivered to ground, less half the load's C vdd^2 and less leakage. By charge conservation that
+    is the supplies' energy plus half of vdd times the charge into the input, less C vdd^2 where the
+    output rises.
+    """
+    get = lambda name: values[(i, j, name)]
+    rise, fall, end, _ = edges(slew, load, drive)
+    low_start = get("first_out") < THRESHOLD * vdd
+    # output edge after the input rises, then after it falls
+    if (sense == "negative_unate") != (not low_start):
+        raise CharError(f"point {i},{j}: output starts {'low' if low_start else 'high'}, against a {sense} arc")
+    first = get("energy_1") - leakage["l1"] * (fall - rise) * 1e-9 - 0.5 * vdd * get("charge_1")
+    second = get("energy_2") - leakage["l0"] * (end - fall) * 1e-9 - 0.5 * vdd * get("charge_2")
+    load_energy = load * 1e-12 * vdd * vdd
+    entries = {"fall_transition": get("out_fall_tran"), "rise_transition": get("out_rise_tran")}
+    if sense == "negative_unate":
+        entries.update(cell_fall=get("in_rise"), cell_rise=get("in_fall"),
+                       fall_power=first, rise_power=second - load_energy)
+    else:
+        entries.update(cell_rise=get("in_rise"), cell_fall=get("in_fall"),
+                       rise_power=first - load_energy, fall_power=second)
+    for name in DELAYS:
+        entries[name] *= 1e9
+        if entries[name] <= 0:
+            raise CharError(f"point {i},{j}: {name} is not positive")
     for name in ("rise_power", "fall_power"):
-        result[name] = [[value * 1e12 for value in row] for row in result[name]]
-    if min(rise_caps) <= 0 or min(fall_caps) <= 0:
+        entries[name] *= 1e12
+    entries["rise_capacitance"] = -get("charge_1") / vdd * 1e12
+    entries["fall_capacitance"] = get("charge_2") / vdd * 1e12
+    if entries["rise_capacitance"] <= 0 or entries["fall_capacitance"] <= 0:
         raise CharError("input charge has the wrong sign: the input source is not what drives the pin")
-    return result, sorted(rise_caps)[len(rise_caps) // 2] * 1e12, sorted(fall_caps)[len(fall_caps) // 2] * 1e12
+    return entries
+
+
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TABLES = DELAYS + ("rise_power", "fall_power")
+
+
+def tables(values, leakage, slews, loads, drive, vdd, sense):
+    """Liberty tables in ns, pF and pJ, and the median input capacitance of each edge."""
+    result = {name: [[0.0] * len(loads) for _ in slews] for name in TABLES}
+    rise_caps, fall_caps = [], []
+    for i, j in all_points(slews, loads):
+        entries = point_entries(values, leakage, i, j, slews[i], loads[j], drive, vdd, sense)
+        for name in TABLES:
+            result[name][i][j] = entries[name]
+        rise_caps.append(entries["rise_capacitance"])
+        fall_caps.append(entries["fall_capacitance"])
+    return result, sorted(rise_caps)[len(rise_caps) // 2], sorted(fall_caps)[len(fall_caps) // 2]
+
+
+def leakage_states(pin, leakage):
+    """Leakage in pW, each state named by the input level that was applied."""
+    return [{"when": f"!{pin}", "value": leakage["l0"] * 1e12}, {"when": pin, "value": leakage["l1"] * 1e12}]
 
 
 # RUN
 
+def cores():
+    """Cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
+def simulate(cell, corner, rails, netlist, folder, kit_root, schematic, points=None, reference=False):
+    """Run the cell's deck in its own folder; measured values, leakage and the cell's logic."""
+    pin, output, function, sense, params = logic_of(cell)
+    ports = [port for port, _ in read_ports(schematic, cell)]
+    slews, loads, drive = grid(params)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
+    (folder / "deck.sp").write_text(deck(cell, corner, Path(netlist).resolve(), pin, output, ports, params,
+                                         kit_root, rails, points, reference))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise CharError(f"{cell} {corner['name']}: ngspice exit {done.returncode}, see {folder}/ngspice.log")
+    try:
+        values, leakage = parse(log, points or all_points(slews, loads))
+    except CharError as error:
+        raise CharError(f"{cell} {corner['name']}: {error} (see {folder}/ngspice.log)") from None
+    return values, leakage
+
+
 def run_job(job):
     config, cell, corner, rails, netlist, out, kit_root = job
     folder = Path(out) / corner["name"] / cell
-    folder.mkdir(parents=True, exist_ok=True)
     logic = logic_of(cell)
     record = {"cell": cell, "config": config["name"], "corner": corner["name"], "style": style_of(cell),
               "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"], "fbb": corner["fbb"],
@@ -219,25 +291,12 @@ def run_job(job):
               "pins": {}, "arcs": [], "leakage": []}
     if logic is not None:
         pin, output, function, sense, params = logic
-        ports = [port for port, _ in read_ports(config["schematic"], cell)]
         slews, loads, drive = grid(params)
-        (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
-        (folder / "deck.sp").write_text(deck(cell, corner, Path(netlist).resolve(), pin, output, ports, params,
-                                             kit_root, rails))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        if done.returncode != 0:
-            raise CharError(f"{cell} {corner['name']}: ngspice exit {done.returncode}, see {folder}/ngspice.log")
+        values, leakage = simulate(cell, corner, rails, netlist, folder, kit_root, config["schematic"])
         try:
-            points, leakage = parse(log, slews, loads)
-            result, rise_cap, fall_cap = tables(points, leakage, slews, loads, drive, corner["vdd"], sense)
+            result, rise_cap, fall_cap = tables(values, leakage, slews, loads, drive, corner["vdd"], sense)
         except CharError as error:
             raise CharError(f"{cell} {corner['name']}: {error} (see {folder}/ngspice.log)") from None
-        high = leakage["l0"] if sense == "negative_unate" else leakage["l1"]
-        low = leakage["l1"] if sense == "negative_unate" else leakage["l0"]
         record["pins"] = {
             pin: {"direction": "input", "capacitance": (rise_cap + fall_cap) / 2,
                   "rise_capacitance": rise_cap, "fall_capacitance": fall_cap},
@@ -245,10 +304,9 @@ def run_job(job):
         }
         record["arcs"] = [dict(pin=output, related_pin=pin, timing_sense=sense, timing_type="combinational",
                                index_1=slews, index_2=loads, **result)]
-        record["leakage"] = [{"when": f"!{pin}&{output}" if sense == "negative_unate" else f"!{pin}&!{output}",
-                              "value": high * 1e12},
-                             {"when": f"{pin}&!{output}" if sense == "negative_unate" else f"{pin}&{output}",
-                              "value": low * 1e12}]
+        record["leakage"] = leakage_states(pin, leakage)
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
     target = Path(out) / corner["name"] / f"{cell}.json"
     target.write_text(json.dumps(record, indent=1) + "\n")
     return cell, corner["name"]
@@ -260,13 +318,16 @@ def main(argv=None):
     parser.add_argument("config")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=cores())
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     try:
         root = pdk_root()
         config = read_config(args.config)
-        corners = config["corners"]
+        corners = liberty_corners(config)
+        for name in config["corners"]:
+            if name not in corners:
+                print(f"characterise: corner {name} skipped, it has no lib in {args.config}")
         chosen = args.cells or config["cells"]
         unknown = sorted(set(chosen) - set(config["cells"]))
         if unknown:
@@ -277,9 +338,10 @@ def main(argv=None):
             netlist = Path(args.extracted) / f"{cell}.spice"
             if logic_of(cell) is not None and not netlist.is_file():
                 raise CharError(f"{netlist} not found: run signoff extract {args.config} first")
-            for corner_name, corner in corners.items():
+            for corner_name in corners:
                 rails = voltages(config, corner_name, style_of(cell))
-                jobs.append((config, cell, dict(corner, name=corner_name), rails, netlist, out, root))
+                corner = dict(config["corners"][corner_name], name=corner_name)
+                jobs.append((config, cell, corner, rails, netlist, out, root))
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             done = list(pool.map(run_job, jobs))
     except (CharError, ConfigError, ValueError) as error:

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .libparse import LibertyParseError, parse, table
+from .libparse import LibertyParseError, indexed_table, parse
 
 WRITER = "python3 -m kobiasgen.compare"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
@@ -12,6 +12,7 @@ KIT_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 SLEW_NS = 0.1
 LOAD_PF = 0.01               # per unit of drive
 PAIRS = [("kb_inv_1", "sg13g2_inv_1", 1), ("kb_inv_8", "sg13g2_inv_8", 8)]
+KIT_ENERGY_FACTOR = 1.5      # ours against the kit's, each edge; a factor of 2 must fail
 
 
 class CompareError(Exception):
@@ -33,8 +34,11 @@ def interpolate(index_1, index_2, rows, x, y):
             + u * (1 - v) * rows[i1][j0] + u * v * rows[i1][j1])
 
 
-def figures(path, cell, slew, load):
-    """Delays and slews (ps), input capacitance (fF), leakage (pW) and energy (fJ) of a one-input cell."""
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def cell_tables(path, cell):
+    """The cell group, its input pin and {kind: (index_1, index_2, rows)} of a one-input, one-output cell."""
     try:
         library = parse(Path(path).read_text(), path)
     except FileNotFoundError:
@@ -50,23 +54,39 @@ def figures(path, cell, slew, load):
     outputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "output"]
     if len(inputs) != 1 or len(outputs) != 1:
         raise CompareError(f"{path}: {cell} is not a one-input, one-output cell")
-    timing = outputs[0].child("timing", cell)
-    power = outputs[0].child("internal_power", cell)
-    result = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
-        owner = power if kind.endswith("power") else timing
-        rows = table(owner, kind, cell)
-        sub = owner.child(kind, cell)
-        index_1 = [float(value) for value in sub.attributes["index_1"][0].split(",")]
-        index_2 = [float(value) for value in sub.attributes["index_2"][0].split(",")]
-        result[kind] = interpolate(index_1, index_2, rows, slew, load)
+    try:
+        timing = outputs[0].child("timing", cell)
+        power = outputs[0].child("internal_power", cell)
+        tables = {kind: indexed_table(power if kind.endswith("power") else timing, kind, f"{path} {cell}")
+                  for kind in KINDS}
+    except LibertyParseError as error:
+        raise CompareError(str(error)) from None
+    return group, inputs[0], tables
+
+
+def figures(path, cell, slew, load):
+    """Delays and slews (ps), input capacitance (fF), leakage (pW) and energy (fJ) of a one-input cell."""
+    group, pin, tables = cell_tables(path, cell)
+    result = {kind: interpolate(*tables[kind], slew, load) for kind in KINDS}
     return {
         "delay_rise_ps": result["cell_rise"] * 1e3, "delay_fall_ps": result["cell_fall"] * 1e3,
         "slew_rise_ps": result["rise_transition"] * 1e3, "slew_fall_ps": result["fall_transition"] * 1e3,
-        "input_ff": float(inputs[0].attributes["capacitance"]) * 1e3,
+        "input_ff": float(pin.attributes["capacitance"]) * 1e3,
         "leakage_pw": float(group.attributes["cell_leakage_power"]),
+        "energy_rise_fj": result["rise_power"] * 1e3, "energy_fall_fj": result["fall_power"] * 1e3,
         "energy_fj": (result["rise_power"] + result["fall_power"]) * 1e3,
     }
+
+
+def energy_problems(ours, kit, factor=KIT_ENERGY_FACTOR):
+    """Edges whose internal energy lies more than factor from the kit's, either way."""
+    problems = []
+    for edge in ("energy_rise_fj", "energy_fall_fj"):
+        if ours[edge] <= 0 or kit[edge] <= 0:
+            problems.append(f"{edge}: {ours[edge]:.4g} against the kit's {kit[edge]:.4g}, not both positive")
+        elif not 1 / factor < ours[edge] / kit[edge] < factor:
+            problems.append(f"{edge}: {ours[edge]:.4g} against the kit's {kit[edge]:.4g}")
+    return problems
 
 
 def rows_for(lib_folder, pdk_root):
@@ -90,8 +110,9 @@ def rows_for(lib_folder, pdk_root):
 
 def rst(lines, speedups):
     columns = ["cell", "corner", "delay rise (ps)", "delay fall (ps)", "slew rise (ps)", "slew fall (ps)",
-               "input (fF)", "leakage (pW)", "energy (fJ)"]
-    keys = ["delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps", "input_ff", "leakage_pw", "energy_fj"]
+               "input (fF)", "leakage (pW)", "energy rise (fJ)", "energy fall (fJ)"]
+    keys = ["delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps", "input_ff", "leakage_pw",
+            "energy_rise_fj", "energy_fall_fj"]
     out = [f".. written by {WRITER} from lib/ and the kit's sg13g2_stdcell Liberty", "",
            ".. list-table:: Figures at an input slew of 100 ps and a load of 10 fF per unit of drive",
            "   :header-rows: 1", ""]

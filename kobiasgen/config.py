@@ -1,4 +1,5 @@
 import ast
+import copy
 import operator
 import os
 import re
@@ -26,8 +27,53 @@ def base_of(cell):
 
 
 # CONFIGURATION
+def _join(base, extra, where):
+    """Add one included file to what was read so far; arrays of tables are joined by name."""
+    for key, value in extra.items():
+        place = f"{where}.{key}" if where else key
+        if key not in base:
+            base[key] = copy.deepcopy(value)
+        elif isinstance(base[key], dict) and isinstance(value, dict):
+            _join(base[key], value, place)
+        elif _tables(base[key]) and _tables(value):
+            named = {item["name"]: item for item in base[key] if "name" in item}
+            for item in value:
+                if item.get("name") in named:
+                    _join(named[item["name"]], item, f"{place}[{item['name']}]")
+                else:
+                    base[key].append(copy.deepcopy(item))
+        elif base[key] != value:
+            raise ConfigError(f"{place} is set twice, to {base[key]!r} and {value!r}")
+
+
+def _tables(value):
+    return isinstance(value, list) and bool(value) and all(isinstance(item, dict) for item in value)
+
+
+def read_merged(path, chain=()):
+    """A configuration with its included files joined in, as signoff reads it.
+
+    Included paths are relative to the project's root, which is the working folder.
+    """
+    path = Path(path)
+    if path.resolve() in chain:
+        raise ConfigError(f"{path}: included in a loop")
+    data = read_toml(path, ConfigError, "configuration")
+    included = data.pop("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(item, str) for item in included):
+        raise ConfigError(f"{path}: include must be a path or a list of paths")
+    for name in included:
+        try:
+            _join(data, read_merged(name, chain + (path.resolve(),)), "")
+        except ConfigError as error:
+            raise ConfigError(f"{path} includes {name}: {error}") from None
+    return data
+
+
 def read_config(path):
-    config = read_toml(path, ConfigError, "configuration")
+    config = read_merged(path)
     library = config.get("library", {})
     if not library.get("cells"):
         raise ConfigError(f"{path}: [library].cells is empty")
@@ -41,12 +87,19 @@ def read_config(path):
                                "and vdd and temp as numbers") from None
         if "fbb" not in corners[corner["name"]]:
             raise ConfigError(f"{path}: corner {corner['name']} has no params.fbb")
+        if "lib" in corner:
+            corners[corner["name"]]["lib"] = list(corner["lib"])
     if not corners:
         raise ConfigError(f"{path}: no [[corner]]")
     return {"name": Path(path).stem, "cells": list(library["cells"]),
             "schematic": library.get("schematic", "cdl/{cell}.cdl"),
             "bias": {"VDD": "vdd", "VSS": "0", **library.get("bias", {})}, "corners": corners,
             "tap": library.get("tap"), "endcap": library.get("endcap")}
+
+
+def liberty_corners(config):
+    """Names of the corners that carry a Liberty file; the others get logic and benches only."""
+    return [name for name, corner in config["corners"].items() if corner.get("lib")]
 
 
 def evaluate(text, names):

@@ -1,140 +1,229 @@
 import argparse
-import json
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .characterise import MODELS, OSDI, CharError
-from .config import ConfigError, pdk_root, read_config
+from .characterise import MODELS, OSDI, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores
+from .compare import CompareError, cell_tables
+from .config import (ConfigError, base_of, liberty_corners, pdk_root, read_config, read_ports, style_of,
+                     voltages)
 
-TOLERANCE = 0.03             # a swapped edge differs by more than this at the point used
+TOLERANCE = 0.01             # the two runs agree to 0.02 %; the edges of kb_inv_1 differ by 4 % or more
 POINT = (1, 1)               # slew and load index of the compared table entry
+EDGES = ("cell_fall", "cell_rise", "fall_power", "rise_power")
+STEP_NS = 0.001
+
+
+class CrossCheckError(Exception):
+    pass
+
+
+# LIBERTY TEXT
+
+def liberty_point(path, cell):
+    """Delays (ns) and internal energies (pJ) at POINT, with the input slew (ns) and load (pF) there."""
+    try:
+        _, _, tables = cell_tables(path, cell)
+    except CompareError as error:
+        raise CrossCheckError(str(error)) from None
+    i, j = POINT
+    values = {}
+    for kind in EDGES:
+        index_1, index_2, rows = tables[kind]
+        if len(index_1) <= i or len(index_2) <= j:
+            raise CrossCheckError(f"{path}: {cell} {kind} has no point {POINT}")
+        if (index_1[i], index_2[j]) != (tables["cell_fall"][0][i], tables["cell_fall"][1][j]):
+            raise CrossCheckError(f"{path}: {cell} {kind} is indexed unlike cell_fall")
+        values[kind] = rows[i][j]
+    return values, tables["cell_fall"][0][i], tables["cell_fall"][1][j]
 
 
 # SECOND SIMULATION
-# A deck of its own: pulse stimulus, both biases in one run by alterparam, delays by meas.
-# It shares nothing with the characteriser's deck but the model files and the netlist.
+# A deck of its own: pulse stimulus, fixed 1 ps steps, delays by meas, and internal energy as the
+# mean of the energy drawn from the supplies and the energy delivered to ground, less half the
+# load's C vdd^2. The characteriser takes the supplies and the input charge instead, so the two
+# agree only where both follow the definition. Both meters start at 0 V (meas keeps 7 digits).
+# The extracted cell ties its substrate to node 0 inside the subcircuit, so the bench stands on a
+# node of its own and Vsubstrate carries the substrate's share of the ground current. The bench
+# node sits at 0 V, so voltages are read against node 0.
 
-def reference_deck(cell, corner, netlist, slew, load, kit_root):
+def reference_deck(cell, corner, ports, rails, netlist, slew, load, kit_root):
     vdd = corner["vdd"]
-    ramp = slew / 0.6
-    return "\n".join([
-        f"forward-bias cross-check of {cell}",
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    half = THRESHOLD * vdd
+    period = 8.0
+    nodes = {port: port.lower() for port, _ in ports}
+    signal_in = next(port for port, direction in ports if direction == "I")
+    signal_out = next(port for port, direction in ports if direction == "O")
+    a, y = nodes[signal_in], nodes[signal_out]
+    lines = [
+        f"second simulation of {cell} at {corner['name']}",
         f".lib {kit_root}/{MODELS} mos_{corner['process']}",
         f".include {netlist}",
         f".temp {corner['temp']}",
         ".options reltol=1e-4",
-        ".param fbb=0",
-        f"Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"Vnw vnw 0 {{{vdd}-fbb}}",
-        "Vpw vpw 0 {fbb}",
-        f"Vin a 0 pulse(0 {vdd} 0.2n {ramp}n {ramp}n 3n 8n)",
-        f"Xdut a y vdd vss vnw vpw {cell}",
-        f"Cl y 0 {load}p",
+        "Vsubstrate 0 bench 0",
+    ]
+    lines += [f"V{port.lower()} {nodes[port]} bench {value}" for port, value in rails.items()]
+    lines += [f"Vin {a} bench pulse(0 {vdd} 0.2n {ramp}n {ramp}n {period / 2 - ramp}n {period}n)",
+              f"Xdut {' '.join(nodes[port] for port, _ in ports)} {cell}",
+              f"Cl {y} bench {load}p"]
+    for port, value in rails.items():
+        lines += [f"Fsupply_{port.lower()} bench supply_meter v{port.lower()} {-value}",
+                  f"Fground_{port.lower()} bench ground_meter v{port.lower()} {vdd - value}"]
+    lines += [f"Fground_substrate bench ground_meter vsubstrate {vdd}",
+              "Csupply supply_meter bench 1p", "Rsupply supply_meter bench 1T",
+              "Cground ground_meter bench 1p", "Rground ground_meter bench 1T",
+              ".ic v(supply_meter)=0 v(ground_meter)=0"]
+    power = " + ".join(f"{value}*i(v{port.lower()})" for port, value in rails.items() if value)
+    first, second, end = 0.2, 0.2 + period / 2, 0.2 + period
+    lines += [
         ".control",
         "set num_threads=1",
-        "foreach bias 0 0.3",
-        "  alterparam fbb=$bias",
-        "  reset",
-        "  tran 1p 7n",
-        f"  meas tran fall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1",
-        f"  meas tran rise trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1",
-        '  echo "DELAY $bias $&fall $&rise"',
-        "end",
+        f"tran {STEP_NS}n {end}n 0 {STEP_NS}n",
+        f"meas tran out_fall trig v({a}) val={half} rise=1 targ v({y}) val={half} fall=1",
+        f"meas tran out_rise trig v({a}) val={half} fall=1 targ v({y}) val={half} rise=1",
+        f"let quiet = -({power})",
+        # Leakage is averaged over a quiet stretch: trapezoidal steps leave capacitor currents
+        # alternating by some nA from point to point, so a single sample can be far off.
+        f"meas tran quiet_high avg quiet from={second - 1}n to={second}n",
+        f"meas tran quiet_low avg quiet from={end - 1}n to={end}n",
+        "let mean_meter = (v(supply_meter) + v(ground_meter)) / 2",
+    ]
+    lines += [f"meas tran mean_{k} find mean_meter at={time}n" for k, time in enumerate((first, second, end))]
+    lines += [
+        f"let energy_fall = 1p * (mean_1 - mean_0) - quiet_high * {period / 2}n - {load / 2}p * {vdd * vdd}",
+        f"let energy_rise = 1p * (mean_2 - mean_1) - quiet_low * {period / 2}n - {load / 2}p * {vdd * vdd}",
+        'echo "SECOND $&out_fall $&out_rise $&energy_fall $&energy_rise"',
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
-def run_reference(cell, corner, netlist, slew, load, folder, kit_root):
+def parse_second(log, where):
+    """cell_fall, cell_rise (ns), fall_power, rise_power (pJ) from the second run's log."""
+    for line in log.splitlines():
+        if re.search(r"\berror\b|failed|no such vector|singular", line, re.I):
+            raise CrossCheckError(f"{where}: ngspice: {line.strip()}")
+    found = re.findall(r"^SECOND (.*)$", log, re.M)
+    if len(found) != 1:
+        raise CrossCheckError(f"{where}: the second run printed {len(found)} result lines, not one")
+    fields = found[0].split()
+    try:
+        numbers = [float(field) for field in fields]
+    except ValueError:
+        raise CrossCheckError(f"{where}: garbled result line {found[0]!r}") from None
+    if len(numbers) != 4:
+        raise CrossCheckError(f"{where}: result line {found[0]!r} has {len(numbers)} values, not 4")
+    fall, rise, fall_energy, rise_energy = numbers
+    return {"cell_fall": fall * 1e9, "cell_rise": rise * 1e9,
+            "fall_power": fall_energy * 1e12, "rise_power": rise_energy * 1e12}
+
+
+def run_second(job):
+    cell, corner, ports, rails, netlist, slew, load, folder, kit_root = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
-    (folder / "deck.sp").write_text(reference_deck(cell, corner, Path(netlist).resolve(), slew, load, kit_root))
+    (folder / "deck.sp").write_text(reference_deck(cell, corner, ports, rails, Path(netlist).resolve(), slew, load,
+                                                   kit_root))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    delays = {}
-    for match in re.finditer(r"^DELAY (\S+) (\S+) (\S+)$", log, re.M):
-        try:
-            delays[float(match.group(1))] = (float(match.group(2)) * 1e9, float(match.group(3)) * 1e9)
-        except ValueError:
-            raise CharError(f"{folder}/ngspice.log: garbled line {match.group(0)!r}") from None
-    if done.returncode != 0 or set(delays) != {0.0, 0.3}:
-        raise CharError(f"{folder}/ngspice.log: the reference run did not print both biases")
-    return delays[0.0], delays[0.3]
+    if done.returncode != 0:
+        raise CrossCheckError(f"{folder}/ngspice.log: ngspice exit {done.returncode}")
+    return parse_second(log, f"{folder}/ngspice.log")
 
 
 # COMPARISON
 
-def table_point(record, name):
-    arc = record["arcs"][0]
-    i, j = POINT
-    return arc[name][i][j], arc["index_1"][i], arc["index_2"][j]
-
-
-def compare(zero, forward, reference_zero, reference_forward):
-    """Problems found: each delay and the speed-up of each edge against the second run."""
+def differences(table, second, tolerance=TOLERANCE):
+    """Entries of the Liberty point that lie more than tolerance from the second run."""
     problems = []
-    for edge, index in (("cell_fall", 0), ("cell_rise", 1)):
-        pairs = [("zero bias", zero[edge], reference_zero[index]),
-                 ("forward bias", forward[edge], reference_forward[index]),
-                 ("speed-up", zero[edge] / forward[edge], reference_zero[index] / reference_forward[index])]
-        for what, table, reference in pairs:
-            if abs(table - reference) > TOLERANCE * abs(reference):
-                problems.append(f"{edge} {what}: table {table:.5g}, second run {reference:.5g}")
+    for kind in EDGES:
+        if abs(table[kind] - second[kind]) > tolerance * abs(second[kind]):
+            problems.append(f"{kind}: Liberty {table[kind]:.5g}, second run {second[kind]:.5g}")
     return problems
+
+
+def speedup_differences(zero, forward, second_zero, second_forward, tolerance=TOLERANCE):
+    """Forward-bias speed-up of each delay edge, Liberty against the second run."""
+    problems = []
+    for kind in ("cell_fall", "cell_rise"):
+        ours, theirs = zero[kind] / forward[kind], second_zero[kind] / second_forward[kind]
+        if abs(ours - theirs) > tolerance * theirs:
+            problems.append(f"{kind} speed-up: Liberty {ours:.4f}, second run {theirs:.4f}")
+    return problems
+
+
+def check(config_paths, base, extracted, out, kit_root, jobs):
+    cases, problems = [], []
+    for config_path in config_paths:
+        config = read_config(config_path)
+        cells = [cell for cell in config["cells"] if base_of(cell) == base]
+        if len(cells) != 1:
+            raise CrossCheckError(f"{config_path} holds no cell {base}")
+        cell = cells[0]
+        ports = read_ports(config["schematic"], cell)
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CrossCheckError(f"{netlist} not found: run signoff extract {config_path} first")
+        corners = liberty_corners(config)
+        if not corners:
+            raise CrossCheckError(f"{config_path} has no corner with a Liberty file")
+        for name in corners:
+            libs = config["corners"][name]["lib"]
+            if len(libs) != 1:
+                raise CrossCheckError(f"{config_path} corner {name}: one Liberty file expected, found {libs}")
+            table, slew, load = liberty_point(libs[0], cell)
+            corner = dict(config["corners"][name], name=name)
+            rails = voltages(config, name, style_of(cell))
+            folder = Path(out) / config["name"] / name
+            cases.append((config["name"], name, libs[0], cell, table,
+                          (cell, corner, ports, rails, netlist, slew, load, folder, kit_root)))
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        seconds = list(pool.map(run_second, [case[-1] for case in cases]))
+
+    results = {}
+    for (config_name, name, lib, cell, table, job), second in zip(cases, seconds):
+        results[(config_name, name)] = (table, second)
+        found = differences(table, second)
+        problems += [f"{lib} {cell}: {problem}" for problem in found]
+        print(f"crosscheck: {lib} {cell} at {job[5]} ns, {job[6]} pF: "
+              + ", ".join(f"{kind} {table[kind]:.5g}/{second[kind]:.5g}" for kind in EDGES)
+              + f" (Liberty/second run){'' if found else ', agree'}")
+    for config_name, name in list(results):
+        if not name.endswith("_zb") or (config_name, name[:-3] + "_fb") not in results:
+            continue
+        zero, second_zero = results[(config_name, name)]
+        forward, second_forward = results[(config_name, name[:-3] + "_fb")]
+        found = speedup_differences(zero, forward, second_zero, second_forward)
+        problems += [f"{config_name} {name[:-3]}: {problem}" for problem in found]
+    return len(cases), problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.crosscheck",
-                                     description="forward-bias speed-up of a cell against a second simulation")
-    parser.add_argument("config")
-    parser.add_argument("cell")
-    parser.add_argument("--char")
+                                     description="one point of each Liberty file against a second simulation")
+    parser.add_argument("configs", nargs="+", help="signoff configurations, whose corners name the Liberty files")
+    parser.add_argument("--cell", default="kb_inv_1", help="parameter set, taken in the style of each configuration")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build/crosscheck")
+    parser.add_argument("--jobs", type=int, default=cores())
     args = parser.parse_args(argv)
     try:
-        root = pdk_root()
-        config = read_config(args.config)
-        name, corners = config["name"], config["corners"]
-        char = Path(args.char or f"build/char/{name}")
-        problems = []
-        for process in ("tt", "ss"):
-            zero_name, forward_name = f"{process}_zb", f"{process}_fb"
-            if zero_name not in corners or forward_name not in corners:
-                raise CharError(f"{args.config} has no {zero_name} and {forward_name} corners")
-            records = {}
-            for corner_name in (zero_name, forward_name):
-                path = char / corner_name / f"{args.cell}.json"
-                try:
-                    records[corner_name] = json.loads(path.read_text())
-                except (FileNotFoundError, json.JSONDecodeError) as error:
-                    raise CharError(f"{path}: {error}") from None
-            delays = {}
-            for corner_name, record in records.items():
-                delays[corner_name] = {edge: table_point(record, edge)[0] for edge in ("cell_fall", "cell_rise")}
-            _, slew, load = table_point(records[zero_name], "cell_fall")
-            corner = dict(corners[zero_name], name=zero_name)
-            reference = run_reference(args.cell, corner, Path(args.extracted) / f"{args.cell}.spice", slew, load,
-                                      Path(args.out) / name / process, root)
-            found = compare(delays[zero_name], delays[forward_name], *reference)
-            problems += [f"{process}: {problem}" for problem in found]
-            speedup = delays[zero_name]["cell_fall"] / delays[forward_name]["cell_fall"]
-            print(f"crosscheck: {args.cell} {process} at {slew} ns, {load} pF: cell_fall {delays[zero_name]['cell_fall']:.5f}"
-                  f" ns at zero bias, speed-up {speedup:.4f}; second run {reference[0][0]:.5f} ns, "
-                  f"{reference[0][0] / reference[1][0]:.4f}")
-    except (CharError, ConfigError) as error:
+        count, problems = check(args.configs, args.cell, args.extracted, args.out, pdk_root(), args.jobs)
+    except (CrossCheckError, CharError, ConfigError) as error:
         print(f"crosscheck: ERROR {error}")
         return 2
     for problem in problems:
         print(f"crosscheck: {problem}")
-    print(f"crosscheck: {len(problems)} differences over {TOLERANCE:.0%}")
+    print(f"crosscheck: {count} Liberty files, {len(problems)} differences over {TOLERANCE:.0%}")
     return 1 if problems else 0
 
 

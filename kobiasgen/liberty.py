@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from .characterise import SLEW_HIGH, SLEW_LOW, THRESHOLD
-from .config import ConfigError, read_config, read_ports, style_of, supplies_of, voltages, write_files
+from .config import (ConfigError, liberty_corners, read_config, read_ports, style_of, supplies_of, voltages,
+                     write_files)
 
 WRITER = "python3 -m kobiasgen.liberty"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -291,15 +292,18 @@ def library_text(config, corner, char, cells):
 # COMMAND
 def write(config_path, char, out, only=None):
     config = read_config(config_path)
-    corners = list(config["corners"])
+    corners = liberty_corners(config)
     unknown = [corner for corner in only or [] if corner not in corners]
     if unknown:
-        raise LibertyError(f"corner {', '.join(unknown)} is not in {config_path} ({', '.join(corners)})")
+        raise LibertyError(f"corner {', '.join(unknown)} has no lib in {config_path} ({', '.join(corners)} have)")
+    for corner in config["corners"]:
+        if corner not in corners:
+            print(f"liberty: corner {corner} skipped, it has no lib in {config_path}")
     if not Path(char).is_dir():
         raise LibertyError(f"{char} not found")
     strays = sorted(path.name for path in Path(char).iterdir() if path.is_dir() and path.name not in corners)
     if strays:
-        raise LibertyError(f"{char} holds corner {', '.join(strays)}, which {config_path} does not list")
+        raise LibertyError(f"{char} holds corner {', '.join(strays)}, which has no lib in {config_path}")
 
     # Every corner is read before any file is written, so a failure leaves no partial library set.
     texts = {}

@@ -111,15 +111,20 @@ def _list(text, where):
     return [_real(item.strip(), where) for item in text.split(",")]
 
 
-def table(timing, kind, where):
-    group = timing.child(kind, where)
+def indexed_table(owner, kind, where):
+    """index_1, index_2 and the rows of values of one table group."""
+    group = owner.child(kind, where)
     where = f"{where} {kind}"
     index_1 = group.attribute("index_1", where)
     index_2 = group.attribute("index_2", where)
     if len(index_1) != 1 or len(index_2) != 1:
         raise LibertyParseError(f"{where}: index_1 and index_2 must each be one quoted list")
     rows = [_list(row, where) for row in group.attribute("values", where)]
-    columns = _list(index_2[0], f"{where} index_2")
-    if len(rows) != len(_list(index_1[0], f"{where} index_1")) or any(len(row) != len(columns) for row in rows):
+    index_1, index_2 = _list(index_1[0], f"{where} index_1"), _list(index_2[0], f"{where} index_2")
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
         raise LibertyParseError(f"{where}: values do not fill index_1 by index_2")
-    return rows
+    return index_1, index_2, rows
+
+
+def table(timing, kind, where):
+    return indexed_table(timing, kind, where)[2]

@@ -3,9 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from .config import write_files
+from .config import ConfigError, read_merged, write_files
 from .libparse import LibertyParseError, parse, table
-from .rules import read_toml
 
 WRITER = "python3 -m kobiasgen.verilog"
 OPERAND = re.compile(r"^([A-Za-z_]\w*|[01])$")
@@ -161,7 +160,10 @@ def module(cell, pins, library, source):
 
 # COMMAND
 def write(config_path, liberty, out):
-    config = read_toml(config_path, VerilogError, "configuration")
+    try:
+        config = read_merged(config_path)
+    except ConfigError as error:
+        raise VerilogError(str(error)) from None
     names = config.get("library", {}).get("cells", [])
     if not names:
         raise VerilogError(f"{config_path}: [library].cells is empty")

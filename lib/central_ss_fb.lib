@@ -40,11 +40,11 @@ library (kobias_central_ss_fb) {
     area : 6.6528;
     cell_leakage_power : 1688.32;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 1161.74;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 2214.89;
     }
     pg_pin (VDD) {
@@ -70,9 +70,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00356744;
-      rise_capacitance : 0.00356694;
-      fall_capacitance : 0.00356794;
+      capacitance : 0.0035679;
+      rise_capacitance : 0.0035679;
+      fall_capacitance : 0.0035679;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0211396, 0.0323894, 0.0611416, 0.142642, 0.372334", \
-            "0.0331869, 0.0442821, 0.0732662, 0.155126, 0.38503", \
-            "0.0528483, 0.0727875, 0.106936, 0.188822, 0.418968", \
-            "0.0792402, 0.115197, 0.178824, 0.287081, 0.517177", \
-            "0.110681, 0.170432, 0.280951, 0.478538, 0.795379" \
+            "0.0211394, 0.0323744, 0.0611233, 0.142622, 0.372313", \
+            "0.0331863, 0.0442831, 0.0732366, 0.155017, 0.384905", \
+            "0.0528467, 0.0727814, 0.106932, 0.188764, 0.418644", \
+            "0.0792374, 0.115188, 0.178806, 0.287048, 0.517063", \
+            "0.110639, 0.170405, 0.280903, 0.478462, 0.79532" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0162997, 0.0315339, 0.0721711, 0.189016, 0.519236", \
-            "0.0193184, 0.0320675, 0.072171, 0.189016, 0.519237", \
-            "0.0380547, 0.0503578, 0.0791972, 0.189016, 0.519236", \
-            "0.0730188, 0.0959413, 0.135192, 0.216798, 0.519237", \
-            "0.13972, 0.180344, 0.252527, 0.375367, 0.606405" \
+            "0.0162935, 0.0315418, 0.0721728, 0.189018, 0.519237", \
+            "0.019321, 0.0321013, 0.0722055, 0.189038, 0.519254", \
+            "0.0380739, 0.0504009, 0.0792966, 0.189121, 0.519353", \
+            "0.0730762, 0.0960215, 0.135325, 0.217021, 0.519415", \
+            "0.1399, 0.180527, 0.252701, 0.375692, 0.607061" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0194361, 0.0289479, 0.0533095, 0.122484, 0.317529", \
-            "0.0317511, 0.0414432, 0.0660635, 0.135527, 0.330724", \
-            "0.0524996, 0.0704907, 0.101216, 0.170644, 0.365992", \
-            "0.0840309, 0.116903, 0.174605, 0.272356, 0.468071", \
-            "0.130913, 0.186913, 0.288971, 0.468777, 0.755157" \
+            "0.0194371, 0.0289355, 0.0532907, 0.122463, 0.317507", \
+            "0.0317509, 0.0414383, 0.0660308, 0.135408, 0.330594", \
+            "0.0524924, 0.0704808, 0.101207, 0.17058, 0.36563", \
+            "0.0840151, 0.116881, 0.174569, 0.272275, 0.467893", \
+            "0.130868, 0.186887, 0.288941, 0.468742, 0.755025" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0128554, 0.0249036, 0.0570518, 0.14949, 0.410734", \
-            "0.0159705, 0.0256348, 0.0570506, 0.14949, 0.410734", \
-            "0.0334832, 0.0434943, 0.0649585, 0.14949, 0.410734", \
-            "0.0677543, 0.0871073, 0.119356, 0.180385, 0.41121", \
-            "0.135176, 0.171369, 0.232916, 0.334118, 0.50751" \
+            "0.0128486, 0.0249057, 0.0570516, 0.149493, 0.410735", \
+            "0.0159758, 0.0256645, 0.0570845, 0.149511, 0.410757", \
+            "0.0335051, 0.0435447, 0.0650354, 0.149636, 0.410831", \
+            "0.0678143, 0.0871634, 0.119499, 0.180728, 0.412041", \
+            "0.135365, 0.171558, 0.233124, 0.334432, 0.508196" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00373079, 0.00384133, 0.00392272, 0.00396446, 0.00397937", \
-            "0.00356056, 0.00365566, 0.00378963, 0.00390028, 0.00395329", \
-            "0.00362351, 0.00362721, 0.00368291, 0.00380125, 0.00390306", \
-            "0.00419728, 0.00406795, 0.00392586, 0.00384351, 0.00387142", \
-            "0.00629092, 0.00593237, 0.00541843, 0.00481548, 0.00432659" \
+            "0.00165167, 0.00176307, 0.00184454, 0.00188657, 0.00190294", \
+            "0.00148036, 0.00157573, 0.00171049, 0.00182201, 0.00187689", \
+            "0.00154315, 0.00154699, 0.00160323, 0.00172336, 0.00182773", \
+            "0.00211737, 0.00198814, 0.00184639, 0.00176491, 0.00179629", \
+            "0.00421159, 0.0038532, 0.00333962, 0.00273755, 0.00225103" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000322631, -0.000223073, -0.0001542, -0.000119716, -0.000105208", \
-            "-0.000520428, -0.000410545, -0.000276135, -0.000177732, -0.000130405", \
-            "-0.000484266, -0.000467095, -0.000388272, -0.00026277, -0.000171471", \
-            "9.21966e-05, -3.4166e-05, -0.000166555, -0.000223612, -0.000186112", \
-            "0.0022165, 0.00186902, 0.00135328, 0.000747213, 0.000279305" \
+            "0.00175208, 0.00185239, 0.00192083, 0.00195468, 0.00196774", \
+            "0.00155867, 0.00166873, 0.00180354, 0.00190174, 0.0019471", \
+            "0.00159568, 0.0016129, 0.00169185, 0.00181776, 0.00190848", \
+            "0.00217236, 0.00204601, 0.00191364, 0.00185671, 0.00189475", \
+            "0.00429638, 0.00394891, 0.00343318, 0.00282711, 0.0023594" \
           );
         }
       }
@@ -162,11 +162,11 @@ library (kobias_central_ss_fb) {
     area : 24.3936;
     cell_leakage_power : 13117.1;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 8990.77;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 17243.5;
     }
     pg_pin (VDD) {
@@ -192,9 +192,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0248335;
-      rise_capacitance : 0.0248301;
-      fall_capacitance : 0.0248369;
+      capacitance : 0.0248366;
+      rise_capacitance : 0.0248366;
+      fall_capacitance : 0.0248366;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0178051, 0.0291015, 0.0578328, 0.139305, 0.368981", \
-            "0.0294167, 0.0411406, 0.070052, 0.151838, 0.381698", \
-            "0.0463018, 0.0682051, 0.103846, 0.18563, 0.415685", \
-            "0.0684334, 0.107437, 0.173716, 0.283887, 0.513995", \
-            "0.0936891, 0.157986, 0.272487, 0.473238, 0.792131" \
+            "0.017808, 0.0290907, 0.0578158, 0.139284, 0.36896", \
+            "0.029417, 0.0411392, 0.0700257, 0.15173, 0.381568", \
+            "0.0463007, 0.0682007, 0.103847, 0.185584, 0.415457", \
+            "0.0684283, 0.107421, 0.173691, 0.283859, 0.51384", \
+            "0.0936433, 0.157958, 0.272439, 0.473177, 0.792098" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0129764, 0.0282062, 0.0688423, 0.185688, 0.515909", \
-            "0.017378, 0.0292537, 0.0688431, 0.185688, 0.515909", \
-            "0.0347981, 0.0482383, 0.0767393, 0.185688, 0.515909", \
-            "0.0667031, 0.0918296, 0.132807, 0.214476, 0.51591", \
-            "0.128694, 0.172747, 0.24788, 0.372872, 0.604129" \
+            "0.0129665, 0.0282174, 0.0688449, 0.18569, 0.515908", \
+            "0.0173921, 0.0292632, 0.0688821, 0.185715, 0.515914", \
+            "0.0348153, 0.0482793, 0.0768203, 0.185737, 0.51607", \
+            "0.0667474, 0.0919104, 0.132953, 0.214767, 0.51618", \
+            "0.12884, 0.172964, 0.24807, 0.373184, 0.604689" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0165079, 0.0260783, 0.0504303, 0.119586, 0.31462", \
-            "0.0283212, 0.0386927, 0.0632573, 0.132665, 0.32783", \
-            "0.0465078, 0.0662987, 0.0984757, 0.167861, 0.363135", \
-            "0.0739279, 0.109735, 0.169923, 0.269443, 0.465297", \
-            "0.114641, 0.17514, 0.281105, 0.463911, 0.752191" \
+            "0.0165097, 0.0260655, 0.0504105, 0.119565, 0.314598", \
+            "0.0283211, 0.0386929, 0.0632309, 0.132546, 0.3277", \
+            "0.0465023, 0.0662925, 0.0984599, 0.167791, 0.362749", \
+            "0.0739086, 0.109721, 0.169893, 0.26936, 0.46513", \
+            "0.11461, 0.175089, 0.281045, 0.46382, 0.752014" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0102285, 0.0222766, 0.0544222, 0.146862, 0.408106", \
-            "0.0146866, 0.0235319, 0.0544221, 0.146862, 0.408106", \
-            "0.0309595, 0.0419469, 0.0632366, 0.146861, 0.408106", \
-            "0.06254, 0.0838799, 0.117594, 0.17882, 0.408674", \
-            "0.125391, 0.164981, 0.229245, 0.332269, 0.506001" \
+            "0.0102158, 0.0222905, 0.0544264, 0.146864, 0.408106", \
+            "0.0146997, 0.02356, 0.0544447, 0.146908, 0.408128", \
+            "0.0309731, 0.0420081, 0.063346, 0.147016, 0.408209", \
+            "0.0625923, 0.0839494, 0.117688, 0.179165, 0.409536", \
+            "0.125607, 0.165162, 0.229425, 0.332606, 0.506848" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0235721, 0.0245275, 0.0251605, 0.0254609, 0.0255628", \
-            "0.0225787, 0.0232616, 0.0242359, 0.0250202, 0.0253881", \
-            "0.0234029, 0.023302, 0.0235981, 0.0243745, 0.0250563", \
-            "0.0283565, 0.0270989, 0.0257751, 0.0249284, 0.0249503", \
-            "0.0456444, 0.0424048, 0.0379769, 0.0329212, 0.0288071" \
+            "0.00910151, 0.0100634, 0.0106959, 0.010999, 0.0111116", \
+            "0.00809866, 0.00878368, 0.0097645, 0.0105556, 0.0109361", \
+            "0.00892186, 0.00882178, 0.0091223, 0.00991238, 0.0106119", \
+            "0.0138785, 0.0126217, 0.0112999, 0.0104609, 0.0105115", \
+            "0.0311712, 0.0279328, 0.0235081, 0.0184592, 0.0143688" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00404981, -0.00315246, -0.00260801, -0.00235698, -0.00225425", \
-            "-0.00528584, -0.00446074, -0.00346009, -0.00275677, -0.00242716", \
-            "-0.00460764, -0.00461588, -0.00414558, -0.00330778, -0.00269491", \
-            "0.000402687, -0.000835318, -0.00210266, -0.00277297, -0.00267573", \
-            "0.0179124, 0.0147923, 0.0103511, 0.00524675, 0.00127055" \
+            "0.0103935, 0.0112965, 0.0118362, 0.012082, 0.0121734", \
+            "0.00918779, 0.0100136, 0.011017, 0.0117188, 0.0120328", \
+            "0.00987118, 0.00986315, 0.0103343, 0.0111751, 0.0117836", \
+            "0.0148827, 0.0136448, 0.0123775, 0.0117082, 0.0118098", \
+            "0.0323899, 0.02927, 0.0248289, 0.0197246, 0.0157502" \
           );
         }
       }

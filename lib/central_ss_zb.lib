@@ -40,11 +40,11 @@ library (kobias_central_ss_zb) {
     area : 6.6528;
     cell_leakage_power : 327.42;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 146.509;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 508.332;
     }
     pg_pin (VDD) {
@@ -70,9 +70,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00353281;
-      rise_capacitance : 0.00353231;
-      fall_capacitance : 0.00353332;
+      capacitance : 0.00353328;
+      rise_capacitance : 0.00353328;
+      fall_capacitance : 0.00353328;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0234478, 0.0363023, 0.0690818, 0.162114, 0.424414", \
-            "0.0362196, 0.0489841, 0.0821055, 0.175522, 0.438026", \
-            "0.061311, 0.0821479, 0.117958, 0.211553, 0.474364", \
-            "0.0970163, 0.137379, 0.204988, 0.316442, 0.579252", \
-            "0.14241, 0.213747, 0.340003, 0.551898, 0.877385" \
+            "0.0234495, 0.0362879, 0.0690606, 0.162092, 0.424391", \
+            "0.0362187, 0.0489804, 0.0820756, 0.175394, 0.437887", \
+            "0.0613081, 0.0821405, 0.11796, 0.211485, 0.473972", \
+            "0.097013, 0.137364, 0.204963, 0.316457, 0.579069", \
+            "0.142403, 0.213711, 0.339951, 0.551838, 0.877374" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179798, 0.0353101, 0.0815277, 0.214413, 0.589965", \
-            "0.0197315, 0.0353091, 0.0815277, 0.214413, 0.589965", \
-            "0.0387993, 0.050564, 0.0855037, 0.214413, 0.589965", \
-            "0.0786396, 0.101335, 0.139005, 0.232679, 0.589965", \
-            "0.153856, 0.198184, 0.271544, 0.389196, 0.649677" \
+            "0.0179756, 0.0353115, 0.0815312, 0.214415, 0.589966", \
+            "0.0197313, 0.0353169, 0.0815636, 0.214427, 0.58998", \
+            "0.0388119, 0.0506193, 0.0855781, 0.214503, 0.59002", \
+            "0.0787048, 0.101407, 0.139087, 0.232942, 0.590254", \
+            "0.153987, 0.198351, 0.271698, 0.389514, 0.65024" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0211153, 0.0317778, 0.059039, 0.136554, 0.355204", \
-            "0.0342671, 0.0449792, 0.0725815, 0.150392, 0.369184", \
-            "0.0591266, 0.077999, 0.109555, 0.187501, 0.406499", \
-            "0.0973184, 0.134177, 0.195601, 0.295542, 0.514207", \
-            "0.15178, 0.218411, 0.33466, 0.527626, 0.821066" \
+            "0.021117, 0.0317631, 0.0590171, 0.136532, 0.355181", \
+            "0.0342668, 0.0449748, 0.0725472, 0.150255, 0.369041", \
+            "0.0591205, 0.0779917, 0.109552, 0.187406, 0.40609", \
+            "0.0973119, 0.134155, 0.195575, 0.295512, 0.513995", \
+            "0.151762, 0.218376, 0.334633, 0.527523, 0.820912" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0140125, 0.027548, 0.0636549, 0.167465, 0.460846", \
-            "0.0160806, 0.0277111, 0.0636545, 0.167465, 0.460846", \
-            "0.034083, 0.04381, 0.06885, 0.167465, 0.460846", \
-            "0.0724354, 0.0915412, 0.122383, 0.189976, 0.460846", \
-            "0.147494, 0.186567, 0.24873, 0.345352, 0.533487" \
+            "0.0140081, 0.0275577, 0.0636604, 0.167466, 0.460846", \
+            "0.0160923, 0.0277414, 0.0636872, 0.167513, 0.460864", \
+            "0.0340994, 0.0438579, 0.0689532, 0.167514, 0.461004", \
+            "0.0724849, 0.0916065, 0.122498, 0.190298, 0.461125", \
+            "0.147643, 0.18671, 0.248902, 0.34565, 0.534429" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00363729, 0.00374583, 0.00381627, 0.00385027, 0.00386352", \
-            "0.00345103, 0.0035637, 0.00369876, 0.00379726, 0.0038425", \
-            "0.00341159, 0.00345504, 0.00355541, 0.00369531, 0.00379546", \
-            "0.00363374, 0.00358183, 0.00355459, 0.00360249, 0.00371334", \
-            "0.00462559, 0.0044017, 0.00413073, 0.00387973, 0.00376098" \
+            "0.0015782, 0.00168743, 0.00175785, 0.00179191, 0.00180472", \
+            "0.00139081, 0.00150366, 0.00163924, 0.0017381, 0.00178371", \
+            "0.00135113, 0.00139471, 0.00149532, 0.00163638, 0.00173669", \
+            "0.00157358, 0.00152171, 0.00149456, 0.00154283, 0.00165564", \
+            "0.00256561, 0.00234177, 0.002071, 0.00182037, 0.00170248" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000321108, -0.000224022, -0.00016594, -0.000139093, -0.000128494", \
-            "-0.000527662, -0.00040223, -0.000271405, -0.000186954, -0.000149283", \
-            "-0.000588793, -0.000531877, -0.00041235, -0.000273494, -0.000187766", \
-            "-0.000358377, -0.00040815, -0.000426283, -0.000359812, -0.000250968", \
-            "0.000676609, 0.000460459, 0.000186132, -6.90823e-05, -0.000180872" \
+            "0.00173355, 0.00183136, 0.00188919, 0.00191579, 0.00192588", \
+            "0.00153147, 0.00165708, 0.00178824, 0.00187268, 0.00190949", \
+            "0.00147119, 0.00152818, 0.00164784, 0.00178705, 0.00187271", \
+            "0.00170194, 0.0016522, 0.0016341, 0.00170073, 0.00181007", \
+            "0.00273697, 0.00252085, 0.00224656, 0.00199143, 0.00187994" \
           );
         }
       }
@@ -162,11 +162,11 @@ library (kobias_central_ss_zb) {
     area : 24.3936;
     cell_leakage_power : 2618.79;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 1170.99;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 4066.59;
     }
     pg_pin (VDD) {
@@ -192,9 +192,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0245564;
-      rise_capacitance : 0.024553;
-      fall_capacitance : 0.0245599;
+      capacitance : 0.0245595;
+      rise_capacitance : 0.0245595;
+      fall_capacitance : 0.0245595;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0198374, 0.0327323, 0.0654835, 0.158485, 0.420769", \
-            "0.03278, 0.0455568, 0.0785978, 0.171938, 0.4344", \
-            "0.0546088, 0.0775999, 0.114587, 0.208064, 0.470783", \
-            "0.0850886, 0.129225, 0.199865, 0.313084, 0.57577", \
-            "0.122826, 0.199817, 0.330987, 0.546557, 0.87403" \
+            "0.0198429, 0.0327196, 0.0654634, 0.158462, 0.420746", \
+            "0.0327804, 0.0455568, 0.0785703, 0.171813, 0.434262", \
+            "0.0546064, 0.0775918, 0.114586, 0.207988, 0.470537", \
+            "0.0850741, 0.129207, 0.199837, 0.313094, 0.575518", \
+            "0.122795, 0.199782, 0.330944, 0.546478, 0.874035" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0144294, 0.0317504, 0.0779702, 0.210857, 0.586409", \
-            "0.0173661, 0.0320143, 0.0779694, 0.210857, 0.586409", \
-            "0.0359467, 0.0489674, 0.0826727, 0.210857, 0.586409", \
-            "0.0725594, 0.0977237, 0.136986, 0.230024, 0.586409", \
-            "0.142158, 0.19059, 0.267389, 0.387107, 0.647087" \
+            "0.0144269, 0.031755, 0.0779707, 0.210859, 0.58641", \
+            "0.0173647, 0.0320388, 0.077983, 0.210887, 0.586424", \
+            "0.0359736, 0.0489992, 0.0827312, 0.210963, 0.58644", \
+            "0.0726074, 0.0977974, 0.137105, 0.230284, 0.586663", \
+            "0.142343, 0.190747, 0.267603, 0.387448, 0.647668" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.018025, 0.028736, 0.0559801, 0.133476, 0.352115", \
-            "0.0310207, 0.0420466, 0.0695897, 0.147345, 0.366108", \
-            "0.0530195, 0.0738591, 0.10669, 0.184527, 0.403455", \
-            "0.0862726, 0.126697, 0.190926, 0.292701, 0.511239", \
-            "0.133152, 0.205354, 0.326348, 0.522746, 0.818161" \
+            "0.0180273, 0.0287225, 0.0559588, 0.133452, 0.352092", \
+            "0.0310184, 0.0420443, 0.0695508, 0.147213, 0.365963", \
+            "0.0530196, 0.0738507, 0.106677, 0.184448, 0.403035", \
+            "0.0862677, 0.12668, 0.190905, 0.292671, 0.511019", \
+            "0.13314, 0.205322, 0.326291, 0.522684, 0.817966" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0112468, 0.0247768, 0.0608794, 0.16469, 0.458071", \
-            "0.0144934, 0.0253041, 0.06088, 0.16469, 0.458071", \
-            "0.0318677, 0.0424725, 0.0668566, 0.16469, 0.458071", \
-            "0.0674325, 0.0887084, 0.120917, 0.188171, 0.458071", \
-            "0.137143, 0.180219, 0.245456, 0.343835, 0.531753" \
+            "0.0112428, 0.0247795, 0.060887, 0.164692, 0.458071", \
+            "0.0144985, 0.0253426, 0.0609234, 0.164713, 0.458091", \
+            "0.0318841, 0.0425259, 0.0669789, 0.164792, 0.458245", \
+            "0.0674602, 0.0887762, 0.121011, 0.188315, 0.458216", \
+            "0.137276, 0.180351, 0.245603, 0.344228, 0.532693" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0231303, 0.024056, 0.024596, 0.02484, 0.0249282", \
-            "0.0219392, 0.0227814, 0.0237739, 0.0244738, 0.024786", \
-            "0.0218877, 0.0221408, 0.0228155, 0.0237805, 0.0244687", \
-            "0.0239265, 0.0233626, 0.0230105, 0.0232305, 0.0239417", \
-            "0.0322865, 0.0301938, 0.0278097, 0.0256367, 0.0245109" \
+            "0.00882003, 0.00975063, 0.0102903, 0.0105336, 0.0106255", \
+            "0.00761927, 0.00846283, 0.00945925, 0.0101625, 0.0104824", \
+            "0.00756601, 0.00781987, 0.0084961, 0.00947036, 0.0101653", \
+            "0.00960676, 0.00904322, 0.00869165, 0.00891492, 0.00963782", \
+            "0.0179684, 0.0158762, 0.0134934, 0.0113236, 0.0102075" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00386177, -0.00300713, -0.00255675, -0.00236295, -0.00228839", \
-            "-0.00524162, -0.00427513, -0.00329809, -0.00269432, -0.00243158", \
-            "-0.00541374, -0.0050671, -0.00424731, -0.00328192, -0.00269217", \
-            "-0.00328021, -0.00383178, -0.00412965, -0.00378279, -0.00308794", \
-            "0.00539692, 0.00339862, 0.000987378, -0.00123893, -0.00233518" \
+            "0.0104226, 0.0112815, 0.0117286, 0.0119203, 0.0119907", \
+            "0.00907214, 0.0100394, 0.0110187, 0.0116225, 0.0118783", \
+            "0.00890537, 0.00925229, 0.010073, 0.0110409, 0.0116302", \
+            "0.0110409, 0.0104895, 0.0101919, 0.01054, 0.0112386", \
+            "0.0197182, 0.0177201, 0.0153092, 0.0130836, 0.0119896" \
           );
         }
       }

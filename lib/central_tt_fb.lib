@@ -40,11 +40,11 @@ library (kobias_central_tt_fb) {
     area : 6.6528;
     cell_leakage_power : 221.555;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 110.501;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 332.608;
     }
     pg_pin (VDD) {
@@ -70,9 +70,9 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0036897;
-      rise_capacitance : 0.00368919;
-      fall_capacitance : 0.00369021;
+      capacitance : 0.00369015;
+      rise_capacitance : 0.00369016;
+      fall_capacitance : 0.00369015;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146526, 0.0220616, 0.0409465, 0.0942131, 0.244111", \
-            "0.0247597, 0.0338085, 0.0526553, 0.106151, 0.256243", \
-            "0.0376884, 0.0541792, 0.0831976, 0.138583, 0.288753", \
-            "0.0545658, 0.0822069, 0.133094, 0.223807, 0.383091", \
-            "0.0734717, 0.117671, 0.200975, 0.356696, 0.620665" \
+            "0.0146526, 0.0220555, 0.0409301, 0.0941939, 0.244091", \
+            "0.02476, 0.0338083, 0.0526521, 0.10607, 0.256129", \
+            "0.0376883, 0.054174, 0.0831825, 0.138577, 0.288458", \
+            "0.0545631, 0.0821881, 0.133081, 0.223766, 0.38308", \
+            "0.0734506, 0.117622, 0.20092, 0.356615, 0.620588" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0104721, 0.020545, 0.0474304, 0.124721, 0.343163", \
-            "0.0167584, 0.0235325, 0.0475195, 0.124721, 0.343163", \
-            "0.0313415, 0.0423421, 0.0620998, 0.126686, 0.343163", \
-            "0.0584832, 0.0777281, 0.112303, 0.173562, 0.35142", \
-            "0.112932, 0.144841, 0.203645, 0.310329, 0.48854" \
+            "0.010476, 0.0205516, 0.0474388, 0.124721, 0.343164", \
+            "0.0167603, 0.0235624, 0.0476106, 0.124761, 0.343192", \
+            "0.0313652, 0.0423803, 0.0622348, 0.127042, 0.343334", \
+            "0.058561, 0.0778217, 0.112407, 0.173974, 0.352187", \
+            "0.113219, 0.145032, 0.203867, 0.310815, 0.489045" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0131677, 0.0190074, 0.0338489, 0.0757977, 0.193948", \
-            "0.023467, 0.0313191, 0.0464255, 0.0885568, 0.206829", \
-            "0.0377044, 0.0522826, 0.0776106, 0.123025, 0.241306", \
-            "0.0589887, 0.0843019, 0.129868, 0.209432, 0.341295", \
-            "0.0902481, 0.13196, 0.209161, 0.349485, 0.581466" \
+            "0.0131683, 0.0189977, 0.0338324, 0.0757779, 0.193927", \
+            "0.0234654, 0.0313173, 0.0464024, 0.0884575, 0.206714", \
+            "0.0377037, 0.0522683, 0.0775785, 0.12299, 0.241023", \
+            "0.0589706, 0.0842916, 0.129826, 0.209332, 0.341218", \
+            "0.0902337, 0.13193, 0.209115, 0.349432, 0.581214" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00766951, 0.0150238, 0.0346679, 0.0911776, 0.25088", \
-            "0.0135638, 0.0183769, 0.0350424, 0.091178, 0.25088", \
-            "0.0274565, 0.0359989, 0.0508446, 0.094468, 0.25088", \
-            "0.0547173, 0.0705628, 0.0977438, 0.14425, 0.263593", \
-            "0.110516, 0.138805, 0.188085, 0.272483, 0.408108" \
+            "0.00765928, 0.0150477, 0.0346764, 0.0911803, 0.25088", \
+            "0.01357, 0.0184106, 0.0351289, 0.0912598, 0.250894", \
+            "0.0274761, 0.0360403, 0.0509201, 0.0947806, 0.251229", \
+            "0.054789, 0.0706514, 0.0978715, 0.144722, 0.264606", \
+            "0.110793, 0.13904, 0.188317, 0.272794, 0.408914" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0045149, 0.00468105, 0.00482858, 0.00491368, 0.004949", \
-            "0.00440655, 0.00447574, 0.00462437, 0.00479566, 0.00489799", \
-            "0.00475704, 0.00467981, 0.00463604, 0.00469933, 0.00482496", \
-            "0.00627237, 0.00597342, 0.00557715, 0.00517835, 0.00496587", \
-            "0.011213, 0.0105738, 0.00954181, 0.00815011, 0.00673963" \
+            "0.00186074, 0.00202832, 0.00217578, 0.00226067, 0.00229656", \
+            "0.00174975, 0.00181981, 0.00196988, 0.00214256, 0.00224555", \
+            "0.00210038, 0.0020233, 0.00198036, 0.00204695, 0.00217554", \
+            "0.00361609, 0.00331725, 0.00292142, 0.00252441, 0.00231849", \
+            "0.00855695, 0.00791793, 0.0068865, 0.00549609, 0.00409037" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.00065536, -0.000494302, -0.000369721, -0.000304186, -0.000277614", \
-            "-0.000831965, -0.000729398, -0.000558944, -0.000403744, -0.000321412", \
-            "-0.000535096, -0.000595203, -0.000596505, -0.000492909, -0.000376389", \
-            "0.000946166, 0.000636791, 0.000244854, -9.95294e-05, -0.000247137", \
-            "0.00587147, 0.00520165, 0.00411145, 0.00267833, 0.00134698" \
+            "0.00199478, 0.00215708, 0.00228089, 0.00234585, 0.00237192", \
+            "0.00182302, 0.00192625, 0.00209794, 0.00225386, 0.00233442", \
+            "0.00212126, 0.00206137, 0.00206072, 0.00216667, 0.00228559", \
+            "0.00360304, 0.00329382, 0.00290233, 0.00255954, 0.00241754", \
+            "0.00852865, 0.00785903, 0.00676923, 0.00533732, 0.0040103" \
           );
         }
       }
@@ -162,11 +162,11 @@ library (kobias_central_tt_fb) {
     area : 24.3936;
     cell_leakage_power : 1772.42;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 883.992;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 2660.84;
     }
     pg_pin (VDD) {
@@ -192,9 +192,9 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0258115;
-      rise_capacitance : 0.025808;
-      fall_capacitance : 0.025815;
+      capacitance : 0.0258146;
+      rise_capacitance : 0.0258146;
+      fall_capacitance : 0.0258146;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0126932, 0.0200944, 0.0389496, 0.0921859, 0.242069", \
-            "0.0219134, 0.0317913, 0.0507438, 0.104174, 0.254223", \
-            "0.0330196, 0.0508079, 0.0809217, 0.136685, 0.28678", \
-            "0.0472507, 0.0768408, 0.129406, 0.221436, 0.381197", \
-            "0.0622106, 0.109359, 0.195197, 0.352897, 0.618259" \
+            "0.0126953, 0.0200859, 0.0389321, 0.0921671, 0.242049", \
+            "0.0219143, 0.0317902, 0.0507258, 0.104103, 0.254129", \
+            "0.0330156, 0.0508012, 0.0809168, 0.136639, 0.286638", \
+            "0.0472481, 0.0768267, 0.129379, 0.221415, 0.381199", \
+            "0.0621847, 0.109316, 0.195177, 0.352831, 0.618154" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00846796, 0.0185299, 0.0454136, 0.122706, 0.341147", \
-            "0.0152449, 0.0221524, 0.0456296, 0.122706, 0.341147", \
-            "0.0285659, 0.0404994, 0.0608522, 0.124882, 0.341147", \
-            "0.0536813, 0.0743976, 0.110225, 0.172333, 0.34965", \
-            "0.10506, 0.139239, 0.199989, 0.308164, 0.487306" \
+            "0.00846343, 0.0185546, 0.0454214, 0.122707, 0.341148", \
+            "0.0152533, 0.0221704, 0.0457102, 0.12276, 0.341173", \
+            "0.0285883, 0.0405562, 0.0610065, 0.125134, 0.341292", \
+            "0.0537784, 0.074503, 0.110363, 0.172654, 0.350227", \
+            "0.10521, 0.139444, 0.200187, 0.308528, 0.487852" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0115528, 0.0174056, 0.0322316, 0.0741617, 0.192302", \
-            "0.0209683, 0.0295337, 0.0448691, 0.0869535, 0.205198", \
-            "0.0334827, 0.0492845, 0.0756142, 0.121483, 0.239707", \
-            "0.052116, 0.0793632, 0.126561, 0.207345, 0.339759", \
-            "0.0794113, 0.12406, 0.203797, 0.346068, 0.579345" \
+            "0.011554, 0.0173953, 0.0322135, 0.0741418, 0.192282", \
+            "0.0209672, 0.0295323, 0.044859, 0.0868442, 0.20508", \
+            "0.0334722, 0.0492744, 0.075585, 0.121458, 0.239389", \
+            "0.0520952, 0.0793429, 0.126537, 0.207254, 0.339695", \
+            "0.0793711, 0.124006, 0.203728, 0.345995, 0.579072" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00619006, 0.0135441, 0.0332005, 0.0897064, 0.249409", \
-            "0.0125266, 0.0175499, 0.033738, 0.0897054, 0.249409", \
-            "0.025381, 0.0346949, 0.0500831, 0.0932539, 0.249409", \
-            "0.0507802, 0.0680093, 0.0962577, 0.143459, 0.262419", \
-            "0.103513, 0.134103, 0.185244, 0.270929, 0.407304" \
+            "0.00619514, 0.0135568, 0.0332089, 0.0897109, 0.24941", \
+            "0.0125349, 0.0175947, 0.0338637, 0.0898136, 0.249437", \
+            "0.0253891, 0.034746, 0.0501935, 0.0936453, 0.249713", \
+            "0.0508342, 0.0681158, 0.0963873, 0.143963, 0.263497", \
+            "0.103741, 0.134234, 0.185492, 0.271357, 0.408219" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0289142, 0.0302382, 0.0313522, 0.0319656, 0.032212", \
-            "0.028546, 0.0289555, 0.0299711, 0.0311605, 0.0318619", \
-            "0.0317182, 0.0309024, 0.0303559, 0.0306293, 0.0314117", \
-            "0.0443353, 0.0416104, 0.0381632, 0.0347366, 0.032781", \
-            "0.0845099, 0.0789409, 0.0702483, 0.0587767, 0.0472391" \
+            "0.0103512, 0.0116851, 0.0127976, 0.0134057, 0.0136492", \
+            "0.00995866, 0.0103767, 0.0114036, 0.0126067, 0.0133092", \
+            "0.0131339, 0.0123192, 0.0117785, 0.0120776, 0.012879", \
+            "0.0257536, 0.0230298, 0.0195861, 0.0161732, 0.0142687", \
+            "0.0659301, 0.0603634, 0.0516742, 0.0402133, 0.0287177" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00655599, -0.00521175, -0.00425527, -0.00378273, -0.00359649", \
-            "-0.00743763, -0.00675879, -0.00555089, -0.00446204, -0.0038948", \
-            "-0.00460204, -0.00530726, -0.00554417, -0.00496118, -0.00422459", \
-            "0.00781189, 0.00497709, 0.00152419, -0.0015097, -0.00296956", \
-            "0.0479038, 0.0420755, 0.0328844, 0.0210322, 0.0100836" \
+            "0.0119874, 0.0133386, 0.0142873, 0.0147553, 0.0149376", \
+            "0.011137, 0.0118198, 0.0130369, 0.0141312, 0.0146845", \
+            "0.013981, 0.0132774, 0.0130455, 0.0136469, 0.0144024", \
+            "0.0263984, 0.0235649, 0.0201155, 0.0170943, 0.015679", \
+            "0.0664923, 0.0606657, 0.051478, 0.0396354, 0.0287215" \
           );
         }
       }

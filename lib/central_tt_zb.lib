@@ -40,11 +40,11 @@ library (kobias_central_tt_zb) {
     area : 6.6528;
     cell_leakage_power : 62.5293;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 40.945;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 84.1135;
     }
     pg_pin (VDD) {
@@ -70,9 +70,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00366013;
-      rise_capacitance : 0.00365962;
-      fall_capacitance : 0.00366063;
+      capacitance : 0.00366058;
+      rise_capacitance : 0.00366058;
+      fall_capacitance : 0.00366058;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160164, 0.024301, 0.04534, 0.104752, 0.272041", \
-            "0.0275267, 0.0367009, 0.0578003, 0.117495, 0.284982", \
-            "0.0437756, 0.0615464, 0.0915794, 0.151926, 0.319587", \
-            "0.0654294, 0.0970518, 0.152929, 0.247567, 0.4197", \
-            "0.0913205, 0.143348, 0.239309, 0.411546, 0.687806" \
+            "0.016018, 0.0242873, 0.0453228, 0.104732, 0.272019", \
+            "0.0275263, 0.0367062, 0.0577778, 0.117386, 0.284859", \
+            "0.0437704, 0.0615399, 0.0915638, 0.151903, 0.319291", \
+            "0.065424, 0.0970428, 0.152917, 0.247526, 0.419533", \
+            "0.0912975, 0.143309, 0.239268, 0.411467, 0.687723" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0114004, 0.0226031, 0.0524888, 0.138425, 0.381297", \
-            "0.0165527, 0.0245584, 0.0524853, 0.138425, 0.381297", \
-            "0.0330347, 0.0438045, 0.0641642, 0.139042, 0.381297", \
-            "0.0633924, 0.0838038, 0.118253, 0.179265, 0.384885", \
-            "0.122484, 0.158116, 0.221482, 0.328987, 0.504891" \
+            "0.0113989, 0.0226027, 0.0524937, 0.138426, 0.381299", \
+            "0.0165524, 0.0246075, 0.0525316, 0.138436, 0.381305", \
+            "0.0330577, 0.0438598, 0.0642728, 0.139349, 0.381499", \
+            "0.0634378, 0.0838836, 0.11842, 0.179618, 0.385708", \
+            "0.122674, 0.158318, 0.221659, 0.329197, 0.505709" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142358, 0.0207061, 0.0371164, 0.0835677, 0.214469", \
-            "0.025845, 0.0338518, 0.0503911, 0.0970574, 0.228083", \
-            "0.0429041, 0.0586197, 0.0848583, 0.133332, 0.264455", \
-            "0.0679805, 0.0968868, 0.146886, 0.229977, 0.369601", \
-            "0.103476, 0.152632, 0.241423, 0.396471, 0.639505" \
+            "0.0142368, 0.0206951, 0.0370973, 0.0835467, 0.214447", \
+            "0.0258454, 0.0338489, 0.0503601, 0.0969353, 0.227954", \
+            "0.0429028, 0.0586151, 0.0848423, 0.133279, 0.264115", \
+            "0.067966, 0.0968707, 0.146861, 0.229914, 0.369476", \
+            "0.10342, 0.152583, 0.241397, 0.396377, 0.63921" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00831275, 0.0164838, 0.0382799, 0.100952, 0.278075", \
-            "0.0135563, 0.0188783, 0.0383184, 0.100952, 0.278075", \
-            "0.0286031, 0.0370059, 0.0516247, 0.102611, 0.278075", \
-            "0.0582514, 0.0749717, 0.102137, 0.147307, 0.28548", \
-            "0.117484, 0.148629, 0.201322, 0.286517, 0.418009" \
+            "0.00831153, 0.0164862, 0.0382895, 0.100956, 0.278076", \
+            "0.0135643, 0.0189123, 0.0384263, 0.101038, 0.278109", \
+            "0.0286332, 0.0370752, 0.0517842, 0.10297, 0.278344", \
+            "0.0583122, 0.0750481, 0.102249, 0.147584, 0.286415", \
+            "0.117684, 0.148764, 0.201539, 0.286844, 0.419091" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00444578, 0.00461296, 0.00474574, 0.00481738, 0.00484672", \
-            "0.00426866, 0.00437195, 0.00454403, 0.00471138, 0.00480271", \
-            "0.00439047, 0.00437685, 0.00442123, 0.00456307, 0.00471771", \
-            "0.00517166, 0.00498642, 0.004781, 0.00464214, 0.00466168", \
-            "0.00795763, 0.00746575, 0.00676863, 0.00596208, 0.00529361" \
+            "0.00181274, 0.00198116, 0.00211385, 0.0021852, 0.00221417", \
+            "0.0016334, 0.00173716, 0.00191034, 0.0020785, 0.00217017", \
+            "0.00175502, 0.00174146, 0.00178644, 0.00193039, 0.00208616", \
+            "0.0025365, 0.00235134, 0.00214622, 0.00200828, 0.00203114", \
+            "0.00532257, 0.0048308, 0.00413408, 0.00332833, 0.0026631" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000628888, -0.000470074, -0.000360652, -0.000306905, -0.000285837", \
-            "-0.000858418, -0.000725097, -0.000541413, -0.000395747, -0.000324254", \
-            "-0.000779175, -0.000773202, -0.000690312, -0.000525232, -0.000390243", \
-            "-2.91081e-05, -0.000210584, -0.000396218, -0.000486144, -0.000432686", \
-            "0.00273286, 0.00222827, 0.00151618, 0.000726426, 0.000128629" \
+            "0.00200004, 0.00215975, 0.00226844, 0.00232184, 0.00234273", \
+            "0.00177543, 0.0019092, 0.00209372, 0.00223985, 0.00231034", \
+            "0.0018559, 0.00186203, 0.00194535, 0.00211186, 0.0022482", \
+            "0.00260649, 0.00242513, 0.00223978, 0.00215082, 0.00220745", \
+            "0.00536883, 0.00486438, 0.00415257, 0.0033636, 0.00276837" \
           );
         }
       }
@@ -162,11 +162,11 @@ library (kobias_central_tt_zb) {
     area : 24.3936;
     cell_leakage_power : 500.234;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 327.559;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 672.909;
     }
     pg_pin (VDD) {
@@ -192,9 +192,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0255749;
-      rise_capacitance : 0.0255714;
-      fall_capacitance : 0.0255784;
+      capacitance : 0.025578;
+      rise_capacitance : 0.025578;
+      fall_capacitance : 0.025578;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138884, 0.0221707, 0.043178, 0.10256, 0.269834", \
-            "0.0246436, 0.0346873, 0.0557233, 0.115351, 0.282796", \
-            "0.038749, 0.0580602, 0.0892899, 0.149862, 0.317446", \
-            "0.0572107, 0.091176, 0.149065, 0.245172, 0.41764", \
-            "0.078454, 0.133979, 0.232944, 0.407547, 0.685373" \
+            "0.0138922, 0.0221558, 0.0431611, 0.102539, 0.269813", \
+            "0.0246434, 0.0346875, 0.0557117, 0.115255, 0.282682", \
+            "0.0387435, 0.0580522, 0.0892831, 0.149833, 0.317325", \
+            "0.0571992, 0.0911567, 0.149035, 0.245153, 0.417603", \
+            "0.0784181, 0.133939, 0.232905, 0.407462, 0.685261" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00926818, 0.0204557, 0.0503459, 0.136283, 0.379155", \
-            "0.0154482, 0.023002, 0.0503465, 0.136284, 0.379156", \
-            "0.0304218, 0.0421707, 0.0628158, 0.137038, 0.379156", \
-            "0.0583914, 0.0805342, 0.116395, 0.177982, 0.382924", \
-            "0.11394, 0.152203, 0.217828, 0.327041, 0.503625" \
+            "0.00925982, 0.0204765, 0.0503502, 0.136285, 0.379157", \
+            "0.0154505, 0.0230359, 0.0503745, 0.136354, 0.379177", \
+            "0.0304531, 0.042231, 0.0629454, 0.137212, 0.379333", \
+            "0.0584598, 0.0806083, 0.116531, 0.178352, 0.383325", \
+            "0.114182, 0.152375, 0.21809, 0.32744, 0.504303" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0125064, 0.0189905, 0.0353836, 0.0818171, 0.21271", \
-            "0.0233235, 0.0321097, 0.0487165, 0.0953371, 0.226337", \
-            "0.038383, 0.0555298, 0.0828553, 0.131671, 0.262738", \
-            "0.0602915, 0.0915084, 0.143431, 0.227873, 0.367945", \
-            "0.0910771, 0.143754, 0.235546, 0.392884, 0.637363" \
+            "0.0125078, 0.0189792, 0.0353642, 0.0817963, 0.212688", \
+            "0.0233201, 0.0320973, 0.0486991, 0.0952261, 0.226202", \
+            "0.038374, 0.0555148, 0.0828307, 0.131628, 0.262366", \
+            "0.0602716, 0.091483, 0.143387, 0.227838, 0.367842", \
+            "0.0910487, 0.143699, 0.235475, 0.392763, 0.637076" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00677395, 0.0149293, 0.0367217, 0.0993921, 0.276515", \
-            "0.0126112, 0.0179151, 0.0368574, 0.099392, 0.276515", \
-            "0.0266484, 0.0358637, 0.0508907, 0.101252, 0.276515", \
-            "0.0541793, 0.072477, 0.10082, 0.146648, 0.284165", \
-            "0.109989, 0.143718, 0.1985, 0.285134, 0.417329" \
+            "0.00675054, 0.0149537, 0.0367276, 0.0993948, 0.276516", \
+            "0.0126151, 0.0179601, 0.0369903, 0.0994839, 0.276548", \
+            "0.0266694, 0.0359052, 0.0510457, 0.101483, 0.276809", \
+            "0.0542362, 0.0725512, 0.100978, 0.146881, 0.285022", \
+            "0.110193, 0.143929, 0.198731, 0.285427, 0.418463" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0285635, 0.0299077, 0.0309095, 0.031425, 0.0316277", \
-            "0.027585, 0.028292, 0.0295145, 0.030693, 0.0313277", \
-            "0.0288663, 0.0286095, 0.0287984, 0.0297179, 0.0307576", \
-            "0.0355139, 0.0337651, 0.0319152, 0.0306068, 0.0305275", \
-            "0.0584064, 0.0540398, 0.0480947, 0.0413902, 0.0358369" \
+            "0.0101693, 0.0115216, 0.0125215, 0.0130322, 0.0132321", \
+            "0.0091687, 0.00988256, 0.0111125, 0.0122991, 0.0129321", \
+            "0.0104515, 0.0101952, 0.0103885, 0.0113241, 0.0123721", \
+            "0.0171011, 0.015353, 0.0135064, 0.012204, 0.0121519", \
+            "0.0399944, 0.0356291, 0.029687, 0.0229886, 0.0174516" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00625488, -0.00492871, -0.00409299, -0.00370636, -0.00355882", \
-            "-0.00764207, -0.00668742, -0.00535374, -0.00432047, -0.00382339", \
-            "-0.00663124, -0.00674683, -0.00627357, -0.00517358, -0.00426156", \
-            "-0.000185436, -0.00192132, -0.00363541, -0.00458782, -0.00441213", \
-            "0.0225526, 0.0180684, 0.0119796, 0.00537979, 0.000349222" \
+            "0.0121188, 0.0134492, 0.0142779, 0.0146619, 0.0148081", \
+            "0.0107623, 0.0117203, 0.0130601, 0.0140969, 0.0145861", \
+            "0.0117816, 0.0116671, 0.0121436, 0.0132547, 0.0141772", \
+            "0.0182309, 0.0164959, 0.0147841, 0.0138394, 0.0140401", \
+            "0.0409714, 0.0364885, 0.0304019, 0.0238085, 0.0187984" \
           );
         }
       }

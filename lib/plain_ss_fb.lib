@@ -39,11 +39,11 @@ library (kobias_plain_ss_fb) {
     area : 6.6528;
     cell_leakage_power : 1396.55;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 669.986;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 2123.12;
     }
     pg_pin (VDD) {
@@ -64,9 +64,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00354489;
-      rise_capacitance : 0.00354439;
-      fall_capacitance : 0.0035454;
+      capacitance : 0.00354535;
+      rise_capacitance : 0.00354535;
+      fall_capacitance : 0.00354535;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.021013, 0.0322419, 0.0609302, 0.142385, 0.372056", \
-            "0.0330401, 0.0442048, 0.0731628, 0.154938, 0.384782", \
-            "0.0518297, 0.0722857, 0.10675, 0.188672, 0.418761", \
-            "0.0731608, 0.111296, 0.177015, 0.286489, 0.516847", \
-            "0.0853935, 0.150261, 0.268113, 0.472936, 0.793582" \
+            "0.0210149, 0.032228, 0.0609112, 0.142364, 0.372035", \
+            "0.0330398, 0.044206, 0.0731339, 0.154828, 0.384656", \
+            "0.0518261, 0.0722778, 0.106744, 0.188612, 0.418433", \
+            "0.0731491, 0.111283, 0.177, 0.286454, 0.516728", \
+            "0.08535, 0.150248, 0.268069, 0.472875, 0.793532" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160955, 0.0313284, 0.0719646, 0.18881, 0.51903", \
-            "0.0191292, 0.0318519, 0.0719657, 0.188811, 0.51903", \
-            "0.0384042, 0.0504499, 0.0790402, 0.188811, 0.51903", \
-            "0.0755069, 0.0982566, 0.136528, 0.216982, 0.51903", \
-            "0.145911, 0.187813, 0.260432, 0.380425, 0.607646" \
+            "0.0160861, 0.0313322, 0.0719702, 0.188813, 0.51903", \
+            "0.0191286, 0.0318841, 0.0720031, 0.188837, 0.519048", \
+            "0.038426, 0.0504893, 0.0791329, 0.18892, 0.519141", \
+            "0.0755648, 0.0983178, 0.136669, 0.217172, 0.519221", \
+            "0.146056, 0.188007, 0.260594, 0.380721, 0.608329" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0213032, 0.0319897, 0.0593119, 0.136868, 0.355536", \
-            "0.0344074, 0.0450807, 0.0727371, 0.15064, 0.369488", \
-            "0.0600105, 0.0784087, 0.10972, 0.187687, 0.406761", \
-            "0.10285, 0.137502, 0.197036, 0.296002, 0.514531", \
-            "0.176994, 0.237396, 0.345742, 0.532078, 0.822433" \
+            "0.0213047, 0.0319752, 0.05929, 0.136846, 0.355512", \
+            "0.0344073, 0.0450752, 0.0727028, 0.150506, 0.369346", \
+            "0.0600094, 0.0784049, 0.109716, 0.187594, 0.406354", \
+            "0.102833, 0.137483, 0.197019, 0.295974, 0.514324", \
+            "0.176984, 0.237361, 0.345723, 0.531982, 0.822305" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142222, 0.0277573, 0.063862, 0.167674, 0.461057", \
-            "0.0162837, 0.0279262, 0.0638638, 0.167674, 0.461057", \
-            "0.0338677, 0.0438169, 0.0690342, 0.167674, 0.461057", \
-            "0.0699637, 0.0895366, 0.121408, 0.189922, 0.461057", \
-            "0.14051, 0.178473, 0.241247, 0.341273, 0.53265" \
+            "0.014222, 0.0277586, 0.0638665, 0.167675, 0.461058", \
+            "0.0162856, 0.0279599, 0.0638901, 0.167719, 0.461076", \
+            "0.0338935, 0.0438543, 0.0691384, 0.167714, 0.461219", \
+            "0.0700048, 0.0895947, 0.121502, 0.190255, 0.461345", \
+            "0.140697, 0.178609, 0.241405, 0.341516, 0.533581" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0037816, 0.00388664, 0.00395591, 0.00398902, 0.00399969", \
-            "0.00360986, 0.00371364, 0.00384224, 0.00393725, 0.00397962", \
-            "0.00361732, 0.00364163, 0.00372105, 0.00384527, 0.00393644", \
-            "0.00400276, 0.00390871, 0.00382502, 0.00381353, 0.0038829", \
-            "0.0055328, 0.00522032, 0.0048121, 0.00438662, 0.00410039" \
+            "0.00171588, 0.00182172, 0.00189108, 0.00192476, 0.00193731", \
+            "0.00154293, 0.00164698, 0.00177645, 0.00187233, 0.00191728", \
+            "0.00155025, 0.0015747, 0.00165466, 0.00178064, 0.00187419", \
+            "0.00193618, 0.00184225, 0.0017589, 0.00174848, 0.00182093", \
+            "0.00346703, 0.0031547, 0.00274688, 0.00232236, 0.00203921" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000414154, -0.000310725, -0.000240363, -0.000205313, -0.000190191", \
-            "-0.000628121, -0.000509426, -0.000367425, -0.000265028, -0.000215827", \
-            "-0.000640888, -0.000606773, -0.000506937, -0.000363408, -0.000262191", \
-            "-0.000231506, -0.000322022, -0.000402258, -0.000399021, -0.000314126", \
-            "0.0013658, 0.00108292, 0.000682293, 0.000239982, -5.67199e-05" \
+            "0.00164782, 0.00175178, 0.00182162, 0.00185584, 0.001869", \
+            "0.00143779, 0.00155661, 0.00169888, 0.00180085, 0.00184764", \
+            "0.00142578, 0.00145991, 0.00155975, 0.00170334, 0.0018033", \
+            "0.00183528, 0.00174473, 0.00166441, 0.00166746, 0.00175194", \
+            "0.00343207, 0.00314917, 0.00274844, 0.00230584, 0.00200845" \
           );
         }
       }
@@ -156,11 +156,11 @@ library (kobias_plain_ss_fb) {
     area : 24.3936;
     cell_leakage_power : 11085.5;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 5237.9;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 16933.1;
     }
     pg_pin (VDD) {
@@ -181,9 +181,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0246672;
-      rise_capacitance : 0.0246638;
-      fall_capacitance : 0.0246706;
+      capacitance : 0.0246703;
+      rise_capacitance : 0.0246703;
+      fall_capacitance : 0.0246704;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0177942, 0.0290571, 0.0577217, 0.13915, 0.368808", \
-            "0.0293406, 0.0411409, 0.0700318, 0.151743, 0.38155", \
-            "0.0452479, 0.0677581, 0.103725, 0.185556, 0.415568", \
-            "0.0619339, 0.103407, 0.171945, 0.283351, 0.513737", \
-            "0.0674395, 0.137278, 0.259464, 0.467663, 0.790388" \
+            "0.017797, 0.0290416, 0.0577028, 0.139129, 0.368787", \
+            "0.029341, 0.0411392, 0.0700048, 0.151633, 0.381425", \
+            "0.0452426, 0.0677502, 0.103725, 0.185509, 0.41536", \
+            "0.0619262, 0.103389, 0.171931, 0.283323, 0.513582", \
+            "0.0673949, 0.137236, 0.259411, 0.467622, 0.790343" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0128526, 0.0280825, 0.0687182, 0.185564, 0.515785", \
-            "0.0172485, 0.0291019, 0.0687201, 0.185565, 0.515784", \
-            "0.0352879, 0.0484173, 0.076657, 0.185565, 0.515785", \
-            "0.0691765, 0.0942846, 0.13427, 0.214742, 0.515788", \
-            "0.134484, 0.180093, 0.255901, 0.378072, 0.605456" \
+            "0.0128457, 0.028086, 0.0687259, 0.185567, 0.515785", \
+            "0.0172584, 0.0291184, 0.0687582, 0.185588, 0.515798", \
+            "0.0353099, 0.0484635, 0.0767338, 0.185624, 0.515922", \
+            "0.0692258, 0.0943443, 0.134407, 0.215024, 0.516043", \
+            "0.134655, 0.180267, 0.256051, 0.378493, 0.606002" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0180587, 0.0288139, 0.056126, 0.13366, 0.352316", \
-            "0.0310673, 0.0420375, 0.0696332, 0.147474, 0.366285", \
-            "0.0538634, 0.0741707, 0.106766, 0.184609, 0.403599", \
-            "0.0921855, 0.130067, 0.192277, 0.293079, 0.511464", \
-            "0.159553, 0.224908, 0.337542, 0.527123, 0.819452" \
+            "0.0180609, 0.028801, 0.0561045, 0.133637, 0.352292", \
+            "0.0310646, 0.0420352, 0.0695946, 0.147342, 0.366141", \
+            "0.053857, 0.0741598, 0.106753, 0.184531, 0.403183", \
+            "0.0921685, 0.130045, 0.192244, 0.29305, 0.511248", \
+            "0.159545, 0.224883, 0.337488, 0.527025, 0.819279" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0113592, 0.0248886, 0.0609918, 0.164802, 0.458185", \
-            "0.0146369, 0.0254399, 0.0609909, 0.164802, 0.458185", \
-            "0.0315232, 0.0424103, 0.066965, 0.164802, 0.458185", \
-            "0.064856, 0.0865179, 0.119824, 0.188033, 0.458185", \
-            "0.130564, 0.172145, 0.237783, 0.339617, 0.530827" \
+            "0.011353, 0.0248867, 0.0609985, 0.164804, 0.458186", \
+            "0.0146412, 0.0254756, 0.0610339, 0.164819, 0.458205", \
+            "0.0315421, 0.0424631, 0.0670874, 0.164908, 0.458357", \
+            "0.0648925, 0.086561, 0.119968, 0.188208, 0.45834", \
+            "0.130749, 0.172322, 0.237938, 0.339871, 0.531786" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0237137, 0.0246103, 0.0251416, 0.0253788, 0.0254519", \
-            "0.0226453, 0.0234091, 0.02435, 0.0250232, 0.0253134", \
-            "0.022988, 0.02307, 0.0235695, 0.0244087, 0.0250259", \
-            "0.026389, 0.0254423, 0.0246123, 0.0243485, 0.0247206", \
-            "0.0391476, 0.0362815, 0.0327333, 0.0291315, 0.0266576" \
+            "0.00934188, 0.0102443, 0.0107766, 0.0110172, 0.0111055", \
+            "0.00826322, 0.00902939, 0.00997636, 0.0106569, 0.0109653", \
+            "0.00860512, 0.00868789, 0.00919171, 0.0100452, 0.0106816", \
+            "0.0120098, 0.011064, 0.0102367, 0.00998123, 0.0103806", \
+            "0.0247749, 0.0219101, 0.018365, 0.0147706, 0.0123209" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00431681, -0.00338356, -0.00282758, -0.00257228, -0.00246453", \
-            "-0.00568649, -0.00478335, -0.00372036, -0.00298553, -0.00264097", \
-            "-0.00541665, -0.00527227, -0.00462568, -0.0036428, -0.00295097", \
-            "-0.00178846, -0.00270535, -0.00352979, -0.00370704, -0.00322964", \
-            "0.0114516, 0.00888312, 0.00540779, 0.00164626, -0.000948371" \
+            "0.0100322, 0.0109694, 0.0115201, 0.0117687, 0.0118606", \
+            "0.00868955, 0.00959316, 0.0106577, 0.0113892, 0.0117144", \
+            "0.00896404, 0.0091083, 0.00975475, 0.0107378, 0.0114195", \
+            "0.0125926, 0.0116754, 0.0108502, 0.0106713, 0.0111452", \
+            "0.0258281, 0.0232595, 0.0197833, 0.0160196, 0.0134192" \
           );
         }
       }

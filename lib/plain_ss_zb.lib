@@ -39,11 +39,11 @@ library (kobias_plain_ss_zb) {
     area : 6.6528;
     cell_leakage_power : 327.42;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 146.509;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 508.332;
     }
     pg_pin (VDD) {
@@ -64,9 +64,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00352717;
-      rise_capacitance : 0.00352667;
-      fall_capacitance : 0.00352768;
+      capacitance : 0.00352764;
+      rise_capacitance : 0.00352764;
+      fall_capacitance : 0.00352764;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.023426, 0.0362819, 0.0690619, 0.162095, 0.424395", \
-            "0.0361985, 0.0489634, 0.0820855, 0.175502, 0.438007", \
-            "0.0612683, 0.0821199, 0.117938, 0.211533, 0.474344", \
-            "0.0969353, 0.137324, 0.204955, 0.316422, 0.579232", \
-            "0.14227, 0.213648, 0.33994, 0.551863, 0.877365" \
+            "0.0234277, 0.0362675, 0.0690408, 0.162072, 0.424371", \
+            "0.0361974, 0.0489596, 0.0820555, 0.175374, 0.437867", \
+            "0.0612652, 0.0821124, 0.11794, 0.211465, 0.473952", \
+            "0.0969307, 0.13731, 0.204931, 0.316437, 0.57905", \
+            "0.142265, 0.213611, 0.339889, 0.551804, 0.877355" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179526, 0.0352819, 0.0814994, 0.214385, 0.589937", \
-            "0.0197096, 0.0352804, 0.0814995, 0.214385, 0.589937", \
-            "0.0387746, 0.0505478, 0.0854793, 0.214385, 0.589937", \
-            "0.0785931, 0.101305, 0.138987, 0.232656, 0.589937", \
-            "0.153768, 0.198124, 0.271509, 0.389177, 0.649654" \
+            "0.0179461, 0.0352822, 0.0815031, 0.214387, 0.589938", \
+            "0.0197098, 0.0352876, 0.0815351, 0.214398, 0.589952", \
+            "0.0387896, 0.0506032, 0.0855547, 0.214474, 0.589992", \
+            "0.0786577, 0.101377, 0.139066, 0.23292, 0.590225", \
+            "0.153902, 0.198292, 0.271665, 0.389495, 0.650217" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0210971, 0.0317609, 0.0590224, 0.136538, 0.355188", \
-            "0.0342493, 0.044962, 0.0725649, 0.150375, 0.369167", \
-            "0.059088, 0.0779736, 0.109538, 0.187485, 0.406482", \
-            "0.0972441, 0.134128, 0.195571, 0.295526, 0.51419", \
-            "0.151649, 0.218319, 0.334603, 0.527594, 0.821049" \
+            "0.0210989, 0.0317461, 0.0590006, 0.136515, 0.355164", \
+            "0.034249, 0.0449577, 0.0725306, 0.150238, 0.369025", \
+            "0.0590819, 0.0779661, 0.109535, 0.187389, 0.406074", \
+            "0.0972385, 0.134105, 0.195545, 0.295496, 0.513979", \
+            "0.151633, 0.218285, 0.334577, 0.527492, 0.820895" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0139914, 0.0275264, 0.0636329, 0.167443, 0.460823", \
-            "0.0160631, 0.0276897, 0.0636323, 0.167443, 0.460823", \
-            "0.0340628, 0.0437967, 0.068832, 0.167443, 0.460823", \
-            "0.0723956, 0.091516, 0.122368, 0.18996, 0.460823", \
-            "0.147414, 0.186515, 0.2487, 0.345336, 0.533471" \
+            "0.013985, 0.0275362, 0.0636384, 0.167444, 0.460825", \
+            "0.0160761, 0.0277198, 0.0636658, 0.167491, 0.460841", \
+            "0.0340784, 0.0438451, 0.0689351, 0.167492, 0.460982", \
+            "0.0724446, 0.0915808, 0.122482, 0.19028, 0.461102", \
+            "0.14756, 0.186659, 0.248871, 0.345636, 0.534412" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00362842, 0.00373718, 0.00380777, 0.00384177, 0.00385452", \
-            "0.00344225, 0.00355501, 0.00369016, 0.00378866, 0.0038335", \
-            "0.00340297, 0.00344642, 0.00354681, 0.00368671, 0.00378646", \
-            "0.00362533, 0.00357333, 0.00354599, 0.00359389, 0.00370534", \
-            "0.00461754, 0.00439341, 0.00412223, 0.00387123, 0.00375198" \
+            "0.00157262, 0.00168207, 0.00175263, 0.0017867, 0.00180001", \
+            "0.00138532, 0.00149824, 0.00163393, 0.00173289, 0.00177901", \
+            "0.00134582, 0.00138938, 0.00149001, 0.00163107, 0.00173199", \
+            "0.00156846, 0.0015165, 0.00148935, 0.00153752, 0.00164993", \
+            "0.00256085, 0.00233678, 0.00206579, 0.00181506, 0.00169777" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000318586, -0.000221284, -0.000163134, -0.000136273, -0.000125671", \
-            "-0.000525101, -0.000399537, -0.000268608, -0.000184121, -0.000146442", \
-            "-0.000586037, -0.000529125, -0.000409561, -0.000270665, -0.000184923", \
-            "-0.000355395, -0.000405259, -0.000423445, -0.00035698, -0.000248125", \
-            "0.000679899, 0.000463554, 0.000189074, -6.62202e-05, -0.000178031" \
+            "0.00173281, 0.00183083, 0.00188873, 0.00191534, 0.00192543", \
+            "0.00153074, 0.00165648, 0.00178776, 0.00187223, 0.00190904", \
+            "0.00147066, 0.00152764, 0.00164734, 0.00178659, 0.00187227", \
+            "0.00170163, 0.00165179, 0.00163366, 0.00170027, 0.00180963", \
+            "0.00273701, 0.00252067, 0.00224622, 0.00199102, 0.0018795" \
           );
         }
       }
@@ -156,11 +156,11 @@ library (kobias_plain_ss_zb) {
     area : 24.3936;
     cell_leakage_power : 2618.79;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 1170.99;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 4066.59;
     }
     pg_pin (VDD) {
@@ -181,9 +181,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0245254;
-      rise_capacitance : 0.0245219;
-      fall_capacitance : 0.0245289;
+      capacitance : 0.0245285;
+      rise_capacitance : 0.0245285;
+      fall_capacitance : 0.0245285;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0198158, 0.0327123, 0.0654639, 0.158465, 0.42075", \
-            "0.0327558, 0.0455366, 0.0785781, 0.171918, 0.434381", \
-            "0.0545608, 0.0775705, 0.114567, 0.208044, 0.470764", \
-            "0.0849983, 0.129167, 0.199832, 0.313065, 0.57575", \
-            "0.122673, 0.199714, 0.330924, 0.546522, 0.87401" \
+            "0.019821, 0.0326987, 0.0654438, 0.158443, 0.420727", \
+            "0.0327563, 0.0455366, 0.0785505, 0.171793, 0.434242", \
+            "0.0545575, 0.077562, 0.114567, 0.207969, 0.470486", \
+            "0.0849832, 0.12915, 0.199803, 0.313074, 0.575499", \
+            "0.12264, 0.19968, 0.33088, 0.546443, 0.874016" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0144005, 0.0317232, 0.0779426, 0.210829, 0.586381", \
-            "0.0173458, 0.0319886, 0.0779418, 0.210829, 0.586381", \
-            "0.0359199, 0.0489499, 0.0826489, 0.210829, 0.586381", \
-            "0.0725059, 0.0976917, 0.136967, 0.230001, 0.586381", \
-            "0.142058, 0.190527, 0.267353, 0.387087, 0.647064" \
+            "0.0143983, 0.0317313, 0.0779446, 0.210831, 0.586382", \
+            "0.0173465, 0.0320124, 0.0779561, 0.210859, 0.586396", \
+            "0.0359452, 0.0489831, 0.0827085, 0.210935, 0.586526", \
+            "0.0725551, 0.0977638, 0.137085, 0.230261, 0.586637", \
+            "0.142246, 0.190686, 0.267568, 0.387429, 0.647645" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0180067, 0.0287194, 0.0559638, 0.133459, 0.352099", \
-            "0.0309987, 0.0420296, 0.0695733, 0.147329, 0.366092", \
-            "0.0529757, 0.0738323, 0.106674, 0.18451, 0.403439", \
-            "0.0861893, 0.126644, 0.190896, 0.292685, 0.511223", \
-            "0.133007, 0.205258, 0.32629, 0.522715, 0.818144" \
+            "0.0180089, 0.0287057, 0.0559425, 0.133436, 0.352076", \
+            "0.0309965, 0.0420273, 0.0695345, 0.147196, 0.365947", \
+            "0.0529751, 0.0738242, 0.106661, 0.184431, 0.40302", \
+            "0.086183, 0.126627, 0.190875, 0.292655, 0.511003", \
+            "0.132992, 0.205224, 0.326233, 0.522654, 0.817949" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0112243, 0.0247548, 0.0608574, 0.164668, 0.458049", \
-            "0.0144807, 0.0252844, 0.0608584, 0.164668, 0.458049", \
-            "0.0318447, 0.0424586, 0.0668389, 0.164668, 0.458049", \
-            "0.0673864, 0.0886816, 0.120902, 0.188154, 0.458049", \
-            "0.137052, 0.180164, 0.245426, 0.343819, 0.531737" \
+            "0.0112211, 0.0247586, 0.0608652, 0.164671, 0.45805", \
+            "0.0144841, 0.0253233, 0.0609019, 0.164689, 0.458069", \
+            "0.0318627, 0.0425121, 0.0669612, 0.164769, 0.458222", \
+            "0.0674169, 0.0887502, 0.120994, 0.1883, 0.458193", \
+            "0.137189, 0.180298, 0.245574, 0.344213, 0.532677" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.022991, 0.0239187, 0.024459, 0.024703, 0.0247912", \
-            "0.0218009, 0.0226439, 0.0236369, 0.0243368, 0.024649", \
-            "0.0217509, 0.0220038, 0.0226785, 0.0236445, 0.0243317", \
-            "0.0237916, 0.0232266, 0.0228735, 0.0230935, 0.0238047", \
-            "0.0321548, 0.0300596, 0.0276737, 0.0255007, 0.0243739" \
+            "0.00869872, 0.00963152, 0.0101713, 0.0104157, 0.0105066", \
+            "0.00749906, 0.00834332, 0.00934134, 0.0100436, 0.0103635", \
+            "0.0074472, 0.00770096, 0.00837719, 0.00935145, 0.0100474", \
+            "0.00948985, 0.00892521, 0.00857374, 0.00879601, 0.00951991", \
+            "0.0178548, 0.0157601, 0.0133755, 0.0112047, 0.0100886" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00377359, -0.00291685, -0.00246592, -0.00227201, -0.00219744", \
-            "-0.00515236, -0.00418486, -0.00320702, -0.00260299, -0.0023402", \
-            "-0.00532269, -0.00497622, -0.0041562, -0.00319054, -0.0026007", \
-            "-0.0031872, -0.00373976, -0.00403813, -0.00369136, -0.00299645", \
-            "0.00549291, 0.00349248, 0.00107982, -0.00114719, -0.00224364" \
+            "0.0104933, 0.0113543, 0.0118019, 0.0119937, 0.0120641", \
+            "0.00914346, 0.0101117, 0.0110918, 0.0116959, 0.0119517", \
+            "0.00897838, 0.00932513, 0.010146, 0.0111142, 0.0117036", \
+            "0.0111159, 0.0105635, 0.0102654, 0.0106133, 0.011312", \
+            "0.0197961, 0.0177959, 0.0153835, 0.0131573, 0.0120631" \
           );
         }
       }

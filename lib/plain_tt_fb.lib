@@ -39,11 +39,11 @@ library (kobias_plain_tt_fb) {
     area : 6.6528;
     cell_leakage_power : 186.889;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 41.2864;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 332.491;
     }
     pg_pin (VDD) {
@@ -64,9 +64,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00366991;
-      rise_capacitance : 0.00366941;
-      fall_capacitance : 0.00367042;
+      capacitance : 0.00367036;
+      rise_capacitance : 0.00367036;
+      fall_capacitance : 0.00367036;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146603, 0.0220584, 0.0408948, 0.0941201, 0.243998", \
-            "0.0246141, 0.033771, 0.052647, 0.106107, 0.256156", \
-            "0.0363064, 0.0534125, 0.0829077, 0.13848, 0.288669", \
-            "0.0476575, 0.0770621, 0.130222, 0.222731, 0.382692", \
-            "0.0483068, 0.0958901, 0.184703, 0.3478, 0.617337" \
+            "0.0146605, 0.0220522, 0.0408779, 0.0941009, 0.243979", \
+            "0.0246138, 0.0337708, 0.0526432, 0.106025, 0.256041", \
+            "0.0363028, 0.0534064, 0.0828918, 0.13847, 0.288371", \
+            "0.0476515, 0.0770468, 0.130192, 0.222695, 0.382678", \
+            "0.0482719, 0.0958478, 0.184689, 0.347773, 0.617216" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0103767, 0.0204462, 0.0473328, 0.124624, 0.343066", \
-            "0.0167077, 0.0234258, 0.0474169, 0.124624, 0.343066", \
-            "0.0319535, 0.0427885, 0.0622194, 0.126604, 0.343066", \
-            "0.0604148, 0.0800164, 0.11438, 0.174478, 0.35144", \
-            "0.116812, 0.150089, 0.210427, 0.317, 0.491779" \
+            "0.0103788, 0.0204573, 0.0473411, 0.124626, 0.343066", \
+            "0.0167034, 0.0234511, 0.0475073, 0.124661, 0.343095", \
+            "0.0319889, 0.0428457, 0.0623314, 0.126955, 0.34324", \
+            "0.0605002, 0.0801142, 0.114549, 0.174871, 0.352244", \
+            "0.117031, 0.150262, 0.210661, 0.317316, 0.492454" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142406, 0.0207322, 0.0371896, 0.0836736, 0.21459", \
-            "0.0259324, 0.0338638, 0.0504053, 0.0971202, 0.228184", \
-            "0.0440077, 0.0591688, 0.0850359, 0.133407, 0.264544", \
-            "0.0743878, 0.101331, 0.149101, 0.230714, 0.369878", \
-            "0.128649, 0.173584, 0.255978, 0.403513, 0.641864" \
+            "0.0142416, 0.0207217, 0.0371704, 0.0836528, 0.214567", \
+            "0.0259334, 0.0338611, 0.0503748, 0.0969999, 0.228056", \
+            "0.0440022, 0.0591589, 0.0850249, 0.133356, 0.264207", \
+            "0.0743679, 0.101318, 0.149059, 0.230642, 0.36976", \
+            "0.128592, 0.173523, 0.255924, 0.403428, 0.641574" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00839214, 0.0165638, 0.0383627, 0.101033, 0.278157", \
-            "0.0136397, 0.0189899, 0.0384038, 0.101034, 0.278157", \
-            "0.0281293, 0.0367315, 0.0515947, 0.102686, 0.278157", \
-            "0.0563307, 0.0728433, 0.100468, 0.146673, 0.285484", \
-            "0.113286, 0.143186, 0.194702, 0.280844, 0.415618" \
+            "0.00839545, 0.0165718, 0.0383722, 0.101037, 0.278158", \
+            "0.0136491, 0.0190225, 0.0385135, 0.101121, 0.278191", \
+            "0.0281521, 0.0367902, 0.0517594, 0.103047, 0.278428", \
+            "0.0564054, 0.0728849, 0.100618, 0.146976, 0.286427", \
+            "0.113465, 0.143398, 0.19495, 0.281177, 0.416667" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00458124, 0.00474227, 0.00487241, 0.00494324, 0.00497216", \
-            "0.00443735, 0.00452506, 0.0046831, 0.00484203, 0.00493015", \
-            "0.00466387, 0.00461804, 0.00462158, 0.00472571, 0.00485812", \
-            "0.00579931, 0.00554607, 0.00523991, 0.00497794, 0.00489205", \
-            "0.00965919, 0.00906367, 0.00815731, 0.00703543, 0.00601285" \
+            "0.0019415, 0.00210391, 0.0022339, 0.00230455, 0.00233312", \
+            "0.00179481, 0.00188332, 0.0020427, 0.00220285, 0.00229112", \
+            "0.00202148, 0.00197581, 0.00197999, 0.00208694, 0.00222111", \
+            "0.00315728, 0.0029041, 0.00259838, 0.00233773, 0.0022581", \
+            "0.00701736, 0.00642205, 0.00551613, 0.00439538, 0.00337705" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000742556, -0.000574493, -0.000446558, -0.000379968, -0.00035303", \
-            "-0.000951848, -0.000834973, -0.000649685, -0.000484953, -0.000398624", \
-            "-0.000757826, -0.000788273, -0.000751261, -0.000609851, -0.000469248", \
-            "0.000369961, 0.000123444, -0.000170727, -0.000396911, -0.000440389", \
-            "0.00423753, 0.00365658, 0.00275566, 0.00163259, 0.000645607" \
+            "0.0018935, 0.00206284, 0.00219006, 0.00225605, 0.00228242", \
+            "0.0016891, 0.00180642, 0.00199273, 0.00215801, 0.00224272", \
+            "0.00188426, 0.00185399, 0.00189152, 0.00203477, 0.00217709", \
+            "0.00301252, 0.00276613, 0.0024723, 0.00224735, 0.00220814", \
+            "0.00688034, 0.00629954, 0.00539893, 0.00427681, 0.00329315" \
           );
         }
       }
@@ -156,11 +156,11 @@ library (kobias_plain_tt_fb) {
     area : 24.3936;
     cell_leakage_power : 1495.11;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 330.282;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 2659.93;
     }
     pg_pin (VDD) {
@@ -181,9 +181,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0256672;
-      rise_capacitance : 0.0256638;
-      fall_capacitance : 0.0256707;
+      capacitance : 0.0256703;
+      rise_capacitance : 0.0256703;
+      fall_capacitance : 0.0256703;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0127272, 0.0201217, 0.0389305, 0.0921292, 0.241994", \
-            "0.0217626, 0.0317647, 0.0507552, 0.104158, 0.25417", \
-            "0.0314998, 0.0500043, 0.0806394, 0.136598, 0.286723", \
-            "0.0399844, 0.071501, 0.126473, 0.220363, 0.380814", \
-            "0.0364018, 0.0871655, 0.178703, 0.343932, 0.614933" \
+            "0.0127295, 0.0201087, 0.038913, 0.0921105, 0.241975", \
+            "0.0217653, 0.0317635, 0.0507366, 0.104089, 0.254074", \
+            "0.0314923, 0.0499943, 0.0806361, 0.136546, 0.286571", \
+            "0.0399782, 0.0714951, 0.126455, 0.220349, 0.380786", \
+            "0.0363847, 0.0871169, 0.178645, 0.34386, 0.614792" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00840624, 0.0184689, 0.0453521, 0.122645, 0.341086", \
-            "0.015255, 0.0220849, 0.0455627, 0.122645, 0.341086", \
-            "0.0292347, 0.0410282, 0.0610296, 0.124837, 0.341086", \
-            "0.0555121, 0.0766951, 0.112386, 0.173313, 0.34971", \
-            "0.108609, 0.144327, 0.206757, 0.314918, 0.490613" \
+            "0.00840216, 0.0184927, 0.0453607, 0.122645, 0.341086", \
+            "0.0152616, 0.0220986, 0.0456379, 0.122714, 0.341112", \
+            "0.0292518, 0.0410693, 0.0611932, 0.1251, 0.341241", \
+            "0.0555657, 0.0767847, 0.112525, 0.17356, 0.35019", \
+            "0.108866, 0.144544, 0.206988, 0.315359, 0.491356" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0124673, 0.0189743, 0.0354142, 0.0818779, 0.212784", \
-            "0.0233882, 0.0320941, 0.0486995, 0.0953617, 0.226394", \
-            "0.0395931, 0.0560842, 0.0830114, 0.131719, 0.262789", \
-            "0.067088, 0.0961352, 0.145679, 0.228593, 0.368196", \
-            "0.117046, 0.165182, 0.250324, 0.399969, 0.639706" \
+            "0.0124684, 0.0189633, 0.035395, 0.0818571, 0.212762", \
+            "0.0233855, 0.032082, 0.0486827, 0.0952522, 0.22626", \
+            "0.0395884, 0.0560794, 0.0829905, 0.131677, 0.262424", \
+            "0.067066, 0.0961115, 0.145658, 0.228545, 0.368099", \
+            "0.117023, 0.165121, 0.250262, 0.399935, 0.639418" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00681478, 0.0149708, 0.0367629, 0.0994338, 0.276556", \
-            "0.012652, 0.0179908, 0.036905, 0.0994333, 0.276557", \
-            "0.026079, 0.0354977, 0.0508071, 0.101287, 0.276557", \
-            "0.052307, 0.0702949, 0.0990511, 0.145958, 0.284128", \
-            "0.106059, 0.138377, 0.191848, 0.279358, 0.414877" \
+            "0.0067932, 0.0149948, 0.0367683, 0.0994367, 0.276558", \
+            "0.0126542, 0.0180339, 0.0370382, 0.0995255, 0.276589", \
+            "0.0261131, 0.0355509, 0.050963, 0.101513, 0.276849", \
+            "0.0523555, 0.0703754, 0.0991925, 0.14623, 0.284975", \
+            "0.106187, 0.138518, 0.191991, 0.279751, 0.41601" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0291031, 0.0303964, 0.0313775, 0.0318891, 0.0320832", \
-            "0.028403, 0.0289747, 0.0300814, 0.0311941, 0.0318032", \
-            "0.0305564, 0.0300125, 0.0298592, 0.0304739, 0.031343", \
-            "0.0401088, 0.0377638, 0.0350647, 0.0327513, 0.0318224", \
-            "0.0716376, 0.0664145, 0.058738, 0.0494567, 0.0410408" \
+            "0.0106451, 0.0119471, 0.012927, 0.0134327, 0.0136356", \
+            "0.00991972, 0.0104996, 0.011617, 0.0127407, 0.0133456", \
+            "0.012076, 0.0115331, 0.011385, 0.0120206, 0.0128955", \
+            "0.0216308, 0.0192869, 0.0165908, 0.0142885, 0.0134054", \
+            "0.0531618, 0.0479396, 0.0402675, 0.0309951, 0.022615" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00680726, -0.00540175, -0.00441893, -0.00393843, -0.00374936", \
-            "-0.00795562, -0.00715361, -0.00582479, -0.00466069, -0.00406199", \
-            "-0.00598134, -0.0064187, -0.00633285, -0.00544453, -0.00451646", \
-            "0.00354589, 0.0012525, -0.00137407, -0.00344023, -0.00406346", \
-            "0.0351405, 0.0300446, 0.0224092, 0.01309, 0.00492068" \
+            "0.0116338, 0.0130462, 0.0140217, 0.0144976, 0.0146821", \
+            "0.0105154, 0.0113209, 0.0126573, 0.0138257, 0.0144115", \
+            "0.0124978, 0.0120616, 0.0121514, 0.0130541, 0.0139958", \
+            "0.022028, 0.0197357, 0.0171118, 0.0150555, 0.014466", \
+            "0.0536243, 0.0485298, 0.0408968, 0.0315853, 0.0234425" \
           );
         }
       }

@@ -39,11 +39,11 @@ library (kobias_plain_tt_zb) {
     area : 6.6528;
     cell_leakage_power : 62.5293;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 40.945;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 84.1135;
     }
     pg_pin (VDD) {
@@ -64,9 +64,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00365449;
-      rise_capacitance : 0.00365398;
-      fall_capacitance : 0.00365499;
+      capacitance : 0.00365493;
+      rise_capacitance : 0.00365493;
+      fall_capacitance : 0.00365493;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160022, 0.0242878, 0.0453273, 0.104739, 0.272028", \
-            "0.027508, 0.036688, 0.0577876, 0.117483, 0.28497", \
-            "0.0437399, 0.0615224, 0.0915647, 0.151913, 0.319574", \
-            "0.0653673, 0.097008, 0.152902, 0.247551, 0.419687", \
-            "0.0912201, 0.143274, 0.23926, 0.411517, 0.68779" \
+            "0.0160042, 0.0242743, 0.0453101, 0.10472, 0.272007", \
+            "0.0275076, 0.0366932, 0.0577651, 0.117373, 0.284846", \
+            "0.0437346, 0.061516, 0.0915491, 0.15189, 0.319279", \
+            "0.0653627, 0.0969984, 0.152889, 0.247511, 0.41952", \
+            "0.0911982, 0.143236, 0.239219, 0.411438, 0.687706" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0113829, 0.0225847, 0.0524706, 0.138406, 0.381279", \
-            "0.0165426, 0.0245441, 0.0524667, 0.138406, 0.381279", \
-            "0.0330139, 0.0437903, 0.0641512, 0.139025, 0.381279", \
-            "0.0633521, 0.0837761, 0.118236, 0.179253, 0.384868", \
-            "0.122415, 0.158067, 0.22145, 0.328969, 0.504879" \
+            "0.011381, 0.0225832, 0.0524756, 0.138408, 0.38128", \
+            "0.0165415, 0.0245926, 0.052514, 0.138418, 0.381287", \
+            "0.033035, 0.043844, 0.0642602, 0.139331, 0.381481", \
+            "0.0633995, 0.0838561, 0.118403, 0.179606, 0.385692", \
+            "0.1226, 0.15827, 0.221626, 0.329181, 0.505696" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142247, 0.0206959, 0.0371065, 0.0835578, 0.214459", \
-            "0.0258285, 0.0338415, 0.0503811, 0.0970475, 0.228073", \
-            "0.0428723, 0.0585986, 0.0848455, 0.133322, 0.264445", \
-            "0.0679234, 0.0968471, 0.146861, 0.229963, 0.369591", \
-            "0.10338, 0.152564, 0.241378, 0.396445, 0.639491" \
+            "0.0142258, 0.0206848, 0.0370874, 0.0835369, 0.214437", \
+            "0.0258288, 0.0338386, 0.0503502, 0.0969253, 0.227944", \
+            "0.0428715, 0.0585934, 0.0848293, 0.13327, 0.264105", \
+            "0.067908, 0.0968304, 0.146837, 0.2299, 0.369466", \
+            "0.103324, 0.152515, 0.241351, 0.396351, 0.639196" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00830056, 0.0164709, 0.0382664, 0.100939, 0.278062", \
-            "0.0135475, 0.0188678, 0.0383055, 0.100939, 0.278061", \
-            "0.0285864, 0.036994, 0.0516162, 0.102599, 0.278062", \
-            "0.0582169, 0.0749494, 0.102124, 0.147299, 0.285468", \
-            "0.117421, 0.148586, 0.201297, 0.286503, 0.418001" \
+            "0.00829714, 0.0164717, 0.038276, 0.100943, 0.278063", \
+            "0.0135556, 0.0189032, 0.0384136, 0.101024, 0.278095", \
+            "0.0286151, 0.0370638, 0.0517751, 0.102957, 0.27833", \
+            "0.0582777, 0.0750255, 0.102237, 0.147576, 0.286403", \
+            "0.117622, 0.148721, 0.201513, 0.286831, 0.419084" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00443479, 0.00460216, 0.00473514, 0.00480678, 0.00483572", \
-            "0.00425793, 0.00436115, 0.00453343, 0.00470078, 0.00479171", \
-            "0.00437999, 0.00436625, 0.00441063, 0.00455257, 0.00470671", \
-            "0.00516153, 0.00497602, 0.0047705, 0.00463164, 0.00465068", \
-            "0.00794812, 0.00745585, 0.00675843, 0.00595168, 0.00528361" \
+            "0.00180581, 0.00197452, 0.00210731, 0.00217876, 0.00220823", \
+            "0.00162672, 0.00173052, 0.00190381, 0.00207196, 0.00216323", \
+            "0.00174859, 0.00173492, 0.0017799, 0.00192386, 0.00208022", \
+            "0.00253044, 0.002345, 0.00213978, 0.00200173, 0.0020252", \
+            "0.00531711, 0.00482495, 0.00412784, 0.00332189, 0.00265616" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000625849, -0.000466739, -0.000357199, -0.000303425, -0.000282353", \
-            "-0.000855166, -0.00072177, -0.000537975, -0.000392254, -0.000320749", \
-            "-0.00077563, -0.000769727, -0.000686853, -0.000521743, -0.000386735", \
-            "-2.51643e-05, -0.000206866, -0.000392645, -0.000482627, -0.000429173", \
-            "0.00273742, 0.00223244, 0.00152, 0.000730038, 0.000132165" \
+            "0.00199905, 0.00215906, 0.00226787, 0.00232129, 0.00234218", \
+            "0.00177463, 0.00190847, 0.00209311, 0.00223929, 0.00230978", \
+            "0.00185539, 0.00186145, 0.00194475, 0.00211129, 0.00224765", \
+            "0.00260637, 0.00242479, 0.0022393, 0.00215028, 0.0022069", \
+            "0.00536934, 0.00486449, 0.00415232, 0.00336315, 0.00276784" \
           );
         }
       }
@@ -156,11 +156,11 @@ library (kobias_plain_tt_zb) {
     area : 24.3936;
     cell_leakage_power : 500.234;
     leakage_power () {
-      when : "!A&Y";
+      when : "!A";
       value : 327.559;
     }
     leakage_power () {
-      when : "A&!Y";
+      when : "A";
       value : 672.909;
     }
     pg_pin (VDD) {
@@ -181,9 +181,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0255439;
-      rise_capacitance : 0.0255404;
-      fall_capacitance : 0.0255474;
+      capacitance : 0.025547;
+      rise_capacitance : 0.025547;
+      fall_capacitance : 0.0255469;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138741, 0.0221577, 0.0431655, 0.102548, 0.269821", \
-            "0.0246226, 0.0346746, 0.0557107, 0.115338, 0.282783", \
-            "0.0387095, 0.0580349, 0.089275, 0.149849, 0.317433", \
-            "0.0571431, 0.0911305, 0.149037, 0.245157, 0.417628", \
-            "0.0783452, 0.133903, 0.232895, 0.407518, 0.685357" \
+            "0.0138781, 0.0221438, 0.0431486, 0.102527, 0.2698", \
+            "0.0246223, 0.0346748, 0.055699, 0.115237, 0.282667", \
+            "0.0387037, 0.0580267, 0.089268, 0.149821, 0.317313", \
+            "0.0571309, 0.0911111, 0.149007, 0.245137, 0.417591", \
+            "0.0783084, 0.133864, 0.232857, 0.407433, 0.685245" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00924983, 0.0204369, 0.0503277, 0.136265, 0.379138", \
-            "0.0154356, 0.0229879, 0.0503286, 0.136266, 0.379138", \
-            "0.0303974, 0.0421551, 0.0628032, 0.13702, 0.379138", \
-            "0.058346, 0.0805048, 0.116378, 0.17797, 0.382907", \
-            "0.113864, 0.152152, 0.217796, 0.327023, 0.503613" \
+            "0.00924218, 0.0204586, 0.0503325, 0.136267, 0.379139", \
+            "0.0154368, 0.0230208, 0.0503574, 0.13633, 0.379161", \
+            "0.030429, 0.0422152, 0.0629336, 0.137197, 0.379314", \
+            "0.058416, 0.0805805, 0.116514, 0.17834, 0.383305", \
+            "0.114104, 0.152321, 0.218057, 0.327423, 0.50429" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0124956, 0.0189803, 0.0353738, 0.0818074, 0.2127", \
-            "0.0233054, 0.0320982, 0.0487067, 0.0953273, 0.226327", \
-            "0.0383472, 0.0555077, 0.0828424, 0.131661, 0.262728", \
-            "0.0602286, 0.0914668, 0.143406, 0.22786, 0.367935", \
-            "0.0909727, 0.143683, 0.235501, 0.392858, 0.63735" \
+            "0.0124969, 0.018969, 0.0353545, 0.0817866, 0.212678", \
+            "0.0233018, 0.0320859, 0.0486893, 0.0952165, 0.226192", \
+            "0.0383386, 0.0554923, 0.0828174, 0.131618, 0.262358", \
+            "0.0602083, 0.0914414, 0.143362, 0.227825, 0.367833", \
+            "0.0909464, 0.143628, 0.23543, 0.392738, 0.637062" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00676044, 0.0149159, 0.0367086, 0.0993789, 0.276502", \
-            "0.0126015, 0.0179057, 0.0368451, 0.0993789, 0.276502", \
-            "0.0266284, 0.0358517, 0.0508829, 0.10124, 0.276502", \
-            "0.0541411, 0.0724536, 0.100807, 0.14664, 0.284153", \
-            "0.109921, 0.143674, 0.198475, 0.28512, 0.417321" \
+            "0.00673859, 0.0149403, 0.0367147, 0.0993816, 0.276503", \
+            "0.0126061, 0.0179502, 0.0369784, 0.0994708, 0.276535", \
+            "0.0266483, 0.035894, 0.0510379, 0.101473, 0.276795", \
+            "0.0541977, 0.0725289, 0.100964, 0.146873, 0.284996", \
+            "0.110127, 0.143885, 0.198705, 0.285414, 0.418456" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0283914, 0.0297378, 0.0307405, 0.031256, 0.0314577", \
-            "0.0274152, 0.0281224, 0.0293455, 0.030524, 0.0311577", \
-            "0.0286986, 0.028441, 0.0286294, 0.0295489, 0.0305876", \
-            "0.0353495, 0.0335985, 0.0317482, 0.0304378, 0.0303575", \
-            "0.0582472, 0.0538765, 0.0479287, 0.0412222, 0.0356669" \
+            "0.0100195, 0.0113741, 0.0123749, 0.0128865, 0.0130844", \
+            "0.00902122, 0.00973528, 0.0109659, 0.0121525, 0.0127844", \
+            "0.0103062, 0.010049, 0.0102418, 0.0111775, 0.0122344", \
+            "0.0169591, 0.0152087, 0.0133607, 0.0120583, 0.0120043", \
+            "0.0398575, 0.0354881, 0.0295434, 0.0228429, 0.0173139" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "-0.00614641, -0.00481759, -0.00398092, -0.00359411, -0.00344654", \
-            "-0.00753099, -0.00657589, -0.0052414, -0.00420775, -0.00371058", \
-            "-0.00651761, -0.006634, -0.00616097, -0.00506079, -0.00414865", \
-            "-6.82452e-05, -0.00180646, -0.00352187, -0.00447481, -0.00429917", \
-            "0.0226751, 0.018187, 0.0120951, 0.00549361, 0.000462414" \
+            "0.0122057, 0.0135388, 0.0143684, 0.0147526, 0.0148987", \
+            "0.0108512, 0.0118097, 0.0131503, 0.0141875, 0.0146768", \
+            "0.011873, 0.0117577, 0.012234, 0.0133451, 0.0142678", \
+            "0.0183258, 0.0165885, 0.0148754, 0.0139301, 0.0141307", \
+            "0.0410717, 0.0365848, 0.0304951, 0.0239, 0.0188893" \
           );
         }
       }

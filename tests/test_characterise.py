@@ -1,35 +1,35 @@
+import os
+
 import pytest
 
-from kobiasgen import characterise, crosscheck
-from kobiasgen.characterise import CharError, edges, parse, tables
+from kobiasgen import characterise, stepcheck
+from kobiasgen.characterise import CharError, all_points, edges, largest_step, leakage_states, parse, tables
 from kobiasgen.config import ConfigError, read_config
 
 SLEWS, LOADS = [0.01, 0.04], [0.001, 0.004]
+POINTS = all_points(SLEWS, LOADS)
 VDD = 1.2
-NAMES = ("in_rise", "in_fall", "out_fall_tran", "out_rise_tran", "energy_1", "energy_2",
-         "charge_1", "charge_2", "first_out")
+NAMES = characterise.MEASURES
+DEFAULTS = {"in_rise": 1e-11, "in_fall": 2e-11, "out_fall_tran": 3e-11, "out_rise_tran": 4e-11,
+            "energy_1": 1e-15, "energy_2": 5e-15, "charge_1": -3e-15, "charge_2": 3e-15, "first_out": VDD}
 
 
-def log(values=None, leakage=True, skip=None):
+def log(values=None, leakage=("4e-11", "6e-11"), skip=None):
     values = values or {}
     lines = []
-    for i in range(len(SLEWS)):
-        for j in range(len(LOADS)):
-            for name in NAMES:
-                if (i, j, name) == skip:
-                    continue
-                default = {"in_rise": 1e-11, "in_fall": 2e-11, "out_fall_tran": 3e-11, "out_rise_tran": 4e-11,
-                           "energy_1": 1e-15, "energy_2": 5e-15, "charge_1": -3e-15, "charge_2": 3e-15,
-                           "first_out": VDD}[name]
-                lines.append(f"POINT {i} {j} {name} {values.get(name, default)}")
+    for i, j in POINTS:
+        for name in NAMES:
+            if (i, j, name) == skip:
+                continue
+            lines.append(f"POINT {i} {j} {name} {values.get(name, DEFAULTS[name])}")
     if leakage:
-        lines += ["LEAK l0 4e-11", "LEAK l1 6e-11"]
+        lines += [f"LEAK l0 {leakage[0]}", f"LEAK l1 {leakage[1]}"]
     return "\n".join(lines) + "\n"
 
 
 def run_tables(text, sense="negative_unate"):
-    points, leakage = parse(text, SLEWS, LOADS)
-    return tables(points, leakage, SLEWS, LOADS, 1, VDD, sense)
+    values, leakage = parse(text, POINTS)
+    return tables(values, leakage, SLEWS, LOADS, 1, VDD, sense)
 
 
 def test_negative_arc_maps_edges():
@@ -41,16 +41,62 @@ def test_negative_arc_maps_edges():
     assert rise_cap == pytest.approx(3e-15 / VDD * 1e12)
 
 
+# ENERGY
 def test_energy_by_hand():
+    # supplies' energy, plus half of vdd times the charge into the input, less leakage of the
+    # input level held, less C vdd^2 on the rising output
     result, _, _ = run_tables(log())
     rise, fall, end, _ = edges(SLEWS[0], LOADS[1], 1)
-    static = 5e-11
-    expected_fall = (1e-15 - static * (fall - rise) * 1e-9) * 1e12
-    expected_rise = (5e-15 - static * (end - fall) * 1e-9 - LOADS[1] * 1e-12 * VDD ** 2) * 1e12
+    expected_fall = (1e-15 + 0.5 * VDD * 3e-15 - 6e-11 * (fall - rise) * 1e-9) * 1e12
+    expected_rise = (5e-15 - 0.5 * VDD * 3e-15 - 4e-11 * (end - fall) * 1e-9 - LOADS[1] * 1e-12 * VDD ** 2) * 1e12
     assert result["fall_power"][0][1] == pytest.approx(expected_fall)
     assert result["rise_power"][0][1] == pytest.approx(expected_rise)
 
 
+@pytest.mark.parametrize("first, second", [(2e-15, 40e-15), (40e-15, 2e-15)])
+@pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
+def test_energy_follows_the_output_edge(first, second, sense):
+    # The first window holds the rising input: a falling output for an inverter, a rising one for a buffer.
+    text = log({"energy_1": first, "energy_2": second, "first_out": VDD if sense == "negative_unate" else 0.0})
+    result, _, _ = run_tables(text, sense)
+    j = 0
+    rise, fall, end, _ = edges(SLEWS[0], LOADS[j], 1)
+    load_energy = LOADS[j] * 1e-12 * VDD ** 2
+    window_1 = first + 0.5 * VDD * 3e-15 - 6e-11 * (fall - rise) * 1e-9
+    window_2 = second - 0.5 * VDD * 3e-15 - 4e-11 * (end - fall) * 1e-9
+    if sense == "negative_unate":
+        expected = {"fall_power": window_1, "rise_power": window_2 - load_energy}
+    else:
+        expected = {"rise_power": window_1 - load_energy, "fall_power": window_2}
+    for name, value in expected.items():
+        assert result[name][0][j] == pytest.approx(value * 1e12)
+
+
+def test_no_arc_energy_of_an_inverter_is_negative_with_the_input_charge():
+    # kb_inv_1 at tt: the supplies give back 0.73 fJ while the input delivers 4.39 fC on the falling output
+    text = log({"energy_1": -7.26e-16, "charge_1": -4.39e-15, "charge_2": 4.39e-15})
+    result, _, _ = run_tables(text)
+    assert result["fall_power"][1][1] == pytest.approx((-7.26e-16 + 0.6 * 4.39e-15) * 1e12, rel=1e-3)
+    assert result["fall_power"][1][1] > 0
+
+
+# LEAKAGE
+@pytest.mark.parametrize("low, high", [(4e-11, 9e-11), (9e-11, 4e-11)])
+def test_leakage_states_are_named_by_the_input_level(low, high):
+    states = leakage_states("A", {"l0": low, "l1": high})
+    assert states == [{"when": "!A", "value": pytest.approx(low * 1e12)},
+                      {"when": "A", "value": pytest.approx(high * 1e12)}]
+
+
+@pytest.mark.parametrize("low, high", [("4e-11", "9e-11"), ("9e-11", "4e-11")])
+def test_non_inverting_leakage_is_not_swapped(low, high):
+    values, leakage = parse(log(leakage=(low, high)), POINTS)
+    by_state = {state["when"]: state["value"] for state in leakage_states("A", leakage)}
+    assert by_state["!A"] == pytest.approx(float(low) * 1e12)
+    assert by_state["A"] == pytest.approx(float(high) * 1e12)
+
+
+# DECK
 def test_output_starting_low_refuses_a_negative_arc():
     with pytest.raises(CharError, match="starts low"):
         run_tables(log({"first_out": 0.0}))
@@ -86,7 +132,7 @@ def test_missing_measurement_fails():
 
 def test_missing_leakage_fails():
     with pytest.raises(CharError, match="leakage"):
-        run_tables(log(leakage=False))
+        run_tables(log(leakage=None))
 
 
 def test_garbled_value_fails():
@@ -104,9 +150,71 @@ def test_failed_measure_fails():
         run_tables("meas in_rise failed!\n" + log())
 
 
+# TIME STEPS
+def test_step_follows_the_faster_edge():
+    # 10 ps input: the ramp (16.7 ps) is faster than the output expected at 100 fF
+    assert largest_step(0.01, 0.1, 1) == pytest.approx(characterise.STEP_SHARE * 0.01 / 0.6)
+    # 1 ns input into 1 fF: the output edge is the faster one
+    expected = characterise.OUTPUT_NS + characterise.OUTPUT_SLEW_SHARE * 1.0 + characterise.OUTPUT_NS_PER_PF * 0.001
+    assert largest_step(1.0, 0.001, 1) == pytest.approx(characterise.STEP_SHARE * expected)
+    # a wider drive makes the same load faster
+    assert largest_step(1.0, 0.008, 8) == pytest.approx(largest_step(1.0, 0.001, 1))
+
+
+def test_settle_tail_grows_with_load():
+    short = edges(0.04, 0.001, 1)
+    long = edges(0.04, 0.1, 1)
+    assert long[2] - long[1] > short[2] - short[1]
+    assert long[1] - long[0] - long[3] == pytest.approx(characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * 0.1)
+
+
+def entries(value):
+    return {(0, 0): {name: value for name in characterise.TABLES}, (1, 1): {name: 1.0 for name in characterise.TABLES}}
+
+
+@pytest.mark.parametrize("factor", [1 + 1.1 * stepcheck.LIMIT, 1 - 1.1 * stepcheck.LIMIT])
+def test_step_check_flags_an_entry_past_the_limit(factor):
+    found = stepcheck.differences(entries(1.0), entries(factor))
+    assert len(found) == len(characterise.TABLES)
+    assert all(point == (0, 0) for point, *_ in found)
+
+
+@pytest.mark.parametrize("factor", [1 + 0.9 * stepcheck.LIMIT, 1 - 0.9 * stepcheck.LIMIT])
+def test_step_check_passes_inside_the_limit(factor):
+    assert stepcheck.differences(entries(1.0), entries(factor)) == []
+
+
+def test_step_check_refuses_a_missing_point_or_entry():
+    candidate = entries(1.0)
+    del candidate[(1, 1)]
+    with pytest.raises(CharError, match="points differ"):
+        stepcheck.differences(entries(1.0), candidate)
+    candidate = entries(1.0)
+    del candidate[(0, 0)]["rise_power"]
+    with pytest.raises(CharError, match="no rise_power"):
+        stepcheck.differences(entries(1.0), candidate)
+
+
+def test_step_check_points_are_the_corners_and_the_middle():
+    assert stepcheck.sample_points([1, 2, 3, 4, 5], [1, 2, 3, 4, 5]) == [(0, 0), (0, 4), (4, 0), (4, 4), (2, 2)]
+
+
+# WORKERS
+def test_worker_count_follows_the_affinity():
+    allowed = os.sched_getaffinity(0)
+    try:
+        os.sched_setaffinity(0, {min(allowed)})
+        assert characterise.cores() == 1
+    finally:
+        os.sched_setaffinity(0, allowed)
+    assert characterise.cores() == len(allowed)
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     assert characterise.main(["signoff/central.toml", "kb_inv_1", "--extracted", str(tmp_path)]) == 2
-    assert "not found" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert "not found" in captured.err
+    assert "corner ff_fb skipped, it has no lib" in captured.out
 
 
 def test_unknown_cell_fails(capsys):
@@ -119,34 +227,3 @@ def test_corner_without_fbb_fails(tmp_path):
     path.write_text('[library]\ncells = ["kb_inv_1"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
     with pytest.raises(ConfigError, match="params.fbb"):
         read_config(path)
-
-
-# CROSS-CHECK
-
-ZERO = {"cell_fall": 0.040, "cell_rise": 0.044}
-FORWARD = {"cell_fall": 0.037, "cell_rise": 0.041}
-
-
-def test_crosscheck_agrees():
-    assert crosscheck.compare(ZERO, FORWARD, (0.040, 0.044), (0.037, 0.041)) == []
-
-
-def test_crosscheck_catches_factor_two():
-    problems = crosscheck.compare(ZERO, FORWARD, (0.080, 0.044), (0.037, 0.041))
-    assert any("cell_fall zero bias" in problem for problem in problems)
-
-
-def test_crosscheck_catches_swapped_edges():
-    assert crosscheck.compare(ZERO, FORWARD, (0.044, 0.040), (0.041, 0.037))
-
-
-def test_crosscheck_catches_swapped_biases():
-    problems = crosscheck.compare(ZERO, FORWARD, (0.037, 0.041), (0.040, 0.044))
-    assert any("speed-up" in problem for problem in problems)
-
-
-def test_crosscheck_just_inside_and_past_tolerance():
-    inside = 0.040 * (1 + crosscheck.TOLERANCE * 0.9)
-    past = 0.040 * (1 + crosscheck.TOLERANCE * 1.1)
-    assert not any("cell_fall zero bias" in p for p in crosscheck.compare(ZERO, FORWARD, (inside, 0.044), (0.037, 0.041)))
-    assert any("cell_fall zero bias" in p for p in crosscheck.compare(ZERO, FORWARD, (past, 0.044), (0.037, 0.041)))

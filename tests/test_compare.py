@@ -1,6 +1,9 @@
+import os
+from pathlib import Path
+
 import pytest
 
-from kobiasgen.compare import CompareError, figures, interpolate
+from kobiasgen.compare import LOAD_PF, SLEW_NS, CompareError, energy_problems, figures, interpolate
 
 INDEX_1, INDEX_2 = [0.0, 1.0], [0.0, 2.0]
 ROWS = [[1.0, 3.0], [5.0, 11.0]]
@@ -34,8 +37,6 @@ def test_missing_library_fails(tmp_path):
 
 
 def test_grid_point_is_the_table_entry():
-    from pathlib import Path
-
     from kobiasgen.libparse import parse, table
     library = parse(Path("lib/central_tt_zb.lib").read_text(), "lib")
     cell = next(group for group in library.children("cell") if group.names == ["kb_inv_1"])
@@ -43,3 +44,34 @@ def test_grid_point_is_the_table_entry():
     values = figures("lib/central_tt_zb.lib", "kb_inv_1", 0.04, 0.004)
     assert values["delay_fall_ps"] == pytest.approx(table(timing, "cell_fall", "Y")[1][1] * 1e3)
     assert values["delay_rise_ps"] == pytest.approx(table(timing, "cell_rise", "Y")[1][1] * 1e3)
+
+
+# ENERGY AGAINST THE KIT
+def kit_figures(cell, corner="typ_1p20V_25C"):
+    from kobiasgen.compare import KIT_LIB
+    return figures(Path(os.environ["PDK_ROOT"]) / KIT_LIB.format(corner), cell, SLEW_NS, LOAD_PF)
+
+
+def test_inverter_energy_is_near_the_kits_at_one_point():
+    # each edge of kb_inv_1 at tt_zb, 100 ps and 10 fF, against sg13g2_inv_1 at typ_1p20V_25C
+    ours = figures("lib/central_tt_zb.lib", "kb_inv_1", SLEW_NS, LOAD_PF)
+    assert energy_problems(ours, kit_figures("sg13g2_inv_1")) == []
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_in_energy_fails(factor):
+    kit = kit_figures("sg13g2_inv_1")
+    ours = {edge: kit[edge] * factor for edge in ("energy_rise_fj", "energy_fall_fj")}
+    assert len(energy_problems(ours, kit)) == 2
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True)])
+def test_energy_limit_in_both_orders(ratio, fails):
+    kit = {"energy_rise_fj": 1.6, "energy_fall_fj": 1.5}
+    ours = {"energy_rise_fj": 1.6 * ratio, "energy_fall_fj": 1.5}
+    assert bool(energy_problems(ours, kit, factor=1.5)) == fails
+
+
+def test_a_negative_arc_energy_fails():
+    kit = {"energy_rise_fj": 1.6, "energy_fall_fj": 1.5}
+    assert energy_problems({"energy_rise_fj": 1.6, "energy_fall_fj": -0.5}, kit)

@@ -92,7 +92,8 @@ def wrong_bias(char):
     (without_cell_json, "tt_fb", "kb_inv_1.json not found"),
     (garbled, "tt_fb", "garbled JSON"),
     (wrong_bias, "tt_fb", "supplies"),
-    (None, "ff_fb", "corner ff_fb is not in"),
+    (None, "ff_fb", "corner ff_fb has no lib"),
+    (None, "xx_zb", "corner xx_zb has no lib"),
 ])
 def test_bad_results_fail_and_write_nothing(tmp_path, capsys, change, corner, message):
     char = tmp_path / "char"
@@ -103,6 +104,18 @@ def test_bad_results_fail_and_write_nothing(tmp_path, capsys, change, corner, me
     assert status == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+def test_corner_without_lib_is_skipped_and_said(tmp_path, capsys):
+    config = configuration(tmp_path, "central", STYLES["central"])
+    char = tmp_path / "char"
+    shutil.copytree(CASES / "central", char)
+    for corner in ("tt_zb", "ss_zb", "ss_fb"):
+        shutil.copytree(CASES / "central" / "tt_fb", char / corner)
+    assert liberty.main([str(config), "--char", str(char), "--out", str(tmp_path / "lib")]) == 2
+    captured = capsys.readouterr()
+    assert "corner ff_fb skipped, it has no lib" in captured.out
+    assert "ff_fb" not in captured.err
 
 
 def test_cell_with_no_json_fails(tmp_path, capsys):

@@ -10,7 +10,7 @@ module kb_inv_1_plain (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0915647, 0.0848455);
+    (A => Y) = (0.0915491, 0.0848293);
   endspecify
 endmodule
 `endcelldefine

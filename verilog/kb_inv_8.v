@@ -10,7 +10,7 @@ module kb_inv_8 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0892899, 0.0828553);
+    (A => Y) = (0.0892831, 0.0828307);
   endspecify
 endmodule
 `endcelldefine

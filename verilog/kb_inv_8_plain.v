@@ -10,7 +10,7 @@ module kb_inv_8_plain (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.089275, 0.0828424);
+    (A => Y) = (0.089268, 0.0828174);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,9 @@ On a fresh machine with the kit under `$PDK_ROOT` and the EDA tools on the path:
 
 `make test` needs `signoff`, the sign-off command installed on the machine. It runs `signoff run` on `signoff/central.toml` and `signoff/plain.toml` in that order and stops at the first that fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which also names every cell, view, block, study and fault of the specification that is not built yet.
 
-Python packages are pinned in `requirements.txt` (gdstk, klayout and pytest from PyPI). `.ci/run` installs them and runs `make test`.
+Python packages are pinned in `requirements.txt` (gdstk, klayout and pytest from PyPI). `make` installs them into the interpreter it runs (`PYTHON`, default `python3`) before first use and records that in `build/packages.stamp`, so a fresh virtual environment needs no step of its own. `.ci/run` installs the same packages and runs `make test`.
+
+Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, which holds the kit, the five corners and, for the central configuration, the named faults. These files are copies of the project's lock and are never edited here; `signoff run` compares them with it.
 
 ## Layout of the repository
 
@@ -35,5 +37,6 @@ Python packages are pinned in `requirements.txt` (gdstk, klayout and pytest from
 |---|---|
 | `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
 | `make isolation` | a row of each isolated cell between end-caps is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
-| `make crosscheck` | the delays of kb_inv_1 at zero and forward bias, and so its forward-bias speed-up, agree with a second ngspice run within 3 % |
+| `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 % |
+| `make steps` | every table entry of kb_inv_1 and kb_inv_8 at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
