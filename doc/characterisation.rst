@@ -41,8 +41,8 @@ Method
 - The largest time step of a point is a tenth of the faster of the input ramp and the output
   transition we expect there. The expected transition is 5 ps, plus 0.08 of the input
   transition, plus 2.5 ns per pF of load per unit of drive, which lies below every inverter
-  edge we measured at tt. After each edge the run waits 0.5 ns plus 40 ns per pF per unit of
-  drive.
+  edge we measured at tt. After each input edge the run waits 0.1 ns plus 40 ns per pF per
+  unit of drive.
 - Supply energy and input charge are integrated by ngspice itself, on 1 pF capacitors fed by
   current-controlled sources, because ``meas integ`` over the source currents drifts with the
   step at every breakpoint. The meters start each run at 0 V, because ``meas`` keeps only seven
@@ -56,10 +56,11 @@ Method
 
 ``python3 -m kobiasgen.stepcheck signoff/central.toml`` (``make steps``) holds the step rule.
 It runs ``kb_inv_1`` and ``kb_inv_8`` at tt_zb and ss_fb at the four corners and the middle
-of the table, once with the rule and once with 1 ps steps, and fails if any delay, slew or
-energy entry moves by more than 1 %. Over the whole 5 x 5 grid the largest move was 0.36 %
-(an energy of ``kb_inv_8`` at tt_zb, ``--all-points`` run on the development machine for the
-commit that added this note).
+of the table, once with the rule and once as the characteriser ran before (1 ps steps and a
+0.5 ns settle), and fails if any delay, slew or energy entry moves by more than 1 %. Over the
+whole 5 x 5 grid the largest move was 0.36 % (a slew of ``kb_inv_8`` at tt_zb, from
+``python3 -m kobiasgen.stepcheck signoff/central.toml --all-points`` on the development machine
+for the commit that added this note).
 
 Internal energy
 ---------------

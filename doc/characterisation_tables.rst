@@ -37,7 +37,7 @@
      - tt_fb
      - 68.93
      - 64.1
-     - 53.35
+     - 53.36
      - 43.14
      - 3.69
      - 221.6
@@ -191,7 +191,7 @@
      - 55.19
      - 24.84
      - 1.312e+04
-     - 9.165
+     - 9.166
      - 10.35
    * - kb_inv_8_plain
      - ss_zb

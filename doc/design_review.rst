@@ -153,12 +153,13 @@ Findings
        lowest critical charge and its condition are reported.
      - open: SET study not written.
    * - 18
-     - Every transient stepped at 1 ps from start to end, so ``kb_inv_8`` took about 20 s per
-       corner on one core and the full library would not fit CI on 2 cores.
+     - Every transient stepped at 1 ps from start to end, so ``kb_inv_8`` took 27 s per corner
+       on one core, and a library with flip-flops and the ΔTMR would not fit CI on 2 cores.
      - high
      - The largest step is a tenth of the faster of the input ramp and the expected output
-       transition, and the settle tail follows the load. Supply energy and input charge are
-       integrated on meter capacitors, because ``meas integ`` drifted with the step.
+       transition, and the settle tail follows the load (5.3 s per corner for ``kb_inv_8``).
+       Supply energy and input charge are integrated on meter capacitors, because
+       ``meas integ`` drifted with the step.
      - ``make steps`` (every delay, slew and energy entry of ``kb_inv_1`` and ``kb_inv_8`` at
        tt_zb and ss_fb, four table corners and the middle, within 1 % of 1 ps steps);
        ``tests/test_characterise.py`` (step rule, a case just past 1 % either way, a missing

@@ -15,10 +15,11 @@ from .config import (ConfigError, base_of, liberty_corners, pdk_root, read_confi
 # input transition (20 to 80 %), ns, and load per unit of drive, pF
 SLEWS = [0.01, 0.04, 0.12, 0.35, 1.0]
 LOADS = [0.001, 0.004, 0.012, 0.035, 0.1]
-SETTLE_NS = 0.5              # after the input edge, before the window closes
+SETTLE_NS = 0.1              # after the input edge, before the window closes
 SETTLE_NS_PER_PF = 40.0      # per pF of load per unit of drive
 START_NS = 0.1
-REFERENCE_STEP_NS = 0.001
+REFERENCE_STEP_NS = 0.001    # the reference run: fixed steps and the earlier, longer settle
+REFERENCE_SETTLE_NS = 0.5
 STEP_SHARE = 0.1             # of the faster of input ramp and expected output transition
 OUTPUT_NS = 0.005            # expected output transition: unloaded, share of the input
 OUTPUT_SLEW_SHARE = 0.08     # transition, and per pF per unit of drive; all below the
@@ -69,10 +70,10 @@ def all_points(slews, loads):
     return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
 
 
-def edges(slew, load, drive):
+def edges(slew, load, drive, reference=False):
     """Input edge times in ns: rise starts, fall starts, end of run."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load / drive
+    settle = (REFERENCE_SETTLE_NS if reference else SETTLE_NS) + SETTLE_NS_PER_PF * load / drive
     rise = START_NS
     fall = rise + ramp + settle
     return rise, fall, fall + ramp + settle, ramp
@@ -126,7 +127,7 @@ def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, 
     lines += [".control", "set num_threads=1"]
     for i, j in points or all_points(slews, loads):
         slew, load = slews[i], loads[j]
-        rise, fall, end, ramp = edges(slew, load, drive)
+        rise, fall, end, ramp = edges(slew, load, drive, reference)
         step = REFERENCE_STEP_NS if reference else largest_step(slew, load, drive)
         a, y = f"v({pin}_m)", f"v({output}_m)"
         lines += [
@@ -193,7 +194,7 @@ def parse(text, points):
     return values, leakage
 
 
-def point_entries(values, leakage, i, j, slew, load, drive, vdd, sense):
+def point_entries(values, leakage, i, j, slew, load, drive, vdd, sense, reference=False):
     """Table entries of one point in ns and pJ, and the input capacitance of each edge in pF.
 
     Internal energy of an edge is the mean of the energy drawn from the supplies and the energy
@@ -202,7 +203,7 @@ def point_entries(values, leakage, i, j, slew, load, drive, vdd, sense):
     output rises.
     """
     get = lambda name: values[(i, j, name)]
-    rise, fall, end, _ = edges(slew, load, drive)
+    rise, fall, end, _ = edges(slew, load, drive, reference)
     low_start = get("first_out") < THRESHOLD * vdd
     # output edge after the input rises, then after it falls
     if (sense == "negative_unate") != (not low_start):
@@ -259,21 +260,27 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+def run_ngspice(folder, text, kit_root):
+    """Run one deck in batch mode with one thread in its own folder; exit status and log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    return done.returncode, log
+
+
 def simulate(cell, corner, rails, netlist, folder, kit_root, schematic, points=None, reference=False):
     """Run the cell's deck in its own folder; measured values, leakage and the cell's logic."""
     pin, output, function, sense, params = logic_of(cell)
     ports = [port for port, _ in read_ports(schematic, cell)]
     slews, loads, drive = grid(params)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
-    (folder / "deck.sp").write_text(deck(cell, corner, Path(netlist).resolve(), pin, output, ports, params,
-                                         kit_root, rails, points, reference))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise CharError(f"{cell} {corner['name']}: ngspice exit {done.returncode}, see {folder}/ngspice.log")
+    status, log = run_ngspice(folder, deck(cell, corner, Path(netlist).resolve(), pin, output, ports, params,
+                                           kit_root, rails, points, reference), kit_root)
+    if status != 0:
+        raise CharError(f"{cell} {corner['name']}: ngspice exit {status}, see {folder}/ngspice.log")
     try:
         values, leakage = parse(log, points or all_points(slews, loads))
     except CharError as error:

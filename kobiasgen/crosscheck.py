@@ -1,12 +1,10 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .characterise import MODELS, OSDI, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores
+from .characterise import MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, run_ngspice
 from .compare import CompareError, cell_tables
 from .config import (ConfigError, base_of, liberty_corners, pdk_root, read_config, read_ports, style_of,
                      voltages)
@@ -127,16 +125,10 @@ def parse_second(log, where):
 
 def run_second(job):
     cell, corner, ports, rails, netlist, slew, load, folder, kit_root = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root}/{path}'\n" for path in OSDI))
-    (folder / "deck.sp").write_text(reference_deck(cell, corner, ports, rails, Path(netlist).resolve(), slew, load,
-                                                   kit_root))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise CrossCheckError(f"{folder}/ngspice.log: ngspice exit {done.returncode}")
+    status, log = run_ngspice(folder, reference_deck(cell, corner, ports, rails, Path(netlist).resolve(), slew,
+                                                     load, kit_root), kit_root)
+    if status != 0:
+        raise CrossCheckError(f"{folder}/ngspice.log: ngspice exit {status}")
     return parse_second(log, f"{folder}/ngspice.log")
 
 

@@ -44,14 +44,16 @@ def run_case(job):
     values, leakage = simulate(cell, corner, rails, Path(extracted) / f"{cell}.spice", folder, root,
                                config["schematic"], points, reference)
     seconds = time.monotonic() - started
-    entries = {(i, j): point_entries(values, leakage, i, j, slews[i], loads[j], drive, corner["vdd"], sense)
+    entries = {(i, j): point_entries(values, leakage, i, j, slews[i], loads[j], drive, corner["vdd"], sense,
+                                     reference)
                for i, j in points}
     return cell, corner_name, reference, entries, seconds
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.stepcheck",
-                                     description="table entries with the characteriser's time steps against 1 ps steps")
+                                     description="table entries with the characteriser's time steps and settle "
+                                                 "against 1 ps steps and the longer settle")
     parser.add_argument("config")
     parser.add_argument("--cells", nargs="+", default=CELLS)
     parser.add_argument("--corners", nargs="+", default=CORNERS)
@@ -87,10 +89,10 @@ def main(argv=None):
         for corner in args.corners:
             reference, slow = runs[(cell, corner, True)]
             candidate, fast = runs[(cell, corner, False)]
-            worst = max(abs(candidate[point][name] / reference[point][name] - 1)
-                        for point in reference for name in TABLES)
+            worst, point, name = max((abs(candidate[point][name] / reference[point][name] - 1), point, name)
+                                     for point in reference for name in TABLES)
             print(f"stepcheck: {cell} {corner}: {slow:.1f} s at 1 ps, {fast:.1f} s adaptive, "
-                  f"worst entry {100 * worst:.3f} %")
+                  f"worst entry {100 * worst:.3f} % ({name} at {point})")
             for point, name, theirs, ours in differences(reference, candidate):
                 print(f"stepcheck: {cell} {corner} point {point} {name}: {ours:.6g} against {theirs:.6g} at 1 ps")
                 found += 1

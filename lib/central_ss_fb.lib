@@ -90,7 +90,7 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0211394, 0.0323744, 0.0611233, 0.142622, 0.372313", \
+            "0.0211394, 0.0323771, 0.0611233, 0.142622, 0.372313", \
             "0.0331863, 0.0442831, 0.0732366, 0.155017, 0.384905", \
             "0.0528467, 0.0727814, 0.106932, 0.188764, 0.418644", \
             "0.0792374, 0.115188, 0.178806, 0.287048, 0.517063", \
@@ -101,7 +101,7 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0162935, 0.0315418, 0.0721728, 0.189018, 0.519237", \
+            "0.0162935, 0.0315357, 0.0721728, 0.189018, 0.519237", \
             "0.019321, 0.0321013, 0.0722055, 0.189038, 0.519254", \
             "0.0380739, 0.0504009, 0.0792966, 0.189121, 0.519353", \
             "0.0730762, 0.0960215, 0.135325, 0.217021, 0.519415", \
@@ -137,22 +137,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00165167, 0.00176307, 0.00184454, 0.00188657, 0.00190294", \
-            "0.00148036, 0.00157573, 0.00171049, 0.00182201, 0.00187689", \
-            "0.00154315, 0.00154699, 0.00160323, 0.00172336, 0.00182773", \
-            "0.00211737, 0.00198814, 0.00184639, 0.00176491, 0.00179629", \
-            "0.00421159, 0.0038532, 0.00333962, 0.00273755, 0.00225103" \
+            "0.00165166, 0.00176305, 0.00184461, 0.00188653, 0.00190241", \
+            "0.00148036, 0.00157572, 0.00171045, 0.00182198, 0.00187735", \
+            "0.00154316, 0.001547, 0.0016033, 0.00172332, 0.0018272", \
+            "0.00211736, 0.00198813, 0.00184635, 0.00176498, 0.00179575", \
+            "0.00421159, 0.00385316, 0.00333959, 0.00273752, 0.00225149" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00175208, 0.00185239, 0.00192083, 0.00195468, 0.00196774", \
+            "0.00175208, 0.00185239, 0.00192083, 0.00195468, 0.00196775", \
             "0.00155867, 0.00166873, 0.00180354, 0.00190174, 0.0019471", \
             "0.00159568, 0.0016129, 0.00169185, 0.00181776, 0.00190848", \
-            "0.00217236, 0.00204601, 0.00191364, 0.00185671, 0.00189475", \
-            "0.00429638, 0.00394891, 0.00343318, 0.00282711, 0.0023594" \
+            "0.00217236, 0.00204601, 0.00191364, 0.0018567, 0.00189475", \
+            "0.00429638, 0.00394892, 0.00343318, 0.00282711, 0.0023594" \
           );
         }
       }
@@ -213,8 +213,8 @@ library (kobias_central_ss_fb) {
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
             "0.017808, 0.0290907, 0.0578158, 0.139284, 0.36896", \
-            "0.029417, 0.0411392, 0.0700257, 0.15173, 0.381568", \
-            "0.0463007, 0.0682007, 0.103847, 0.185584, 0.415457", \
+            "0.029417, 0.0411392, 0.0700256, 0.15173, 0.381568", \
+            "0.0463007, 0.0682007, 0.103847, 0.185566, 0.415457", \
             "0.0684283, 0.107421, 0.173691, 0.283859, 0.51384", \
             "0.0936433, 0.157958, 0.272439, 0.473177, 0.792098" \
           );
@@ -225,7 +225,7 @@ library (kobias_central_ss_fb) {
           values ( \
             "0.0129665, 0.0282174, 0.0688449, 0.18569, 0.515908", \
             "0.0173921, 0.0292632, 0.0688821, 0.185715, 0.515914", \
-            "0.0348153, 0.0482793, 0.0768203, 0.185737, 0.51607", \
+            "0.0348153, 0.0482793, 0.0768203, 0.185788, 0.51607", \
             "0.0667474, 0.0919104, 0.132953, 0.214767, 0.51618", \
             "0.12884, 0.172964, 0.24807, 0.373184, 0.604689" \
           );
@@ -259,11 +259,11 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00910151, 0.0100634, 0.0106959, 0.010999, 0.0111116", \
-            "0.00809866, 0.00878368, 0.0097645, 0.0105556, 0.0109361", \
-            "0.00892186, 0.00882178, 0.0091223, 0.00991238, 0.0106119", \
-            "0.0138785, 0.0126217, 0.0112999, 0.0104609, 0.0105115", \
-            "0.0311712, 0.0279328, 0.0235081, 0.0184592, 0.0143688" \
+            "0.0091015, 0.0100636, 0.0106965, 0.0109986, 0.0111122", \
+            "0.00809865, 0.00878367, 0.0097651, 0.0105552, 0.0109358", \
+            "0.00892185, 0.00882177, 0.0091229, 0.00991203, 0.0106115", \
+            "0.0138785, 0.0126217, 0.0113005, 0.0104616, 0.0105111", \
+            "0.0311712, 0.0279328, 0.0235077, 0.0184598, 0.0143684" \
           );
         }
         fall_power (power_template_5x5) {
@@ -271,10 +271,10 @@ library (kobias_central_ss_fb) {
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
             "0.0103935, 0.0112965, 0.0118362, 0.012082, 0.0121734", \
-            "0.00918779, 0.0100136, 0.011017, 0.0117188, 0.0120328", \
-            "0.00987118, 0.00986315, 0.0103343, 0.0111751, 0.0117836", \
-            "0.0148827, 0.0136448, 0.0123775, 0.0117082, 0.0118098", \
-            "0.0323899, 0.02927, 0.0248289, 0.0197246, 0.0157502" \
+            "0.00918781, 0.0100136, 0.011017, 0.0117187, 0.0120329", \
+            "0.00987119, 0.00986317, 0.0103343, 0.0111751, 0.0117836", \
+            "0.0148827, 0.0136448, 0.0123776, 0.0117082, 0.0118098", \
+            "0.0323899, 0.0292701, 0.0248289, 0.0197246, 0.0157502" \
           );
         }
       }

@@ -70,8 +70,8 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00353328;
-      rise_capacitance : 0.00353328;
+      capacitance : 0.00353327;
+      rise_capacitance : 0.00353327;
       fall_capacitance : 0.00353328;
       max_transition : 1;
     }
@@ -90,7 +90,7 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0234495, 0.0362879, 0.0690606, 0.162092, 0.424391", \
+            "0.0234495, 0.0362867, 0.0690606, 0.162092, 0.424391", \
             "0.0362187, 0.0489804, 0.0820756, 0.175394, 0.437887", \
             "0.0613081, 0.0821405, 0.11796, 0.211485, 0.473972", \
             "0.097013, 0.137364, 0.204963, 0.316457, 0.579069", \
@@ -101,7 +101,7 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179756, 0.0353115, 0.0815312, 0.214415, 0.589966", \
+            "0.0179756, 0.0353106, 0.0815312, 0.214415, 0.589966", \
             "0.0197313, 0.0353169, 0.0815636, 0.214427, 0.58998", \
             "0.0388119, 0.0506193, 0.0855781, 0.214503, 0.59002", \
             "0.0787048, 0.101407, 0.139087, 0.232942, 0.590254", \
@@ -137,22 +137,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0015782, 0.00168743, 0.00175785, 0.00179191, 0.00180472", \
-            "0.00139081, 0.00150366, 0.00163924, 0.0017381, 0.00178371", \
-            "0.00135113, 0.00139471, 0.00149532, 0.00163638, 0.00173669", \
-            "0.00157358, 0.00152171, 0.00149456, 0.00154283, 0.00165564", \
-            "0.00256561, 0.00234177, 0.002071, 0.00182037, 0.00170248" \
+            "0.0015782, 0.00168741, 0.0017579, 0.00179187, 0.00180478", \
+            "0.00139082, 0.00150366, 0.0016393, 0.00173816, 0.00178378", \
+            "0.00135115, 0.00139472, 0.00149538, 0.00163634, 0.00173676", \
+            "0.00157358, 0.00152171, 0.00149462, 0.00154279, 0.0016557", \
+            "0.00256561, 0.00234177, 0.00207096, 0.00182033, 0.00170254" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00173355, 0.00183136, 0.00188919, 0.00191579, 0.00192588", \
-            "0.00153147, 0.00165708, 0.00178824, 0.00187268, 0.00190949", \
-            "0.00147119, 0.00152818, 0.00164784, 0.00178705, 0.00187271", \
-            "0.00170194, 0.0016522, 0.0016341, 0.00170073, 0.00181007", \
-            "0.00273697, 0.00252085, 0.00224656, 0.00199143, 0.00187994" \
+            "0.00173355, 0.00183136, 0.00188918, 0.00191579, 0.00192588", \
+            "0.00153147, 0.00165707, 0.00178824, 0.00187269, 0.00190949", \
+            "0.0014712, 0.00152818, 0.00164783, 0.00178705, 0.00187271", \
+            "0.00170194, 0.00165219, 0.0016341, 0.00170073, 0.00181008", \
+            "0.00273697, 0.00252085, 0.00224656, 0.00199144, 0.00187994" \
           );
         }
       }
@@ -212,9 +212,9 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0198429, 0.0327196, 0.0654634, 0.158462, 0.420746", \
-            "0.0327804, 0.0455568, 0.0785703, 0.171813, 0.434262", \
-            "0.0546064, 0.0775918, 0.114586, 0.207988, 0.470537", \
+            "0.0198429, 0.0327199, 0.0654634, 0.158462, 0.420746", \
+            "0.0327804, 0.0455568, 0.0785699, 0.171813, 0.434262", \
+            "0.0546064, 0.0775918, 0.114586, 0.207977, 0.470537", \
             "0.0850741, 0.129207, 0.199837, 0.313094, 0.575518", \
             "0.122795, 0.199782, 0.330944, 0.546478, 0.874035" \
           );
@@ -223,9 +223,9 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0144269, 0.031755, 0.0779707, 0.210859, 0.58641", \
+            "0.0144269, 0.0317533, 0.0779708, 0.210859, 0.58641", \
             "0.0173647, 0.0320388, 0.077983, 0.210887, 0.586424", \
-            "0.0359736, 0.0489992, 0.0827312, 0.210963, 0.58644", \
+            "0.0359736, 0.0489992, 0.0827312, 0.210935, 0.58644", \
             "0.0726074, 0.0977974, 0.137105, 0.230284, 0.586663", \
             "0.142343, 0.190747, 0.267603, 0.387448, 0.647668" \
           );
@@ -259,11 +259,11 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00882003, 0.00975063, 0.0102903, 0.0105336, 0.0106255", \
-            "0.00761927, 0.00846283, 0.00945925, 0.0101625, 0.0104824", \
-            "0.00756601, 0.00781987, 0.0084961, 0.00947036, 0.0101653", \
-            "0.00960676, 0.00904322, 0.00869165, 0.00891492, 0.00963782", \
-            "0.0179684, 0.0158762, 0.0134934, 0.0113236, 0.0102075" \
+            "0.00881999, 0.00975085, 0.0102908, 0.010534, 0.0106249", \
+            "0.00761924, 0.0084628, 0.00945972, 0.010162, 0.0104819", \
+            "0.00756598, 0.00781984, 0.00849656, 0.00947083, 0.0101647", \
+            "0.00960673, 0.00904319, 0.00869212, 0.00891438, 0.00963829", \
+            "0.0179684, 0.0158762, 0.0134928, 0.0113231, 0.010207" \
           );
         }
         fall_power (power_template_5x5) {
@@ -271,9 +271,9 @@ library (kobias_central_ss_zb) {
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
             "0.0104226, 0.0112815, 0.0117286, 0.0119203, 0.0119907", \
-            "0.00907214, 0.0100394, 0.0110187, 0.0116225, 0.0118783", \
-            "0.00890537, 0.00925229, 0.010073, 0.0110409, 0.0116302", \
-            "0.0110409, 0.0104895, 0.0101919, 0.01054, 0.0112386", \
+            "0.00907216, 0.0100394, 0.0110187, 0.0116225, 0.0118783", \
+            "0.00890539, 0.00925231, 0.010073, 0.0110409, 0.0116302", \
+            "0.011041, 0.0104895, 0.010192, 0.01054, 0.0112386", \
             "0.0197182, 0.0177201, 0.0153092, 0.0130836, 0.0119896" \
           );
         }

@@ -71,7 +71,7 @@ library (kobias_central_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       capacitance : 0.00369015;
-      rise_capacitance : 0.00369016;
+      rise_capacitance : 0.00369015;
       fall_capacitance : 0.00369015;
       max_transition : 1;
     }
@@ -90,8 +90,8 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146526, 0.0220555, 0.0409301, 0.0941939, 0.244091", \
-            "0.02476, 0.0338083, 0.0526521, 0.10607, 0.256129", \
+            "0.0146526, 0.0220523, 0.0409301, 0.0941939, 0.244091", \
+            "0.02476, 0.0338083, 0.0526522, 0.10607, 0.256129", \
             "0.0376883, 0.054174, 0.0831825, 0.138577, 0.288458", \
             "0.0545631, 0.0821881, 0.133081, 0.223766, 0.38308", \
             "0.0734506, 0.117622, 0.20092, 0.356615, 0.620588" \
@@ -101,8 +101,8 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.010476, 0.0205516, 0.0474388, 0.124721, 0.343164", \
-            "0.0167603, 0.0235624, 0.0476106, 0.124761, 0.343192", \
+            "0.010476, 0.0205641, 0.0474388, 0.124721, 0.343164", \
+            "0.0167603, 0.0235624, 0.0476251, 0.124761, 0.343192", \
             "0.0313652, 0.0423803, 0.0622348, 0.127042, 0.343334", \
             "0.058561, 0.0778217, 0.112407, 0.173974, 0.352187", \
             "0.113219, 0.145032, 0.203867, 0.310815, 0.489045" \
@@ -137,22 +137,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00186074, 0.00202832, 0.00217578, 0.00226067, 0.00229656", \
-            "0.00174975, 0.00181981, 0.00196988, 0.00214256, 0.00224555", \
-            "0.00210038, 0.0020233, 0.00198036, 0.00204695, 0.00217554", \
-            "0.00361609, 0.00331725, 0.00292142, 0.00252441, 0.00231849", \
-            "0.00855695, 0.00791793, 0.0068865, 0.00549609, 0.00409037" \
+            "0.00186075, 0.00202837, 0.00217583, 0.00226072, 0.00229661", \
+            "0.00174977, 0.00181986, 0.00196992, 0.00214261, 0.0022456", \
+            "0.00210039, 0.00202335, 0.00198041, 0.0020469, 0.00217559", \
+            "0.00361609, 0.0033172, 0.00292146, 0.00252436, 0.00231854", \
+            "0.008557, 0.00791799, 0.00688644, 0.00549604, 0.00409042" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00199478, 0.00215708, 0.00228089, 0.00234585, 0.00237192", \
-            "0.00182302, 0.00192625, 0.00209794, 0.00225386, 0.00233442", \
-            "0.00212126, 0.00206137, 0.00206072, 0.00216667, 0.00228559", \
-            "0.00360304, 0.00329382, 0.00290233, 0.00255954, 0.00241754", \
-            "0.00852865, 0.00785903, 0.00676923, 0.00533732, 0.0040103" \
+            "0.00199479, 0.00215709, 0.0022809, 0.00234585, 0.00237193", \
+            "0.00182302, 0.00192626, 0.00209794, 0.00225387, 0.00233442", \
+            "0.00212126, 0.00206137, 0.00206073, 0.00216667, 0.0022856", \
+            "0.00360305, 0.00329383, 0.00290233, 0.00255955, 0.00241754", \
+            "0.00852866, 0.00785904, 0.00676924, 0.00533733, 0.0040103" \
           );
         }
       }
@@ -212,10 +212,10 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0126953, 0.0200859, 0.0389321, 0.0921671, 0.242049", \
-            "0.0219143, 0.0317902, 0.0507258, 0.104103, 0.254129", \
+            "0.0126952, 0.0200848, 0.0389321, 0.0921671, 0.242049", \
+            "0.0219143, 0.0317902, 0.0507262, 0.104104, 0.254129", \
             "0.0330156, 0.0508012, 0.0809168, 0.136639, 0.286638", \
-            "0.0472481, 0.0768267, 0.129379, 0.221415, 0.381199", \
+            "0.0472481, 0.0768267, 0.129379, 0.221405, 0.381199", \
             "0.0621847, 0.109316, 0.195177, 0.352831, 0.618154" \
           );
         }
@@ -223,10 +223,10 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00846343, 0.0185546, 0.0454214, 0.122707, 0.341148", \
-            "0.0152533, 0.0221704, 0.0457102, 0.12276, 0.341173", \
+            "0.00846343, 0.0185393, 0.0454214, 0.122707, 0.341148", \
+            "0.0152533, 0.0221704, 0.0457262, 0.122758, 0.341173", \
             "0.0285883, 0.0405562, 0.0610065, 0.125134, 0.341292", \
-            "0.0537784, 0.074503, 0.110363, 0.172654, 0.350227", \
+            "0.0537784, 0.074503, 0.110363, 0.172666, 0.350227", \
             "0.10521, 0.139444, 0.200187, 0.308528, 0.487852" \
           );
         }
@@ -259,22 +259,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0103512, 0.0116851, 0.0127976, 0.0134057, 0.0136492", \
-            "0.00995866, 0.0103767, 0.0114036, 0.0126067, 0.0133092", \
-            "0.0131339, 0.0123192, 0.0117785, 0.0120776, 0.012879", \
-            "0.0257536, 0.0230298, 0.0195861, 0.0161732, 0.0142687", \
-            "0.0659301, 0.0603634, 0.0516742, 0.0402133, 0.0287177" \
+            "0.0103512, 0.0116865, 0.012798, 0.0134061, 0.0136496", \
+            "0.00995878, 0.0103768, 0.0114029, 0.0126061, 0.0133096", \
+            "0.0131339, 0.0123194, 0.0117788, 0.0120779, 0.0128795", \
+            "0.0257536, 0.0230298, 0.0195865, 0.0161736, 0.0142691", \
+            "0.0659302, 0.0603629, 0.0516736, 0.0402136, 0.0287182" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0119874, 0.0133386, 0.0142873, 0.0147553, 0.0149376", \
-            "0.011137, 0.0118198, 0.0130369, 0.0141312, 0.0146845", \
-            "0.013981, 0.0132774, 0.0130455, 0.0136469, 0.0144024", \
-            "0.0263984, 0.0235649, 0.0201155, 0.0170943, 0.015679", \
-            "0.0664923, 0.0606657, 0.051478, 0.0396354, 0.0287215" \
+            "0.0119875, 0.0133386, 0.0142873, 0.0147553, 0.0149377", \
+            "0.0111371, 0.0118198, 0.0130369, 0.0141313, 0.0146845", \
+            "0.0139811, 0.0132774, 0.0130456, 0.013647, 0.0144024", \
+            "0.0263985, 0.0235649, 0.0201155, 0.0170944, 0.0156791", \
+            "0.0664923, 0.0606658, 0.051478, 0.0396355, 0.0287215" \
           );
         }
       }

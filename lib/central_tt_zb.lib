@@ -70,9 +70,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00366058;
-      rise_capacitance : 0.00366058;
-      fall_capacitance : 0.00366058;
+      capacitance : 0.00366057;
+      rise_capacitance : 0.00366057;
+      fall_capacitance : 0.00366057;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,8 +90,8 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.016018, 0.0242873, 0.0453228, 0.104732, 0.272019", \
-            "0.0275263, 0.0367062, 0.0577778, 0.117386, 0.284859", \
+            "0.016018, 0.024291, 0.0453228, 0.104732, 0.272019", \
+            "0.0275263, 0.0367062, 0.0577779, 0.117386, 0.284859", \
             "0.0437704, 0.0615399, 0.0915638, 0.151903, 0.319291", \
             "0.065424, 0.0970428, 0.152917, 0.247526, 0.419533", \
             "0.0912975, 0.143309, 0.239268, 0.411467, 0.687723" \
@@ -101,7 +101,7 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0113989, 0.0226027, 0.0524937, 0.138426, 0.381299", \
+            "0.0113989, 0.0226082, 0.0524937, 0.138426, 0.381299", \
             "0.0165524, 0.0246075, 0.0525316, 0.138436, 0.381305", \
             "0.0330577, 0.0438598, 0.0642728, 0.139349, 0.381499", \
             "0.0634378, 0.0838836, 0.11842, 0.179618, 0.385708", \
@@ -137,22 +137,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00181274, 0.00198116, 0.00211385, 0.0021852, 0.00221417", \
-            "0.0016334, 0.00173716, 0.00191034, 0.0020785, 0.00217017", \
-            "0.00175502, 0.00174146, 0.00178644, 0.00193039, 0.00208616", \
-            "0.0025365, 0.00235134, 0.00214622, 0.00200828, 0.00203114", \
-            "0.00532257, 0.0048308, 0.00413408, 0.00332833, 0.0026631" \
+            "0.00181275, 0.00198108, 0.00211387, 0.00218522, 0.00221419", \
+            "0.00163341, 0.00173708, 0.00191037, 0.00207852, 0.00217019", \
+            "0.00175502, 0.00174147, 0.00178636, 0.00193041, 0.00208618", \
+            "0.00253651, 0.00235136, 0.00214624, 0.00200829, 0.00203116", \
+            "0.00532257, 0.00483081, 0.0041341, 0.00332825, 0.00266312" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00200004, 0.00215975, 0.00226844, 0.00232184, 0.00234273", \
-            "0.00177543, 0.0019092, 0.00209372, 0.00223985, 0.00231034", \
-            "0.0018559, 0.00186203, 0.00194535, 0.00211186, 0.0022482", \
-            "0.00260649, 0.00242513, 0.00223978, 0.00215082, 0.00220745", \
-            "0.00536883, 0.00486438, 0.00415257, 0.0033636, 0.00276837" \
+            "0.00200005, 0.00215976, 0.00226844, 0.00232184, 0.00234273", \
+            "0.00177544, 0.0019092, 0.00209373, 0.00223986, 0.00231034", \
+            "0.0018559, 0.00186204, 0.00194535, 0.00211186, 0.00224821", \
+            "0.0026065, 0.00242514, 0.00223979, 0.00215083, 0.00220746", \
+            "0.00536883, 0.0048644, 0.00415258, 0.0033636, 0.00276837" \
           );
         }
       }
@@ -192,9 +192,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.025578;
-      rise_capacitance : 0.025578;
-      fall_capacitance : 0.025578;
+      capacitance : 0.0255779;
+      rise_capacitance : 0.0255779;
+      fall_capacitance : 0.0255779;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,8 +212,8 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138922, 0.0221558, 0.0431611, 0.102539, 0.269813", \
-            "0.0246434, 0.0346875, 0.0557117, 0.115255, 0.282682", \
+            "0.0138922, 0.0221622, 0.0431611, 0.102539, 0.269813", \
+            "0.0246434, 0.0346875, 0.0557119, 0.115255, 0.282682", \
             "0.0387435, 0.0580522, 0.0892831, 0.149833, 0.317325", \
             "0.0571992, 0.0911567, 0.149035, 0.245153, 0.417603", \
             "0.0784181, 0.133939, 0.232905, 0.407462, 0.685261" \
@@ -223,7 +223,7 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00925982, 0.0204765, 0.0503502, 0.136285, 0.379157", \
+            "0.00925983, 0.0204668, 0.0503502, 0.136285, 0.379157", \
             "0.0154505, 0.0230359, 0.0503745, 0.136354, 0.379177", \
             "0.0304531, 0.042231, 0.0629454, 0.137212, 0.379333", \
             "0.0584598, 0.0806083, 0.116531, 0.178352, 0.383325", \
@@ -259,22 +259,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0101693, 0.0115216, 0.0125215, 0.0130322, 0.0132321", \
-            "0.0091687, 0.00988256, 0.0111125, 0.0122991, 0.0129321", \
-            "0.0104515, 0.0101952, 0.0103885, 0.0113241, 0.0123721", \
-            "0.0171011, 0.015353, 0.0135064, 0.012204, 0.0121519", \
-            "0.0399944, 0.0356291, 0.029687, 0.0229886, 0.0174516" \
+            "0.0101692, 0.0115231, 0.0125217, 0.0130323, 0.0132323", \
+            "0.00916879, 0.00988249, 0.0111127, 0.0122993, 0.0129323", \
+            "0.0104515, 0.0101951, 0.0103886, 0.0113243, 0.0123722", \
+            "0.0171012, 0.0153531, 0.0135055, 0.0122042, 0.0121521", \
+            "0.0399945, 0.0356293, 0.0296872, 0.0229888, 0.0174518" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0121188, 0.0134492, 0.0142779, 0.0146619, 0.0148081", \
-            "0.0107623, 0.0117203, 0.0130601, 0.0140969, 0.0145861", \
-            "0.0117816, 0.0116671, 0.0121436, 0.0132547, 0.0141772", \
-            "0.0182309, 0.0164959, 0.0147841, 0.0138394, 0.0140401", \
-            "0.0409714, 0.0364885, 0.0304019, 0.0238085, 0.0187984" \
+            "0.0121188, 0.0134493, 0.014278, 0.014662, 0.0148081", \
+            "0.0107623, 0.0117204, 0.0130602, 0.014097, 0.0145862", \
+            "0.0117817, 0.0116672, 0.0121436, 0.0132547, 0.0141772", \
+            "0.018231, 0.016496, 0.0147842, 0.0138394, 0.0140401", \
+            "0.0409715, 0.0364886, 0.030402, 0.0238086, 0.0187985" \
           );
         }
       }

@@ -84,7 +84,7 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0210149, 0.032228, 0.0609112, 0.142364, 0.372035", \
+            "0.0210149, 0.03223, 0.0609112, 0.142364, 0.372035", \
             "0.0330398, 0.044206, 0.0731339, 0.154828, 0.384656", \
             "0.0518261, 0.0722778, 0.106744, 0.188612, 0.418433", \
             "0.0731491, 0.111283, 0.177, 0.286454, 0.516728", \
@@ -95,7 +95,7 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160861, 0.0313322, 0.0719702, 0.188813, 0.51903", \
+            "0.0160861, 0.0313271, 0.0719702, 0.188813, 0.51903", \
             "0.0191286, 0.0318841, 0.0720031, 0.188837, 0.519048", \
             "0.038426, 0.0504893, 0.0791329, 0.18892, 0.519141", \
             "0.0755648, 0.0983178, 0.136669, 0.217172, 0.519221", \
@@ -131,11 +131,11 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00171588, 0.00182172, 0.00189108, 0.00192476, 0.00193731", \
-            "0.00154293, 0.00164698, 0.00177645, 0.00187233, 0.00191728", \
-            "0.00155025, 0.0015747, 0.00165466, 0.00178064, 0.00187419", \
-            "0.00193618, 0.00184225, 0.0017589, 0.00174848, 0.00182093", \
-            "0.00346703, 0.0031547, 0.00274688, 0.00232236, 0.00203921" \
+            "0.00171589, 0.0018217, 0.00189105, 0.00192473, 0.00193758", \
+            "0.00154294, 0.00164698, 0.00177642, 0.0018724, 0.00191655", \
+            "0.00155025, 0.0015747, 0.00165473, 0.00178061, 0.00187446", \
+            "0.00193618, 0.00184225, 0.00175897, 0.00174845, 0.0018212", \
+            "0.00346703, 0.00315469, 0.00274685, 0.00232232, 0.00203948" \
           );
         }
         fall_power (power_template_5x5) {
@@ -144,9 +144,9 @@ library (kobias_plain_ss_fb) {
           values ( \
             "0.00164782, 0.00175178, 0.00182162, 0.00185584, 0.001869", \
             "0.00143779, 0.00155661, 0.00169888, 0.00180085, 0.00184764", \
-            "0.00142578, 0.00145991, 0.00155975, 0.00170334, 0.0018033", \
-            "0.00183528, 0.00174473, 0.00166441, 0.00166746, 0.00175194", \
-            "0.00343207, 0.00314917, 0.00274844, 0.00230584, 0.00200845" \
+            "0.00142578, 0.00145991, 0.00155975, 0.00170333, 0.0018033", \
+            "0.00183528, 0.00174474, 0.00166441, 0.00166745, 0.00175194", \
+            "0.00343207, 0.00314917, 0.00274844, 0.00230584, 0.00200844" \
           );
         }
       }
@@ -183,7 +183,7 @@ library (kobias_plain_ss_fb) {
       related_bias_pin : "VNW";
       capacitance : 0.0246703;
       rise_capacitance : 0.0246703;
-      fall_capacitance : 0.0246704;
+      fall_capacitance : 0.0246703;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,9 +201,9 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.017797, 0.0290416, 0.0577028, 0.139129, 0.368787", \
-            "0.029341, 0.0411392, 0.0700048, 0.151633, 0.381425", \
-            "0.0452426, 0.0677502, 0.103725, 0.185509, 0.41536", \
+            "0.017797, 0.0290465, 0.0577027, 0.139129, 0.368787", \
+            "0.029341, 0.0411392, 0.0700047, 0.151633, 0.381425", \
+            "0.0452426, 0.0677502, 0.103725, 0.185491, 0.41536", \
             "0.0619262, 0.103389, 0.171931, 0.283323, 0.513582", \
             "0.0673949, 0.137236, 0.259411, 0.467622, 0.790343" \
           );
@@ -212,9 +212,9 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0128457, 0.028086, 0.0687259, 0.185567, 0.515785", \
+            "0.0128457, 0.0280949, 0.0687259, 0.185567, 0.515785", \
             "0.0172584, 0.0291184, 0.0687582, 0.185588, 0.515798", \
-            "0.0353099, 0.0484635, 0.0767338, 0.185624, 0.515922", \
+            "0.0353099, 0.0484635, 0.0767338, 0.185662, 0.515922", \
             "0.0692258, 0.0943443, 0.134407, 0.215024, 0.516043", \
             "0.134655, 0.180267, 0.256051, 0.378493, 0.606002" \
           );
@@ -248,11 +248,11 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00934188, 0.0102443, 0.0107766, 0.0110172, 0.0111055", \
-            "0.00826322, 0.00902939, 0.00997636, 0.0106569, 0.0109653", \
-            "0.00860512, 0.00868789, 0.00919171, 0.0100452, 0.0106816", \
-            "0.0120098, 0.011064, 0.0102367, 0.00998123, 0.0103806", \
-            "0.0247749, 0.0219101, 0.018365, 0.0147706, 0.0123209" \
+            "0.00934187, 0.0102444, 0.0107768, 0.0110173, 0.0111056", \
+            "0.00826321, 0.00902938, 0.00997651, 0.010657, 0.0109654", \
+            "0.00860511, 0.00868788, 0.00919181, 0.0100443, 0.0106817", \
+            "0.0120098, 0.011064, 0.0102368, 0.00998133, 0.0103807", \
+            "0.0247749, 0.0219101, 0.0183651, 0.0147707, 0.012321" \
           );
         }
         fall_power (power_template_5x5) {
@@ -260,10 +260,10 @@ library (kobias_plain_ss_fb) {
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
             "0.0100322, 0.0109694, 0.0115201, 0.0117687, 0.0118606", \
-            "0.00868955, 0.00959316, 0.0106577, 0.0113892, 0.0117144", \
-            "0.00896404, 0.0091083, 0.00975475, 0.0107378, 0.0114195", \
-            "0.0125926, 0.0116754, 0.0108502, 0.0106713, 0.0111452", \
-            "0.0258281, 0.0232595, 0.0197833, 0.0160196, 0.0134192" \
+            "0.00868957, 0.00959317, 0.0106577, 0.0113892, 0.0117144", \
+            "0.00896405, 0.00910833, 0.00975477, 0.0107378, 0.0114195", \
+            "0.0125926, 0.0116754, 0.0108502, 0.0106714, 0.0111451", \
+            "0.0258282, 0.0232595, 0.0197834, 0.0160195, 0.0134192" \
           );
         }
       }

@@ -64,9 +64,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00352764;
-      rise_capacitance : 0.00352764;
-      fall_capacitance : 0.00352764;
+      capacitance : 0.00352763;
+      rise_capacitance : 0.00352763;
+      fall_capacitance : 0.00352763;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,7 +84,7 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0234277, 0.0362675, 0.0690408, 0.162072, 0.424371", \
+            "0.0234277, 0.0362661, 0.0690408, 0.162072, 0.424371", \
             "0.0361974, 0.0489596, 0.0820555, 0.175374, 0.437867", \
             "0.0612652, 0.0821124, 0.11794, 0.211465, 0.473952", \
             "0.0969307, 0.13731, 0.204931, 0.316437, 0.57905", \
@@ -95,7 +95,7 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179461, 0.0352822, 0.0815031, 0.214387, 0.589938", \
+            "0.0179461, 0.0352832, 0.0815031, 0.214387, 0.589938", \
             "0.0197098, 0.0352876, 0.0815351, 0.214398, 0.589952", \
             "0.0387896, 0.0506032, 0.0855547, 0.214474, 0.589992", \
             "0.0786577, 0.101377, 0.139066, 0.23292, 0.590225", \
@@ -131,22 +131,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00157262, 0.00168207, 0.00175263, 0.0017867, 0.00180001", \
-            "0.00138532, 0.00149824, 0.00163393, 0.00173289, 0.00177901", \
-            "0.00134582, 0.00138938, 0.00149001, 0.00163107, 0.00173199", \
-            "0.00156846, 0.0015165, 0.00148935, 0.00153752, 0.00164993", \
-            "0.00256085, 0.00233678, 0.00206579, 0.00181506, 0.00169777" \
+            "0.00157263, 0.00168206, 0.00175259, 0.00178666, 0.00180007", \
+            "0.00138532, 0.00149826, 0.00163399, 0.00173285, 0.00177907", \
+            "0.00134582, 0.00138938, 0.00149007, 0.00163113, 0.00173205", \
+            "0.00156846, 0.0015165, 0.00148932, 0.00153758, 0.00164999", \
+            "0.00256086, 0.00233678, 0.00206586, 0.00181512, 0.00169683" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00173281, 0.00183083, 0.00188873, 0.00191534, 0.00192543", \
-            "0.00153074, 0.00165648, 0.00178776, 0.00187223, 0.00190904", \
-            "0.00147066, 0.00152764, 0.00164734, 0.00178659, 0.00187227", \
-            "0.00170163, 0.00165179, 0.00163366, 0.00170027, 0.00180963", \
-            "0.00273701, 0.00252067, 0.00224622, 0.00199102, 0.0018795" \
+            "0.00173281, 0.00183083, 0.00188872, 0.00191535, 0.00192544", \
+            "0.00153074, 0.00165648, 0.00178775, 0.00187223, 0.00190904", \
+            "0.00147067, 0.00152765, 0.00164734, 0.00178659, 0.00187227", \
+            "0.00170163, 0.0016518, 0.00163365, 0.00170028, 0.00180963", \
+            "0.00273701, 0.00252067, 0.00224623, 0.00199102, 0.0018795" \
           );
         }
       }
@@ -201,9 +201,9 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.019821, 0.0326987, 0.0654438, 0.158443, 0.420727", \
-            "0.0327563, 0.0455366, 0.0785505, 0.171793, 0.434242", \
-            "0.0545575, 0.077562, 0.114567, 0.207969, 0.470486", \
+            "0.019821, 0.0326995, 0.0654438, 0.158443, 0.420727", \
+            "0.0327563, 0.0455366, 0.0785501, 0.171793, 0.434242", \
+            "0.0545575, 0.077562, 0.114567, 0.207957, 0.470486", \
             "0.0849832, 0.12915, 0.199803, 0.313074, 0.575499", \
             "0.12264, 0.19968, 0.33088, 0.546443, 0.874016" \
           );
@@ -212,9 +212,9 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0143983, 0.0317313, 0.0779446, 0.210831, 0.586382", \
+            "0.0143983, 0.0317274, 0.0779447, 0.210831, 0.586382", \
             "0.0173465, 0.0320124, 0.0779561, 0.210859, 0.586396", \
-            "0.0359452, 0.0489831, 0.0827085, 0.210935, 0.586526", \
+            "0.0359452, 0.0489831, 0.0827085, 0.210907, 0.586526", \
             "0.0725551, 0.0977638, 0.137085, 0.230261, 0.586637", \
             "0.142246, 0.190686, 0.267568, 0.387429, 0.647645" \
           );
@@ -248,11 +248,11 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00869872, 0.00963152, 0.0101713, 0.0104157, 0.0105066", \
-            "0.00749906, 0.00834332, 0.00934134, 0.0100436, 0.0103635", \
-            "0.0074472, 0.00770096, 0.00837719, 0.00935145, 0.0100474", \
-            "0.00948985, 0.00892521, 0.00857374, 0.00879601, 0.00951991", \
-            "0.0178548, 0.0157601, 0.0133755, 0.0112047, 0.0100886" \
+            "0.00869868, 0.00963164, 0.0101719, 0.0104151, 0.010507", \
+            "0.00749903, 0.00834329, 0.00934081, 0.0100441, 0.010363", \
+            "0.00744727, 0.00770093, 0.00837765, 0.00935192, 0.0100468", \
+            "0.00948982, 0.00892528, 0.00857321, 0.00879647, 0.00951938", \
+            "0.0178548, 0.0157601, 0.0133759, 0.0112052, 0.0100891" \
           );
         }
         fall_power (power_template_5x5) {
@@ -260,10 +260,10 @@ library (kobias_plain_ss_zb) {
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
             "0.0104933, 0.0113543, 0.0118019, 0.0119937, 0.0120641", \
-            "0.00914346, 0.0101117, 0.0110918, 0.0116959, 0.0119517", \
-            "0.00897838, 0.00932513, 0.010146, 0.0111142, 0.0117036", \
+            "0.00914348, 0.0101118, 0.0110918, 0.0116959, 0.0119517", \
+            "0.0089784, 0.00932515, 0.010146, 0.0111142, 0.0117036", \
             "0.0111159, 0.0105635, 0.0102654, 0.0106133, 0.011312", \
-            "0.0197961, 0.0177959, 0.0153835, 0.0131573, 0.0120631" \
+            "0.0197962, 0.0177959, 0.0153836, 0.0131572, 0.0120631" \
           );
         }
       }

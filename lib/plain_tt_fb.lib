@@ -64,9 +64,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00367036;
+      capacitance : 0.00367035;
       rise_capacitance : 0.00367036;
-      fall_capacitance : 0.00367036;
+      fall_capacitance : 0.00367035;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,8 +84,8 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146605, 0.0220522, 0.0408779, 0.0941009, 0.243979", \
-            "0.0246138, 0.0337708, 0.0526432, 0.106025, 0.256041", \
+            "0.0146605, 0.0220489, 0.0408779, 0.0941009, 0.243979", \
+            "0.0246138, 0.0337708, 0.0526433, 0.106025, 0.256041", \
             "0.0363028, 0.0534064, 0.0828918, 0.13847, 0.288371", \
             "0.0476515, 0.0770468, 0.130192, 0.222695, 0.382678", \
             "0.0482719, 0.0958478, 0.184689, 0.347773, 0.617216" \
@@ -95,8 +95,8 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0103788, 0.0204573, 0.0473411, 0.124626, 0.343066", \
-            "0.0167034, 0.0234511, 0.0475073, 0.124661, 0.343095", \
+            "0.0103788, 0.0204679, 0.0473411, 0.124626, 0.343066", \
+            "0.0167034, 0.0234511, 0.0475227, 0.124661, 0.343095", \
             "0.0319889, 0.0428457, 0.0623314, 0.126955, 0.34324", \
             "0.0605002, 0.0801142, 0.114549, 0.174871, 0.352244", \
             "0.117031, 0.150262, 0.210661, 0.317316, 0.492454" \
@@ -131,22 +131,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0019415, 0.00210391, 0.0022339, 0.00230455, 0.00233312", \
-            "0.00179481, 0.00188332, 0.0020427, 0.00220285, 0.00229112", \
-            "0.00202148, 0.00197581, 0.00197999, 0.00208694, 0.00222111", \
-            "0.00315728, 0.0029041, 0.00259838, 0.00233773, 0.0022581", \
-            "0.00701736, 0.00642205, 0.00551613, 0.00439538, 0.00337705" \
+            "0.0019415, 0.00210384, 0.00223392, 0.00230457, 0.00233314", \
+            "0.00179481, 0.00188333, 0.00204272, 0.00220277, 0.00229114", \
+            "0.00202148, 0.00197583, 0.00198002, 0.00208687, 0.00222113", \
+            "0.00315728, 0.00290411, 0.0025984, 0.00233775, 0.00225712", \
+            "0.00701738, 0.00642207, 0.00551616, 0.00439541, 0.00337707" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0018935, 0.00206284, 0.00219006, 0.00225605, 0.00228242", \
-            "0.0016891, 0.00180642, 0.00199273, 0.00215801, 0.00224272", \
-            "0.00188426, 0.00185399, 0.00189152, 0.00203477, 0.00217709", \
-            "0.00301252, 0.00276613, 0.0024723, 0.00224735, 0.00220814", \
-            "0.00688034, 0.00629954, 0.00539893, 0.00427681, 0.00329315" \
+            "0.00189351, 0.00206285, 0.00219006, 0.00225605, 0.00228242", \
+            "0.00168911, 0.00180642, 0.00199274, 0.00215802, 0.00224272", \
+            "0.00188427, 0.001854, 0.00189153, 0.00203478, 0.0021771", \
+            "0.00301252, 0.00276613, 0.00247231, 0.00224735, 0.00220814", \
+            "0.00688035, 0.00629955, 0.00539894, 0.00427683, 0.00329315" \
           );
         }
       }
@@ -201,8 +201,8 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0127295, 0.0201087, 0.038913, 0.0921105, 0.241975", \
-            "0.0217653, 0.0317635, 0.0507366, 0.104089, 0.254074", \
+            "0.0127294, 0.0201146, 0.038913, 0.0921105, 0.241975", \
+            "0.0217653, 0.0317635, 0.0507371, 0.104089, 0.254074", \
             "0.0314923, 0.0499943, 0.0806361, 0.136546, 0.286571", \
             "0.0399782, 0.0714951, 0.126455, 0.220349, 0.380786", \
             "0.0363847, 0.0871169, 0.178645, 0.34386, 0.614792" \
@@ -212,8 +212,8 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00840216, 0.0184927, 0.0453607, 0.122645, 0.341086", \
-            "0.0152616, 0.0220986, 0.0456379, 0.122714, 0.341112", \
+            "0.00840216, 0.0184707, 0.0453607, 0.122645, 0.341086", \
+            "0.0152616, 0.0220986, 0.0456597, 0.122714, 0.341112", \
             "0.0292518, 0.0410693, 0.0611932, 0.1251, 0.341241", \
             "0.0555657, 0.0767847, 0.112525, 0.17356, 0.35019", \
             "0.108866, 0.144544, 0.206988, 0.315359, 0.491356" \
@@ -248,22 +248,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0106451, 0.0119471, 0.012927, 0.0134327, 0.0136356", \
-            "0.00991972, 0.0104996, 0.011617, 0.0127407, 0.0133456", \
-            "0.012076, 0.0115331, 0.011385, 0.0120206, 0.0128955", \
-            "0.0216308, 0.0192869, 0.0165908, 0.0142885, 0.0134054", \
-            "0.0531618, 0.0479396, 0.0402675, 0.0309951, 0.022615" \
+            "0.0106451, 0.0119486, 0.0129272, 0.0134328, 0.0136358", \
+            "0.00991975, 0.0104997, 0.0116161, 0.0127398, 0.0133457", \
+            "0.012076, 0.0115332, 0.0113851, 0.0120207, 0.0128957", \
+            "0.0216309, 0.019287, 0.016591, 0.0142886, 0.0134056", \
+            "0.0531618, 0.0479398, 0.0402677, 0.0309953, 0.0226152" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0116338, 0.0130462, 0.0140217, 0.0144976, 0.0146821", \
-            "0.0105154, 0.0113209, 0.0126573, 0.0138257, 0.0144115", \
-            "0.0124978, 0.0120616, 0.0121514, 0.0130541, 0.0139958", \
-            "0.022028, 0.0197357, 0.0171118, 0.0150555, 0.014466", \
-            "0.0536243, 0.0485298, 0.0408968, 0.0315853, 0.0234425" \
+            "0.0116338, 0.0130462, 0.0140217, 0.0144976, 0.0146822", \
+            "0.0105154, 0.011321, 0.0126573, 0.0138257, 0.0144116", \
+            "0.0124978, 0.0120616, 0.0121515, 0.0130541, 0.0139958", \
+            "0.0220281, 0.0197357, 0.0171119, 0.0150555, 0.0144661", \
+            "0.0536243, 0.0485298, 0.040897, 0.0315853, 0.0234426" \
           );
         }
       }

@@ -84,8 +84,8 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160042, 0.0242743, 0.0453101, 0.10472, 0.272007", \
-            "0.0275076, 0.0366932, 0.0577651, 0.117373, 0.284846", \
+            "0.0160042, 0.0242779, 0.0453101, 0.10472, 0.272007", \
+            "0.0275076, 0.0366932, 0.0577652, 0.117373, 0.284846", \
             "0.0437346, 0.061516, 0.0915491, 0.15189, 0.319279", \
             "0.0653627, 0.0969984, 0.152889, 0.247511, 0.41952", \
             "0.0911982, 0.143236, 0.239219, 0.411438, 0.687706" \
@@ -95,7 +95,7 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.011381, 0.0225832, 0.0524756, 0.138408, 0.38128", \
+            "0.011381, 0.0225907, 0.0524756, 0.138408, 0.38128", \
             "0.0165415, 0.0245926, 0.052514, 0.138418, 0.381287", \
             "0.033035, 0.043844, 0.0642602, 0.139331, 0.381481", \
             "0.0633995, 0.0838561, 0.118403, 0.179606, 0.385692", \
@@ -131,22 +131,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00180581, 0.00197452, 0.00210731, 0.00217876, 0.00220823", \
-            "0.00162672, 0.00173052, 0.00190381, 0.00207196, 0.00216323", \
-            "0.00174859, 0.00173492, 0.0017799, 0.00192386, 0.00208022", \
-            "0.00253044, 0.002345, 0.00213978, 0.00200173, 0.0020252", \
-            "0.00531711, 0.00482495, 0.00412784, 0.00332189, 0.00265616" \
+            "0.00180582, 0.00197444, 0.00210732, 0.00217868, 0.00220825", \
+            "0.00162673, 0.00173044, 0.00190373, 0.00207198, 0.00216325", \
+            "0.00174859, 0.00173494, 0.00177982, 0.00192387, 0.00208024", \
+            "0.00253043, 0.00234502, 0.00213981, 0.00200176, 0.00202523", \
+            "0.00531712, 0.00482498, 0.00412786, 0.00332191, 0.00265618" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00199905, 0.00215906, 0.00226787, 0.00232129, 0.00234218", \
-            "0.00177463, 0.00190847, 0.00209311, 0.00223929, 0.00230978", \
-            "0.00185539, 0.00186145, 0.00194475, 0.00211129, 0.00224765", \
-            "0.00260637, 0.00242479, 0.0022393, 0.00215028, 0.0022069", \
-            "0.00536934, 0.00486449, 0.00415232, 0.00336315, 0.00276784" \
+            "0.00199906, 0.00215906, 0.00226787, 0.0023213, 0.00234218", \
+            "0.00177464, 0.00190847, 0.00209312, 0.0022393, 0.00230979", \
+            "0.0018554, 0.00186145, 0.00194476, 0.0021113, 0.00224766", \
+            "0.00260638, 0.0024248, 0.00223931, 0.00215029, 0.00220691", \
+            "0.00536935, 0.00486449, 0.00415233, 0.00336316, 0.00276784" \
           );
         }
       }
@@ -181,8 +181,8 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.025547;
-      rise_capacitance : 0.025547;
+      capacitance : 0.0255469;
+      rise_capacitance : 0.0255469;
       fall_capacitance : 0.0255469;
       max_transition : 1;
     }
@@ -201,8 +201,8 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138781, 0.0221438, 0.0431486, 0.102527, 0.2698", \
-            "0.0246223, 0.0346748, 0.055699, 0.115237, 0.282667", \
+            "0.0138781, 0.0221493, 0.0431486, 0.102527, 0.2698", \
+            "0.0246223, 0.0346748, 0.0556992, 0.115237, 0.282667", \
             "0.0387037, 0.0580267, 0.089268, 0.149821, 0.317313", \
             "0.0571309, 0.0911111, 0.149007, 0.245137, 0.417591", \
             "0.0783084, 0.133864, 0.232857, 0.407433, 0.685245" \
@@ -212,7 +212,7 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00924218, 0.0204586, 0.0503325, 0.136267, 0.379139", \
+            "0.00924218, 0.0204479, 0.0503325, 0.136267, 0.379139", \
             "0.0154368, 0.0230208, 0.0503574, 0.13633, 0.379161", \
             "0.030429, 0.0422152, 0.0629336, 0.137197, 0.379314", \
             "0.058416, 0.0805805, 0.116514, 0.17834, 0.383305", \
@@ -248,22 +248,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0100195, 0.0113741, 0.0123749, 0.0128865, 0.0130844", \
-            "0.00902122, 0.00973528, 0.0109659, 0.0121525, 0.0127844", \
-            "0.0103062, 0.010049, 0.0102418, 0.0111775, 0.0122344", \
-            "0.0169591, 0.0152087, 0.0133607, 0.0120583, 0.0120043", \
-            "0.0398575, 0.0354881, 0.0295434, 0.0228429, 0.0173139" \
+            "0.0100195, 0.0113755, 0.012375, 0.0128867, 0.0130846", \
+            "0.00902131, 0.00973527, 0.010966, 0.0121526, 0.0127846", \
+            "0.0103062, 0.0100491, 0.010242, 0.0111776, 0.0122246", \
+            "0.0169591, 0.0152087, 0.0133598, 0.0120585, 0.0120044", \
+            "0.0398575, 0.035488, 0.0295435, 0.0228431, 0.0173141" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0122057, 0.0135388, 0.0143684, 0.0147526, 0.0148987", \
-            "0.0108512, 0.0118097, 0.0131503, 0.0141875, 0.0146768", \
-            "0.011873, 0.0117577, 0.012234, 0.0133451, 0.0142678", \
-            "0.0183258, 0.0165885, 0.0148754, 0.0139301, 0.0141307", \
-            "0.0410717, 0.0365848, 0.0304951, 0.0239, 0.0188893" \
+            "0.0122057, 0.0135389, 0.0143684, 0.0147526, 0.0148987", \
+            "0.0108512, 0.0118097, 0.0131504, 0.0141876, 0.0146768", \
+            "0.011873, 0.0117577, 0.012234, 0.0133452, 0.0142678", \
+            "0.0183259, 0.0165885, 0.0148754, 0.0139302, 0.0141307", \
+            "0.0410717, 0.0365848, 0.0304952, 0.0239001, 0.0188893" \
           );
         }
       }
