@@ -88,6 +88,7 @@ def largest_step(slew, load, drive):
 
 def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, points=None, reference=False):
     vdd = corner["vdd"]
+    span = SLEW_HIGH - SLEW_LOW
     slews, loads, drive = grid(params)
     lines = [
         f"* {cell} at {corner['name']}: written by python3 -m kobiasgen.characterise",
@@ -101,7 +102,8 @@ def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, 
     # DUT
     # A series source of 0 V lets op hold the input high for the second leakage state.
     lines += [
-        f"Vin_m {pin}_in 0 pwl(0 0 {{trise}} 0 {{trise+tslew/0.6}} {vdd} {{tfall}} {vdd} {{tfall+tslew/0.6}} 0)",
+        f"Vin_m {pin}_in 0 pwl(0 0 {{trise}} 0 {{trise+tslew/{span:g}}} {vdd} {{tfall}} {vdd} "
+        f"{{tfall+tslew/{span:g}}} 0)",
         f"Vbias_m {pin}_m {pin}_in 0",
     ]
     for port, value in voltages.items():

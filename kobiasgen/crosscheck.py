@@ -153,8 +153,21 @@ def speedup_differences(zero, forward, second_zero, second_forward, tolerance=TO
     return problems
 
 
+def bias_pairs(conditions):
+    """(configuration, zero-bias corner, forward-bias corner) with the same process, vdd and temp."""
+    pairs = []
+    for (config_name, zero_name), zero in conditions.items():
+        if zero["fbb"] != 0:
+            continue
+        for (other_config, forward_name), forward in conditions.items():
+            same = all(zero[key] == forward[key] for key in ("process", "vdd", "temp"))
+            if other_config == config_name and forward["fbb"] > 0 and same:
+                pairs.append((config_name, zero_name, forward_name))
+    return pairs
+
+
 def check(config_paths, base, extracted, out, kit_root, jobs):
-    cases, problems = [], []
+    cases, problems, conditions = [], [], {}
     for config_path in config_paths:
         config = read_config(config_path)
         cells = [cell for cell in config["cells"] if base_of(cell) == base]
@@ -176,6 +189,7 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
             corner = dict(config["corners"][name], name=name)
             rails = voltages(config, name, style_of(cell))
             folder = Path(out) / config["name"] / name
+            conditions[(config["name"], name)] = corner
             cases.append((config["name"], name, libs[0], cell, table,
                           (cell, corner, ports, rails, netlist, slew, load, folder, kit_root)))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -189,13 +203,11 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
         print(f"crosscheck: {lib} {cell} at {job[5]} ns, {job[6]} pF: "
               + ", ".join(f"{kind} {table[kind]:.5g}/{second[kind]:.5g}" for kind in EDGES)
               + f" (Liberty/second run){'' if found else ', agree'}")
-    for config_name, name in list(results):
-        if not name.endswith("_zb") or (config_name, name[:-3] + "_fb") not in results:
-            continue
-        zero, second_zero = results[(config_name, name)]
-        forward, second_forward = results[(config_name, name[:-3] + "_fb")]
+    for config_name, zero_name, forward_name in bias_pairs(conditions):
+        zero, second_zero = results[(config_name, zero_name)]
+        forward, second_forward = results[(config_name, forward_name)]
         found = speedup_differences(zero, forward, second_zero, second_forward)
-        problems += [f"{config_name} {name[:-3]}: {problem}" for problem in found]
+        problems += [f"{config_name} {zero_name} to {forward_name}: {problem}" for problem in found]
     return len(cases), problems
 
 

@@ -33,6 +33,12 @@ def differences(reference, candidate, limit=LIMIT):
     return found
 
 
+def worst_entry(reference, candidate):
+    """(relative move, point, name) of the entry that moved most."""
+    return max((abs(candidate[point][name] / reference[point][name] - 1), point, name)
+               for point in reference for name in TABLES)
+
+
 def run_case(job):
     config, cell, corner_name, extracted, out, root, reference, points = job
     corner = dict(config["corners"][corner_name], name=corner_name)
@@ -89,8 +95,7 @@ def main(argv=None):
         for corner in args.corners:
             reference, slow = runs[(cell, corner, True)]
             candidate, fast = runs[(cell, corner, False)]
-            worst, point, name = max((abs(candidate[point][name] / reference[point][name] - 1), point, name)
-                                     for point in reference for name in TABLES)
+            worst, point, name = worst_entry(reference, candidate)
             print(f"stepcheck: {cell} {corner}: {slow:.1f} s at 1 ps, {fast:.1f} s adaptive, "
                   f"worst entry {100 * worst:.3f} % ({name} at {point})")
             for point, name, theirs, ours in differences(reference, candidate):

@@ -227,3 +227,14 @@ def test_corner_without_fbb_fails(tmp_path):
     path.write_text('[library]\ncells = ["kb_inv_1"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
     with pytest.raises(ConfigError, match="params.fbb"):
         read_config(path)
+
+
+@pytest.mark.parametrize("first, second", [(1.002, 1.005), (1.005, 1.002)])
+def test_worst_entry_is_the_largest_move_in_either_order(first, second):
+    reference = {(0, 0): {name: 1.0 for name in characterise.TABLES},
+                 (1, 1): {name: 1.0 for name in characterise.TABLES}}
+    candidate = {(0, 0): dict(reference[(0, 0)], cell_rise=first),
+                 (1, 1): dict(reference[(1, 1)], fall_power=second)}
+    worst, point, name = stepcheck.worst_entry(reference, candidate)
+    assert worst == pytest.approx(0.005)
+    assert (point, name) == (((1, 1), "fall_power") if second > first else ((0, 0), "cell_rise"))

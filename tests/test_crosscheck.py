@@ -113,3 +113,12 @@ def test_second_run_log_is_read_in_its_units():
 def test_a_bad_second_run_log_fails(log, message):
     with pytest.raises(CrossCheckError, match=message):
         parse_second(log, "log")
+
+
+def test_bias_pairs_follow_the_corners_conditions():
+    conditions = {("central", "slow"): {"process": "ss", "vdd": 1.08, "temp": 125.0, "fbb": 0.0},
+                  ("central", "slow_biased"): {"process": "ss", "vdd": 1.08, "temp": 125.0, "fbb": 0.3},
+                  ("central", "typical"): {"process": "tt", "vdd": 1.2, "temp": 25.0, "fbb": 0.0},
+                  ("central", "hot_biased"): {"process": "ff", "vdd": 1.32, "temp": 125.0, "fbb": 0.3},
+                  ("plain", "typical_biased"): {"process": "tt", "vdd": 1.2, "temp": 25.0, "fbb": 0.3}}
+    assert crosscheck.bias_pairs(conditions) == [("central", "slow", "slow_biased")]
