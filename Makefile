@@ -2,6 +2,10 @@ PYTHON ?= python3
 CONFIGS := central plain
 NUM_CORES ?= 4
 BLOCKS := $(addprefix block-,$(CONFIGS))
+# CI blocks: instances and largest fan-out of each logic cell, random connections from a fixed seed
+BLOCK_CELLS ?= --cell kb_inv_1=480:4 --cell kb_inv_8=120:16
+BLOCK_SEED ?= 1
+BLOCK_UTILISATION ?= 0.8
 
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -62,10 +66,15 @@ isolation: build
 
 # a placed and routed block of each configuration's row cells, for signoff's check routed
 $(BLOCKS): block-%: build
-	@$(call timed,$(PYTHON) block/netlist.py signoff/$*.toml --top $*_block --out build/block/$* && \
-	  { BLOCK_DIR=build/block/$* NUM_CORES=$(NUM_CORES) openroad -exit -no_init block/flow.tcl \
+	@$(call timed,$(PYTHON) block/netlist.py signoff/$*.toml --top $*_block --out build/block/$* $(BLOCK_CELLS) --seed $(BLOCK_SEED) && \
+	  { BLOCK_DIR=build/block/$* NUM_CORES=$(NUM_CORES) BLOCK_UTILISATION=$(BLOCK_UTILISATION) openroad -exit -no_init block/flow.tcl \
 	    > build/block/$*/flow.log 2>&1 || { tail -n 20 build/block/$*/flow.log; exit 1; }; } && \
-	  $(PYTHON) block/stream.py signoff/$*.toml build/block/$*/$*_block.def,block $*)
+	  grep '^block:' build/block/$*/flow.log && \
+	  echo "block: router violations by iteration: $$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' build/block/$*/flow.log | tr '\n' ' ')" && \
+	  $(PYTHON) block/stream.py signoff/$*.toml build/block/$*/$*_block.def && \
+	  BLOCK_ODB=build/block/$*/$*_block.odb BLOCK_STRIPES=build/block/$*/stripes.txt \
+	    openroad -exit -no_init block/stripes.tcl > build/block/$*/stripes.log 2>&1 && \
+	  $(PYTHON) block/tracks.py signoff/$*.toml build/block/$*/stripes.txt,block $*)
 
 # the isolated block's p-wells
 isolation-block: block-central

@@ -1,4 +1,5 @@
 import argparse
+import random
 import re
 import sys
 from pathlib import Path
@@ -7,10 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kobiasgen.config import ConfigError, read_merged  # noqa: E402
+from kobiasgen.config import ConfigError, base_of, read_merged, read_ports  # noqa: E402
 from kobiasgen.rules import load  # noqa: E402
 
 SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
+# outputs drawn to take their cell's whole fan-out; the rest drive one load
+HIGH_FANOUT_SHARE = 1 / 16
 
 
 class NetlistError(Exception):
@@ -26,21 +29,6 @@ def read_config(path):
         raise NetlistError(str(problem)) from None
 
 
-def read_ports(path, cell):
-    """[(port, direction)] of the cell's subcircuit, direction I, O or B as PININFO gives it."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"{cell}: schematic {path} not found") from None
-    header = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b(.*)$", text, re.M | re.I)
-    if not header:
-        raise NetlistError(f"{path} holds no subcircuit {cell}")
-    ports = header[1].split()
-    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
-    directions = dict(entry.split(":", 1) for entry in info[1].split()) if info else {}
-    return [(port, directions.get(port, "B").upper()) for port in ports]
-
-
 # CELLS
 
 def logic_cells(config):
@@ -50,7 +38,10 @@ def logic_cells(config):
     pattern = library.get("schematic", "cdl/{cell}.cdl")
     found = {}
     for cell in library.get("cells", []):
-        ports = read_ports(pattern.format(cell=cell), cell)
+        try:
+            ports = read_ports(pattern, cell)
+        except ConfigError as problem:
+            raise NetlistError(str(problem)) from None
         signals = [(port, direction) for port, direction in ports if port not in supplies]
         if not signals:
             continue
@@ -131,39 +122,88 @@ def settings(config, top, verilog_path):
 
 # VERILOG
 
-def chains(cells, count, stages):
-    """[[cell of each stage] for each chain], cycling through the cells that have inputs so that each is used."""
-    names = [cell for cell, (inputs, _) in cells.items() if inputs]
-    if not names:
-        return []
-    if count * stages < len(names):
-        raise NetlistError(f"{count} chains of {stages} stages cannot hold all {len(names)} logic cells")
-    return [[names[(chain * stages + stage) % len(names)] for stage in range(stages)] for chain in range(count)]
+def parse_cells(texts, cells):
+    """{cell: (count, fan-out)} from CELL=COUNT:FANOUT, CELL the configuration's name or its base."""
+    by_base = {base_of(cell): cell for cell in cells}
+    found = {}
+    for text in texts:
+        match = re.fullmatch(r"(\w+)=(\d+):(\d+)", text)
+        if not match:
+            raise NetlistError(f"--cell {text!r} is not CELL=COUNT:FANOUT")
+        name = match[1] if match[1] in cells else by_base.get(match[1])
+        if name is None:
+            raise NetlistError(f"--cell {match[1]}: not a logic cell of the configuration ({' '.join(cells)})")
+        count, fanout = int(match[2]), int(match[3])
+        if count < 1 or fanout < 1:
+            raise NetlistError(f"--cell {text}: count and fan-out must be at least 1")
+        found[name] = (count, fanout)
+    missing = [cell for cell, (inputs, _) in cells.items() if inputs and cell not in found]
+    if missing:
+        raise NetlistError(f"no --cell for {' '.join(missing)}, so the block would not use every logic cell")
+    return found
 
 
-def verilog(top, cells, plan):
-    """Each chain runs from port inK to port outK, every input of a stage on the net before it.
+def random_block(cells, counts, inputs, seed):
+    """[(cell, [driver of each input])] in order, a driver being a port number (int) or an
+    earlier instance (its index as a str). Each instance's output gets a load target: its
+    cell's fan-out for the first instance of the cell and for one in sixteen drawn, else one.
+    Each input takes a driver drawn among the earlier outputs still short of their target,
+    weighted by the loads still wanted, or a port once none is; the first inputs take each
+    port in turn."""
+    rng = random.Random(seed)
+    kinds = [cell for cell, (count, _) in counts.items() for _ in range(count)]
+    rng.shuffle(kinds)
+    targets, loads, plan, seen = [], [], [], set()
+    used_ports = 0
+    for index, cell in enumerate(kinds):
+        drivers = []
+        for _ in cells[cell][0]:
+            open_drivers = [other for other in range(index) if loads[other] < targets[other]]
+            if used_ports < inputs or not open_drivers:
+                drivers.append(used_ports % inputs)
+                used_ports += 1
+            else:
+                other = rng.choices(open_drivers, [targets[other] - loads[other] for other in open_drivers])[0]
+                loads[other] += 1
+                drivers.append(str(other))
+        fanout = counts[cell][1]
+        first = cell not in seen
+        seen.add(cell)
+        targets.append(fanout if first or rng.random() < HIGH_FANOUT_SHARE else 1)
+        loads.append(0)
+        plan.append((cell, drivers))
+    return plan
+
+
+def fanouts(plan):
+    """Loads of each instance's output."""
+    loads = [0] * len(plan)
+    for _, drivers in plan:
+        for driver in drivers:
+            if isinstance(driver, str):
+                loads[int(driver)] += 1
+    return loads
+
+
+def verilog(top, cells, plan, inputs):
+    """Instance k drives wire nK, or port outK when nothing loads it.
     A cell with no input, such as a tie cell, drives a port of its own."""
-    sources = [cell for cell, (inputs, _) in cells.items() if not inputs]
-    inputs = [f"in{chain}" for chain in range(len(plan))]
-    outputs = [f"out{chain}" for chain in range(len(plan))] + [f"{cell}_out" for cell in sources]
-    lines = [f"module {top} ({', '.join(inputs + outputs)});"]
-    lines += [f"  input {port};" for port in inputs] + [f"  output {port};" for port in outputs]
-    wires, instances = [], []
-    for chain, stages in enumerate(plan):
-        net = inputs[chain]
-        for stage, cell in enumerate(stages):
-            cell_inputs, cell_outputs = cells[cell]
-            last = stage == len(stages) - 1
-            driven = outputs[chain] if last else f"n{chain}_{stage}"
-            if not last:
-                wires.append(driven)
-            pins = [f".{port}({net})" for port in cell_inputs] + [f".{cell_outputs[0]}({driven})"]
-            instances.append(f"  {cell} u{chain}_{stage} ({', '.join(pins)});")
-            net = driven
+    sources = [cell for cell, (cell_inputs, _) in cells.items() if not cell_inputs]
+    loads = fanouts(plan)
+    ports_in = [f"in{number}" for number in range(inputs)]
+    driven = [f"n{index}" if loads[index] else f"out{index}" for index in range(len(plan))]
+    ports_out = [net for net in driven if net.startswith("out")] + [f"{cell}_out" for cell in sources]
+    lines = [f"module {top} ({', '.join(ports_in + ports_out)});"]
+    lines += [f"  input {port};" for port in ports_in] + [f"  output {port};" for port in ports_out]
+    lines += [f"  wire {net};" for net in driven if net.startswith("n")]
+    for index, (cell, drivers) in enumerate(plan):
+        cell_inputs, cell_outputs = cells[cell]
+        nets = [driven[int(driver)] if isinstance(driver, str) else ports_in[driver] for driver in drivers]
+        pins = [f".{port}({net})" for port, net in zip(cell_inputs, nets)] + [f".{cell_outputs[0]}({driven[index]})"]
+        lines.append(f"  {cell} u{index} ({', '.join(pins)});")
     for number, cell in enumerate(sources):
-        instances.append(f"  {cell} t{number} (.{cells[cell][1][0]}({cell}_out));")
-    lines += [f"  wire {wire};" for wire in wires] + instances + ["endmodule", ""]
+        lines.append(f"  {cell} t{number} (.{cells[cell][1][0]}({cell}_out));")
+    lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
@@ -173,24 +213,31 @@ def main(argv=None):
     parser.add_argument("config", help="signoff configuration, such as signoff/central.toml")
     parser.add_argument("--top", required=True, help="module name of the block")
     parser.add_argument("--out", required=True, help="folder for TOP.v and settings.tcl")
-    parser.add_argument("--chains", type=int, default=4)
-    parser.add_argument("--stages", type=int, default=9)
+    parser.add_argument("--cell", action="append", default=[], metavar="CELL=COUNT:FANOUT",
+                        help="instances of a logic cell and the most loads on its output; every logic cell needs one")
+    parser.add_argument("--inputs", type=int, default=8, help="input ports")
+    parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     out = Path(args.out)
     netlist = out / f"{args.top}.v"
     try:
+        if args.inputs < 1:
+            raise NetlistError("--inputs must be at least 1")
         config = read_config(args.config)
         cells = logic_cells(config)
-        plan = chains(cells, args.chains, args.stages)
+        counts = parse_cells(args.cell, cells)
+        plan = random_block(cells, counts, args.inputs, args.seed)
         tcl = settings(config, args.top, netlist)
     except NetlistError as error:
         print(f"netlist: ERROR {error}", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(verilog(args.top, cells, plan))
+    netlist.write_text(verilog(args.top, cells, plan, args.inputs))
     (out / "settings.tcl").write_text(tcl)
-    count = sum(map(len, plan)) + sum(not inputs for inputs, _ in cells.values())
-    print(f"netlist: {count} instances of {' '.join(cells)} in {len(plan)} chains: {netlist}")
+    loads = fanouts(plan)
+    most = {cell: max(load for (kind, _), load in zip(plan, loads) if kind == cell) for cell in counts}
+    print(f"netlist: {len(plan)} instances, seed {args.seed}, {loads.count(0)} outputs to ports; "
+          f"largest fan-out {', '.join(f'{cell} {most[cell]}' for cell in counts)}: {netlist}")
     return 0
 
 

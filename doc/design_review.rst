@@ -6,7 +6,9 @@ finding below gives the failing case, its severity, the fix taken into the plan 
 or run that covers it. Findings 12 to 14 came later, from throwaway prototypes. Findings R2.x
 come from a second reading of the plan, in which nothing was simulated. Findings 18, 19a to 19c
 and 27 were found by runs of the characteriser against the kit's cells and a planted slip in a
-shipped Liberty file. Rows marked open have no covering test yet and stand in
+shipped Liberty file. Findings 20, 21, 28 and 29 came from placing and routing netlists of 2,000
+``kb_inv_1`` and ``kb_inv_8`` cells at 50 % to 95 % utilisation, and from a random draw of
+faults against our own checks. Rows marked open have no covering test yet and stand in
 ``signoff/pending``.
 
 Findings
@@ -195,3 +197,50 @@ Findings
      - low
      - The pool takes the process's CPU affinity.
      - ``tests/test_characterise.py`` (one allowed core gives one worker).
+   * - 20
+     - The VPW and VNW stripes on Metal3 were 0.29 um wide on the 0.42 um track pitch, which
+       leaves 0.175 um to a wire on the next track, below M3.b (Mn.b). Each stripe took three
+       tracks: an isolated row pair kept 10 of 22 Metal3 tracks, a plain one 16 of 22.
+     - medium
+     - ``bias_track_width`` is Mn.a, one track; the template refuses a width that cannot hold a
+       Via2 inside Mn.c or leaves less than Mn.b to an Mn.a wire on the next track. The flow's
+       stripes take the same entry. A row pair now keeps 18 of 22 tracks (isolated) and 20 of
+       22 (plain).
+     - ``block/tracks.py`` on every routed block, which fails when a stripe or its vias take
+       more than its own track; ``tests/test_tracks.py`` (the counts above by hand, 0.22 um just
+       inside and 0.23 um just past M3.b, a via pad wider than its stripe);
+       ``tests/test_rules.py`` (widths and pitches just inside and past the template's limit).
+   * - 21
+     - A ``kb_biastap`` with its P+ tie removed passed every check, because every row that the
+       isolation check saw was shorter than 2 LU.b, so the end-caps' ties served every N+
+       diffusion. An end-cap with its tie removed passed signoff too and was seen only on a
+       freshly streamed block.
+     - medium
+     - ``make isolation`` adds ``row_long``: logic cells on both sides of one tap, each side
+       LU.b plus the widest logic cell long, so some N+ diffusion is served only by the tap and
+       some only by an end-cap.
+     - Faults ``tap_tie_removed`` and ``endcap_tie_removed`` (signoff's faults, through
+       ``make isolation``); ``tests/test_ties.py`` (each tap and end-cap holds a P+ tie whose
+       contacts lie under the Metal1 of VPW, or of VSS in the plain style; the long row fails
+       without either cell's p-well tie).
+   * - 28
+     - ``kb_inv_8``'s A pads lay 1.02 um apart, off the 0.48 um grid, so only one of four took a
+       Via1 on a track crossing, and ``kb_inv_1``'s A pin held one crossing. A pin with a single
+       landing leaves the router one way in.
+     - medium
+     - Every signal pin offers at least two landings: crossings of the routing grid where a
+       Via1 and its Metal1 enclosure (V1.c, V1.c1 endcaps either way) lie inside the pin. The
+       ``kb_inv_8`` pads span to M1.b from the source straps (three landings); source contacts
+       are packed toward their rail, so ``kb_inv_1``'s A pin spans two tracks, and it keeps
+       M1.e from the output, beside which it runs for more than 1 um.
+     - ``tests/test_pins.py``: every signal pin of every committed LEF, and cases of one grid
+       step short, either endcap orientation, a landing split across two rectangles, and a
+       garbled or missing LEF.
+   * - 29
+     - The CI blocks were inverter chains at 38 % to 44 % logic utilisation, which proved little
+       about routing.
+     - medium
+     - Each CI block is 480 ``kb_inv_1`` and 120 ``kb_inv_8`` with random connections from a
+       fixed seed, fan-out up to 4 and 16, at about 80 % utilisation with taps and end-caps.
+     - signoff's routed on both blocks; ``make isolation-block``; ``tests/test_netlist.py``
+       (fan-out reaches each cell's limit and no more, every input driven, the seed repeats).

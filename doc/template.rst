@@ -69,15 +69,20 @@ net                    layer       position                          width
 =====================  ==========  ================================  ==========================
 VSS                    Metal1      centred on y = 0                  0.44 um
 VDD                    Metal1      centred on y = 4.62               0.44 um
-VPW (isolated only)    Metal3      track 2, y = 0.84                 0.29 um (bias_track_width)
-VNW                    Metal3      track 9, y = 3.78                 0.29 um
-signal pins            Metal1      cover a crossing of y = 0.42 k    0.21 um or more (pin_width)
-                                   and x = 0.48 j
+VPW (isolated only)    Metal3      track 2, y = 0.84                 0.20 um (bias_track_width)
+VNW                    Metal3      track 9, y = 3.78                 0.20 um
+signal pins            Metal1      two or more landings on the       0.21 um or more (pin_width)
+                                   grid x = 0.48 j, y = 0.42 k
 =====================  ==========  ================================  ==========================
 
 The bias tracks run the full cell width, so they join in a row, and the power grid strapping
-them never touches the shared rails. A signal pin is wide enough for a Via1 with its Metal1
-enclosure at the crossing it covers.
+them never touches the shared rails. The bias nets carry no DC current, so each track is one
+Metal3 track wide (Mn.a): it holds its Via2 inside Mn.c, and an Mn.a wire on the next track
+keeps 0.22 um, over Mn.b. An isolated row pair keeps 18 of its 22 Metal3 tracks for routing,
+a plain one 20. A landing is a grid crossing at which a Via1 with its Metal1 enclosure, V1.c
+on two sides and the V1.c1 endcap on the other two, lies inside the pin's shapes; every signal
+pin offers at least two. Source contacts are packed toward their rail, so the supply straps
+leave the gap between the bands tall enough for ``kb_inv_1``'s A pin to span two tracks.
 
 Well labels
 -----------
@@ -106,7 +111,9 @@ walls.
 
 Every N+Activ in a p-well must lie within LU.b (20 um) of a p-well tie in the same isolated
 well, and every P+Activ in an NWell within LU.a of an NWell tie, so a block places the tap at
-a pitch under 40 um.
+a pitch under 40 um. ``make isolation`` checks each cell in a short row between end-caps, and
+``row_long``: logic cells on both sides of one tap, each side LU.b plus the widest logic cell
+long, so that some N+ diffusion is served by the tap alone and some by an end-cap alone.
 
 Bias
 ----
@@ -126,12 +133,16 @@ so the ring and nBuLay junctions stay reverse biased.
 Blocks
 ------
 
-``block/netlist.py`` writes a block of inverter chains that uses every logic row cell of a
-signoff configuration, and ``block/flow.tcl`` places and routes it in OpenROAD on
-``KobiasSite``. The floorplan puts the core's lower edge on a whole number of rows. End-caps
+``block/netlist.py`` writes a block of every logic row cell of a signoff configuration with
+random connections from a fixed seed: the Makefile asks for 480 ``kb_inv_1`` with fan-out up
+to 4 and 120 ``kb_inv_8`` with fan-out up to 16, and outputs that drive nothing become ports.
+``block/flow.tcl`` places and routes it in OpenROAD on ``KobiasSite`` at a logic target of
+0.8 (``BLOCK_UTILISATION``), about 80 % with taps and end-caps. The floorplan puts the core's lower edge on a whole number of rows. End-caps
 close every row, ``kb_biastap`` goes in every 16 um, and fills close the rows end to end. The
 grid has Metal1 followpins for VDD and VSS, Metal3 stripes on the bias tracks (mirrored in FS
 rows, with ``-skip_trim`` so they run the full row), and Metal4 straps on the 0.48 um track
-grid joined to both. ``block/stream.py`` writes the GDS with KLayout from the DEF, the kit's
+grid joined to both. ``block/stripes.tcl`` and ``block/tracks.py`` count the Metal3 tracks
+that the bias stripes and their vias leave free in each row pair, and fail when a stripe
+takes more than its own track. ``block/stream.py`` writes the GDS with KLayout from the DEF, the kit's
 technology LEF and layer map, and our cells' GDS. signoff's routed check runs on each block,
 and ``checks/isolation.py`` on the isolated one.

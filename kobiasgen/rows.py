@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .cells import CellError
+from .cells import Cell, CellError
 from .config import ConfigError, read_config, style_of
 from .rules import RuleError, load
 
@@ -51,6 +51,21 @@ def row(name, members, folder, R, endcap):
     return library
 
 
+def long_members(logic, tap, folder, R):
+    """Logic cells in turn on both sides of one tap, each side at least LU.b plus the widest
+    logic cell long, so that the N+ diffusion next to the tap lies beyond LU.b of the end-caps'
+    ties and that next to an end-cap beyond LU.b of the tap's."""
+    if not logic:
+        raise CellError("a long row needs at least one logic cell")
+    widths = {cell: boundary_width(read_cell(folder, cell), R) for cell in logic}
+    side, length = [], 0.0
+    while length < R("LU.b") + max(widths.values()):
+        cell = logic[len(side) % len(logic)]
+        side.append(cell)
+        length += widths[cell]
+    return side + [tap] + side
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.rows",
                                      description="isolated rows of each cell between end-caps, for the isolation check")
@@ -67,6 +82,7 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         written = []
+        logic = [cell for cell in config["cells"] if Cell(cell, "isolated", R).signals]
         for base in config["cells"]:
             if base == endcap:
                 continue
@@ -74,6 +90,8 @@ def main(argv=None):
             name = f"row_{base}"
             row(name, members, args.gds, R, endcap).write_gds(str(out / f"{name}.gds"))
             written.append(name)
+        row("row_long", long_members(logic, tap, args.gds, R), args.gds, R, endcap).write_gds(str(out / "row_long.gds"))
+        written.append("row_long")
     except (CellError, ConfigError, RuleError) as error:
         print(f"rows: ERROR {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 from .config import supplies_of
 from .layout import CellLayout, Rect
+from .rules import RuleError
 
 STYLES = ("isolated", "plain")
 
@@ -10,6 +11,7 @@ class Template:
         self.height = R("row_height")
         self.site = R("site_width")
         self.pitch = R("track_pitch")
+        check_bias_track(R)
 
     def track_y(self, index):
         return index * self.pitch
@@ -81,8 +83,19 @@ class Template:
         return width
 
 
-def contacts_along(layout, start, stop):
-    """Centres of the Cont squares that fit in [start, stop] with the Activ enclosure."""
+def check_bias_track(R):
+    """A bias track takes one Metal3 track: it holds its Via2 and leaves the next track free."""
+    width, pitch = R["bias_track_width"], R["track_pitch"]
+    if width < R["Mn.a"] or width < R["Vn.a"] + 2 * R["Mn.c"]:
+        raise RuleError(f"bias_track_width {width} um is below Mn.a or cannot hold a Via2 inside Mn.c")
+    if pitch - width / 2 - R["Mn.a"] / 2 < R["Mn.b"]:
+        raise RuleError(f"bias_track_width {width} um leaves less than Mn.b {R['Mn.b']} um "
+                        f"to an Mn.a wire on the next {pitch} um track")
+
+
+def contacts_along(layout, start, stop, pack=None):
+    """Centres of the Cont squares that fit in [start, stop] with the Activ enclosure:
+    centred, or packed against the low or high end."""
     R = layout.R
     size, space, enclosure = R("Cnt.a"), R("Cnt.b"), R("Cnt.c")
     span = stop - start - 2 * enclosure
@@ -90,7 +103,8 @@ def contacts_along(layout, start, stop):
     if count < 1:
         raise ValueError(f"no contact fits in {start:.3f}..{stop:.3f}")
     used = count * size + (count - 1) * space
-    first = start + enclosure + (span - used) / 2 + size / 2
+    offset = {None: (span - used) / 2, "low": 0, "high": span - used}[pack]
+    first = start + enclosure + offset + size / 2
     return [first + index * (size + space) for index in range(count)]
 
 

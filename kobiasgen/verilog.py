@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .config import ConfigError, read_merged, write_files
 from .libparse import LibertyParseError, parse, table
+from .rules import read_text
 
 WRITER = "python3 -m kobiasgen.verilog"
 OPERAND = re.compile(r"^([A-Za-z_]\w*|[01])$")
@@ -22,12 +23,7 @@ def middle(rows):
 
 
 def read_library(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise VerilogError(f"{path} not found") from None
-    library = parse(text, path)
+    library = parse(read_text(path, VerilogError), path)
     cells = {}
     for cell in library.children("cell"):
         name = cell.name(path)

@@ -36,7 +36,7 @@ MACRO kb_biastap
       LAYER Metal2 ;
         RECT 0.335 3.53 0.625 4.03 ;
       LAYER Metal3 ;
-        RECT 0 3.635 0.96 3.925 ;
+        RECT 0 3.68 0.96 3.88 ;
     END
   END VNW
   PIN VPW
@@ -48,7 +48,7 @@ MACRO kb_biastap
       LAYER Metal2 ;
         RECT 0.335 0.59 0.625 1.09 ;
       LAYER Metal3 ;
-        RECT 0 0.695 0.96 0.985 ;
+        RECT 0 0.74 0.96 0.94 ;
     END
   END VPW
 END kb_biastap

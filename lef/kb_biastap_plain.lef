@@ -37,7 +37,7 @@ MACRO kb_biastap_plain
       LAYER Metal2 ;
         RECT 0.335 3.53 0.625 4.03 ;
       LAYER Metal3 ;
-        RECT 0 3.635 0.96 3.925 ;
+        RECT 0 3.68 0.96 3.88 ;
     END
   END VNW
 END kb_biastap_plain

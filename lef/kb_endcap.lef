@@ -37,7 +37,7 @@ MACRO kb_endcap
       LAYER Metal2 ;
         RECT 3.695 3.53 3.985 4.03 ;
       LAYER Metal3 ;
-        RECT 0 3.635 4.32 3.925 ;
+        RECT 0 3.68 4.32 3.88 ;
     END
   END VNW
   PIN VPW
@@ -49,7 +49,7 @@ MACRO kb_endcap
       LAYER Metal2 ;
         RECT 3.695 0.59 3.985 1.09 ;
       LAYER Metal3 ;
-        RECT 0 0.695 4.32 0.985 ;
+        RECT 0 0.74 4.32 0.94 ;
     END
   END VPW
 END kb_endcap

@@ -32,7 +32,7 @@ MACRO kb_fill_1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.635 0.48 3.925 ;
+        RECT 0 3.68 0.48 3.88 ;
     END
   END VNW
   PIN VPW
@@ -40,7 +40,7 @@ MACRO kb_fill_1
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.695 0.48 0.985 ;
+        RECT 0 0.74 0.48 0.94 ;
     END
   END VPW
 END kb_fill_1

@@ -32,7 +32,7 @@ MACRO kb_fill_2_plain
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.635 0.96 3.925 ;
+        RECT 0 3.68 0.96 3.88 ;
     END
   END VNW
 END kb_fill_2_plain

@@ -14,7 +14,7 @@ MACRO kb_inv_1_plain
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 2.12 0.675 2.94 ;
+        RECT 0.09 2.04 0.635 3.05 ;
     END
   END A
   PIN Y
@@ -32,7 +32,7 @@ MACRO kb_inv_1_plain
     PORT
       LAYER Metal1 ;
         RECT 0 4.4 1.44 4.84 ;
-        RECT 0.37 3.12 0.53 4.62 ;
+        RECT 0.37 3.23 0.53 4.62 ;
     END
   END VDD
   PIN VSS
@@ -42,7 +42,7 @@ MACRO kb_inv_1_plain
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.37 0 0.53 1.94 ;
+        RECT 0.37 0 0.53 1.86 ;
     END
   END VSS
   PIN VNW
@@ -50,7 +50,7 @@ MACRO kb_inv_1_plain
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.635 1.44 3.925 ;
+        RECT 0 3.68 1.44 3.88 ;
     END
   END VNW
 END kb_inv_1_plain

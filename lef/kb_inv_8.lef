@@ -14,10 +14,10 @@ MACRO kb_inv_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 0.665 1.09 1.015 ;
-        RECT 1.85 0.665 2.11 1.015 ;
-        RECT 2.87 0.665 3.13 1.015 ;
-        RECT 3.89 0.665 4.15 1.015 ;
+        RECT 0.71 0.695 1.21 0.985 ;
+        RECT 1.73 0.695 2.23 0.985 ;
+        RECT 2.75 0.695 3.25 0.985 ;
+        RECT 3.77 0.695 4.27 0.985 ;
     END
   END A
   PIN Y
@@ -39,11 +39,11 @@ MACRO kb_inv_8
     PORT
       LAYER Metal1 ;
         RECT 0 4.4 5.28 4.84 ;
-        RECT 0.37 3.12 0.53 4.62 ;
-        RECT 1.39 3.12 1.55 4.62 ;
-        RECT 2.41 3.12 2.57 4.62 ;
-        RECT 3.43 3.12 3.59 4.62 ;
-        RECT 4.45 3.12 4.61 4.62 ;
+        RECT 0.37 3.23 0.53 4.62 ;
+        RECT 1.39 3.23 1.55 4.62 ;
+        RECT 2.41 3.23 2.57 4.62 ;
+        RECT 3.43 3.23 3.59 4.62 ;
+        RECT 4.45 3.23 4.61 4.62 ;
     END
   END VDD
   PIN VSS
@@ -53,11 +53,11 @@ MACRO kb_inv_8
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.37 0 0.53 1.94 ;
-        RECT 1.39 0 1.55 1.94 ;
-        RECT 2.41 0 2.57 1.94 ;
-        RECT 3.43 0 3.59 1.94 ;
-        RECT 4.45 0 4.61 1.94 ;
+        RECT 0.37 0 0.53 1.86 ;
+        RECT 1.39 0 1.55 1.86 ;
+        RECT 2.41 0 2.57 1.86 ;
+        RECT 3.43 0 3.59 1.86 ;
+        RECT 4.45 0 4.61 1.86 ;
     END
   END VSS
   PIN VNW
@@ -65,7 +65,7 @@ MACRO kb_inv_8
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.635 5.28 3.925 ;
+        RECT 0 3.68 5.28 3.88 ;
     END
   END VNW
   PIN VPW
@@ -73,7 +73,7 @@ MACRO kb_inv_8
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.695 5.28 0.985 ;
+        RECT 0 0.74 5.28 0.94 ;
     END
   END VPW
 END kb_inv_8

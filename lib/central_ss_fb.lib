@@ -70,9 +70,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0035679;
-      rise_capacitance : 0.0035679;
-      fall_capacitance : 0.0035679;
+      capacitance : 0.00356025;
+      rise_capacitance : 0.00356025;
+      fall_capacitance : 0.00356025;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0211394, 0.0323771, 0.0611233, 0.142622, 0.372313", \
-            "0.0331863, 0.0442831, 0.0732366, 0.155017, 0.384905", \
-            "0.0528467, 0.0727814, 0.106932, 0.188764, 0.418644", \
-            "0.0792374, 0.115188, 0.178806, 0.287048, 0.517063", \
-            "0.110639, 0.170405, 0.280903, 0.478462, 0.79532" \
+            "0.020981, 0.0322176, 0.0609603, 0.142457, 0.372148", \
+            "0.0330145, 0.0441311, 0.0730815, 0.154856, 0.384741", \
+            "0.0525515, 0.0725675, 0.10678, 0.188607, 0.418482", \
+            "0.078749, 0.114836, 0.178567, 0.286893, 0.516907", \
+            "0.109886, 0.169843, 0.28051, 0.478211, 0.795164" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0162935, 0.0315357, 0.0721728, 0.189018, 0.519237", \
-            "0.019321, 0.0321013, 0.0722055, 0.189038, 0.519254", \
-            "0.0380739, 0.0504009, 0.0792966, 0.189121, 0.519353", \
-            "0.0730762, 0.0960215, 0.135325, 0.217021, 0.519415", \
-            "0.1399, 0.180527, 0.252701, 0.375692, 0.607061" \
+            "0.0161386, 0.0313792, 0.0720216, 0.188865, 0.519083", \
+            "0.0192225, 0.0319657, 0.0720552, 0.188889, 0.519101", \
+            "0.037939, 0.050296, 0.0791766, 0.188972, 0.519195", \
+            "0.072802, 0.0958422, 0.135218, 0.216904, 0.519269", \
+            "0.139374, 0.180163, 0.2525, 0.375566, 0.606954" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0194371, 0.0289355, 0.0532907, 0.122463, 0.317507", \
-            "0.0317509, 0.0414383, 0.0660308, 0.135408, 0.330594", \
-            "0.0524924, 0.0704808, 0.101207, 0.17058, 0.36563", \
-            "0.0840151, 0.116881, 0.174569, 0.272275, 0.467893", \
-            "0.130868, 0.186887, 0.288941, 0.468742, 0.755025" \
+            "0.0192997, 0.0287975, 0.053151, 0.122322, 0.317366", \
+            "0.0315992, 0.0413082, 0.0658944, 0.13527, 0.330453", \
+            "0.0522284, 0.0702879, 0.101079, 0.170446, 0.365492", \
+            "0.0835757, 0.116558, 0.174352, 0.272136, 0.46776", \
+            "0.130149, 0.18635, 0.288586, 0.468512, 0.754881" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0128486, 0.0249057, 0.0570516, 0.149493, 0.410735", \
-            "0.0159758, 0.0256645, 0.0570845, 0.149511, 0.410757", \
-            "0.0335051, 0.0435447, 0.0650354, 0.149636, 0.410831", \
-            "0.0678143, 0.0871634, 0.119499, 0.180728, 0.412041", \
-            "0.135365, 0.171558, 0.233124, 0.334432, 0.508196" \
+            "0.0127208, 0.0247827, 0.0569323, 0.149371, 0.410614", \
+            "0.0159084, 0.0255652, 0.0569568, 0.149394, 0.410635", \
+            "0.0333896, 0.0434761, 0.0649631, 0.149512, 0.410715", \
+            "0.0675695, 0.0870146, 0.11942, 0.180659, 0.411928", \
+            "0.134911, 0.171254, 0.232948, 0.334343, 0.508135" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00165166, 0.00176305, 0.00184461, 0.00188653, 0.00190241", \
-            "0.00148036, 0.00157572, 0.00171045, 0.00182198, 0.00187735", \
-            "0.00154316, 0.001547, 0.0016033, 0.00172332, 0.0018272", \
-            "0.00211736, 0.00198813, 0.00184635, 0.00176498, 0.00179575", \
-            "0.00421159, 0.00385316, 0.00333959, 0.00273752, 0.00225149" \
+            "0.00162985, 0.00174124, 0.00182247, 0.00186419, 0.00187987", \
+            "0.00146069, 0.00155546, 0.00168941, 0.00180014, 0.00185481", \
+            "0.00152533, 0.00152842, 0.00158366, 0.00170258, 0.00180566", \
+            "0.00210151, 0.00197114, 0.00182831, 0.00174564, 0.00177521", \
+            "0.0041987, 0.00383842, 0.00332305, 0.00271968, 0.00223195" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00175208, 0.00185239, 0.00192083, 0.00195468, 0.00196775", \
-            "0.00155867, 0.00166873, 0.00180354, 0.00190174, 0.0019471", \
-            "0.00159568, 0.0016129, 0.00169185, 0.00181776, 0.00190848", \
-            "0.00217236, 0.00204601, 0.00191364, 0.0018567, 0.00189475", \
-            "0.00429638, 0.00394892, 0.00343318, 0.00282711, 0.0023594" \
+            "0.00172949, 0.00182985, 0.00189805, 0.00193168, 0.00194465", \
+            "0.00153805, 0.00164757, 0.00178166, 0.00187918, 0.00192418", \
+            "0.00157719, 0.00159359, 0.00167145, 0.00179613, 0.00188599", \
+            "0.002156, 0.00202851, 0.00189495, 0.00183662, 0.00187323", \
+            "0.0042828, 0.00393362, 0.0034162, 0.00280866, 0.00233943" \
           );
         }
       }
@@ -192,9 +192,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0248366;
-      rise_capacitance : 0.0248366;
-      fall_capacitance : 0.0248366;
+      capacitance : 0.0250986;
+      rise_capacitance : 0.0250986;
+      fall_capacitance : 0.0250986;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.017808, 0.0290907, 0.0578158, 0.139284, 0.36896", \
-            "0.029417, 0.0411392, 0.0700256, 0.15173, 0.381568", \
-            "0.0463007, 0.0682007, 0.103847, 0.185566, 0.415457", \
-            "0.0684283, 0.107421, 0.173691, 0.283859, 0.51384", \
-            "0.0936433, 0.157958, 0.272439, 0.473177, 0.792098" \
+            "0.0177528, 0.0290417, 0.0577701, 0.13924, 0.368916", \
+            "0.0293456, 0.041088, 0.0699772, 0.151684, 0.381526", \
+            "0.0461564, 0.0681112, 0.103798, 0.185536, 0.415411", \
+            "0.0681655, 0.107251, 0.173592, 0.283808, 0.51379", \
+            "0.0932166, 0.15766, 0.272253, 0.473075, 0.792046" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0129665, 0.0282174, 0.0688449, 0.18569, 0.515908", \
-            "0.0173921, 0.0292632, 0.0688821, 0.185715, 0.515914", \
-            "0.0348153, 0.0482793, 0.0768203, 0.185788, 0.51607", \
-            "0.0667474, 0.0919104, 0.132953, 0.214767, 0.51618", \
-            "0.12884, 0.172964, 0.24807, 0.373184, 0.604689" \
+            "0.0128841, 0.028132, 0.06876, 0.185605, 0.515823", \
+            "0.0173347, 0.0291876, 0.0687955, 0.185651, 0.515837", \
+            "0.0347139, 0.0482155, 0.0767462, 0.185646, 0.515985", \
+            "0.0665702, 0.0917921, 0.132884, 0.214699, 0.516101", \
+            "0.128552, 0.172757, 0.247945, 0.373111, 0.604618" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0165097, 0.0260655, 0.0504105, 0.119565, 0.314598", \
-            "0.0283211, 0.0386929, 0.0632309, 0.132546, 0.3277", \
-            "0.0465023, 0.0662925, 0.0984599, 0.167791, 0.362749", \
-            "0.0739086, 0.109721, 0.169893, 0.26936, 0.46513", \
-            "0.11461, 0.175089, 0.281045, 0.46382, 0.752014" \
+            "0.0164626, 0.0260249, 0.0503717, 0.119527, 0.314561", \
+            "0.0282571, 0.0386498, 0.0631908, 0.132501, 0.327661", \
+            "0.0463725, 0.0662133, 0.0984158, 0.167746, 0.362718", \
+            "0.0736689, 0.109563, 0.169802, 0.269314, 0.465091", \
+            "0.114198, 0.174812, 0.280875, 0.463725, 0.751966" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0102158, 0.0222905, 0.0544264, 0.146864, 0.408106", \
-            "0.0146997, 0.02356, 0.0544447, 0.146908, 0.408128", \
-            "0.0309731, 0.0420081, 0.063346, 0.147016, 0.408209", \
-            "0.0625923, 0.0839494, 0.117688, 0.179165, 0.409536", \
-            "0.125607, 0.165162, 0.229425, 0.332606, 0.506848" \
+            "0.01015, 0.0222218, 0.0543615, 0.146794, 0.408039", \
+            "0.014662, 0.0234966, 0.0543737, 0.146827, 0.40806", \
+            "0.030895, 0.0419539, 0.0632934, 0.14687, 0.408108", \
+            "0.0624344, 0.0838456, 0.117629, 0.179112, 0.409489", \
+            "0.125326, 0.164981, 0.22932, 0.332547, 0.506799" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0091015, 0.0100636, 0.0106965, 0.0109986, 0.0111122", \
-            "0.00809865, 0.00878367, 0.0097651, 0.0105552, 0.0109358", \
-            "0.00892185, 0.00882177, 0.0091229, 0.00991203, 0.0106115", \
-            "0.0138785, 0.0126217, 0.0113005, 0.0104616, 0.0105111", \
-            "0.0311712, 0.0279328, 0.0235077, 0.0184598, 0.0143684" \
+            "0.00889768, 0.0098693, 0.0105067, 0.0108098, 0.0109234", \
+            "0.00789733, 0.00858565, 0.00957128, 0.0103654, 0.0107469", \
+            "0.00872583, 0.00862475, 0.00892708, 0.00971921, 0.0104217", \
+            "0.0136907, 0.0124288, 0.0111046, 0.0102667, 0.0103193", \
+            "0.0309967, 0.0277485, 0.0233159, 0.018265, 0.0141735" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0103935, 0.0112965, 0.0118362, 0.012082, 0.0121734", \
-            "0.00918781, 0.0100136, 0.011017, 0.0117187, 0.0120329", \
-            "0.00987119, 0.00986317, 0.0103343, 0.0111751, 0.0117836", \
-            "0.0148827, 0.0136448, 0.0123776, 0.0117082, 0.0118098", \
-            "0.0323899, 0.0292701, 0.0248289, 0.0197246, 0.0157502" \
+            "0.0104312, 0.0113439, 0.0118874, 0.0121343, 0.012226", \
+            "0.00922616, 0.0100565, 0.0110652, 0.0117699, 0.012085", \
+            "0.00991531, 0.00990649, 0.0103797, 0.0112241, 0.0118349", \
+            "0.0149352, 0.0136924, 0.0124229, 0.0117546, 0.0118591", \
+            "0.0324548, 0.0293261, 0.0248782, 0.0197707, 0.015797" \
           );
         }
       }

@@ -70,9 +70,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00353327;
-      rise_capacitance : 0.00353327;
-      fall_capacitance : 0.00353328;
+      capacitance : 0.00352562;
+      rise_capacitance : 0.00352562;
+      fall_capacitance : 0.00352562;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0234495, 0.0362867, 0.0690606, 0.162092, 0.424391", \
-            "0.0362187, 0.0489804, 0.0820756, 0.175394, 0.437887", \
-            "0.0613081, 0.0821405, 0.11796, 0.211485, 0.473972", \
-            "0.097013, 0.137364, 0.204963, 0.316457, 0.579069", \
-            "0.142403, 0.213711, 0.339951, 0.551838, 0.877374" \
+            "0.0232661, 0.0361017, 0.0688755, 0.161904, 0.424203", \
+            "0.0360453, 0.0488028, 0.0818941, 0.17521, 0.437699", \
+            "0.0609879, 0.0819159, 0.117788, 0.211305, 0.473786", \
+            "0.0964416, 0.136969, 0.204708, 0.316285, 0.578891", \
+            "0.141464, 0.213029, 0.339504, 0.551567, 0.877204" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179756, 0.0353106, 0.0815312, 0.214415, 0.589966", \
-            "0.0197313, 0.0353169, 0.0815636, 0.214427, 0.58998", \
-            "0.0388119, 0.0506193, 0.0855781, 0.214503, 0.59002", \
-            "0.0787048, 0.101407, 0.139087, 0.232942, 0.590254", \
-            "0.153987, 0.198351, 0.271698, 0.389514, 0.65024" \
+            "0.0178051, 0.0351415, 0.0813574, 0.214241, 0.589791", \
+            "0.0196129, 0.0351369, 0.0813866, 0.214246, 0.589804", \
+            "0.0386888, 0.0505401, 0.0854472, 0.214325, 0.589851", \
+            "0.0784217, 0.101241, 0.138977, 0.232819, 0.590079", \
+            "0.153463, 0.197999, 0.27151, 0.389414, 0.650117" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.021117, 0.0317631, 0.0590171, 0.136532, 0.355181", \
-            "0.0342668, 0.0449748, 0.0725472, 0.150255, 0.369041", \
-            "0.0591205, 0.0779917, 0.109552, 0.187406, 0.40609", \
-            "0.0973119, 0.134155, 0.195575, 0.295512, 0.513995", \
-            "0.151762, 0.218376, 0.334633, 0.527523, 0.820912" \
+            "0.0209618, 0.0316073, 0.0588608, 0.136374, 0.355022", \
+            "0.0341204, 0.0448267, 0.0723951, 0.150098, 0.368883", \
+            "0.0588342, 0.0777875, 0.109406, 0.187253, 0.405935", \
+            "0.0967953, 0.133794, 0.195341, 0.295367, 0.513843", \
+            "0.150899, 0.217755, 0.334231, 0.527281, 0.820762" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0140081, 0.0275577, 0.0636604, 0.167466, 0.460846", \
-            "0.0160923, 0.0277414, 0.0636872, 0.167513, 0.460864", \
-            "0.0340994, 0.0438579, 0.0689532, 0.167514, 0.461004", \
-            "0.0724849, 0.0916065, 0.122498, 0.190298, 0.461125", \
-            "0.147643, 0.18671, 0.248902, 0.34565, 0.534429" \
+            "0.0138757, 0.027425, 0.0635245, 0.16733, 0.46071", \
+            "0.016006, 0.0276146, 0.0635558, 0.167378, 0.460727", \
+            "0.0339896, 0.043799, 0.0688554, 0.167384, 0.460865", \
+            "0.0722494, 0.0914656, 0.122422, 0.190206, 0.460983", \
+            "0.147134, 0.186411, 0.248733, 0.345585, 0.534346" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0015782, 0.00168741, 0.0017579, 0.00179187, 0.00180478", \
-            "0.00139082, 0.00150366, 0.0016393, 0.00173816, 0.00178378", \
-            "0.00135115, 0.00139472, 0.00149538, 0.00163634, 0.00173676", \
-            "0.00157358, 0.00152171, 0.00149462, 0.00154279, 0.0016557", \
-            "0.00256561, 0.00234177, 0.00207096, 0.00182033, 0.00170254" \
+            "0.00155644, 0.00166576, 0.00173597, 0.00176983, 0.00178324", \
+            "0.00137094, 0.00148331, 0.00161826, 0.00171642, 0.00176224", \
+            "0.00133297, 0.00137592, 0.00147564, 0.0016155, 0.00171522", \
+            "0.00155698, 0.00150427, 0.00147629, 0.00152335, 0.00163516", \
+            "0.00255148, 0.00232601, 0.00205393, 0.00180219, 0.001683" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00173355, 0.00183136, 0.00188918, 0.00191579, 0.00192588", \
-            "0.00153147, 0.00165707, 0.00178824, 0.00187269, 0.00190949", \
-            "0.0014712, 0.00152818, 0.00164783, 0.00178705, 0.00187271", \
-            "0.00170194, 0.00165219, 0.0016341, 0.00170073, 0.00181008", \
-            "0.00273697, 0.00252085, 0.00224656, 0.00199144, 0.00187994" \
+            "0.00171037, 0.00180835, 0.00186599, 0.00189244, 0.00190245", \
+            "0.00150997, 0.00163519, 0.00176577, 0.00184967, 0.00188619", \
+            "0.00145168, 0.00150795, 0.00162663, 0.00176478, 0.00184975", \
+            "0.00168416, 0.00163355, 0.00161448, 0.00167982, 0.0017879", \
+            "0.0027215, 0.00250391, 0.00222835, 0.00197203, 0.00185913" \
           );
         }
       }
@@ -192,9 +192,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0245595;
-      rise_capacitance : 0.0245595;
-      fall_capacitance : 0.0245595;
+      capacitance : 0.0248216;
+      rise_capacitance : 0.0248216;
+      fall_capacitance : 0.0248216;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0198429, 0.0327199, 0.0654634, 0.158462, 0.420746", \
-            "0.0327804, 0.0455568, 0.0785699, 0.171813, 0.434262", \
-            "0.0546064, 0.0775918, 0.114586, 0.207977, 0.470537", \
-            "0.0850741, 0.129207, 0.199837, 0.313094, 0.575518", \
-            "0.122795, 0.199782, 0.330944, 0.546478, 0.874035" \
+            "0.0197784, 0.0326645, 0.0654103, 0.158411, 0.420696", \
+            "0.0327084, 0.0454986, 0.0785156, 0.171761, 0.434207", \
+            "0.0544506, 0.0775015, 0.114531, 0.207933, 0.470486", \
+            "0.0847731, 0.129022, 0.199735, 0.313038, 0.575466", \
+            "0.122271, 0.19944, 0.330738, 0.546372, 0.87398" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0144269, 0.0317533, 0.0779708, 0.210859, 0.58641", \
-            "0.0173647, 0.0320388, 0.077983, 0.210887, 0.586424", \
-            "0.0359736, 0.0489992, 0.0827312, 0.210935, 0.58644", \
-            "0.0726074, 0.0977974, 0.137105, 0.230284, 0.586663", \
-            "0.142343, 0.190747, 0.267603, 0.387448, 0.647668" \
+            "0.0143267, 0.0316559, 0.0778784, 0.210761, 0.586312", \
+            "0.0172955, 0.0319449, 0.0778887, 0.210805, 0.58632", \
+            "0.0358697, 0.0489376, 0.0826475, 0.210866, 0.586348", \
+            "0.0724198, 0.0976754, 0.137029, 0.230198, 0.586558", \
+            "0.142, 0.190531, 0.267476, 0.387375, 0.647586" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0180273, 0.0287225, 0.0559588, 0.133452, 0.352092", \
-            "0.0310184, 0.0420443, 0.0695508, 0.147213, 0.365963", \
-            "0.0530196, 0.0738507, 0.106677, 0.184448, 0.403035", \
-            "0.0862677, 0.12668, 0.190905, 0.292671, 0.511019", \
-            "0.13314, 0.205322, 0.326291, 0.522684, 0.817966" \
+            "0.0179741, 0.0286771, 0.0559162, 0.13341, 0.35205", \
+            "0.0309526, 0.041996, 0.0695067, 0.14717, 0.365919", \
+            "0.0528772, 0.07377, 0.106632, 0.184398, 0.40298", \
+            "0.0859867, 0.126508, 0.190814, 0.292626, 0.510975", \
+            "0.13264, 0.204997, 0.326104, 0.522589, 0.817919" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0112428, 0.0247795, 0.060887, 0.164692, 0.458071", \
-            "0.0144985, 0.0253426, 0.0609234, 0.164713, 0.458091", \
-            "0.0318841, 0.0425259, 0.0669789, 0.164792, 0.458245", \
-            "0.0674602, 0.0887762, 0.121011, 0.188315, 0.458216", \
-            "0.137276, 0.180351, 0.245603, 0.344228, 0.532693" \
+            "0.0111667, 0.024706, 0.0608099, 0.164616, 0.457995", \
+            "0.014444, 0.0252728, 0.0608482, 0.164661, 0.458012", \
+            "0.0318042, 0.0424724, 0.0669138, 0.164746, 0.458168", \
+            "0.0673036, 0.0886793, 0.120948, 0.188256, 0.458137", \
+            "0.136969, 0.180161, 0.245495, 0.344168, 0.532632" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00881999, 0.00975085, 0.0102908, 0.010534, 0.0106249", \
-            "0.00761924, 0.0084628, 0.00945972, 0.010162, 0.0104819", \
-            "0.00756598, 0.00781984, 0.00849656, 0.00947083, 0.0101647", \
-            "0.00960673, 0.00904319, 0.00869212, 0.00891438, 0.00963829", \
-            "0.0179684, 0.0158762, 0.0134928, 0.0113231, 0.010207" \
+            "0.00861917, 0.00956053, 0.010104, 0.0103482, 0.0104401", \
+            "0.00741962, 0.00826808, 0.0092699, 0.00997617, 0.0102961", \
+            "0.00737036, 0.00762492, 0.00830374, 0.00928101, 0.00997891", \
+            "0.00941701, 0.00885047, 0.0084983, 0.00872356, 0.00944947", \
+            "0.0177899, 0.0156894, 0.013302, 0.0111313, 0.0100162" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0104226, 0.0112815, 0.0117286, 0.0119203, 0.0119907", \
-            "0.00907216, 0.0100394, 0.0110187, 0.0116225, 0.0118783", \
-            "0.00890539, 0.00925231, 0.010073, 0.0110409, 0.0116302", \
-            "0.011041, 0.0104895, 0.010192, 0.01054, 0.0112386", \
-            "0.0197182, 0.0177201, 0.0153092, 0.0130836, 0.0119896" \
+            "0.0104574, 0.0113268, 0.0117771, 0.0119697, 0.0120403", \
+            "0.00910624, 0.0100798, 0.0110646, 0.011671, 0.0119276", \
+            "0.008944, 0.00929181, 0.0101158, 0.0110875, 0.0116787", \
+            "0.0110857, 0.0105315, 0.0102335, 0.0105839, 0.0112855", \
+            "0.0197732, 0.0177678, 0.0153526, 0.013126, 0.0120339" \
           );
         }
       }

@@ -70,9 +70,9 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00369015;
-      rise_capacitance : 0.00369015;
-      fall_capacitance : 0.00369015;
+      capacitance : 0.0036825;
+      rise_capacitance : 0.0036825;
+      fall_capacitance : 0.0036825;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146526, 0.0220523, 0.0409301, 0.0941939, 0.244091", \
-            "0.02476, 0.0338083, 0.0526522, 0.10607, 0.256129", \
-            "0.0376883, 0.054174, 0.0831825, 0.138577, 0.288458", \
-            "0.0545631, 0.0821881, 0.133081, 0.223766, 0.38308", \
-            "0.0734506, 0.117622, 0.20092, 0.356615, 0.620588" \
+            "0.0145492, 0.0219482, 0.0408247, 0.0940876, 0.243984", \
+            "0.0246195, 0.0337118, 0.0525528, 0.105966, 0.256023", \
+            "0.0374577, 0.0540062, 0.0830655, 0.138477, 0.288356", \
+            "0.0542033, 0.0819204, 0.132892, 0.223644, 0.382982", \
+            "0.0729105, 0.117206, 0.200629, 0.356421, 0.620462" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.010476, 0.0205641, 0.0474388, 0.124721, 0.343164", \
-            "0.0167603, 0.0235624, 0.0476251, 0.124761, 0.343192", \
-            "0.0313652, 0.0423803, 0.0622348, 0.127042, 0.343334", \
-            "0.058561, 0.0778217, 0.112407, 0.173974, 0.352187", \
-            "0.113219, 0.145032, 0.203867, 0.310815, 0.489045" \
+            "0.0103707, 0.0204648, 0.0473359, 0.124621, 0.343062", \
+            "0.0166833, 0.0234896, 0.047535, 0.124655, 0.34309", \
+            "0.0312256, 0.0422994, 0.0621649, 0.126947, 0.343236", \
+            "0.0583183, 0.0776478, 0.112314, 0.173911, 0.352105", \
+            "0.112856, 0.144746, 0.203669, 0.310704, 0.488976" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0131683, 0.0189977, 0.0338324, 0.0757779, 0.193927", \
-            "0.0234654, 0.0313173, 0.0464024, 0.0884575, 0.206714", \
-            "0.0377037, 0.0522683, 0.0775785, 0.12299, 0.241023", \
-            "0.0589706, 0.0842916, 0.129826, 0.209332, 0.341218", \
-            "0.0902337, 0.13193, 0.209115, 0.349432, 0.581214" \
+            "0.0130853, 0.0189143, 0.0337488, 0.0756931, 0.193842", \
+            "0.0233447, 0.0312276, 0.0463231, 0.0883748, 0.206629", \
+            "0.0374988, 0.0521209, 0.0774784, 0.122911, 0.24094", \
+            "0.0586442, 0.0840445, 0.129662, 0.209226, 0.341138", \
+            "0.0897206, 0.131549, 0.208851, 0.349263, 0.581104" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00765928, 0.0150477, 0.0346764, 0.0911803, 0.25088", \
-            "0.01357, 0.0184106, 0.0351289, 0.0912598, 0.250894", \
-            "0.0274761, 0.0360403, 0.0509201, 0.0947806, 0.251229", \
-            "0.054789, 0.0706514, 0.0978715, 0.144722, 0.264606", \
-            "0.110793, 0.13904, 0.188317, 0.272794, 0.408914" \
+            "0.00758171, 0.0149721, 0.0345992, 0.091107, 0.250806", \
+            "0.0135142, 0.0183686, 0.0350663, 0.0911824, 0.250818", \
+            "0.0273825, 0.035974, 0.0508881, 0.0947264, 0.251153", \
+            "0.054594, 0.0705248, 0.0978004, 0.144685, 0.264538", \
+            "0.110444, 0.138794, 0.188177, 0.272722, 0.408868" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00186075, 0.00202837, 0.00217583, 0.00226072, 0.00229661", \
-            "0.00174977, 0.00181986, 0.00196992, 0.00214261, 0.0022456", \
-            "0.00210039, 0.00202335, 0.00198041, 0.0020469, 0.00217559", \
-            "0.00361609, 0.0033172, 0.00292146, 0.00252436, 0.00231854", \
-            "0.008557, 0.00791799, 0.00688644, 0.00549604, 0.00409042" \
+            "0.0018347, 0.00200198, 0.00214893, 0.00223333, 0.00226812", \
+            "0.00172683, 0.00179597, 0.00194483, 0.00211622, 0.00221811", \
+            "0.00207975, 0.00200156, 0.00195731, 0.00202221, 0.00215009", \
+            "0.00359844, 0.00329771, 0.00290017, 0.00250156, 0.00229405", \
+            "0.00854331, 0.00790169, 0.00686755, 0.00547504, 0.00406793" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00199479, 0.00215709, 0.0022809, 0.00234585, 0.00237193", \
-            "0.00182302, 0.00192626, 0.00209794, 0.00225387, 0.00233442", \
-            "0.00212126, 0.00206137, 0.00206073, 0.00216667, 0.0022856", \
-            "0.00360305, 0.00329383, 0.00290233, 0.00255955, 0.00241754", \
-            "0.00852866, 0.00785904, 0.00676924, 0.00533733, 0.0040103" \
+            "0.00196734, 0.00212961, 0.00225298, 0.00231754, 0.00234342", \
+            "0.00179874, 0.00190104, 0.00207156, 0.00222635, 0.00230625", \
+            "0.00209975, 0.00203857, 0.00203646, 0.00214068, 0.0022582", \
+            "0.00358489, 0.00327365, 0.00288027, 0.00253567, 0.00239172", \
+            "0.00851469, 0.0078424, 0.00674981, 0.00531553, 0.00398656" \
           );
         }
       }
@@ -192,9 +192,9 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0258146;
-      rise_capacitance : 0.0258146;
-      fall_capacitance : 0.0258146;
+      capacitance : 0.0260766;
+      rise_capacitance : 0.0260766;
+      fall_capacitance : 0.0260766;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0126952, 0.0200848, 0.0389321, 0.0921671, 0.242049", \
-            "0.0219143, 0.0317902, 0.0507262, 0.104104, 0.254129", \
-            "0.0330156, 0.0508012, 0.0809168, 0.136639, 0.286638", \
-            "0.0472481, 0.0768267, 0.129379, 0.221405, 0.381199", \
-            "0.0621847, 0.109316, 0.195177, 0.352831, 0.618154" \
+            "0.0126589, 0.020052, 0.0389018, 0.0921378, 0.24202", \
+            "0.0218514, 0.031752, 0.0506936, 0.104075, 0.254098", \
+            "0.0328993, 0.0507246, 0.0808736, 0.136612, 0.286614", \
+            "0.0470483, 0.0766941, 0.129296, 0.22136, 0.381173", \
+            "0.0618658, 0.109094, 0.195031, 0.352745, 0.618107" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00846343, 0.0185393, 0.0454214, 0.122707, 0.341148", \
-            "0.0152533, 0.0221704, 0.0457262, 0.122758, 0.341173", \
-            "0.0285883, 0.0405562, 0.0610065, 0.125134, 0.341292", \
-            "0.0537784, 0.074503, 0.110363, 0.172666, 0.350227", \
-            "0.10521, 0.139444, 0.200187, 0.308528, 0.487852" \
+            "0.00840808, 0.0184835, 0.045365, 0.12265, 0.341091", \
+            "0.015209, 0.0221237, 0.045674, 0.122699, 0.34111", \
+            "0.0285076, 0.0404976, 0.0609685, 0.125073, 0.341225", \
+            "0.0536317, 0.0744065, 0.110297, 0.172623, 0.350196", \
+            "0.105, 0.139285, 0.200083, 0.30846, 0.487815" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.011554, 0.0173953, 0.0322135, 0.0741418, 0.192282", \
-            "0.0209672, 0.0295323, 0.044859, 0.0868442, 0.20508", \
-            "0.0334722, 0.0492744, 0.075585, 0.121458, 0.239389", \
-            "0.0520952, 0.0793429, 0.126537, 0.207254, 0.339695", \
-            "0.0793711, 0.124006, 0.203728, 0.345995, 0.579072" \
+            "0.0115249, 0.0173697, 0.0321902, 0.0741189, 0.192259", \
+            "0.0209123, 0.0294997, 0.0448344, 0.0868194, 0.205058", \
+            "0.0333668, 0.0492083, 0.0755466, 0.121434, 0.239374", \
+            "0.051914, 0.0792193, 0.126461, 0.207214, 0.339658", \
+            "0.079067, 0.123801, 0.203595, 0.345917, 0.579031" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00619514, 0.0135568, 0.0332089, 0.0897109, 0.24941", \
-            "0.0125349, 0.0175947, 0.0338637, 0.0898136, 0.249437", \
-            "0.0253891, 0.034746, 0.0501935, 0.0936453, 0.249713", \
-            "0.0508342, 0.0681158, 0.0963873, 0.143963, 0.263497", \
-            "0.103741, 0.134234, 0.185492, 0.271357, 0.408219" \
+            "0.00615347, 0.0135182, 0.0331684, 0.0896694, 0.249369", \
+            "0.0124982, 0.0175682, 0.0338235, 0.0897654, 0.249391", \
+            "0.0253257, 0.0346985, 0.0501641, 0.093615, 0.249695", \
+            "0.0507118, 0.0680352, 0.0963361, 0.143933, 0.263356", \
+            "0.103538, 0.134092, 0.185402, 0.271308, 0.408191" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0103512, 0.0116865, 0.012798, 0.0134061, 0.0136496", \
-            "0.00995878, 0.0103768, 0.0114029, 0.0126061, 0.0133096", \
-            "0.0131339, 0.0123194, 0.0117788, 0.0120779, 0.0128795", \
-            "0.0257536, 0.0230298, 0.0195865, 0.0161736, 0.0142691", \
-            "0.0659302, 0.0603629, 0.0516736, 0.0402136, 0.0287182" \
+            "0.0100985, 0.011444, 0.0125623, 0.0131725, 0.0134209", \
+            "0.00971344, 0.0101323, 0.0111633, 0.0123704, 0.0130809", \
+            "0.012897, 0.0120786, 0.0115372, 0.0118383, 0.0126508", \
+            "0.0255299, 0.0227969, 0.0193478, 0.015933, 0.0140304", \
+            "0.0657244, 0.0601442, 0.0514429, 0.039975, 0.0284795" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0119875, 0.0133386, 0.0142873, 0.0147553, 0.0149377", \
-            "0.0111371, 0.0118198, 0.0130369, 0.0141313, 0.0146845", \
-            "0.0139811, 0.0132774, 0.0130456, 0.013647, 0.0144024", \
-            "0.0263985, 0.0235649, 0.0201155, 0.0170944, 0.0156791", \
-            "0.0664923, 0.0606658, 0.051478, 0.0396355, 0.0287215" \
+            "0.0120309, 0.0133942, 0.0143492, 0.0148192, 0.0150021", \
+            "0.0111865, 0.0118716, 0.0130943, 0.0141931, 0.0147482", \
+            "0.0140401, 0.0133326, 0.0131006, 0.0137056, 0.0144644", \
+            "0.0264719, 0.0236287, 0.0201731, 0.0171507, 0.0157381", \
+            "0.0665844, 0.0607442, 0.0515443, 0.039694, 0.0287783" \
           );
         }
       }

@@ -70,9 +70,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00366057;
-      rise_capacitance : 0.00366057;
-      fall_capacitance : 0.00366057;
+      capacitance : 0.00365292;
+      rise_capacitance : 0.00365292;
+      fall_capacitance : 0.00365292;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,44 +90,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.016018, 0.024291, 0.0453228, 0.104732, 0.272019", \
-            "0.0275263, 0.0367062, 0.0577779, 0.117386, 0.284859", \
-            "0.0437704, 0.0615399, 0.0915638, 0.151903, 0.319291", \
-            "0.065424, 0.0970428, 0.152917, 0.247526, 0.419533", \
-            "0.0912975, 0.143309, 0.239268, 0.411467, 0.687723" \
+            "0.0159042, 0.024176, 0.0452059, 0.104613, 0.2719", \
+            "0.0273795, 0.0365968, 0.057667, 0.117269, 0.28474", \
+            "0.0435146, 0.0613594, 0.0914418, 0.151791, 0.319175", \
+            "0.0650081, 0.096733, 0.152714, 0.247398, 0.419419", \
+            "0.0906507, 0.142825, 0.238929, 0.411252, 0.68759" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0113989, 0.0226082, 0.0524937, 0.138426, 0.381299", \
-            "0.0165524, 0.0246075, 0.0525316, 0.138436, 0.381305", \
-            "0.0330577, 0.0438598, 0.0642728, 0.139349, 0.381499", \
-            "0.0634378, 0.0838836, 0.11842, 0.179618, 0.385708", \
-            "0.122674, 0.158318, 0.221659, 0.329197, 0.505709" \
+            "0.0112867, 0.0224999, 0.0523824, 0.138314, 0.381186", \
+            "0.0164935, 0.0245232, 0.0524234, 0.138329, 0.381194", \
+            "0.0329256, 0.0437673, 0.064206, 0.139239, 0.381385", \
+            "0.0632034, 0.0837171, 0.118321, 0.179555, 0.385612", \
+            "0.122212, 0.15802, 0.221461, 0.329108, 0.505637" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142368, 0.0206951, 0.0370973, 0.0835467, 0.214447", \
-            "0.0258454, 0.0338489, 0.0503601, 0.0969353, 0.227954", \
-            "0.0429028, 0.0586151, 0.0848423, 0.133279, 0.264115", \
-            "0.067966, 0.0968707, 0.146861, 0.229914, 0.369476", \
-            "0.10342, 0.152583, 0.241397, 0.396377, 0.63921" \
+            "0.0141447, 0.0206024, 0.0370043, 0.0834525, 0.214352", \
+            "0.0257169, 0.0337616, 0.0502713, 0.0968418, 0.22786", \
+            "0.0426759, 0.0584523, 0.0847342, 0.133191, 0.264023", \
+            "0.0675756, 0.0965901, 0.146683, 0.229804, 0.369387", \
+            "0.102795, 0.15213, 0.241084, 0.396185, 0.639096" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00831153, 0.0164862, 0.0382895, 0.100956, 0.278076", \
-            "0.0135643, 0.0189123, 0.0384263, 0.101038, 0.278109", \
-            "0.0286332, 0.0370752, 0.0517842, 0.10297, 0.278344", \
-            "0.0583122, 0.0750481, 0.102249, 0.147584, 0.286415", \
-            "0.117684, 0.148764, 0.201539, 0.286844, 0.419091" \
+            "0.00822957, 0.0164076, 0.0382054, 0.100874, 0.277994", \
+            "0.0135185, 0.018867, 0.0383513, 0.100954, 0.278026", \
+            "0.028528, 0.0370141, 0.0517387, 0.102893, 0.278259", \
+            "0.058104, 0.0749166, 0.102188, 0.147547, 0.286345", \
+            "0.117301, 0.148503, 0.20139, 0.286771, 0.419059" \
           );
         }
       }
@@ -137,22 +137,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00181275, 0.00198108, 0.00211387, 0.00218522, 0.00221419", \
-            "0.00163341, 0.00173708, 0.00191037, 0.00207852, 0.00217019", \
-            "0.00175502, 0.00174147, 0.00178636, 0.00193041, 0.00208618", \
-            "0.00253651, 0.00235136, 0.00214624, 0.00200829, 0.00203116", \
-            "0.00532257, 0.00483081, 0.0041341, 0.00332825, 0.00266312" \
+            "0.00178658, 0.00195489, 0.00208718, 0.00215813, 0.0021867", \
+            "0.00161014, 0.00171309, 0.00188517, 0.00205222, 0.00214269", \
+            "0.00173381, 0.00171928, 0.00176317, 0.00190562, 0.00206069", \
+            "0.00251781, 0.00233107, 0.00212455, 0.0019853, 0.00200667", \
+            "0.00530774, 0.00481342, 0.00411431, 0.00330686, 0.00263963" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00200005, 0.00215976, 0.00226844, 0.00232184, 0.00234273", \
-            "0.00177544, 0.0019092, 0.00209373, 0.00223986, 0.00231034", \
-            "0.0018559, 0.00186204, 0.00194535, 0.00211186, 0.00224821", \
-            "0.0026065, 0.00242514, 0.00223979, 0.00215083, 0.00220746", \
-            "0.00536883, 0.0048644, 0.00415258, 0.0033636, 0.00276837" \
+            "0.00197185, 0.00213169, 0.00224003, 0.00229311, 0.00231384", \
+            "0.00175007, 0.00188307, 0.0020666, 0.00221177, 0.00228172", \
+            "0.001833, 0.00183812, 0.00192014, 0.00208508, 0.00222022", \
+            "0.00258637, 0.00240335, 0.00221654, 0.00212598, 0.00218082", \
+            "0.00535278, 0.00484567, 0.0041314, 0.0033406, 0.00274365" \
           );
         }
       }
@@ -192,9 +192,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0255779;
-      rise_capacitance : 0.0255779;
-      fall_capacitance : 0.0255779;
+      capacitance : 0.02584;
+      rise_capacitance : 0.02584;
+      fall_capacitance : 0.02584;
       max_transition : 1;
     }
     pin (Y) {
@@ -212,44 +212,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138922, 0.0221622, 0.0431611, 0.102539, 0.269813", \
-            "0.0246434, 0.0346875, 0.0557119, 0.115255, 0.282682", \
-            "0.0387435, 0.0580522, 0.0892831, 0.149833, 0.317325", \
-            "0.0571992, 0.0911567, 0.149035, 0.245153, 0.417603", \
-            "0.0784181, 0.133939, 0.232905, 0.407462, 0.685261" \
+            "0.0138501, 0.0221258, 0.0431274, 0.102507, 0.26978", \
+            "0.0245778, 0.0346502, 0.0556764, 0.115228, 0.282652", \
+            "0.0386134, 0.057972, 0.0892388, 0.1498, 0.317292", \
+            "0.0569695, 0.0910063, 0.148946, 0.245107, 0.417569", \
+            "0.0780436, 0.133685, 0.232744, 0.407371, 0.685213" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00925983, 0.0204668, 0.0503502, 0.136285, 0.379157", \
-            "0.0154505, 0.0230359, 0.0503745, 0.136354, 0.379177", \
-            "0.0304531, 0.042231, 0.0629454, 0.137212, 0.379333", \
-            "0.0584598, 0.0806083, 0.116531, 0.178352, 0.383325", \
-            "0.114182, 0.152375, 0.21809, 0.32744, 0.504303" \
+            "0.0091978, 0.0204057, 0.0502878, 0.136222, 0.379094", \
+            "0.0154011, 0.0229827, 0.0503146, 0.136229, 0.379097", \
+            "0.0303667, 0.0421739, 0.0629012, 0.137144, 0.379273", \
+            "0.0583055, 0.0805097, 0.116469, 0.178306, 0.383277", \
+            "0.113906, 0.152184, 0.217976, 0.327379, 0.504254" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0125078, 0.0189792, 0.0353642, 0.0817963, 0.212688", \
-            "0.0233201, 0.0320973, 0.0486991, 0.0952261, 0.226202", \
-            "0.038374, 0.0555148, 0.0828307, 0.131628, 0.262366", \
-            "0.0602716, 0.091483, 0.143387, 0.227838, 0.367842", \
-            "0.0910487, 0.143699, 0.235475, 0.392763, 0.637076" \
+            "0.0124755, 0.0189511, 0.0353385, 0.0817711, 0.212663", \
+            "0.023263, 0.0320643, 0.048672, 0.0951989, 0.226178", \
+            "0.0382582, 0.0554438, 0.0827933, 0.131601, 0.26233", \
+            "0.0600587, 0.0913457, 0.143308, 0.227797, 0.367801", \
+            "0.0906993, 0.14346, 0.235327, 0.392681, 0.637035" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00675054, 0.0149537, 0.0367276, 0.0993948, 0.276516", \
-            "0.0126151, 0.0179601, 0.0369903, 0.0994839, 0.276548", \
-            "0.0266694, 0.0359052, 0.0510457, 0.101483, 0.276809", \
-            "0.0542362, 0.0725512, 0.100978, 0.146881, 0.285022", \
-            "0.110193, 0.143929, 0.198731, 0.285427, 0.418463" \
+            "0.00670832, 0.0149071, 0.0366828, 0.0993485, 0.27647", \
+            "0.0125808, 0.0179233, 0.0369476, 0.0994363, 0.276504", \
+            "0.0265973, 0.035863, 0.0510161, 0.101432, 0.276771", \
+            "0.054104, 0.0724703, 0.100927, 0.146854, 0.285088", \
+            "0.10996, 0.143774, 0.198639, 0.285379, 0.418434" \
           );
         }
       }
@@ -259,22 +259,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0101692, 0.0115231, 0.0125217, 0.0130323, 0.0132323", \
-            "0.00916879, 0.00988249, 0.0111127, 0.0122993, 0.0129323", \
-            "0.0104515, 0.0101951, 0.0103886, 0.0113243, 0.0123722", \
-            "0.0171012, 0.0153531, 0.0135055, 0.0122042, 0.0121521", \
-            "0.0399945, 0.0356293, 0.0296872, 0.0229888, 0.0174518" \
+            "0.00991941, 0.0112851, 0.01229, 0.0128026, 0.0130036", \
+            "0.00892459, 0.00964115, 0.010877, 0.0120666, 0.0127036", \
+            "0.010214, 0.00995581, 0.01015, 0.0110896, 0.0121436", \
+            "0.0168746, 0.0151191, 0.0132689, 0.0119665, 0.0119234", \
+            "0.0397854, 0.0354066, 0.0294545, 0.0227511, 0.0172231" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0121188, 0.0134493, 0.014278, 0.014662, 0.0148081", \
-            "0.0107623, 0.0117204, 0.0130602, 0.014097, 0.0145862", \
-            "0.0117817, 0.0116672, 0.0121436, 0.0132547, 0.0141772", \
-            "0.018231, 0.016496, 0.0147842, 0.0138394, 0.0140401", \
-            "0.0409715, 0.0364886, 0.030402, 0.0238086, 0.0187985" \
+            "0.0121587, 0.0135026, 0.014337, 0.0147226, 0.0148693", \
+            "0.0108063, 0.0117687, 0.013115, 0.0141559, 0.0146467", \
+            "0.0118331, 0.011717, 0.0121953, 0.0133106, 0.0142363", \
+            "0.0182941, 0.0165515, 0.0148363, 0.0138923, 0.0140965", \
+            "0.0410529, 0.0365564, 0.0304596, 0.0238615, 0.0188518" \
           );
         }
       }

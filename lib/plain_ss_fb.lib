@@ -64,9 +64,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00354535;
-      rise_capacitance : 0.00354535;
-      fall_capacitance : 0.00354535;
+      capacitance : 0.00353733;
+      rise_capacitance : 0.00353733;
+      fall_capacitance : 0.00353733;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0210149, 0.03223, 0.0609112, 0.142364, 0.372035", \
-            "0.0330398, 0.044206, 0.0731339, 0.154828, 0.384656", \
-            "0.0518261, 0.0722778, 0.106744, 0.188612, 0.418433", \
-            "0.0731491, 0.111283, 0.177, 0.286454, 0.516728", \
-            "0.08535, 0.150248, 0.268069, 0.472875, 0.793532" \
+            "0.0208549, 0.0320696, 0.0607486, 0.142201, 0.37187", \
+            "0.0328647, 0.0440519, 0.0729774, 0.154667, 0.384492", \
+            "0.0515222, 0.0720594, 0.106592, 0.188453, 0.418271", \
+            "0.0726335, 0.11091, 0.17675, 0.286297, 0.516571", \
+            "0.0845224, 0.149633, 0.267654, 0.472617, 0.793373" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160861, 0.0313271, 0.0719702, 0.188813, 0.51903", \
-            "0.0191286, 0.0318841, 0.0720031, 0.188837, 0.519048", \
-            "0.038426, 0.0504893, 0.0791329, 0.18892, 0.519141", \
-            "0.0755648, 0.0983178, 0.136669, 0.217172, 0.519221", \
-            "0.146056, 0.188007, 0.260594, 0.380721, 0.608329" \
+            "0.0159382, 0.0311814, 0.071818, 0.188659, 0.518878", \
+            "0.0190403, 0.0317476, 0.0718523, 0.188689, 0.518895", \
+            "0.0382886, 0.0504057, 0.0790135, 0.188771, 0.518984", \
+            "0.0752757, 0.0981265, 0.13657, 0.217076, 0.519076", \
+            "0.145574, 0.187659, 0.260394, 0.380625, 0.608224" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0213047, 0.0319752, 0.05929, 0.136846, 0.355512", \
-            "0.0344073, 0.0450752, 0.0727028, 0.150506, 0.369346", \
-            "0.0600094, 0.0784049, 0.109716, 0.187594, 0.406354", \
-            "0.102833, 0.137483, 0.197019, 0.295974, 0.514324", \
-            "0.176984, 0.237361, 0.345723, 0.531982, 0.822305" \
+            "0.02115, 0.0318208, 0.0591338, 0.136688, 0.355354", \
+            "0.0342644, 0.0449297, 0.0725525, 0.15035, 0.369189", \
+            "0.0597361, 0.0782078, 0.109574, 0.187443, 0.406199", \
+            "0.102359, 0.137146, 0.196799, 0.295833, 0.514174", \
+            "0.176194, 0.236798, 0.345346, 0.531747, 0.822159" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.014222, 0.0277586, 0.0638665, 0.167675, 0.461058", \
-            "0.0162856, 0.0279599, 0.0638901, 0.167719, 0.461076", \
-            "0.0338935, 0.0438543, 0.0691384, 0.167714, 0.461219", \
-            "0.0700048, 0.0895947, 0.121502, 0.190255, 0.461345", \
-            "0.140697, 0.178609, 0.241405, 0.341516, 0.533581" \
+            "0.0140819, 0.0276289, 0.0637325, 0.167538, 0.460922", \
+            "0.0162021, 0.0278326, 0.0637599, 0.167585, 0.46094", \
+            "0.0337873, 0.0437948, 0.0690404, 0.167586, 0.461081", \
+            "0.0697657, 0.0894389, 0.121426, 0.190162, 0.461204", \
+            "0.140241, 0.178291, 0.241244, 0.341429, 0.533497" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00171589, 0.0018217, 0.00189105, 0.00192473, 0.00193758", \
-            "0.00154294, 0.00164698, 0.00177642, 0.0018724, 0.00191655", \
-            "0.00155025, 0.0015747, 0.00165473, 0.00178061, 0.00187446", \
-            "0.00193618, 0.00184225, 0.00175897, 0.00174845, 0.0018212", \
-            "0.00346703, 0.00315469, 0.00274685, 0.00232232, 0.00203948" \
+            "0.00169317, 0.00179908, 0.00186823, 0.00190161, 0.00191426", \
+            "0.00152214, 0.00162568, 0.00175439, 0.00184967, 0.00189422", \
+            "0.00153122, 0.00155498, 0.001634, 0.00175888, 0.00185114", \
+            "0.00191899, 0.00182401, 0.00173965, 0.00172803, 0.00179888", \
+            "0.00345281, 0.00313851, 0.00272902, 0.0023033, 0.00201915" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00164782, 0.00175178, 0.00182162, 0.00185584, 0.001869", \
-            "0.00143779, 0.00155661, 0.00169888, 0.00180085, 0.00184764", \
-            "0.00142578, 0.00145991, 0.00155975, 0.00170333, 0.0018033", \
-            "0.00183528, 0.00174474, 0.00166441, 0.00166745, 0.00175194", \
-            "0.00343207, 0.00314917, 0.00274844, 0.00230584, 0.00200844" \
+            "0.00162597, 0.00172999, 0.00179959, 0.00183359, 0.00184665", \
+            "0.00141791, 0.00153621, 0.00167775, 0.00177904, 0.00182547", \
+            "0.00140797, 0.00144134, 0.00154011, 0.00168246, 0.00178156", \
+            "0.00181938, 0.00172785, 0.00164646, 0.00164813, 0.00173117", \
+            "0.00341867, 0.00313421, 0.00273202, 0.00228811, 0.00198924" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0246703;
-      rise_capacitance : 0.0246703;
-      fall_capacitance : 0.0246703;
+      capacitance : 0.0249353;
+      rise_capacitance : 0.0249353;
+      fall_capacitance : 0.0249353;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.017797, 0.0290465, 0.0577027, 0.139129, 0.368787", \
-            "0.029341, 0.0411392, 0.0700047, 0.151633, 0.381425", \
-            "0.0452426, 0.0677502, 0.103725, 0.185491, 0.41536", \
-            "0.0619262, 0.103389, 0.171931, 0.283323, 0.513582", \
-            "0.0673949, 0.137236, 0.259411, 0.467622, 0.790343" \
+            "0.0177418, 0.0289977, 0.0576579, 0.139085, 0.368743", \
+            "0.0292687, 0.0410882, 0.0699567, 0.151588, 0.381378", \
+            "0.0450922, 0.0676599, 0.103675, 0.185462, 0.415289", \
+            "0.0616501, 0.103211, 0.171831, 0.283272, 0.513533", \
+            "0.066927, 0.136916, 0.259216, 0.467516, 0.790291" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0128457, 0.0280949, 0.0687259, 0.185567, 0.515785", \
-            "0.0172584, 0.0291184, 0.0687582, 0.185588, 0.515798", \
-            "0.0353099, 0.0484635, 0.0767338, 0.185662, 0.515922", \
-            "0.0692258, 0.0943443, 0.134407, 0.215024, 0.516043", \
-            "0.134655, 0.180267, 0.256051, 0.378493, 0.606002" \
+            "0.0127622, 0.0280092, 0.0686386, 0.185481, 0.515699", \
+            "0.0171997, 0.029042, 0.0686712, 0.185528, 0.515709", \
+            "0.0352154, 0.0484007, 0.0766588, 0.185533, 0.515861", \
+            "0.0690453, 0.0942336, 0.134334, 0.214955, 0.515965", \
+            "0.134346, 0.180059, 0.255922, 0.37842, 0.605929" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0180609, 0.028801, 0.0561045, 0.133637, 0.352292", \
-            "0.0310646, 0.0420352, 0.0695946, 0.147342, 0.366141", \
-            "0.053857, 0.0741598, 0.106753, 0.184531, 0.403183", \
-            "0.0921685, 0.130045, 0.192244, 0.29305, 0.511248", \
-            "0.159545, 0.224883, 0.337488, 0.527025, 0.819279" \
+            "0.0180072, 0.0287549, 0.0560616, 0.133594, 0.35225", \
+            "0.0309988, 0.041986, 0.0695497, 0.147299, 0.366097", \
+            "0.0537211, 0.0740788, 0.106706, 0.18448, 0.403129", \
+            "0.0919106, 0.129882, 0.192152, 0.293004, 0.511204", \
+            "0.159094, 0.224582, 0.337309, 0.52693, 0.819231" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.011353, 0.0248867, 0.0609985, 0.164804, 0.458186", \
-            "0.0146412, 0.0254756, 0.0610339, 0.164819, 0.458205", \
-            "0.0315421, 0.0424631, 0.0670874, 0.164908, 0.458357", \
-            "0.0648925, 0.086561, 0.119968, 0.188208, 0.45834", \
-            "0.130749, 0.172322, 0.237938, 0.339871, 0.531786" \
+            "0.0112774, 0.0248134, 0.060922, 0.164728, 0.458109", \
+            "0.0145872, 0.0254058, 0.0609586, 0.164768, 0.458127", \
+            "0.0314591, 0.0424107, 0.0670226, 0.164858, 0.458283", \
+            "0.0647271, 0.0864598, 0.119907, 0.188141, 0.458261", \
+            "0.130433, 0.172127, 0.237829, 0.339813, 0.531725" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00934187, 0.0102444, 0.0107768, 0.0110173, 0.0111056", \
-            "0.00826321, 0.00902938, 0.00997651, 0.010657, 0.0109654", \
-            "0.00860511, 0.00868788, 0.00919181, 0.0100443, 0.0106817", \
-            "0.0120098, 0.011064, 0.0102368, 0.00998133, 0.0103807", \
-            "0.0247749, 0.0219101, 0.0183651, 0.0147707, 0.012321" \
+            "0.00913003, 0.0100426, 0.0105782, 0.0108197, 0.0109081", \
+            "0.00805296, 0.00882353, 0.00977496, 0.0104585, 0.0107688", \
+            "0.00839967, 0.00848234, 0.00898826, 0.00984484, 0.0104831", \
+            "0.011812, 0.0108616, 0.0100333, 0.00977883, 0.0101812", \
+            "0.0245908, 0.0217157, 0.0181646, 0.0145681, 0.0121184" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0100322, 0.0109694, 0.0115201, 0.0117687, 0.0118606", \
-            "0.00868957, 0.00959317, 0.0106577, 0.0113892, 0.0117144", \
-            "0.00896405, 0.00910833, 0.00975477, 0.0107378, 0.0114195", \
-            "0.0125926, 0.0116754, 0.0108502, 0.0106714, 0.0111451", \
-            "0.0258282, 0.0232595, 0.0197834, 0.0160195, 0.0134192" \
+            "0.0100771, 0.0110246, 0.0115793, 0.0118289, 0.0119211", \
+            "0.00873482, 0.00964349, 0.0107138, 0.0114482, 0.0117745", \
+            "0.00901452, 0.00915866, 0.00980768, 0.0107945, 0.0114786", \
+            "0.0126503, 0.0117292, 0.0109026, 0.0107253, 0.0112022", \
+            "0.0258971, 0.0233204, 0.0198387, 0.0160727, 0.0134736" \
           );
         }
       }

@@ -64,9 +64,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00352763;
-      rise_capacitance : 0.00352763;
-      fall_capacitance : 0.00352763;
+      capacitance : 0.00351961;
+      rise_capacitance : 0.00351961;
+      fall_capacitance : 0.00351961;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0234277, 0.0362661, 0.0690408, 0.162072, 0.424371", \
-            "0.0361974, 0.0489596, 0.0820555, 0.175374, 0.437867", \
-            "0.0612652, 0.0821124, 0.11794, 0.211465, 0.473952", \
-            "0.0969307, 0.13731, 0.204931, 0.316437, 0.57905", \
-            "0.142265, 0.213611, 0.339889, 0.551804, 0.877355" \
+            "0.0232446, 0.0360815, 0.068856, 0.161885, 0.424183", \
+            "0.0360243, 0.0487829, 0.0818743, 0.175191, 0.437679", \
+            "0.0609458, 0.0818884, 0.117768, 0.211286, 0.473767", \
+            "0.0963607, 0.136915, 0.204676, 0.316265, 0.578871", \
+            "0.141324, 0.212931, 0.339443, 0.551533, 0.877184" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179461, 0.0352832, 0.0815031, 0.214387, 0.589938", \
-            "0.0197098, 0.0352876, 0.0815351, 0.214398, 0.589952", \
-            "0.0387896, 0.0506032, 0.0855547, 0.214474, 0.589992", \
-            "0.0786577, 0.101377, 0.139066, 0.23292, 0.590225", \
-            "0.153902, 0.198292, 0.271665, 0.389495, 0.650217" \
+            "0.0177779, 0.0351143, 0.0813297, 0.214213, 0.589764", \
+            "0.0195911, 0.0351104, 0.0813583, 0.214219, 0.589777", \
+            "0.0386659, 0.0505239, 0.0854242, 0.214297, 0.589824", \
+            "0.0783737, 0.101211, 0.138958, 0.232796, 0.590051", \
+            "0.153377, 0.19794, 0.271477, 0.389394, 0.650095" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0210989, 0.0317461, 0.0590006, 0.136515, 0.355164", \
-            "0.034249, 0.0449577, 0.0725306, 0.150238, 0.369025", \
-            "0.0590819, 0.0779661, 0.109535, 0.187389, 0.406074", \
-            "0.0972385, 0.134105, 0.195545, 0.295496, 0.513979", \
-            "0.151633, 0.218285, 0.334577, 0.527492, 0.820895" \
+            "0.020944, 0.0315906, 0.0588446, 0.136358, 0.355006", \
+            "0.0341028, 0.0448099, 0.0723788, 0.150082, 0.368867", \
+            "0.0587963, 0.0777623, 0.10939, 0.187236, 0.405919", \
+            "0.0967208, 0.133746, 0.195312, 0.295351, 0.513827", \
+            "0.150767, 0.217665, 0.334176, 0.52725, 0.820745" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.013985, 0.0275362, 0.0636384, 0.167444, 0.460825", \
-            "0.0160761, 0.0277198, 0.0636658, 0.167491, 0.460841", \
-            "0.0340784, 0.0438451, 0.0689351, 0.167492, 0.460982", \
-            "0.0724446, 0.0915808, 0.122482, 0.19028, 0.461102", \
-            "0.14756, 0.186659, 0.248871, 0.345636, 0.534412" \
+            "0.0138546, 0.0274037, 0.0635028, 0.167309, 0.460688", \
+            "0.0159896, 0.0275953, 0.0635347, 0.167356, 0.460705", \
+            "0.0339706, 0.0437862, 0.0688375, 0.167364, 0.460843", \
+            "0.0722088, 0.0914399, 0.122406, 0.190189, 0.460961", \
+            "0.147051, 0.186361, 0.248702, 0.345571, 0.53433" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00157263, 0.00168206, 0.00175259, 0.00178666, 0.00180007", \
-            "0.00138532, 0.00149826, 0.00163399, 0.00173285, 0.00177907", \
-            "0.00134582, 0.00138938, 0.00149007, 0.00163113, 0.00173205", \
-            "0.00156846, 0.0015165, 0.00148932, 0.00153758, 0.00164999", \
-            "0.00256086, 0.00233678, 0.00206586, 0.00181512, 0.00169683" \
+            "0.00155123, 0.00166077, 0.00173108, 0.00176494, 0.00177775", \
+            "0.00136581, 0.00147827, 0.00161327, 0.00171153, 0.00175774", \
+            "0.00132801, 0.00137097, 0.00147075, 0.00161061, 0.00171072", \
+            "0.00155223, 0.00149943, 0.00147139, 0.00151845, 0.00162967", \
+            "0.00254709, 0.00232137, 0.00204913, 0.00179729, 0.00167851" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00173281, 0.00183083, 0.00188872, 0.00191535, 0.00192544", \
-            "0.00153074, 0.00165648, 0.00178775, 0.00187223, 0.00190904", \
-            "0.00147067, 0.00152765, 0.00164734, 0.00178659, 0.00187227", \
-            "0.00170163, 0.0016518, 0.00163365, 0.00170028, 0.00180963", \
-            "0.00273701, 0.00252067, 0.00224623, 0.00199102, 0.0018795" \
+            "0.00170937, 0.00180756, 0.00186527, 0.00189173, 0.00190174", \
+            "0.001509, 0.00163435, 0.00176502, 0.00184896, 0.00188549", \
+            "0.00145089, 0.00150716, 0.00162587, 0.00176406, 0.00184904", \
+            "0.00168359, 0.00163289, 0.00161376, 0.0016791, 0.00178719", \
+            "0.00272127, 0.00250347, 0.00222775, 0.00197135, 0.00185843" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0245285;
-      rise_capacitance : 0.0245285;
-      fall_capacitance : 0.0245285;
+      capacitance : 0.0247935;
+      rise_capacitance : 0.0247935;
+      fall_capacitance : 0.0247935;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.019821, 0.0326995, 0.0654438, 0.158443, 0.420727", \
-            "0.0327563, 0.0455366, 0.0785501, 0.171793, 0.434242", \
-            "0.0545575, 0.077562, 0.114567, 0.207957, 0.470486", \
-            "0.0849832, 0.12915, 0.199803, 0.313074, 0.575499", \
-            "0.12264, 0.19968, 0.33088, 0.546443, 0.874016" \
+            "0.0197561, 0.0326438, 0.0653905, 0.158392, 0.420676", \
+            "0.0326838, 0.0454781, 0.0784955, 0.17174, 0.434186", \
+            "0.0544011, 0.0774714, 0.114511, 0.207914, 0.470466", \
+            "0.0846808, 0.128964, 0.199701, 0.313018, 0.575446", \
+            "0.122114, 0.199336, 0.330673, 0.546337, 0.87396" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0143983, 0.0317274, 0.0779447, 0.210831, 0.586382", \
-            "0.0173465, 0.0320124, 0.0779561, 0.210859, 0.586396", \
-            "0.0359452, 0.0489831, 0.0827085, 0.210907, 0.586526", \
-            "0.0725551, 0.0977638, 0.137085, 0.230261, 0.586637", \
-            "0.142246, 0.190686, 0.267568, 0.387429, 0.647645" \
+            "0.0142972, 0.0316274, 0.07785, 0.210733, 0.586284", \
+            "0.0172767, 0.031918, 0.0778614, 0.210775, 0.586297", \
+            "0.03584, 0.0489212, 0.0826244, 0.210838, 0.586318", \
+            "0.0723656, 0.0976409, 0.137009, 0.230174, 0.586532", \
+            "0.1419, 0.190468, 0.26744, 0.387355, 0.647563" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0180089, 0.0287057, 0.0559425, 0.133436, 0.352076", \
-            "0.0309965, 0.0420273, 0.0695345, 0.147196, 0.365947", \
-            "0.0529751, 0.0738242, 0.106661, 0.184431, 0.40302", \
-            "0.086183, 0.126627, 0.190875, 0.292655, 0.511003", \
-            "0.132992, 0.205224, 0.326233, 0.522654, 0.817949" \
+            "0.0179555, 0.0286601, 0.0558997, 0.133394, 0.352034", \
+            "0.0309303, 0.0419787, 0.0694902, 0.147153, 0.365903", \
+            "0.0528321, 0.0737431, 0.106615, 0.184382, 0.402965", \
+            "0.0859007, 0.126454, 0.190784, 0.292609, 0.510958", \
+            "0.132491, 0.204898, 0.326046, 0.522558, 0.817902" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0112211, 0.0247586, 0.0608652, 0.164671, 0.45805", \
-            "0.0144841, 0.0253233, 0.0609019, 0.164689, 0.458069", \
-            "0.0318627, 0.0425121, 0.0669612, 0.164769, 0.458222", \
-            "0.0674169, 0.0887502, 0.120994, 0.1883, 0.458193", \
-            "0.137189, 0.180298, 0.245574, 0.344213, 0.532677" \
+            "0.0111444, 0.0246847, 0.0607877, 0.164594, 0.457973", \
+            "0.0144291, 0.0252531, 0.0608264, 0.164636, 0.45799", \
+            "0.0317822, 0.0424583, 0.0668958, 0.164724, 0.458147", \
+            "0.0672592, 0.0886526, 0.120931, 0.18824, 0.458114", \
+            "0.13688, 0.180107, 0.245465, 0.344152, 0.532615" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00869868, 0.00963164, 0.0101719, 0.0104151, 0.010507", \
-            "0.00749903, 0.00834329, 0.00934081, 0.0100441, 0.010363", \
-            "0.00744727, 0.00770093, 0.00837765, 0.00935192, 0.0100468", \
-            "0.00948982, 0.00892528, 0.00857321, 0.00879647, 0.00951938", \
-            "0.0178548, 0.0157601, 0.0133759, 0.0112052, 0.0100891" \
+            "0.00848514, 0.0094286, 0.00997232, 0.0102176, 0.0103095", \
+            "0.00728678, 0.00813594, 0.00913826, 0.00984453, 0.0101655", \
+            "0.00723902, 0.00749338, 0.00817211, 0.00915043, 0.00984733", \
+            "0.00928747, 0.00871993, 0.00836766, 0.00859198, 0.00931888", \
+            "0.0176638, 0.0155607, 0.0131714, 0.0109997, 0.00988461" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0104933, 0.0113543, 0.0118019, 0.0119937, 0.0120641", \
-            "0.00914348, 0.0101118, 0.0110918, 0.0116959, 0.0119517", \
-            "0.0089784, 0.00932515, 0.010146, 0.0111142, 0.0117036", \
-            "0.0111159, 0.0105635, 0.0102654, 0.0106133, 0.011312", \
-            "0.0197962, 0.0177959, 0.0153836, 0.0131572, 0.0120631" \
+            "0.01054, 0.0114115, 0.0118624, 0.0120551, 0.0121257", \
+            "0.00918953, 0.0101641, 0.0111498, 0.0117563, 0.012013", \
+            "0.00902902, 0.00937665, 0.0102009, 0.0111728, 0.0117642", \
+            "0.0111727, 0.0106175, 0.010319, 0.0106692, 0.0113709", \
+            "0.0198632, 0.0178557, 0.015439, 0.0132116, 0.0121194" \
           );
         }
       }

@@ -64,9 +64,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00367035;
-      rise_capacitance : 0.00367036;
-      fall_capacitance : 0.00367035;
+      capacitance : 0.00366233;
+      rise_capacitance : 0.00366233;
+      fall_capacitance : 0.00366233;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146605, 0.0220489, 0.0408779, 0.0941009, 0.243979", \
-            "0.0246138, 0.0337708, 0.0526433, 0.106025, 0.256041", \
-            "0.0363028, 0.0534064, 0.0828918, 0.13847, 0.288371", \
-            "0.0476515, 0.0770468, 0.130192, 0.222695, 0.382678", \
-            "0.0482719, 0.0958478, 0.184689, 0.347773, 0.617216" \
+            "0.0145558, 0.0219441, 0.040773, 0.0939947, 0.243871", \
+            "0.0244703, 0.0336728, 0.0525428, 0.10592, 0.255935", \
+            "0.0360646, 0.0532298, 0.0827728, 0.138369, 0.288268", \
+            "0.0472713, 0.0767648, 0.129997, 0.222571, 0.382579", \
+            "0.0476853, 0.0954064, 0.184382, 0.347567, 0.617088" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0103788, 0.0204679, 0.0473411, 0.124626, 0.343066", \
-            "0.0167034, 0.0234511, 0.0475227, 0.124661, 0.343095", \
-            "0.0319889, 0.0428457, 0.0623314, 0.126955, 0.34324", \
-            "0.0605002, 0.0801142, 0.114549, 0.174871, 0.352244", \
-            "0.117031, 0.150262, 0.210661, 0.317316, 0.492454" \
+            "0.0102727, 0.0203684, 0.0472381, 0.124526, 0.342965", \
+            "0.016632, 0.0233788, 0.0474329, 0.124555, 0.342993", \
+            "0.03186, 0.0427607, 0.0622619, 0.126861, 0.343142", \
+            "0.0602574, 0.0799473, 0.114447, 0.174809, 0.352163", \
+            "0.116654, 0.14996, 0.210485, 0.317209, 0.4924" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142416, 0.0207217, 0.0371704, 0.0836528, 0.214567", \
-            "0.0259334, 0.0338611, 0.0503748, 0.0969999, 0.228056", \
-            "0.0440022, 0.0591589, 0.0850249, 0.133356, 0.264207", \
-            "0.0743679, 0.101318, 0.149059, 0.230642, 0.36976", \
-            "0.128592, 0.173523, 0.255924, 0.403428, 0.641574" \
+            "0.0141507, 0.02063, 0.037078, 0.0835589, 0.214473", \
+            "0.025808, 0.0337754, 0.0502872, 0.0969072, 0.227962", \
+            "0.0437871, 0.0590072, 0.0849191, 0.133269, 0.264116", \
+            "0.0740131, 0.101056, 0.148887, 0.230534, 0.369672", \
+            "0.12803, 0.173106, 0.255643, 0.40325, 0.641463" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00839545, 0.0165718, 0.0383722, 0.101037, 0.278158", \
-            "0.0136491, 0.0190225, 0.0385135, 0.101121, 0.278191", \
-            "0.0281521, 0.0367902, 0.0517594, 0.103047, 0.278428", \
-            "0.0564054, 0.0728849, 0.100618, 0.146976, 0.286427", \
-            "0.113465, 0.143398, 0.19495, 0.281177, 0.416667" \
+            "0.00830908, 0.0164866, 0.0382889, 0.100955, 0.278076", \
+            "0.0136033, 0.0189765, 0.0384389, 0.101037, 0.278108", \
+            "0.0280504, 0.0367306, 0.0517132, 0.102971, 0.278344", \
+            "0.0561942, 0.0727521, 0.100538, 0.146938, 0.286357", \
+            "0.113125, 0.143159, 0.194796, 0.281095, 0.416633" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0019415, 0.00210384, 0.00223392, 0.00230457, 0.00233314", \
-            "0.00179481, 0.00188333, 0.00204272, 0.00220277, 0.00229114", \
-            "0.00202148, 0.00197583, 0.00198002, 0.00208687, 0.00222113", \
-            "0.00315728, 0.00290411, 0.0025984, 0.00233775, 0.00225712", \
-            "0.00701738, 0.00642207, 0.00551616, 0.00439541, 0.00337707" \
+            "0.00191436, 0.00207661, 0.0022062, 0.00227635, 0.00230491", \
+            "0.00177061, 0.00185831, 0.00201659, 0.00217544, 0.00226291", \
+            "0.00199949, 0.00195271, 0.00195569, 0.00206104, 0.00219391", \
+            "0.0031382, 0.00288319, 0.00257587, 0.00231383, 0.00223189", \
+            "0.00700235, 0.00640434, 0.00549583, 0.00437308, 0.00335285" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00189351, 0.00206285, 0.00219006, 0.00225605, 0.00228242", \
-            "0.00168911, 0.00180642, 0.00199274, 0.00215802, 0.00224272", \
-            "0.00188427, 0.001854, 0.00189153, 0.00203478, 0.0021771", \
-            "0.00301252, 0.00276613, 0.00247231, 0.00224735, 0.00220814", \
-            "0.00688035, 0.00629955, 0.00539894, 0.00427683, 0.00329315" \
+            "0.00186685, 0.00203618, 0.00216294, 0.00222854, 0.00225471", \
+            "0.0016656, 0.00178201, 0.00196717, 0.0021313, 0.00221535", \
+            "0.00186334, 0.00183193, 0.00186807, 0.00200961, 0.00215051", \
+            "0.0029946, 0.0027464, 0.00245093, 0.00222428, 0.00218314", \
+            "0.00686642, 0.00628305, 0.00537988, 0.0042557, 0.00327022" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0256703;
-      rise_capacitance : 0.0256703;
-      fall_capacitance : 0.0256703;
+      capacitance : 0.0259352;
+      rise_capacitance : 0.0259352;
+      fall_capacitance : 0.0259352;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0127294, 0.0201146, 0.038913, 0.0921105, 0.241975", \
-            "0.0217653, 0.0317635, 0.0507371, 0.104089, 0.254074", \
-            "0.0314923, 0.0499943, 0.0806361, 0.136546, 0.286571", \
-            "0.0399782, 0.0714951, 0.126455, 0.220349, 0.380786", \
-            "0.0363847, 0.0871169, 0.178645, 0.34386, 0.614792" \
+            "0.0126932, 0.0200821, 0.0388828, 0.0920811, 0.241946", \
+            "0.0216996, 0.0317252, 0.0507047, 0.104057, 0.254041", \
+            "0.0313694, 0.0499163, 0.0805918, 0.136519, 0.286548", \
+            "0.0397639, 0.0713512, 0.126368, 0.220302, 0.380762", \
+            "0.0360384, 0.0868815, 0.178493, 0.34377, 0.614745" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00840216, 0.0184707, 0.0453607, 0.122645, 0.341086", \
-            "0.0152616, 0.0220986, 0.0456597, 0.122714, 0.341112", \
-            "0.0292518, 0.0410693, 0.0611932, 0.1251, 0.341241", \
-            "0.0555657, 0.0767847, 0.112525, 0.17356, 0.35019", \
-            "0.108866, 0.144544, 0.206988, 0.315359, 0.491356" \
+            "0.00834663, 0.0184127, 0.0453041, 0.122588, 0.34103", \
+            "0.0152156, 0.0220515, 0.0456072, 0.12264, 0.341042", \
+            "0.0291723, 0.0410164, 0.0611545, 0.125038, 0.341173", \
+            "0.0554239, 0.0766886, 0.112467, 0.173522, 0.35016", \
+            "0.108614, 0.144382, 0.206874, 0.315298, 0.491318" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0124684, 0.0189633, 0.035395, 0.0818571, 0.212762", \
-            "0.0233855, 0.032082, 0.0486827, 0.0952522, 0.22626", \
-            "0.0395884, 0.0560794, 0.0829905, 0.131677, 0.262424", \
-            "0.067066, 0.0961115, 0.145658, 0.228545, 0.368099", \
-            "0.117023, 0.165121, 0.250262, 0.399935, 0.639418" \
+            "0.0124357, 0.0189346, 0.035369, 0.0818317, 0.212737", \
+            "0.0233287, 0.0320486, 0.0486552, 0.0952247, 0.226235", \
+            "0.039479, 0.0560088, 0.0829529, 0.13165, 0.262387", \
+            "0.0668693, 0.095981, 0.145579, 0.228504, 0.368059", \
+            "0.116705, 0.164897, 0.25012, 0.399853, 0.639377" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0067932, 0.0149948, 0.0367683, 0.0994367, 0.276558", \
-            "0.0126542, 0.0180339, 0.0370382, 0.0995255, 0.276589", \
-            "0.0261131, 0.0355509, 0.050963, 0.101513, 0.276849", \
-            "0.0523555, 0.0703754, 0.0991925, 0.14623, 0.284975", \
-            "0.106187, 0.138518, 0.191991, 0.279751, 0.41601" \
+            "0.00675065, 0.0149481, 0.0367234, 0.0993902, 0.276512", \
+            "0.0126202, 0.0179972, 0.0369953, 0.0994782, 0.276545", \
+            "0.0260422, 0.0355039, 0.0509335, 0.101462, 0.276811", \
+            "0.052231, 0.0702901, 0.0991449, 0.146202, 0.285051", \
+            "0.10595, 0.138363, 0.191904, 0.279702, 0.415981" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0106451, 0.0119486, 0.0129272, 0.0134328, 0.0136358", \
-            "0.00991975, 0.0104997, 0.0116161, 0.0127398, 0.0133457", \
-            "0.012076, 0.0115332, 0.0113851, 0.0120207, 0.0128957", \
-            "0.0216309, 0.019287, 0.016591, 0.0142886, 0.0134056", \
-            "0.0531618, 0.0479398, 0.0402677, 0.0309953, 0.0226152" \
+            "0.0103817, 0.0116963, 0.0126814, 0.013188, 0.013385", \
+            "0.00966265, 0.0102446, 0.0113664, 0.012494, 0.0131049", \
+            "0.0118268, 0.0112809, 0.0111324, 0.011771, 0.0126549", \
+            "0.0213946, 0.0190417, 0.0163412, 0.0140369, 0.0131648", \
+            "0.0529441, 0.047708, 0.0400239, 0.0307455, 0.0223644" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0116338, 0.0130462, 0.0140217, 0.0144976, 0.0146822", \
-            "0.0105154, 0.011321, 0.0126573, 0.0138257, 0.0144116", \
-            "0.0124978, 0.0120616, 0.0121515, 0.0130541, 0.0139958", \
-            "0.0220281, 0.0197357, 0.0171119, 0.0150555, 0.0144661", \
-            "0.0536243, 0.0485298, 0.040897, 0.0315853, 0.0234426" \
+            "0.0116865, 0.0131118, 0.0140938, 0.0145717, 0.0147569", \
+            "0.0105738, 0.0113823, 0.0127247, 0.0138977, 0.0144855", \
+            "0.0125646, 0.0121256, 0.0122161, 0.0131228, 0.0140681", \
+            "0.0221078, 0.0198069, 0.0171781, 0.0151214, 0.0145353", \
+            "0.0537219, 0.0486143, 0.0409703, 0.0316524, 0.0235089" \
           );
         }
       }

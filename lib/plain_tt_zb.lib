@@ -64,9 +64,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00365493;
-      rise_capacitance : 0.00365493;
-      fall_capacitance : 0.00365493;
+      capacitance : 0.00364691;
+      rise_capacitance : 0.00364691;
+      fall_capacitance : 0.00364691;
       max_transition : 1;
     }
     pin (Y) {
@@ -84,44 +84,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0160042, 0.0242779, 0.0453101, 0.10472, 0.272007", \
-            "0.0275076, 0.0366932, 0.0577652, 0.117373, 0.284846", \
-            "0.0437346, 0.061516, 0.0915491, 0.15189, 0.319279", \
-            "0.0653627, 0.0969984, 0.152889, 0.247511, 0.41952", \
-            "0.0911982, 0.143236, 0.239219, 0.411438, 0.687706" \
+            "0.0158905, 0.0241631, 0.0451934, 0.104601, 0.271887", \
+            "0.027361, 0.0365839, 0.0576546, 0.117256, 0.284728", \
+            "0.0434794, 0.0613359, 0.0914274, 0.151779, 0.319163", \
+            "0.0649459, 0.0966894, 0.152688, 0.247383, 0.419407", \
+            "0.0905531, 0.142753, 0.238881, 0.411224, 0.687574" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.011381, 0.0225907, 0.0524756, 0.138408, 0.38128", \
-            "0.0165415, 0.0245926, 0.052514, 0.138418, 0.381287", \
-            "0.033035, 0.043844, 0.0642602, 0.139331, 0.381481", \
-            "0.0633995, 0.0838561, 0.118403, 0.179606, 0.385692", \
-            "0.1226, 0.15827, 0.221626, 0.329181, 0.505696" \
+            "0.0112686, 0.0224824, 0.0523646, 0.138296, 0.381168", \
+            "0.0164823, 0.0245082, 0.052406, 0.138312, 0.381176", \
+            "0.0329057, 0.0437514, 0.0641935, 0.139221, 0.381367", \
+            "0.0631648, 0.0836895, 0.118304, 0.179543, 0.385595", \
+            "0.122138, 0.157972, 0.221429, 0.329092, 0.505624" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142258, 0.0206848, 0.0370874, 0.0835369, 0.214437", \
-            "0.0258288, 0.0338386, 0.0503502, 0.0969253, 0.227944", \
-            "0.0428715, 0.0585934, 0.0848293, 0.13327, 0.264105", \
-            "0.067908, 0.0968304, 0.146837, 0.2299, 0.369466", \
-            "0.103324, 0.152515, 0.241351, 0.396351, 0.639196" \
+            "0.0141339, 0.0205923, 0.0369946, 0.0834428, 0.214342", \
+            "0.0257006, 0.0337515, 0.0502616, 0.096832, 0.227851", \
+            "0.0426439, 0.0584311, 0.0847214, 0.133181, 0.264014", \
+            "0.0675186, 0.0965506, 0.146659, 0.229791, 0.369377", \
+            "0.1027, 0.152063, 0.24104, 0.39616, 0.639082" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00829714, 0.0164717, 0.038276, 0.100943, 0.278063", \
-            "0.0135556, 0.0189032, 0.0384136, 0.101024, 0.278095", \
-            "0.0286151, 0.0370638, 0.0517751, 0.102957, 0.27833", \
-            "0.0582777, 0.0750255, 0.102237, 0.147576, 0.286403", \
-            "0.117622, 0.148721, 0.201513, 0.286831, 0.419084" \
+            "0.00821738, 0.0163953, 0.0381921, 0.100861, 0.27798", \
+            "0.0135094, 0.0188579, 0.0383387, 0.10094, 0.278013", \
+            "0.0285094, 0.0370025, 0.0517298, 0.102881, 0.278246", \
+            "0.0580694, 0.0748939, 0.102176, 0.147539, 0.286334", \
+            "0.117238, 0.14846, 0.201365, 0.286757, 0.419052" \
           );
         }
       }
@@ -131,22 +131,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00180582, 0.00197444, 0.00210732, 0.00217868, 0.00220825", \
-            "0.00162673, 0.00173044, 0.00190373, 0.00207198, 0.00216325", \
-            "0.00174859, 0.00173494, 0.00177982, 0.00192387, 0.00208024", \
-            "0.00253043, 0.00234502, 0.00213981, 0.00200176, 0.00202523", \
-            "0.00531712, 0.00482498, 0.00412786, 0.00332191, 0.00265618" \
+            "0.00178012, 0.00194871, 0.0020811, 0.00215205, 0.00218102", \
+            "0.00160391, 0.00170692, 0.0018791, 0.00204615, 0.00213702", \
+            "0.00172784, 0.00171331, 0.00175709, 0.00189955, 0.00205401", \
+            "0.00251219, 0.0023252, 0.00211868, 0.00197923, 0.002001", \
+            "0.00530272, 0.00480795, 0.00410853, 0.00330098, 0.00263395" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00199906, 0.00215906, 0.00226787, 0.0023213, 0.00234218", \
-            "0.00177464, 0.00190847, 0.00209312, 0.0022393, 0.00230979", \
-            "0.0018554, 0.00186145, 0.00194476, 0.0021113, 0.00224766", \
-            "0.00260638, 0.0024248, 0.00223931, 0.00215029, 0.00220691", \
-            "0.00536935, 0.00486449, 0.00415233, 0.00336316, 0.00276784" \
+            "0.00197054, 0.00213067, 0.00223913, 0.00229223, 0.00231297", \
+            "0.00174896, 0.00188202, 0.00206567, 0.00221088, 0.00228085", \
+            "0.00183217, 0.00183721, 0.00191922, 0.00208419, 0.00221934", \
+            "0.00258593, 0.00240267, 0.00221573, 0.00212511, 0.00217994", \
+            "0.00535296, 0.00484543, 0.00413083, 0.00333982, 0.0027428" \
           );
         }
       }
@@ -181,9 +181,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.0255469;
-      rise_capacitance : 0.0255469;
-      fall_capacitance : 0.0255469;
+      capacitance : 0.0258119;
+      rise_capacitance : 0.0258119;
+      fall_capacitance : 0.0258119;
       max_transition : 1;
     }
     pin (Y) {
@@ -201,44 +201,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0138781, 0.0221493, 0.0431486, 0.102527, 0.2698", \
-            "0.0246223, 0.0346748, 0.0556992, 0.115237, 0.282667", \
-            "0.0387037, 0.0580267, 0.089268, 0.149821, 0.317313", \
-            "0.0571309, 0.0911111, 0.149007, 0.245137, 0.417591", \
-            "0.0783084, 0.133864, 0.232857, 0.407433, 0.685245" \
+            "0.0138358, 0.0221126, 0.0431147, 0.102494, 0.269767", \
+            "0.0245564, 0.0346373, 0.0556635, 0.115215, 0.282641", \
+            "0.038573, 0.0579462, 0.0892235, 0.149787, 0.31728", \
+            "0.0569001, 0.09096, 0.148918, 0.245091, 0.417556", \
+            "0.0779322, 0.133609, 0.232695, 0.407342, 0.685197" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00924218, 0.0204479, 0.0503325, 0.136267, 0.379139", \
-            "0.0154368, 0.0230208, 0.0503574, 0.13633, 0.379161", \
-            "0.030429, 0.0422152, 0.0629336, 0.137197, 0.379314", \
-            "0.058416, 0.0805805, 0.116514, 0.17834, 0.383305", \
-            "0.114104, 0.152321, 0.218057, 0.327423, 0.50429" \
+            "0.00917962, 0.0203858, 0.0502699, 0.136204, 0.379076", \
+            "0.0153868, 0.0229673, 0.0502972, 0.13621, 0.379096", \
+            "0.0303416, 0.0421577, 0.0628891, 0.137128, 0.379254", \
+            "0.0582606, 0.0804813, 0.116452, 0.178294, 0.383258", \
+            "0.113826, 0.152129, 0.217943, 0.327362, 0.50424" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0124969, 0.018969, 0.0353545, 0.0817866, 0.212678", \
-            "0.0233018, 0.0320859, 0.0486893, 0.0952165, 0.226192", \
-            "0.0383386, 0.0554923, 0.0828174, 0.131618, 0.262358", \
-            "0.0602083, 0.0914414, 0.143362, 0.227825, 0.367833", \
-            "0.0909464, 0.143628, 0.23543, 0.392738, 0.637062" \
+            "0.0124644, 0.0189408, 0.0353286, 0.0817612, 0.212653", \
+            "0.0232445, 0.0320528, 0.0486621, 0.0951892, 0.226168", \
+            "0.0382223, 0.055421, 0.0827798, 0.131591, 0.262321", \
+            "0.0599944, 0.0913034, 0.143283, 0.227783, 0.367792", \
+            "0.0905954, 0.143388, 0.235281, 0.392655, 0.637021" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.00673859, 0.0149403, 0.0367147, 0.0993816, 0.276503", \
-            "0.0126061, 0.0179502, 0.0369784, 0.0994708, 0.276535", \
-            "0.0266483, 0.035894, 0.0510379, 0.101473, 0.276795", \
-            "0.0541977, 0.0725289, 0.100964, 0.146873, 0.284996", \
-            "0.110127, 0.143885, 0.198705, 0.285414, 0.418456" \
+            "0.00669607, 0.0148935, 0.0366697, 0.099335, 0.276457", \
+            "0.0125715, 0.0179132, 0.0369355, 0.0994232, 0.27649", \
+            "0.0265782, 0.0358516, 0.0510082, 0.101422, 0.276757", \
+            "0.0540666, 0.0724474, 0.100913, 0.146846, 0.285069", \
+            "0.109892, 0.14373, 0.198613, 0.285366, 0.418427" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0100195, 0.0113755, 0.012375, 0.0128867, 0.0130846", \
-            "0.00902131, 0.00973527, 0.010966, 0.0121526, 0.0127846", \
-            "0.0103062, 0.0100491, 0.010242, 0.0111776, 0.0122246", \
-            "0.0169591, 0.0152087, 0.0133598, 0.0120585, 0.0120044", \
-            "0.0398575, 0.035488, 0.0295435, 0.0228431, 0.0173141" \
+            "0.00975403, 0.0111219, 0.0121282, 0.0126409, 0.0128438", \
+            "0.00876151, 0.00947827, 0.0107142, 0.0119048, 0.0125438", \
+            "0.0100532, 0.00979413, 0.00998816, 0.0109268, 0.0119838", \
+            "0.016717, 0.0149592, 0.0131071, 0.0118047, 0.0117536", \
+            "0.039633, 0.0352503, 0.0292957, 0.0225903, 0.0170533" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.008, 0.032, 0.096, 0.28, 0.8");
           values ( \
-            "0.0122057, 0.0135389, 0.0143684, 0.0147526, 0.0148987", \
-            "0.0108512, 0.0118097, 0.0131504, 0.0141876, 0.0146768", \
-            "0.011873, 0.0117577, 0.012234, 0.0133452, 0.0142678", \
-            "0.0183259, 0.0165885, 0.0148754, 0.0139302, 0.0141307", \
-            "0.0410717, 0.0365848, 0.0304952, 0.0239001, 0.0188893" \
+            "0.0122603, 0.0136069, 0.0144423, 0.0148281, 0.0149747", \
+            "0.0109101, 0.0118729, 0.01322, 0.0142613, 0.0147522", \
+            "0.0119393, 0.0118224, 0.0123004, 0.013416, 0.0143418", \
+            "0.0184039, 0.0166589, 0.0149424, 0.0139978, 0.0142019", \
+            "0.0411681, 0.0366676, 0.0305676, 0.0239678, 0.0189575" \
           );
         }
       }

@@ -128,38 +128,3 @@ def test_build_unknown_cell_writes_nothing(tmp_path, capsys):
     assert build.main(["kb_nothing", "--out", str(tmp_path / "out")]) == 2
     assert "no parameter set for kb_nothing" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
-
-
-def pin_crossings(layout, template):
-    """Track crossings at which a Via1 with its Metal1 enclosure fits inside the pin."""
-    reach = R("V1.a") / 2 + R("V1.c")
-    found = {}
-    for layer, box, net in layout.metal:
-        if layer != "Metal1" or layout.pins.get(net, ("",))[0] != "SIGNAL":
-            continue
-        for j in range(int(box.x1 / template.site) + 1):
-            for k in range(R.count("tracks") + 1):
-                x, y = template.track_x(j), template.track_y(k)
-                if box.x0 + reach <= x + 1e-9 and x + reach <= box.x1 + 1e-9 \
-                        and box.y0 + reach <= y + 1e-9 and y + reach <= box.y1 + 1e-9:
-                    found.setdefault(net, []).append((j, k))
-    return found
-
-
-@pytest.mark.parametrize("style", ["isolated", "plain"])
-@pytest.mark.parametrize("base", bases())
-def test_every_signal_pin_covers_a_track_crossing(base, style):
-    cell = Cell(base, style, R)
-    found = pin_crossings(cell.draw(), cell.template)
-    signals = [port for port in cell.ports if port not in cell.template.ports(style)]
-    assert sorted(found) == sorted(signals)
-
-
-@pytest.mark.parametrize("short, expected", [(0, {"A": [(1, 2)]}), (R("grid"), {})])
-def test_pin_one_grid_step_short_is_seen(short, expected):
-    from kobiasgen.layout import CellLayout
-    reach = R("V1.a") / 2 + R("V1.c")
-    layout = CellLayout("probe", R)
-    layout.rect("Metal1", 0.48 - reach + short, 0.84 - reach, 0.48 + reach, 0.84 + reach, net="A")
-    layout.pins["A"] = ("SIGNAL", "INPUT")
-    assert pin_crossings(layout, Cell("kb_inv_1", "isolated", R).template) == expected

@@ -136,3 +136,22 @@ def test_template_loop_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(RuleError, match="loop"):
         load(path)
+
+
+@pytest.mark.parametrize("width, fails", [("0.195", True), ("0.2", False), ("0.22", False), ("0.225", True)])
+def test_bias_track_takes_one_track(tmp_path, width, fails):
+    from kobiasgen.template import Template
+    path = table_copy(tmp_path, 'bias_track_width = { value = "Mn.a"', f'bias_track_width = {{ value = "{width}"')
+    if fails:
+        with pytest.raises(RuleError, match="bias_track_width"):
+            Template(load(path))
+    else:
+        Template(load(path))
+
+
+def test_bias_track_on_a_tight_pitch_fails(tmp_path):
+    from kobiasgen.template import Template
+    Template(load(table_copy(tmp_path, 'track_pitch = { value = "0.42"', 'track_pitch = { value = "0.41"')))
+    path = table_copy(tmp_path, 'track_pitch = { value = "0.42"', 'track_pitch = { value = "0.405"')
+    with pytest.raises(RuleError, match="next 0.405 um track"):
+        Template(load(path))

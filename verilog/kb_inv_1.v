@@ -10,7 +10,7 @@ module kb_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0915638, 0.0848423);
+    (A => Y) = (0.0914418, 0.0847342);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module kb_inv_1_plain (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0915491, 0.0848293);
+    (A => Y) = (0.0914274, 0.0847214);
   endspecify
 endmodule
 `endcelldefine

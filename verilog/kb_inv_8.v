@@ -10,7 +10,7 @@ module kb_inv_8 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0892831, 0.0828307);
+    (A => Y) = (0.0892388, 0.0827933);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module kb_inv_8_plain (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.089268, 0.0828174);
+    (A => Y) = (0.0892235, 0.0827798);
   endspecify
 endmodule
 `endcelldefine

@@ -56,8 +56,12 @@ class Cell:
         self.template = Template(self.R)
 
     @property
+    def signals(self):
+        return self.drawer.signals(self.params)
+
+    @property
     def ports(self):
-        return self.drawer.signals(self.params) + self.template.ports(self.style)
+        return self.signals + self.template.ports(self.style)
 
     def devices(self):
         return [Device(*fields) for fields in self.drawer.devices(self.params, self.style)]

@@ -70,22 +70,28 @@ def device_rows(layout, template, params, first_drain_x):
     py0, py1 = R("pmos_y1") - wp, R("pmos_y1")
     layout.rect("Activ", x0, ny0, x1, ny1)
     layout.rect("Activ", x0, py0, x1, py1)
+    # Source contacts are packed toward their rail, so the straps leave the gap between the
+    # bands as tall as it can be for the input pin.
     n_contacts = contacts_along(layout, ny0, ny1)
     p_contacts = contacts_along(layout, py0, py1)
-    for x in columns:
-        for y in n_contacts + p_contacts:
+    n_sources = contacts_along(layout, ny0, ny1, pack="low")
+    p_sources = contacts_along(layout, py0, py1, pack="high")
+    for index, x in enumerate(columns):
+        source = index % 2 == 0
+        for y in (n_sources + p_sources if source else n_contacts + p_contacts):
             square(layout, "Cont", x, y, R("Cnt.a"))
 
     # SUPPLY STRAPS
     half = R("Cnt.a") / 2
+    strap_top = n_sources[-1] + half + R("M1.c1")
+    strap_bottom = p_sources[0] - half - R("M1.c1")
     for x in columns[::2]:
-        layout.rect("Metal1", x - half, 0, x + half, n_contacts[-1] + half + R("M1.c1"), net="VSS")
-        layout.rect("Metal1", x - half, p_contacts[0] - half - R("M1.c1"), x + half, template.height, net="VDD")
+        layout.rect("Metal1", x - half, 0, x + half, strap_top, net="VSS")
+        layout.rect("Metal1", x - half, strap_bottom, x + half, template.height, net="VDD")
     return {
         "columns": columns, "gates": gates, "length": length,
         "nmos": (ny0, ny1), "pmos": (py0, py1),
-        "strap_top": n_contacts[-1] + half + R("M1.c1"),
-        "strap_bottom": p_contacts[0] - half - R("M1.c1"),
+        "strap_top": strap_top, "strap_bottom": strap_bottom,
         "drain_bottom": n_contacts[0] - half - R("M1.c1"),
         "drain_top": p_contacts[-1] + half + R("M1.c1"),
     }
@@ -125,7 +131,8 @@ def draw_single(layout, template, params):
     square(layout, "Cont", contact_x, contact_y, R("Cnt.a"))
     if contact_y - poly - ny1 < R("Gat.d") or py0 - contact_y - poly < R("Gat.d"):
         raise ValueError(f"{layout.name}: gate contact too close to Activ")
-    pin = layout.rect("Metal1", R("M1.b") / 2, rows["strap_top"] + R("M1.b"), drain_x - strip - R("M1.b"),
+    # The pin is wider than M1.e_w and runs beside the output for more than M1.e_cr, so it keeps M1.e.
+    pin = layout.rect("Metal1", R("M1.b") / 2, rows["strap_top"] + R("M1.b"), drain_x - strip - R("M1.e"),
                       rows["strap_bottom"] - R("M1.b"), net="A")
     layout.pin("A", "Metal1", pin, direction="INPUT")
 
@@ -150,8 +157,11 @@ def draw_comb(layout, template, params):
         layout.rect("GatPoly", gate, bar_y, gate + length, rows["pmos"][1] + R("Gat.c"))
     if rows["nmos"][0] - bar_y - poly < R("Gat.d"):
         raise ValueError(f"{layout.name}: gate bar too close to Activ")
-    pad = R("Cnt.a") / 2 + R("M1.c1")
-    pad_height = layout.grid.up(R("M1.d") / (2 * pad)) / 2
+    # Each pad spans the drain column to M1.b from the source straps, so that most pads cover a
+    # Metal2 track although the drains lie 1.02 um apart on the 0.48 um grid.
+    pitch = rows["columns"][1] - rows["columns"][0]
+    pad = pitch - R("Cnt.a") / 2 - R("M1.b")
+    pad_height = max(layout.grid.up(R("M1.d") / (2 * pad)), R("pin_pad")) / 2
     for x in drains:
         square(layout, "Cont", x, bar_y, R("Cnt.a"))
         box = layout.rect("Metal1", x - pad, bar_y - pad_height, x + pad, bar_y + pad_height, net="A")

@@ -118,12 +118,19 @@ def _dotted(node):
     return f"{_dotted(node.value)}.{node.attr}"
 
 
+def read_text(path, error, what=None):
+    """The file's text, or the error class raised with what is missing."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise error(f"{what + ': ' if what else ''}{path} not found") from None
+
+
 def read_toml(path, error, what):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise error(f"{what}: {path} not found") from None
+        return tomllib.loads(read_text(path, error, what))
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{what}: {path.name}: {problem}") from None
 

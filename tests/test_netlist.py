@@ -1,0 +1,68 @@
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("netlist", ROOT / "block" / "netlist.py")
+netlist = importlib.util.module_from_spec(SPEC)
+sys.modules["netlist"] = netlist
+SPEC.loader.exec_module(netlist)
+
+CELLS = {"kb_inv_1": (["A"], ["Y"]), "kb_inv_8": (["A"], ["Y"])}
+COUNTS = {"kb_inv_1": (480, 4), "kb_inv_8": (120, 16)}
+
+
+def plan(seed=1, counts=COUNTS, inputs=8):
+    return netlist.random_block(CELLS, counts, inputs, seed)
+
+
+def test_every_input_driven_by_a_port_or_an_earlier_output():
+    for index, (_, drivers) in enumerate(plan()):
+        for driver in drivers:
+            assert (isinstance(driver, int) and 0 <= driver < 8) or int(driver) < index
+
+
+@pytest.mark.parametrize("counts", [COUNTS, {"kb_inv_1": (480, 16), "kb_inv_8": (120, 4)}])
+def test_fanout_reaches_each_cells_limit_and_no_more(counts):
+    blocks = plan(counts=counts)
+    loads = netlist.fanouts(blocks)
+    for cell, (count, limit) in counts.items():
+        mine = [load for (kind, _), load in zip(blocks, loads) if kind == cell]
+        assert len(mine) == count and max(mine) == limit
+
+
+def test_every_port_drives_a_load():
+    used = {driver for _, drivers in plan() for driver in drivers if isinstance(driver, int)}
+    assert used == set(range(8))
+
+
+def test_fixed_seed_repeats_and_another_differs():
+    assert plan(1) == plan(1)
+    assert plan(1) != plan(2)
+
+
+def test_verilog_ports_are_the_unloaded_outputs():
+    blocks = plan()
+    text = netlist.verilog("top", CELLS, blocks, 8)
+    outputs = re.findall(r"^  output (\S+);", text, re.M)
+    assert len(outputs) == netlist.fanouts(blocks).count(0)
+    assert len(re.findall(r"^  kb_inv_\d+ u\d+ ", text, re.M)) == 600
+
+
+@pytest.mark.parametrize("texts, message", [
+    (["kb_inv_1=480:4"], "no --cell for kb_inv_8"),
+    (["kb_inv_1=480:4", "kb_inv_8=120"], "not CELL=COUNT:FANOUT"),
+    (["kb_inv_1=480:4", "kb_inv_8=0:16"], "at least 1"),
+    (["kb_inv_1=480:4", "kb_inv_8=120:16", "nokit_inv=1:1"], "not a logic cell"),
+])
+def test_bad_cell_option_fails(texts, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.parse_cells(texts, CELLS)
+
+
+def test_base_name_serves_the_plain_cell():
+    cells = {"kb_inv_1_plain": (["A"], ["Y"])}
+    assert netlist.parse_cells(["kb_inv_1=2:4"], cells) == {"kb_inv_1_plain": (2, 4)}

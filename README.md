@@ -24,7 +24,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | kobiasgen/ | rule table, template, drawing helpers, cell drawers, CDL and LEF writers |
 | cells/ | one parameter set per cell |
 | cdl/, lef/, lib/, verilog/ | committed views, written by `make` |
-| block/ | block netlist writer, OpenROAD flow and KLayout stream-out for signoff's routed check |
+| block/ | block netlist writer, OpenROAD flow, KLayout stream-out and the Metal3 track count, for signoff's routed check |
 | benches/ | SPICE benches that signoff runs |
 | checks/ | our KLayout isolation check |
 | signoff/ | signoff configurations and the pending list |
@@ -36,7 +36,9 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | command | what it holds |
 |---|---|
 | `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
-| `make isolation` | a row of each isolated cell between end-caps is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
+| `make isolation` | a row of each isolated cell between end-caps, and a row longer than 2 LU.b with one tap in the middle, is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
+| `make block-central`, `make block-plain` | the routed block's bias stripes and their vias leave every Metal3 track free but their own (`block/tracks.py`) |
+| `pytest tests/test_pins.py` | every signal pin of every committed LEF offers at least two Via1 landings on the routing grid (`kobiasgen/pins.py`) |
 | `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 % |
 | `make steps` | every table entry of kb_inv_1 and kb_inv_8 at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
