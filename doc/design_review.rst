@@ -230,7 +230,9 @@ Findings
      - medium
      - Every signal pin offers at least two landings: crossings of the routing grid where a
        Via1 and its Metal1 enclosure (V1.c, V1.c1 endcaps either way) lie inside the pin. The
-       ``kb_inv_8`` pads span to M1.b from the source straps (three landings); source contacts
+       ``kb_inv_8`` pads span to M1.b from the source straps (three landings). They still lie
+       under the VPW stripe in the isolated style, so a route leaves them on Metal2 and climbs
+       to Metal3 on a neighbouring track, which the one-track stripe now leaves free. Source contacts
        are packed toward their rail, so ``kb_inv_1``'s A pin spans two tracks, and it keeps
        M1.e from the output, beside which it runs for more than 1 um.
      - ``tests/test_pins.py``: every signal pin of every committed LEF, and cases of one grid
