@@ -18,7 +18,7 @@ def _size(value):
 # CDL
 def cdl(cell):
     """Schematic from the parameter set alone; the layout is never read."""
-    directions = {"A": "I", "Y": "O"}
+    directions = {port: "O" if port in cell.outputs else "I" for port in cell.signals}
     lines = [
         f"* {cell.name}: written by {WRITER} from cells/{cell.base}.toml ({cell.style} well)",
         f".SUBCKT {cell.name} {' '.join(cell.ports)}",

@@ -5,9 +5,9 @@ from pathlib import Path
 from ..layout import CellLayout
 from ..rules import load, read_toml
 from ..template import STYLES, Template
-from . import biastap, endcap, filler, inverter
+from . import biastap, endcap, filler, inverter, tspc
 
-DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler, "endcap": endcap}
+DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler, "endcap": endcap, "tspc": tspc}
 PARAMETERS = Path(__file__).resolve().parents[2] / "cells"
 
 
@@ -58,6 +58,10 @@ class Cell:
     @property
     def signals(self):
         return self.drawer.signals(self.params)
+
+    @property
+    def outputs(self):
+        return self.drawer.outputs(self.params) if hasattr(self.drawer, "outputs") else []
 
     @property
     def ports(self):

@@ -31,6 +31,10 @@ def signals(params):
     return ["A", "Y"]
 
 
+def outputs(params):
+    return ["Y"]
+
+
 def devices(params, style):
     body = "VPW" if style == "isolated" else "VSS"
     nmos, pmos = params["nmos"], params["pmos"]
