@@ -1,0 +1,581 @@
+import math
+import re
+import time
+from pathlib import Path
+
+from .characterise import (LOADS, MODELS, SETTLE_NS, SETTLE_NS_PER_PF, SLEW_HIGH, SLEW_LOW, SLEWS, THRESHOLD,
+                           CharError, OUTPUT_NS, OUTPUT_NS_PER_PF, OUTPUT_SLEW_SHARE, STEP_SHARE,
+                           run_ngspice)
+
+# clock and data transitions (20 to 80 %) of the constraint, pulse-width and pin-power tables, ns
+CONSTRAINT_SLEWS = [0.01, 0.12, 1.0]
+# clock transitions tried for max_transition; the sweep ends at 1 ns
+CLOCK_SWEEP = [0.12, 0.35, 0.7, 1.0]
+CONSTRAINT_LOAD = LOADS[1]
+START_NS = 0.1
+PHASE_NS = 0.3               # clock phase beyond the ramps and the load's settle
+SETTLED = 0.1                # a captured value lies within this share of vdd from its rail
+KEEP = 0.2                   # QN stays within this share of vdd from its rail through the low phase
+CAPTURE_STEP_SHARE = 0.3     # of the faster of clock ramp and expected output edge, for pass or fail runs
+SEARCH_STEPS = 6             # bisections after the bracket
+SCAN = [0.0, 0.1]            # first bracket of a constraint search, widened until it holds, ns
+BRACKET_NS = 0.015           # half width of a bracket around the neighbouring point's result
+RESOLUTION_NS = 0.002        # bisection stops at this bracket width, or after SEARCH_STEPS
+PULSE_SCAN = [0.05, 0.15]    # first bracket of a pulse-width search, ns
+PULSE_FLOOR = 0.001          # narrowest pulse drawn, ns
+
+
+class Failure(CharError):
+    pass
+
+
+# STIMULUS
+
+def ramp(slew):
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def waveform(start, edges, vdd):
+    """PWL points (ns, V) from level `start` (0 or 1) through straight ramps given by the time of
+    their 50 % point, level and transition. A pulse narrower than its ramps turns before the rail,
+    as the two ramps cross."""
+    edges = sorted(edges)
+    level = start
+    for _, target, _ in edges:
+        if target == level:
+            raise CharError("stimulus edges must alternate")
+        level = target
+
+    def value(time):
+        # the signal is high where some high pulse is: between a rise and the next fall
+        level, high, rise = start, [], None
+        for centre, target, slew in edges:
+            share = (time - centre) / ramp(slew) + 0.5
+            if target:
+                rise = min(max(share, 0.0), 1.0)
+            else:
+                high.append(min(1.0 if rise is None else rise, min(max(1.0 - share, 0.0), 1.0)))
+                rise = None
+            level = target
+        if rise is not None:
+            high.append(rise)
+        elif start and not edges:
+            high.append(1.0)
+        return max(high, default=0.0)
+
+    times = {0.0}
+    for index, (centre, _, slew) in enumerate(edges):
+        times |= {centre - ramp(slew) / 2, centre + ramp(slew) / 2}
+        if index:
+            times.add((edges[index - 1][0] + centre) / 2)
+    return [(time, value(time) * vdd) for time in sorted(time for time in times if time >= 0)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in points) + ")"
+
+
+class Copy:
+    """One instance of the cell with its own clock, data and load. Measures name the copy's nodes
+    as {D}, {CLK}, {QN} (the cell's pins) and its meters as {energy}, {clock}, {data}."""
+
+    def __init__(self, name, clock, data, load, step, meters=False):
+        self.name, self.clock, self.data, self.load, self.step, self.meters = name, clock, data, load, step, meters
+        self.measures = []
+        self.stop = max(clock[-1][0], data[-1][0])
+
+    def node(self, port):
+        return f"{port}_{self.name}"
+
+    def measure(self, name, text):
+        self.measures.append((name, text))
+
+
+def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
+    """Every copy in one transient. Supplies are shared unless a copy meters its own energy."""
+    data, clock, output = pins
+    step = min(copy.step for copy in copies)
+    stop = max(copy.stop for copy in copies) + 10 * step
+    lines = [
+        f"* {cell} at {corner['name']}: written by python3 -m kobiasgen.characterise",
+        f".lib {kit_root}/{MODELS} mos_{corner['process']}",
+        f".include {netlist}",
+        f".temp {corner['temp']}",
+        ".options reltol=1e-4",
+    ]
+    lines += [f"V{port.lower()}_all {port}_all 0 {value}" for port, value in rails.items()]
+    for copy in copies:
+        name = copy.name
+        lines += [f"Vclk_{name} {copy.node(clock)} 0 {pwl(copy.clock)}",
+                  f"Vd_{name} {copy.node(data)} 0 {pwl(copy.data)}",
+                  f"Cload_{name} {copy.node(output)} 0 {copy.load:.6g}p"]
+        supply = {port: f"{port}_all" for port in rails}
+        if copy.meters:
+            # Supply energy and pin charges go to 1 pF meters, as in the combinational deck.
+            for port, value in rails.items():
+                supply[port] = copy.node(port)
+                lines.append(f"V{port.lower()}_{name} {supply[port]} 0 {value}")
+            lines += [f"Fe_{port.lower()}_{name} 0 energy_{name} v{port.lower()}_{name} {-value}"
+                      for port, value in rails.items() if value]
+            lines += [f"Fc_{name} 0 clock_{name} vclk_{name} 1", f"Fd_{name} 0 data_{name} vd_{name} 1"]
+            for meter in ("energy", "clock", "data"):
+                lines += [f"C{meter}_{name} {meter}_{name} 0 1p", f"R{meter}_{name} {meter}_{name} 0 1T"]
+        nodes = [copy.node(port) if port in pins else supply[port] for port in ports]
+        lines.append(f"X{name} {' '.join(nodes)} {cell}")
+    meters = [f"v({meter}_{copy.name})=0" for copy in copies if copy.meters for meter in ("energy", "clock", "data")]
+    if meters:
+        lines.append(".ic " + " ".join(meters))
+    lines += [".control", "set num_threads=1", f"tran {step:.6g}n {stop:.7g}n 0 {step:.6g}n"]
+    # A measure named like a node (qn_x for node QN_x) would hide that node's vector from later
+    # measures, since ngspice folds case, so every measure takes the m_ prefix.
+    echoes = []
+    for copy in copies:
+        names = {data: copy.node(data), clock: copy.node(clock), output: copy.node(output),
+                 "energy": f"energy_{copy.name}", "clock": f"clock_{copy.name}", "data": f"data_{copy.name}"}
+        for name, text in copy.measures:
+            lines.append(f"meas tran m_{name}_{copy.name} {text.format(**names)}")
+            echoes.append(f'echo "VALUE {copy.name} {name} $&m_{name}_{copy.name}"')
+    lines += echoes + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text, copies):
+    """{(copy, measure): value}; an error line, a gap or an unparsed value fails."""
+    for line in text.splitlines():
+        if re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.I):
+            raise CharError(f"ngspice: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["VALUE"]:
+            if len(fields) != 4:
+                raise CharError(f"unparsed line {line!r}")
+            try:
+                values[(fields[1], fields[2])] = float(fields[3])
+            except ValueError:
+                raise CharError(f"garbled value in {line!r}") from None
+    missing = [(copy.name, name) for copy in copies for name, _ in copy.measures if (copy.name, name) not in values]
+    if missing:
+        raise CharError(f"{len(missing)} measurements missing, first {missing[0]}")
+    if any(not math.isfinite(value) for value in values.values()):
+        raise CharError("a measurement is not finite")
+    return values
+
+
+class Bench:
+    """Runs of one cell at one corner, each in its own numbered folder."""
+
+    def __init__(self, cell, corner, netlist, ports, pins, rails, kit_root, folder):
+        self.cell, self.corner, self.netlist, self.ports, self.pins = cell, corner, netlist, ports, pins
+        self.rails, self.kit_root, self.folder = rails, kit_root, Path(folder)
+        self.vdd = corner["vdd"]
+        self.runs = 0
+        self.seconds = 0.0
+
+    def run(self, copies):
+        started = time.monotonic()
+        folder = self.folder / f"run{self.runs:03d}"
+        self.runs += 1
+        text = deck(self.cell, self.corner, self.netlist, self.ports, self.pins, self.rails, self.kit_root,
+                    copies)
+        status, log = run_ngspice(folder, text, self.kit_root)
+        if status != 0:
+            raise CharError(f"{self.cell} {self.corner['name']}: ngspice exit {status}, see {folder}/ngspice.log")
+        try:
+            values = parse(log, copies)
+        except CharError as error:
+            raise CharError(f"{self.cell} {self.corner['name']}: {error} (see {folder}/ngspice.log)") from None
+        self.seconds += time.monotonic() - started
+        return values
+
+
+# CAPTURE
+def settle(load):
+    return SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
+def expected(clock_slew, load):
+    """Expected output transition, as the combinational step rule takes it for one unit of drive."""
+    return OUTPUT_NS + OUTPUT_SLEW_SHARE * clock_slew + OUTPUT_NS_PER_PF * load
+
+
+def holds(level, value, vdd, share=SETTLED):
+    """Whether QN lies within the share of vdd from the rail that a captured D value gives."""
+    return level < share * vdd if value else level > (1 - share) * vdd
+
+
+def capture_copy(name, clock_slew, low, high, start, data_edges, captured, vdd, load=CONSTRAINT_LOAD,
+                 data_slew=CONSTRAINT_SLEWS[0]):
+    """A first rising edge stores !captured, then a low phase and a high phase of the given widths
+    (50 % to 50 %) end at the test edge's fall. QN is read at the 50 % point of that fall and again
+    after the low phase that follows. Each D edge is given by a function of the clock's 50 % times
+    (first rise, fall, test rise)."""
+    first = START_NS + ramp(data_slew) + ramp(clock_slew)
+    fall = first + ramp(clock_slew) + PHASE_NS + settle(load)
+    second = fall + low
+    end = second + high
+    clock = waveform(0, [(first, 1, clock_slew), (fall, 0, clock_slew), (second, 1, clock_slew),
+                         (end, 0, clock_slew)], vdd)
+    edges = [(time(first, fall, second), level, slew) for time, level, slew in data_edges]
+    step = CAPTURE_STEP_SHARE * min(ramp(clock_slew), expected(clock_slew, load))
+    copy = Copy(name, clock, waveform(start, edges, vdd), load, step)
+    copy.stop = end + ramp(clock_slew) / 2 + PHASE_NS
+    copy.measure("qn", f"find v({{QN}}) at={end:.7g}n")
+    copy.measure("kept", f"find v({{QN}}) at={copy.stop:.7g}n")
+    copy.captured = captured
+    copy.edges = (first, fall, second, end)
+    return copy
+
+
+def works(copy, values, vdd):
+    """The test edge stored D, and QN still holds it after the clock falls."""
+    return holds(values[(copy.name, "qn")], copy.captured, vdd) and \
+        holds(values[(copy.name, "kept")], copy.captured, vdd)
+
+
+# The searched time t of each constraint, in ns: a setup moves D's edge t before the test edge,
+# a hold t after it (50 % to 50 %). Each kind gives D's level before the test edge's low phase,
+# the level to be captured, and the level after.
+KINDS = {
+    ("setup_rising", "rise"): (0, 1, 1),
+    ("setup_rising", "fall"): (1, 0, 0),
+    ("hold_rising", "rise"): (1, 0, 1),
+    ("hold_rising", "fall"): (0, 1, 0),
+}
+REACH = 2.0                  # largest constraint the bench draws, ns
+
+
+def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
+    timing, _ = kind
+    if abs(value) > REACH:
+        raise Failure(f"{kind}: {value:.3f} ns lies beyond the bench's reach of {REACH:.2f} ns")
+    before, captured, after = KINDS[kind]
+    wide = ramp(data_slew) + ramp(clock_slew) + abs(value) + PHASE_NS
+
+    def moved(first, fall, second):
+        return second - value if timing == "setup_rising" else second + value
+
+    def settled(first, fall, second):
+        return fall + (ramp(clock_slew) + ramp(data_slew)) / 2 + 0.05
+
+    if timing == "setup_rising":
+        edges = [(moved, captured, data_slew)]
+    else:
+        edges = [(settled, captured, data_slew), (moved, after, data_slew)]
+    return capture_copy(name, clock_slew, wide, wide, before, edges, captured, vdd, data_slew=data_slew)
+
+
+def search(bench, points, make, scan, bracket, floor=None):
+    """For each point in order, the least value that works, found between a failing and a working
+    value: a scan at the first point, then a bracket around the neighbouring result widened until
+    it holds, then SEARCH_STEPS bisections. Every kind of a point runs in the same decks. A kind
+    that works at the floor, where one is given, takes the floor."""
+    results = {}
+    previous = None
+    for point in points:
+        kinds = list(make)
+        pending = {kind: list(scan) if previous is None else [previous[kind] - bracket, previous[kind] + bracket]
+                   for kind in kinds}
+        tested = {kind: {} for kind in kinds}
+        edges = {}
+        for _ in range(8):
+            copies = {(kind, value): make[kind](f"k{index}v{position}", value, point)
+                      for index, kind in enumerate(kinds) for position, value in enumerate(pending[kind])}
+            values = bench.run(list(copies.values()))
+            for (kind, value), copy in copies.items():
+                tested[kind][value] = works(copy, values, bench.vdd)
+            for kind in kinds:
+                pending[kind] = []
+                passing = [value for value, good in tested[kind].items() if good]
+                failing = [value for value, good in tested[kind].items() if not good]
+                width = max(max(tested[kind]) - min(tested[kind]), bracket)
+                if floor is not None and passing and min(passing) <= floor:
+                    edges[kind] = [floor, floor]
+                elif passing and failing:
+                    if max(failing) > min(passing):
+                        raise Failure(f"{kind} at {point}: works at {min(passing):.3f} ns but not at "
+                                      f"{max(failing):.3f} ns, so the search is not monotonic")
+                    edges[kind] = [max(failing), min(passing)]
+                elif passing:
+                    pending[kind] = [min(passing) - width if floor is None else max(min(passing) - width, floor)]
+                else:
+                    pending[kind] = [max(failing) + width]
+            if len(edges) == len(kinds):
+                break
+        missing = [kind for kind in kinds if kind not in edges]
+        if missing:
+            raise Failure(f"no bracket for {missing[0]} at {point}")
+        for _ in range(SEARCH_STEPS):
+            copies = {kind: make[kind](f"k{index}", sum(edges[kind]) / 2, point) for index, kind in enumerate(kinds)
+                      if edges[kind][1] - edges[kind][0] > RESOLUTION_NS}
+            if not copies:
+                break
+            values = bench.run(list(copies.values()))
+            for kind, copy in copies.items():
+                edges[kind][0 if not works(copy, values, bench.vdd) else 1] = sum(edges[kind]) / 2
+        previous = {kind: edges[kind][1] for kind in kinds}
+        results[point] = dict(previous)
+    return results
+
+
+def snake(rows, columns):
+    """Grid points in an order where each follows a neighbour."""
+    return [(i, j if i % 2 == 0 else columns - 1 - j) for i in range(rows) for j in range(columns)]
+
+
+def constraints(bench):
+    """Setup and hold tables, [D slew][clock slew], in ns."""
+    slews = CONSTRAINT_SLEWS
+    make = {kind: (lambda name, value, point, kind=kind:
+                   constraint_copy(name, kind, value, slews[point[0]], slews[point[1]], bench.vdd))
+            for kind in KINDS}
+    found = search(bench, snake(len(slews), len(slews)), make, SCAN, BRACKET_NS)
+    tables = {}
+    for kind in KINDS:
+        tables[kind] = [[found[(i, j)][kind] for j in range(len(slews))] for i in range(len(slews))]
+    return tables
+
+
+# PULSE WIDTHS
+def pulse_copy(name, phase, captured, width, clock_slew, vdd):
+    """The test edge's high phase, or the low phase before it, is `width` ns wide (50 % to 50 %).
+    D takes the captured value right after the first edge, so the low phase must both precharge
+    Y and let X follow D."""
+    wide = PHASE_NS + ramp(clock_slew) + settle(CONSTRAINT_LOAD)
+    width = max(width, PULSE_FLOOR)
+    low, high = (width, wide) if phase == "low" else (wide, width)
+
+    def after_first(first, fall, second):
+        return first + ramp(clock_slew) + 0.05
+
+    return capture_copy(name, clock_slew, low, high, 1 - captured, [(after_first, captured, clock_slew)],
+                        captured, vdd, data_slew=clock_slew)
+
+
+def pulse_widths(bench):
+    """Least high and low clock pulse, the worse of both captured values, for each clock slew."""
+    make = {(phase, captured): (lambda name, value, point, phase=phase, captured=captured:
+                                pulse_copy(name, phase, captured, value, CONSTRAINT_SLEWS[point], bench.vdd))
+            for phase in ("high", "low") for captured in (0, 1)}
+    found = search(bench, list(range(len(CONSTRAINT_SLEWS))), make, PULSE_SCAN, BRACKET_NS, floor=PULSE_FLOOR)
+    return {phase: [max(found[point][(phase, 0)], found[point][(phase, 1)]) for point in range(len(CONSTRAINT_SLEWS))]
+            for phase in ("high", "low")}
+
+
+# CLOCK TRANSITION
+def sweep_copy(name, clock_slew, captured, vdd, load=LOADS[0]):
+    """A slow clock edge pair: the test edge must store D, and QN must stay within KEEP of its rail
+    through the following low phase."""
+    wide = PHASE_NS + ramp(clock_slew) + settle(load)
+
+    def after_first(first, fall, second):
+        return first + ramp(clock_slew) + 0.05
+
+    copy = capture_copy(name, clock_slew, wide, wide, 1 - captured, [(after_first, captured, clock_slew)],
+                        captured, vdd, load=load, data_slew=clock_slew)
+    first, fall, second, end = copy.edges
+    worst = "min" if captured == 0 else "max"
+    copy.measure("low_phase", f"{worst} v({{QN}}) from={end + ramp(clock_slew) / 2:.7g}n to={copy.stop:.7g}n")
+    return copy
+
+
+def max_clock_transition(bench):
+    """The largest clock transition of the sweep at and below which every capture works and QN
+    keeps its band; 0 if the fastest fails. Each transition runs alone, at its own step."""
+    best, lowest = 0.0, {}
+    for index, slew in enumerate(CLOCK_SWEEP):
+        copies = {captured: sweep_copy(f"s{index}c{captured}", slew, captured, bench.vdd) for captured in (0, 1)}
+        values = bench.run(list(copies.values()))
+        lowest.update({(slew, captured): values[(copy.name, "low_phase")] for captured, copy in copies.items()})
+        good = all(works(copy, values, bench.vdd) and holds(values[(copy.name, "low_phase")], captured, bench.vdd, KEEP)
+                   for captured, copy in copies.items())
+        if not good:
+            break
+        best = slew
+    return best, lowest
+
+
+# CLOCK TO OUTPUT
+def clocked_copy(name, clock_slew, data_slew, load, data_levels, vdd, step=None):
+    """Three rising clock edges with their high phases; D takes each level of data_levels in the
+    low phase before the matching edge. Meters on. Returns the copy and the edges' 50 % times."""
+    high = ramp(clock_slew) + PHASE_NS + settle(load)
+    low = ramp(clock_slew) + ramp(data_slew) + PHASE_NS
+    first = START_NS + ramp(data_slew) + ramp(clock_slew)
+    rises = [first + k * (high + low) for k in range(len(data_levels))]
+    edges = []
+    for rise in rises:
+        edges += [(rise, 1, clock_slew), (rise + high, 0, clock_slew)]
+    data = []
+    level = data_levels[0]
+    for rise, target in zip(rises[1:], data_levels[1:]):
+        if target != level:
+            data.append((rise - low / 2, target, data_slew))
+            level = target
+    step = step or STEP_SHARE * min(ramp(clock_slew), ramp(data_slew), expected(clock_slew, load))
+    copy = Copy(name, waveform(0, edges, vdd), waveform(data_levels[0], data, vdd), load, step, meters=True)
+    copy.stop = rises[-1] + high + ramp(clock_slew) / 2 + PHASE_NS
+    copy.rises, copy.high = rises, high
+    return copy
+
+
+def window(copy, name, start, stop):
+    """Energy and the charges of both pins between two times, each as a meter difference."""
+    for meter in ("energy", "clock", "data"):
+        copy.measure(f"{name}_{meter}0", f"find v({{{meter}}}) at={start:.7g}n")
+        copy.measure(f"{name}_{meter}1", f"find v({{{meter}}}) at={stop:.7g}n")
+
+
+def windowed(values, copy, name):
+    """{meter: difference} in J and C of a window (the meters hold 1 pF)."""
+    return {meter: 1e-12 * (values[(copy.name, f"{name}_{meter}1")] - values[(copy.name, f"{name}_{meter}0")])
+            for meter in ("energy", "clock", "data")}
+
+
+def arc_copy(name, clock_slew, load, vdd):
+    """D = 0, 1, 0 at three edges: QN rises at the first (from whatever the start left), falls at
+    the second and rises at the third, which are measured."""
+    copy = clocked_copy(name, clock_slew, CONSTRAINT_SLEWS[0], load, [0, 1, 0], vdd)
+    half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for edge, sense in ((1, "fall"), (2, "rise")):
+        rise = copy.rises[edge]
+        start = rise - ramp(clock_slew) / 2
+        stop = rise + copy.high - ramp(clock_slew) / 2
+        after = f"td={start:.7g}n"
+        copy.measure(f"cell_{sense}", f"trig v({{CLK}}) val={half} {after} rise=1 targ v({{QN}}) val={half} {after} {sense}=1")
+        first, second = (high, low) if sense == "fall" else (low, high)
+        copy.measure(f"{sense}_transition", f"trig v({{QN}}) val={first} {after} {sense}=1 "
+                                            f"targ v({{QN}}) val={second} {after} {sense}=1")
+        window(copy, f"{sense}_edge", start, stop)
+        copy.windows = getattr(copy, "windows", {}) | {sense: stop - start}
+    return copy
+
+
+def arc_tables(bench, slews, loads, leakage):
+    """CLK to QN delay, transition and internal energy tables [clock slew][load] in ns and pJ,
+    and the clock pin's charge per rising edge."""
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+    tables = {name: [[0.0] * len(loads) for _ in slews] for name in names}
+    for i, slew in enumerate(slews):
+        copies = {j: arc_copy(f"a{i}l{j}", slew, load, bench.vdd) for j, load in enumerate(loads)}
+        values = bench.run(list(copies.values()))
+        for j, copy in copies.items():
+            for name in names[:4]:
+                value = values[(copy.name, name)]
+                if value <= 0:
+                    raise Failure(f"clock slew {slew} ns, load {loads[j]} pF: {name} is not positive")
+                tables[name][i][j] = value * 1e9
+            for sense in ("rise", "fall"):
+                meters = windowed(values, copy, f"{sense}_edge")
+                energy = internal(meters, "clock", bench.vdd, leakage * copy.windows[sense] * 1e-9)
+                if sense == "rise":
+                    energy -= loads[j] * 1e-12 * bench.vdd ** 2
+                tables[f"{sense}_power"][i][j] = energy * 1e12
+    return tables
+
+
+def internal(meters, pin, vdd, leaked):
+    """Internal energy of a window: the supplies' energy plus half of vdd times the charge into
+    the switching pin, less leakage (the kit's definition, as for the inverters)."""
+    return meters["energy"] + 0.5 * vdd * -meters[pin] - leaked
+
+
+# PIN ENERGY AND CAPACITANCE
+def pin_copies(slew, vdd):
+    """Clock toggling with QN held (D at the stored value) and D toggling with the clock high and low."""
+    load = LOADS[0]
+    copies = {}
+    for when, level in (("D & !QN", 1), ("!D & QN", 0)):
+        copy = clocked_copy(f"c{level}", slew, slew, load, [level, level], vdd)
+        rise = copy.rises[1]
+        window(copy, "rise", rise - ramp(slew) / 2, rise + copy.high - ramp(slew) / 2)
+        window(copy, "fall", rise + copy.high - ramp(slew) / 2, copy.stop)
+        copy.spans = {"rise": copy.high, "fall": copy.stop - rise - copy.high + ramp(slew) / 2}
+        copies[("CLK", when)] = copy
+    for when, clock_high in (("CLK", True), ("!CLK", False)):
+        # the clock stores 0 at one edge and stays there; D pulses while the clock is high or low
+        high = ramp(slew) + PHASE_NS
+        first = START_NS + 2 * ramp(slew)
+        clock_edges = [(first, 1, slew)] if clock_high else [(first, 1, slew), (first + high, 0, slew)]
+        start = first + high + (0 if clock_high else ramp(slew))
+        up = start + ramp(slew) / 2 + 0.1
+        down = up + ramp(slew) + PHASE_NS
+        step = STEP_SHARE * min(ramp(slew), expected(slew, load))
+        copy = Copy(f"d{int(clock_high)}", waveform(0, clock_edges, vdd),
+                    waveform(0, [(up, 1, slew), (down, 0, slew)], vdd), load, step, meters=True)
+        copy.stop = down + ramp(slew) + PHASE_NS
+        window(copy, "rise", up - ramp(slew) / 2, down - ramp(slew) / 2)
+        window(copy, "fall", down - ramp(slew) / 2, copy.stop)
+        copy.spans = {"rise": down - up, "fall": copy.stop - down + ramp(slew) / 2}
+        copies[("D", when)] = copy
+    return copies
+
+
+def pin_tables(bench, slews, leakage):
+    """Internal energy of each pin edge with QN held, [slew] in pJ by (pin, when), and the
+    capacitance of each pin edge in pF (charge over swing, medians over the slews)."""
+    energy = {}
+    charges = {("CLK", "rise"): [], ("CLK", "fall"): [], ("D", "rise"): [], ("D", "fall"): []}
+    for slew in slews:
+        copies = pin_copies(slew, bench.vdd)
+        values = bench.run(list(copies.values()))
+        for (pin, when), copy in copies.items():
+            meter = "clock" if pin == "CLK" else "data"
+            entry = energy.setdefault((pin, when), {"rise_power": [], "fall_power": []})
+            for sense in ("rise", "fall"):
+                meters = windowed(values, copy, sense)
+                leaked = leakage * copy.spans[sense] * 1e-9
+                entry[f"{sense}_power"].append(internal(meters, meter, bench.vdd, leaked) * 1e12)
+                charges[(pin, sense)].append(abs(meters[meter]) / bench.vdd * 1e12)
+    capacitance = {key: sorted(values)[len(values) // 2] for key, values in charges.items()}
+    return energy, capacitance
+
+
+# LEAKAGE
+def leakage_states(bench):
+    """Supply power in pW at the operating point of each input state, as for the inverters. QN is
+    left to the operating point, since it floats while the clock is low."""
+    data, clock, _ = bench.pins
+    lines = [
+        f"* {bench.cell} at {bench.corner['name']}: written by python3 -m kobiasgen.characterise",
+        f".lib {bench.kit_root}/{MODELS} mos_{bench.corner['process']}",
+        f".include {bench.netlist}",
+        f".temp {bench.corner['temp']}",
+    ]
+    states = {}
+    for clock_level in (0, 1):
+        for data_level in (0, 1):
+            name = f"c{clock_level}d{data_level}"
+            when = f"{'' if clock_level else '!'}{clock} & {'' if data_level else '!'}{data}"
+            nodes = {clock: f"{clock}_{name}", data: f"{data}_{name}"}
+            lines += [f"Vclk_{name} {nodes[clock]} 0 {clock_level * bench.vdd}",
+                      f"Vd_{name} {nodes[data]} 0 {data_level * bench.vdd}"]
+            for port, value in bench.rails.items():
+                nodes[port] = f"{port}_{name}"
+                lines.append(f"V{port.lower()}_{name} {nodes[port]} 0 {value}")
+            nodes.update({port: f"{port}_{name}" for port in bench.ports if port not in nodes})
+            lines.append(f"X{name} {' '.join(nodes[port] for port in bench.ports)} {bench.cell}")
+            power = " + ".join(f"{value}*i(v{port.lower()}_{name})" for port, value in bench.rails.items() if value)
+            states[name] = (when, power)
+    lines += [".control", "set num_threads=1", "op"]
+    for name, (_, power) in states.items():
+        lines += [f"let leak_{name} = -({power})", f'echo "VALUE {name} leak $&leak_{name}"']
+    lines += [".endc", ".end", ""]
+    folder = bench.folder / "leakage"
+    status, log = run_ngspice(folder, "\n".join(lines), bench.kit_root)
+    if status != 0:
+        raise CharError(f"{bench.cell} {bench.corner['name']}: ngspice exit {status}, see {folder}/ngspice.log")
+    probes = [Copy(name, [(0.0, 0.0)], [(0.0, 0.0)], 0.0, 1.0) for name in states]
+    for probe in probes:
+        probe.measure("leak", "")
+    try:
+        values = parse(log, probes)
+    except CharError as error:
+        raise CharError(f"{bench.cell} {bench.corner['name']}: {error} (see {folder}/ngspice.log)") from None
+    found = []
+    for name, (when, _) in states.items():
+        power = values[(name, "leak")]
+        if power <= 0:
+            raise Failure(f"leakage of {when} is {power:.3g} W, not positive")
+        found.append({"when": when, "value": power * 1e12})
+    return found
