@@ -1,5 +1,6 @@
 from decimal import Decimal
 
+from ..template import contacts_along, square
 from .inverter import _size
 
 STAGES = ("stage1", "stage2", "stage3")
@@ -47,6 +48,236 @@ def devices(params, style):
     ]
 
 
+def _over(value, limit, R):
+    """value past limit by more than rounding"""
+    return value > limit + R("grid") / 10
+
+
+def _columns(R, length, stage2_wider, spread):
+    """Contact centres, gate left edges and Activ pieces, from the left Activ edge at x = 0.
+
+        NMOS  VSS [D] X  |  Y [X] N2 [CLK] VSS [Y] N3 [CLK] QN
+        PMOS  VDD [D] P1 [CLK] X  |  Y [CLK] VDD [Y] QN
+
+    Gates in brackets; N2, N3 and P1 are shared diffusion without contacts. The D, CLK and Y
+    gates of both rows line up; MP1C, MN2X and MN3C have a gate in one row only.
+    stage2_wider: per row, whether stage 2 is wider there than stage 3.
+    spread: room added to the Act.b break between stage 1 and the rest.
+    """
+    half = R("Cnt.a") / 2
+    end = R("Cnt.c") + R("Cnt.a") + R("Cnt.f")
+    contact = R("Cnt.f") + half
+    x = {"vss1": R("Cnt.c") + half, "gate_d": end}
+    x["n_x"] = x["gate_d"] + length + contact
+    x["n1"] = (0, x["n_x"] + half + R("Cnt.c"))
+    start = x["n1"][1] + R("Act.b") + spread
+    x["n_y"] = start + R("Cnt.c") + half
+    x["gate_x"] = start + end
+    x["gate_clk"] = x["gate_x"] + length + R("Gat.b")
+    x["vss2"] = x["gate_clk"] + length + contact
+
+    # Where stage 2 is the wider part of a row, its Activ runs Cnt.c past the shared supply
+    # contacts and the stage-3 gate keeps Gat.d from that step.
+    x["gate_y"] = x["vss2"] + contact
+    if any(stage2_wider.values()):
+        x["gate_y"] = max(x["gate_y"], x["vss2"] + half + R("Cnt.c") + R("Gat.d"))
+    x["gate_clk3"] = x["gate_y"] + length + R("Gat.b")
+    x["n_qn"] = x["gate_clk3"] + length + contact
+    x["n2"] = (start, x["n_qn"] + half + R("Cnt.c"))
+
+    x["gate_clk1"] = x["gate_d"] + length + R("Gat.b")
+    x["p_x"] = x["gate_clk1"] + length + contact
+    x["p1"] = (0, x["p_x"] + half + R("Cnt.c"))
+    x["p_y"] = x["gate_clk"] - contact
+    x["p_qn"] = x["gate_y"] + length + contact
+    x["p2"] = (x["p_y"] - half - R("Cnt.c"), x["p_qn"] + half + R("Cnt.c"))
+    if _over(x["p1"][1] + R("Act.b"), x["p2"][0], R):
+        raise ValueError("PMOS pieces closer than Act.b")
+    return x
+
+
+def _shifted(x, origin):
+    return {key: tuple(v + origin for v in value) if isinstance(value, tuple) else value + origin
+            for key, value in x.items()}
+
+
+def _stepped(layout, x0, x1, split, left, right):
+    """Activ of stages 2 and 3 in one piece: the shorter span runs the full length, the taller
+    one only over its own stage up to split. Spans share their rail-side edge."""
+    short, tall = sorted((left, right), key=lambda span: span[1] - span[0])
+    layout.rect("Activ", x0, short[0], x1, short[1])
+    if tall != short:
+        if tall is left:
+            layout.rect("Activ", x0, tall[0], split, tall[1])
+        else:
+            layout.rect("Activ", split, tall[0], x1, tall[1])
+
+
+def _contact_column(layout, x, span, pack=None):
+    """Cont squares of one diffusion column and the Metal1 over them; returns (bottom, top) of the Metal1."""
+    R = layout.R
+    centres = contacts_along(layout, span[0], span[1], pack)
+    for y in centres:
+        square(layout, "Cont", x, y, R("Cnt.a"))
+    reach = R("Cnt.a") / 2 + R("M1.c1")
+    return centres[0] - reach, centres[-1] + reach
+
+
+def _gate_contact(layout, x, y):
+    R = layout.R
+    square(layout, "Cont", x, y, R("Cnt.a"))
+    return square(layout, "GatPoly", x, y, R("Cnt.a") + 2 * R("Cnt.d"))
+
+
 def draw(layout, template, params, style):
-    # placeholder: frame only, until the devices are drawn
-    template.frame(layout, params["sites"], style)
+    R = layout.R
+    width = template.frame(layout, params["sites"], style)
+    ff = params["ff"]
+    d, clk, qn = ff["next_state"], ff["clocked_on"], ff["output"]
+    length = float(params["l"])
+    wn = {stage: float(params[stage]["n"]) for stage in STAGES}
+    wp = {stage: float(params[stage]["p"]) for stage in STAGES}
+    if _over(max(wn.values()), R("nmos_band"), R) or _over(max(wp.values()), R("pmos_band"), R):
+        raise ValueError(f"{layout.name}: a device is wider than its band")
+    first, second, third = STAGES
+    half = R("Cnt.a") / 2
+    pad = R("Cnt.a") / 2 + R("Cnt.d")
+    strip = R("pin_width") / 2
+    landing = R("pin_pad") / 2
+
+    # COLUMNS
+    # Stage 1 keeps iso_side_margin from the left edge. The rest moves right as far as the side
+    # margin and the clock pin beside the second VSS strap allow: the break then widens where
+    # the X and Y drains run side by side, and both are dynamic nodes.
+    pitch, site = template.pitch, template.site
+    wider = {"n": wn[second] > wn[third], "p": wp[second] > wp[third]}
+    origin = R("iso_side_margin")
+    x = _shifted(_columns(R, length, wider, 0), origin)
+    clk_line = layout.grid.fits(width - R("M1.b") / 2 - landing, site) - 1
+    spread = min(width - R("iso_side_margin") - x["n2"][1],
+                 template.track_x(clk_line) - landing - R("M1.b") - half - x["vss2"])
+    x = _shifted(_columns(R, length, wider, layout.grid.down(max(spread, 0))), origin)
+    if _over(x["n2"][1], width - R("iso_side_margin"), R):
+        raise ValueError(f"{layout.name}: devices do not fit {params['sites']} sites")
+
+    # ACTIV
+    y0, y1 = R("nmos_y0"), R("pmos_y1")
+    n_span = {stage: (y0, y0 + wn[stage]) for stage in STAGES}
+    p_span = {stage: (y1 - wp[stage], y1) for stage in STAGES}
+    layout.rect("Activ", x["n1"][0], y0, x["n1"][1], n_span[first][1])
+    layout.rect("Activ", x["p1"][0], p_span[first][0], x["p1"][1], y1)
+    n_split = x["vss2"] + half + R("Cnt.c") if wider["n"] else x["gate_clk"] + length + R("Gat.d")
+    p_split = x["vss2"] + half + R("Cnt.c") if wider["p"] else x["gate_clk"] + length + R("Gat.d")
+    _stepped(layout, *x["n2"], n_split, n_span[second], n_span[third])
+    _stepped(layout, *x["p2"], p_split, p_span[second], p_span[third])
+
+    # DIFFUSION CONTACTS
+    # Supply contacts are packed toward their rail; a shared supply column takes its contacts
+    # along stage 2, whose clocked device carries the evaluation current.
+    vss1 = _contact_column(layout, x["vss1"], n_span[first], "low")
+    vss2 = _contact_column(layout, x["vss2"], n_span[second], "low")
+    vdd1 = _contact_column(layout, x["vss1"], p_span[first], "high")
+    vdd2 = _contact_column(layout, x["vss2"], p_span[second], "high")
+    n_x = _contact_column(layout, x["n_x"], n_span[first])
+    n_y = _contact_column(layout, x["n_y"], n_span[second])
+    n_qn = _contact_column(layout, x["n_qn"], n_span[third])
+    p_x = _contact_column(layout, x["p_x"], p_span[first])
+    p_y = _contact_column(layout, x["p_y"], p_span[second])
+    p_qn = _contact_column(layout, x["p_qn"], p_span[third])
+
+    # SUPPLY STRAPS
+    for column, (bottom, top) in ((x["vss1"], vss1), (x["vss2"], vss2)):
+        layout.rect("Metal1", column - half, 0, column + half, top, net="VSS")
+    for column, (bottom, top) in ((x["vss1"], vdd1), (x["vss2"], vdd2)):
+        layout.rect("Metal1", column - half, bottom, column + half, template.height, net="VDD")
+
+    # GATE STRAP LEVEL
+    # X and Y reach their gates at one height in the gap: clear of the NMOS below, of MN3C's
+    # end cap, of Y's jog over the NMOS contacts, and of the VSS strap that Y's strap crosses.
+    candidates = [
+        max(top for _, top in n_span.values()) + R("Gat.d") + pad,
+        n_span[third][1] + R("Gat.c") + R("Gat.b") + pad,
+        n_y[1] + R("M1.b") + half,
+        vss2[1] + R("M1.b") + half,
+    ]
+    strap_y = layout.grid.up(max(candidates))
+    lowest_p = min(bottom for bottom, _ in p_span.values())
+    if _over(strap_y + pad, lowest_p - R("Gat.d"), R):
+        raise ValueError(f"{layout.name}: no room for the gate straps between the rows")
+
+    # NODE X
+    # MN2X's gate turns back under Y's strap to a contact between the stage-1 drains.
+    x_contact = max(x["gate_d"] + length + R("Gat.b") + pad, x["n_x"] + R("M1.c1"))
+    if _over(x_contact, x["p_x"] - R("M1.c1"), R):
+        raise ValueError(f"{layout.name}: no room for X's gate contact")
+    x_pad = _gate_contact(layout, x_contact, strap_y)
+    x_bar = layout.rect("GatPoly", x_pad.x0, x_pad.y0, x["gate_x"] + length, x_pad.y0 + R("Gat.a"))
+    layout.rect("GatPoly", x["gate_x"], y0 - R("Gat.c"), x["gate_x"] + length, x_bar.y1)
+    layout.rect("Metal1", x["n_x"] - half, n_x[0], x["n_x"] + half, strap_y + half, net="X")
+    layout.rect("Metal1", x["n_x"] - half, strap_y - half, x["p_x"] + half, strap_y + half, net="X")
+    layout.rect("Metal1", x["p_x"] - half, strap_y - half, x["p_x"] + half, p_x[1], net="X")
+
+    # NODE Y
+    # The NMOS drain jogs right along the top of its contacts, so X's strap can pass above it.
+    layout.rect("Metal1", x["n_y"] - half, n_y[0], x["n_y"] + half, n_y[1], net="Y")
+    layout.rect("Metal1", x["n_y"] - half, n_y[1] - R("M1.a"), x["p_y"] + half, n_y[1], net="Y")
+    layout.rect("Metal1", x["p_y"] - half, n_y[1] - R("M1.a"), x["p_y"] + half, p_y[1], net="Y")
+    y_contact = x["gate_y"] + length / 2
+    _gate_contact(layout, y_contact, strap_y)
+    layout.rect("Metal1", x["p_y"] - half, strap_y - half, y_contact + half + R("M1.c1"), strap_y + half, net="Y")
+    layout.rect("GatPoly", x["gate_y"], y0 - R("Gat.c"), x["gate_y"] + length, y1 + R("Gat.c"))
+
+    # OUTPUT
+    # A bar on the first free track above the gate straps joins both drains; its landings are
+    # the site lines either side of the drains' midpoint.
+    bar_y = template.track_y(layout.grid.pitches_up(strap_y + half + R("M1.b") + strip, pitch))
+    left, right = sorted((x["p_qn"], x["n_qn"]))
+    line = layout.grid.fits((left + right) / 2, site)
+    bar = layout.rect("Metal1", min(template.track_x(line) - landing, left - half), bar_y - strip,
+                      max(template.track_x(line + 1) + landing, right + half), bar_y + strip, net=qn)
+    if _over(bar.x1, width - R("M1.b") / 2, R) or _over(x["vss2"] + half + R("M1.b"), bar.x0, R):
+        raise ValueError(f"{layout.name}: no room for the {qn} bar")
+    layout.rect("Metal1", x["n_qn"] - half, n_qn[0], x["n_qn"] + half, bar.y1, net=qn)
+    layout.rect("Metal1", x["p_qn"] - half, bar.y0, x["p_qn"] + half, p_qn[1], net=qn)
+    layout.pin(qn, "Metal1", bar, direction="OUTPUT")
+
+    # DATA INPUT
+    # A strip on the last site line left of X's NMOS drain, over two tracks in the gap.
+    line = layout.grid.fits(x["n_x"] - half - R("M1.b") - strip, site)
+    d_x = template.track_x(line)
+    low = layout.grid.pitches_up(vss1[1] + R("M1.b") + landing, pitch)
+    d_low, d_high = template.track_y(low), template.track_y(low + 1)
+    if _over(R("Gat.b") / 2, d_x - pad, R) or _over(d_high + landing + R("M1.b"), vdd1[0], R):
+        raise ValueError(f"{layout.name}: no room for the {d} pin")
+    d_pad = _gate_contact(layout, d_x, (d_low + d_high) / 2)
+    if _over(n_span[first][1] + R("Gat.d"), d_pad.y0, R) or _over(d_pad.y1, p_span[first][0] - R("Gat.d"), R):
+        raise ValueError(f"{layout.name}: {d} contact too close to Activ")
+    layout.rect("GatPoly", d_pad.x0, d_pad.y0, x["gate_d"] + length, d_pad.y1)
+    layout.rect("GatPoly", x["gate_d"], y0 - R("Gat.c"), x["gate_d"] + length, y1 + R("Gat.c"))
+    box = layout.rect("Metal1", d_x - strip, d_low - landing, d_x + strip, d_high + landing, net=d)
+    layout.pin(d, "Metal1", box, direction="INPUT")
+
+    # CLOCK
+    # MP1C joins the shared CLK gate by a bar under the PMOS row, MN3C by a bar under the NMOS
+    # row, clear of the other gates' end caps; the pin sits on that lower bar.
+    top = lowest_p - R("Gat.d")
+    if _over(x_pad.y1 + R("Gat.b"), top - length, R):
+        raise ValueError(f"{layout.name}: no room for the {clk} bar under the PMOS row")
+    layout.rect("GatPoly", x["gate_clk1"], top - length, x["gate_clk"] + length, top)
+    layout.rect("GatPoly", x["gate_clk1"], top - length, x["gate_clk1"] + length, y1 + R("Gat.c"))
+    low_top = y0 - R("Gat.c") - R("Gat.b")
+    clk_x, clk_y = x["gate_clk3"] + length / 2, low_top - pad
+    clk_pad = _gate_contact(layout, clk_x, clk_y)
+    layout.rect("GatPoly", x["gate_clk"], clk_pad.y0, clk_pad.x1, clk_pad.y1)
+    layout.rect("GatPoly", x["gate_clk"], clk_pad.y0, x["gate_clk"] + length, y1 + R("Gat.c"))
+    layout.rect("GatPoly", x["gate_clk3"], clk_pad.y0, x["gate_clk3"] + length, n_span[third][1] + R("Gat.c"))
+    line = layout.grid.pitches_up(x["vss2"] + half + R("M1.b") + landing, site)
+    track = template.track_y(R.count("vpw_track"))
+    box = layout.rect("Metal1", template.track_x(line) - landing, min(track - strip, clk_y - half),
+                      template.track_x(line + 1) + landing, max(track + strip, clk_y + half), net=clk)
+    if _over(box.x0 + R("M1.c1"), clk_x - half, R) or _over(clk_x + half + R("M1.c1"), box.x1, R):
+        raise ValueError(f"{layout.name}: {clk} contact outside its pin")
+    if _over(box.x1, width - R("M1.b") / 2, R) or _over(R("rail_width") / 2 + R("M1.b"), box.y0, R) \
+            or _over(box.y1 + R("M1.b"), min(n_x[0], n_y[0], n_qn[0]), R):
+        raise ValueError(f"{layout.name}: no room for the {clk} pin")
+    layout.pin(clk, "Metal1", box, direction="INPUT")
