@@ -147,8 +147,9 @@ def draw(layout, template, params, style):
 
     # COLUMNS
     # Stage 1 keeps iso_side_margin from the left edge. The rest moves right as far as the side
-    # margin and the clock pin beside the second VSS strap allow: the break then widens where
-    # the X and Y drains run side by side, and both are dynamic nodes.
+    # margin and the clock pin allow, the pin taking the last two site lines right of the second
+    # VSS strap: the break then widens where the X and Y drains run side by side, and both are
+    # dynamic nodes.
     pitch, site = template.pitch, template.site
     wider = {"n": wn[second] > wn[third], "p": wp[second] > wp[third]}
     origin = R("iso_side_margin")
@@ -261,23 +262,22 @@ def draw(layout, template, params, style):
     # MP1C joins the shared CLK gate by a bar under the PMOS row, MN3C by a bar under the NMOS
     # row, clear of the other gates' end caps; the pin sits on that lower bar.
     top = lowest_p - R("Gat.d")
-    if _over(x_pad.y1 + R("Gat.b"), top - length, R):
+    if _over(x_pad.y1 + R("Gat.b"), top - R("Gat.a"), R):
         raise ValueError(f"{layout.name}: no room for the {clk} bar under the PMOS row")
-    layout.rect("GatPoly", x["gate_clk1"], top - length, x["gate_clk"] + length, top)
-    layout.rect("GatPoly", x["gate_clk1"], top - length, x["gate_clk1"] + length, y1 + R("Gat.c"))
+    layout.rect("GatPoly", x["gate_clk1"], top - R("Gat.a"), x["gate_clk"] + length, top)
+    layout.rect("GatPoly", x["gate_clk1"], top - R("Gat.a"), x["gate_clk1"] + length, y1 + R("Gat.c"))
     low_top = y0 - R("Gat.c") - R("Gat.b")
     clk_x, clk_y = x["gate_clk3"] + length / 2, low_top - pad
     clk_pad = _gate_contact(layout, clk_x, clk_y)
-    layout.rect("GatPoly", x["gate_clk"], clk_pad.y0, clk_pad.x1, clk_pad.y1)
-    layout.rect("GatPoly", x["gate_clk"], clk_pad.y0, x["gate_clk"] + length, y1 + R("Gat.c"))
+    layout.rect("GatPoly", x["gate_clk"], low_top - R("Gat.a"), clk_pad.x1, low_top)
+    layout.rect("GatPoly", x["gate_clk"], low_top - R("Gat.a"), x["gate_clk"] + length, y1 + R("Gat.c"))
     layout.rect("GatPoly", x["gate_clk3"], clk_pad.y0, x["gate_clk3"] + length, n_span[third][1] + R("Gat.c"))
-    line = layout.grid.pitches_up(x["vss2"] + half + R("M1.b") + landing, site)
     track = template.track_y(R.count("vpw_track"))
-    box = layout.rect("Metal1", template.track_x(line) - landing, min(track - strip, clk_y - half),
-                      template.track_x(line + 1) + landing, max(track + strip, clk_y + half), net=clk)
+    box = layout.rect("Metal1", template.track_x(clk_line) - landing, min(track - strip, clk_y - half),
+                      template.track_x(clk_line + 1) + landing, max(track + strip, clk_y + half), net=clk)
     if _over(box.x0 + R("M1.c1"), clk_x - half, R) or _over(clk_x + half + R("M1.c1"), box.x1, R):
         raise ValueError(f"{layout.name}: {clk} contact outside its pin")
-    if _over(box.x1, width - R("M1.b") / 2, R) or _over(R("rail_width") / 2 + R("M1.b"), box.y0, R) \
+    if _over(x["vss2"] + half + R("M1.b"), box.x0, R) or _over(R("rail_width") / 2 + R("M1.b"), box.y0, R) \
             or _over(box.y1 + R("M1.b"), min(n_x[0], n_y[0], n_qn[0]), R):
         raise ValueError(f"{layout.name}: no room for the {clk} pin")
     layout.pin(clk, "Metal1", box, direction="INPUT")
