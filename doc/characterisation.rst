@@ -90,6 +90,17 @@ tt_zb Liberty at the middle table point. Cells with no logic have area-only Libe
 and no Verilog. signoff judges their tie bench ``well_ties`` instead, which holds every bias net
 0.3 V inside the rails and requires less than 1 nA from it.
 
+A flip-flop record (``kb_tspc_1``) adds ``ff`` (clock and data pin), the setup, hold and
+pulse-width tables, and the input pins' energies by state. The Liberty writer turns them into
+the cell's ff group, setup_rising and hold_rising groups on the data pin, a min_pulse_width group
+on the clock and internal_power groups with their ``when``. Their templates are written only into
+libraries that hold such a cell, so the inverter libraries stay as they were. The Verilog model
+is a register loaded on the rising clock edge, with the clock-to-output path, a ``$setuphold`` for
+each data edge and a ``$width`` for each clock level, each the middle entry of its table. A
+negative hold is written as it is; simulators that do not model negative limits take it as zero.
+Yosys reads the model with its default ``read_verilog``, which skips the specify block: its
+``-specify`` option accepts neither the notifier argument nor ``$width``.
+
 Cross-checks
 ------------
 
@@ -98,6 +109,8 @@ each Liberty file. We check the rest ourselves.
 
 - The Verilog specify delays equal the Liberty entries they came from (``tests/test_verilog.py``,
   with unequal rise and fall so a swap is caught).
+- The Verilog setup and hold limits equal the middle Liberty entries of the same data edge
+  (``tests/test_verilog.py``, with the two setup tables in both orders).
 - ``make crosscheck`` reads ``kb_inv_1`` at 40 ps and 4 fF from every committed Liberty file of
   both configurations and runs a second ngspice deck of its own at that corner: a pulse
   stimulus, 1 ps steps, and the energy as the mean of supply-side and ground-side meters, with

@@ -13,6 +13,10 @@ WRITER = "python3 -m kobiasgen.liberty"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+ARC_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+STATES = ("IQ", "IQN")
 DIRECTIONS = {"I": "input", "O": "output"}
 EXPRESSION = re.compile(r"^[A-Za-z0-9_!&|^*+()' ]+$")
 
@@ -33,10 +37,21 @@ def _real(value, where):
     return float(value)
 
 
-def _expression(value, where):
+def _expression(value, where, names=None):
     if not isinstance(value, str) or not EXPRESSION.match(value):
         raise LibertyError(f"{where}: {value!r} is not a Boolean expression of pin names")
+    unknown = [name for name in re.findall(r"[A-Za-z_]\w*", value) if names is not None and name not in names]
+    if unknown:
+        raise LibertyError(f"{where}: {value!r} names {', '.join(unknown)}, which is no pin here")
     return value
+
+
+def _keys(entry, keys, where):
+    if not isinstance(entry, dict):
+        raise LibertyError(f"{where}: not a JSON object")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise LibertyError(f"{where}: no {', '.join(missing)}")
 
 
 def _index(values, where):
@@ -53,6 +68,12 @@ def _table(rows, shape, where):
             or any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
         raise LibertyError(f"{where}: not {shape[0]} rows of {shape[1]} values")
     return [[_real(value, where) for value in row] for row in rows]
+
+
+def _row(values, length, where):
+    if not isinstance(values, list) or len(values) != length:
+        raise LibertyError(f"{where}: not a list of {length} values")
+    return [_real(value, where) for value in values]
 
 
 def read_result(path, cell, corner, config):
@@ -104,6 +125,8 @@ def _check_result(data, cell, corner, config):
     if sorted(data["pins"]) != sorted(port for port, _ in signals):
         raise LibertyError(f"pins {' '.join(data['pins']) or 'none'} differ from the schematic's "
                            f"{' '.join(port for port, _ in signals) or 'none'}")
+    flop = "ff" in data
+    inputs = [port for port, direction in signals if direction == "input"]
     pins = {}
     for port, direction in signals:
         entry = data["pins"][port]
@@ -115,9 +138,42 @@ def _check_result(data, cell, corner, config):
         if direction == "input":
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 pin[key] = _real(entry[key], f"pin {port} {key}")
+            clock = entry.get("clock", False)
+            if not isinstance(clock, bool):
+                raise LibertyError(f"pin {port} clock: {clock!r} is neither true nor false")
+            if clock:
+                pin["clock"] = True
+            if flop and "max_transition" not in entry:
+                raise LibertyError(f"pin {port}: no max_transition")
+            if "max_transition" in entry:
+                pin["max_transition"] = _real(entry["max_transition"], f"pin {port} max_transition")
+                if pin["max_transition"] <= 0:
+                    raise LibertyError(f"pin {port} max_transition {pin['max_transition']} is not positive")
         else:
-            pin["function"] = _expression(entry["function"], f"pin {port} function")
+            function = _expression(entry["function"], f"pin {port} function")
+            held = [name for name in STATES if name in re.findall(r"\w+", function)]
+            if held and not flop:
+                raise LibertyError(f"pin {port} function {function!r}: {held[0]} needs an ff in the record")
+            pin["function"] = _expression(function, f"pin {port} function", inputs + list(STATES if flop else ()))
+            pin["held"] = bool(held)
         pins[port] = pin
+
+    # flip-flop
+    clocks = [port for port, pin in pins.items() if pin.get("clock")]
+    register = None
+    if flop:
+        _keys(data["ff"], ("clocked_on", "next_state"), "ff")
+        register = {key: data["ff"][key] for key in ("clocked_on", "next_state")}
+        for key, name in register.items():
+            if not isinstance(name, str) or pins.get(name, {}).get("direction") != "input":
+                raise LibertyError(f"ff {key}: {name!r} is not an input pin")
+        if register["clocked_on"] == register["next_state"]:
+            raise LibertyError(f"ff: {register['clocked_on']} is both clock and data")
+        if clocks != [register["clocked_on"]]:
+            raise LibertyError(f"ff clocked_on is {register['clocked_on']}, but the pins flagged as clock are "
+                               f"{' '.join(clocks) or 'none'}")
+    elif clocks:
+        raise LibertyError(f"pin {clocks[0]} is a clock, but the record has no ff")
 
     # arcs
     arcs = []
@@ -130,8 +186,18 @@ def _check_result(data, cell, corner, config):
             raise LibertyError(f"{where}: related_pin {arc['related_pin']!r} is not an input")
         if arc["timing_sense"] not in SENSES:
             raise LibertyError(f"{where}: timing_sense {arc['timing_sense']!r} is not one of {', '.join(SENSES)}")
-        if arc["timing_type"] != "combinational":
-            raise LibertyError(f"{where}: timing_type {arc['timing_type']!r}: only combinational arcs are written")
+        if arc["timing_type"] not in ARC_TYPES:
+            raise LibertyError(f"{where}: timing_type {arc['timing_type']!r} is not one of {', '.join(ARC_TYPES)}")
+        if arc["timing_type"] == "rising_edge":
+            if register is None:
+                raise LibertyError(f"{where}: a rising_edge arc needs an ff in the record")
+            if arc["related_pin"] != register["clocked_on"]:
+                raise LibertyError(f"{where}: rising_edge arc from {arc['related_pin']}, not from the clock "
+                                   f"{register['clocked_on']}")
+            if arc["timing_sense"] != "non_unate":
+                raise LibertyError(f"{where}: a rising_edge arc is non_unate, not {arc['timing_sense']}")
+        elif pins[arc["pin"]]["held"]:
+            raise LibertyError(f"{where}: pin {arc['pin']} follows the flip-flop, so its arcs are rising_edge")
         arc["index_1"] = _index(entry["index_1"], f"{where} index_1")
         arc["index_2"] = _index(entry["index_2"], f"{where} index_2")
         shape = (len(arc["index_1"]), len(arc["index_2"]))
@@ -140,16 +206,84 @@ def _check_result(data, cell, corner, config):
                 raise LibertyError(f"{where}: no {key}")
             arc[key] = _table(entry[key], shape, f"{where} {key}")
         arcs.append(arc)
+    if register and not any(arc["timing_type"] == "rising_edge" for arc in arcs):
+        raise LibertyError(f"no rising_edge arc from the clock {register['clocked_on']}")
+
+    # setup, hold and pulse width
+    entries = data.get("constraints", [])
+    if not isinstance(entries, list):
+        raise LibertyError("constraints is not a list")
+    if entries and register is None:
+        raise LibertyError("constraints need an ff in the record")
+    constraints = []
+    for i, entry in enumerate(entries):
+        where = f"constraint {i}"
+        _keys(entry, ("pin", "related_pin", "timing_type"), where)
+        item = {key: entry[key] for key in ("pin", "related_pin", "timing_type")}
+        if item["timing_type"] not in CONSTRAINT_TYPES:
+            raise LibertyError(f"{where}: timing_type {item['timing_type']!r} is not one of "
+                               f"{', '.join(CONSTRAINT_TYPES)}")
+        for key in ("pin", "related_pin"):
+            if not isinstance(item[key], str) or pins.get(item[key], {}).get("direction") != "input":
+                raise LibertyError(f"{where}: {key} {item[key]!r} is not an input")
+        if item["related_pin"] != register["clocked_on"]:
+            raise LibertyError(f"{where}: related_pin {item['related_pin']} is not the clock {register['clocked_on']}")
+        width = item["timing_type"] == "min_pulse_width"
+        if width != (item["pin"] == item["related_pin"]):
+            raise LibertyError(f"{where}: {item['timing_type']} of pin {item['pin']} against {item['related_pin']}")
+        _keys(entry, ("index_1",) + (() if width else ("index_2",)) + CONSTRAINT_TABLES, where)
+        item["index_1"] = _index(entry["index_1"], f"{where} index_1")
+        if width:
+            for key in CONSTRAINT_TABLES:
+                item[key] = _row(entry[key], len(item["index_1"]), f"{where} {key}")
+                if min(item[key]) <= 0:
+                    raise LibertyError(f"{where} {key}: {item[key]} holds a pulse width that is not positive")
+        else:
+            item["index_2"] = _index(entry["index_2"], f"{where} index_2")
+            shape = (len(item["index_1"]), len(item["index_2"]))
+            for key in CONSTRAINT_TABLES:
+                item[key] = _table(entry[key], shape, f"{where} {key}")
+        constraints.append(item)
+    found = [(item["pin"], item["timing_type"]) for item in constraints]
+    for pin, kind in found:
+        if found.count((pin, kind)) > 1:
+            raise LibertyError(f"constraints: {kind} of pin {pin} given twice")
+    if register:
+        for port in inputs:
+            for kind in ("setup_rising", "hold_rising"):
+                if port != register["clocked_on"] and (port, kind) not in found:
+                    raise LibertyError(f"constraints: no {kind} of pin {port}")
+
+    # input pin energies
+    entries = data.get("pin_power", [])
+    if not isinstance(entries, list):
+        raise LibertyError("pin_power is not a list")
+    pin_power = []
+    for i, entry in enumerate(entries):
+        where = f"pin_power {i}"
+        _keys(entry, ("pin", "when", "index_1") + POWER_TABLES, where)
+        if not isinstance(entry["pin"], str) or pins.get(entry["pin"], {}).get("direction") != "input":
+            raise LibertyError(f"{where}: pin {entry['pin']!r} is not an input")
+        item = {"pin": entry["pin"], "when": _expression(entry["when"], f"{where} when", list(pins)),
+                "index_1": _index(entry["index_1"], f"{where} index_1")}
+        for key in POWER_TABLES:
+            item[key] = _row(entry[key], len(item["index_1"]), f"{where} {key}")
+        pin_power.append(item)
+    found = [(item["pin"], item["when"]) for item in pin_power]
+    for pin, when in found:
+        if found.count((pin, when)) > 1:
+            raise LibertyError(f"pin_power: pin {pin} when {when!r} given twice")
 
     # leakage states
     leakage = data["leakage"]
     if not isinstance(leakage, list):
         raise LibertyError("leakage is not a list")
-    states = [{"when": _expression(state["when"], "leakage when") if "when" in state else None,
+    states = [{"when": _expression(state["when"], "leakage when", list(pins)) if "when" in state else None,
                "value": _real(state["value"], "leakage value")} for state in leakage]
     if len(states) > 1 and any(state["when"] is None for state in states):
         raise LibertyError("leakage: every state of several needs a when")
-    return {"cell": cell, "style": style, "area": area, "pins": pins, "arcs": arcs, "leakage": states}
+    return {"cell": cell, "style": style, "area": area, "pins": pins, "arcs": arcs, "leakage": states,
+            "ff": register, "constraints": constraints, "pin_power": pin_power}
 
 
 def read_corner(char, corner, config):
@@ -167,16 +301,15 @@ def _values(values):
 def _table_text(kind, template, arc, rows, indent):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{_values(arc["index_1"])}");',
-             f'{pad}  index_2 ("{_values(arc["index_2"])}");',
+             *(f'{pad}  {index} ("{_values(arc[index])}");' for index in ("index_1", "index_2") if index in arc),
              f"{pad}  values ( \\"]
     lines += [f'{pad}    "{_values(row)}"' + (", \\" if i < len(rows) - 1 else " \\") for i, row in enumerate(rows)]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
 
 
-def _shape(arc):
-    return f"{len(arc['index_1'])}x{len(arc['index_2'])}"
+def _shape(table):
+    return "x".join(str(len(table[index])) for index in ("index_1", "index_2") if index in table)
 
 
 def header(config, corner, char, cells):
@@ -225,6 +358,22 @@ def header(config, corner, char, cells):
                   "    variable_1 : input_transition_time;",
                   "    variable_2 : total_output_net_capacitance;",
                   "  }"]
+
+    # flip-flop templates, only where a cell needs them
+    constraints = [item for cell in cells for item in cell["constraints"]]
+    for shape in sorted({_shape(item) for item in constraints if "index_2" in item}):
+        lines += [f"  lu_table_template (constraint_template_{shape}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  "  }"]
+    for size in sorted({len(item["index_1"]) for item in constraints if "index_2" not in item}):
+        lines += [f"  lu_table_template (width_template_{size}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  "  }"]
+    for size in sorted({len(item["index_1"]) for cell in cells for item in cell["pin_power"]}):
+        lines += [f"  power_lut_template (input_power_template_{size}) {{",
+                  "    variable_1 : input_transition_time;",
+                  "  }"]
     return lines
 
 
@@ -250,6 +399,12 @@ def cell_text(cell):
             lines.append(f"      physical_connection : {connection};")
         lines.append("    }")
 
+    # flip-flop state
+    register = cell["ff"]
+    if register:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{register["clocked_on"]}";',
+                  f'      next_state : "{register["next_state"]}";', "    }"]
+
     # signal pins
     bias = "VNW VPW" if cell["style"] == "isolated" else "VNW"
     for name, pin in cell["pins"].items():
@@ -257,11 +412,18 @@ def cell_text(cell):
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f'      related_bias_pin : "{bias}";']
         if pin["direction"] == "input":
+            if pin.get("clock"):
+                lines.append("      clock : true;")
+            if register and name == register["next_state"]:
+                lines.append("      nextstate_type : data;")
             lines += [f"      {key} : {number(pin[key])};"
                       for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
             driven = [arc for arc in cell["arcs"] if arc["related_pin"] == name]
-            if driven:
+            if "max_transition" in pin:
+                lines.append(f"      max_transition : {number(pin['max_transition'])};")
+            elif driven:
                 lines.append(f"      max_transition : {number(max(arc['index_1'][-1] for arc in driven))};")
+            lines += _input_groups(cell, name)
         else:
             lines.append(f'      function : "{pin["function"]}";')
             arcs = [arc for arc in cell["arcs"] if arc["pin"] == name]
@@ -279,6 +441,28 @@ def cell_text(cell):
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def _input_groups(cell, name):
+    lines = []
+
+    # setup, hold and pulse width
+    for item in (item for item in cell["constraints"] if item["pin"] == name):
+        tables = "index_2" in item
+        template = f"{'constraint' if tables else 'width'}_template_{_shape(item)}"
+        lines += ["      timing () {", f'        related_pin : "{item["related_pin"]}";',
+                  f"        timing_type : {item['timing_type']};"]
+        for kind in CONSTRAINT_TABLES:
+            lines += _table_text(kind, template, item, item[kind] if tables else [item[kind]], 8)
+        lines.append("      }")
+
+    # energy by state
+    for item in (item for item in cell["pin_power"] if item["pin"] == name):
+        lines += ["      internal_power () {", f'        when : "{item["when"]}";']
+        for kind in POWER_TABLES:
+            lines += _table_text(kind, f"input_power_template_{_shape(item)}", item, [item[kind]], 8)
+        lines.append("      }")
     return lines
 
 

@@ -128,3 +128,19 @@ def indexed_table(owner, kind, where):
 
 def table(timing, kind, where):
     return indexed_table(timing, kind, where)[2]
+
+
+def indexed_vector(owner, kind, where):
+    """index_1 and the values of a table group of one variable."""
+    group = owner.child(kind, where)
+    where = f"{where} {kind}"
+    if "index_2" in group.attributes:
+        raise LibertyParseError(f"{where}: index_2 in a table of one variable")
+    index_1 = group.attribute("index_1", where)
+    values = group.attribute("values", where)
+    if len(index_1) != 1 or len(values) != 1:
+        raise LibertyParseError(f"{where}: index_1 and values must each be one quoted list")
+    index_1, values = _list(index_1[0], f"{where} index_1"), _list(values[0], where)
+    if len(values) != len(index_1):
+        raise LibertyParseError(f"{where}: values do not fill index_1")
+    return index_1, values

@@ -4,11 +4,13 @@ import sys
 from pathlib import Path
 
 from .config import ConfigError, read_merged, write_files
-from .libparse import LibertyParseError, parse, table
+from .libparse import LibertyParseError, indexed_vector, parse, table
 from .rules import read_text
 
 WRITER = "python3 -m kobiasgen.verilog"
 OPERAND = re.compile(r"^([A-Za-z_]\w*|[01])$")
+ARC_TYPES = ("combinational", "rising_edge")
+CHECK_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 # LIBERTY READING
@@ -29,25 +31,49 @@ def read_library(path):
         name = cell.name(path)
         pins = []
         for pin in cell.children("pin"):
-            entry = {"name": pin.name(name), "arcs": []}
+            entry = {"name": pin.name(name), "arcs": [], "checks": []}
             where = f"{name} pin {entry['name']}"
             entry["direction"] = pin.attribute("direction", where)
             if entry["direction"] not in ("input", "output"):
                 raise VerilogError(f"{where}: direction {entry['direction']!r} is not modelled")
             if entry["direction"] == "output":
                 entry["function"] = pin.attribute("function", where)
+            kinds = ARC_TYPES if entry["direction"] == "output" else CHECK_TYPES
             for timing in pin.children("timing"):
                 related = timing.attribute("related_pin", where)
                 kind = timing.attribute("timing_type", where)
-                if kind != "combinational":
+                if kind not in kinds:
                     raise VerilogError(f"{where}: timing_type {kind} from {related} is not modelled")
-                arc = f"{where}, arc from {related}"
-                entry["arcs"].append({"related_pin": related,
-                                      "rise": middle(table(timing, "cell_rise", arc)),
-                                      "fall": middle(table(timing, "cell_fall", arc))})
+                arc = f"{where}, {kind} from {related}"
+                if kind == "min_pulse_width":
+                    entry["checks"].append({"related_pin": related, "timing_type": kind,
+                                            "rise": middle([indexed_vector(timing, "rise_constraint", arc)[1]]),
+                                            "fall": middle([indexed_vector(timing, "fall_constraint", arc)[1]])})
+                elif kind in CHECK_TYPES:
+                    entry["checks"].append({"related_pin": related, "timing_type": kind,
+                                            "rise": middle(table(timing, "rise_constraint", arc)),
+                                            "fall": middle(table(timing, "fall_constraint", arc))})
+                else:
+                    entry["arcs"].append({"related_pin": related, "timing_type": kind,
+                                          "rise": middle(table(timing, "cell_rise", arc)),
+                                          "fall": middle(table(timing, "cell_fall", arc))})
             pins.append(entry)
-        cells[name] = pins
+        cells[name] = {"pins": pins, "ff": read_register(cell, name)}
     return library.name(path), cells
+
+
+def read_register(cell, name):
+    found = cell.children("ff")
+    if not found:
+        return None
+    if len(found) > 1:
+        raise VerilogError(f"{name}: more than one ff group")
+    group = found[0]
+    where = f"{name} ff"
+    if len(group.names) != 2:
+        raise VerilogError(f"{where}: the group names {len(group.names)} states, not two")
+    return {"states": group.names, "clocked_on": group.attribute("clocked_on", where),
+            "next_state": group.attribute("next_state", where)}
 
 
 # FUNCTION
@@ -127,7 +153,7 @@ def expression(function, inputs, where):
 
 
 # VERILOG TEXT
-def module(cell, pins, library, source):
+def module(cell, pins, register, library, source):
     inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
     outputs = [pin for pin in pins if pin["direction"] == "output"]
     lines = [f"// written by {WRITER} from {source}",
@@ -138,18 +164,70 @@ def module(cell, pins, library, source):
              f"module {cell} ({', '.join(pin['name'] for pin in pins)});"]
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {pin['name']};" for pin in outputs]
-    lines.append("")
+
+    # flip-flop state
+    states, data = [], None
+    if register:
+        where = f"{cell} ff"
+        clock = register["clocked_on"]
+        if clock not in inputs:
+            raise VerilogError(f"{where}: clocked_on {clock!r} is not modelled, only the rising edge of an input")
+        data = expression(register["next_state"], inputs, where)
+        stored, inverted = register["states"]
+        updates = {stored: data, inverted: f"~{data}"}
+        names = set(re.findall(r"\w+", " ".join(pin["function"] for pin in outputs)))
+        states = [state for state in updates if state in names]
+        lines += [f"  reg {state};" for state in states] + ["  reg notifier;", ""]
+        lines += [f"  always @(posedge {clock}) {state} <= {updates[state]};" for state in states]
+    else:
+        lines.append("")
+
     for pin in outputs:
-        function = expression(pin["function"], inputs, f"{cell} pin {pin['name']}")
+        function = expression(pin["function"], inputs + states, f"{cell} pin {pin['name']}")
         lines.append(f"  assign {pin['name']} = {function};")
-    paths = [(arc, pin["name"]) for pin in outputs for arc in pin["arcs"]]
-    if paths:
-        lines += ["", "  specify"]
-        for arc, output in paths:
-            if arc["related_pin"] not in inputs:
-                raise VerilogError(f"{cell} pin {output}: related_pin {arc['related_pin']!r} is not an input")
-            lines.append(f"    ({arc['related_pin']} => {output}) = ({arc['rise']!r}, {arc['fall']!r});")
-        lines.append("  endspecify")
+
+    # path delays
+    specify = []
+    for pin in outputs:
+        for arc in pin["arcs"]:
+            related = arc["related_pin"]
+            if related not in inputs:
+                raise VerilogError(f"{cell} pin {pin['name']}: related_pin {related!r} is not an input")
+            delays = f"({arc['rise']!r}, {arc['fall']!r})"
+            if arc["timing_type"] == "combinational":
+                specify.append(f"    ({related} => {pin['name']}) = {delays};")
+            elif register and related == register["clocked_on"]:
+                specify.append(f"    (posedge {related} => ({pin['name']} : {data})) = {delays};")
+            else:
+                raise VerilogError(f"{cell} pin {pin['name']}: rising_edge from {related} is not the ff's clock")
+
+    # timing checks
+    for pin in pins:
+        if not pin["checks"]:
+            continue
+        where = f"{cell} pin {pin['name']}"
+        if not register or any(check["related_pin"] != register["clocked_on"] for check in pin["checks"]):
+            raise VerilogError(f"{where}: timing checks against a pin other than the ff's clock are not modelled")
+        clock = register["clocked_on"]
+        checks = {check["timing_type"]: check for check in pin["checks"]}
+        if len(checks) != len(pin["checks"]):
+            raise VerilogError(f"{where}: a timing_type given twice")
+        if "min_pulse_width" in checks:
+            if pin["name"] != clock:
+                raise VerilogError(f"{where}: min_pulse_width belongs to the clock {clock}")
+            width = checks.pop("min_pulse_width")
+            specify += [f"    $width(posedge {clock}, {width['rise']!r}, 0, notifier);",
+                        f"    $width(negedge {clock}, {width['fall']!r}, 0, notifier);"]
+        if checks:
+            if set(checks) != {"setup_rising", "hold_rising"}:
+                raise VerilogError(f"{where}: {' '.join(checks)} without its partner is not modelled")
+            # A negative hold is written as it stands: IEEE 1364-2001 allows negative limits in
+            # $setuphold, and a simulator that does not model them takes them as zero, the safe side.
+            setup, hold = checks["setup_rising"], checks["hold_rising"]
+            specify += [f"    $setuphold(posedge {clock}, {edge} {pin['name']}, {setup[side]!r}, {hold[side]!r}, "
+                        "notifier);" for edge, side in (("posedge", "rise"), ("negedge", "fall"))]
+    if specify:
+        lines += ["", "  specify", *specify, "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -170,8 +248,9 @@ def write(config_path, liberty, out):
 
     texts = {}
     for name in names:
-        if any(pin["direction"] == "output" for pin in cells[name]):
-            texts[Path(out) / f"{name}.v"] = module(name, cells[name], library, liberty)
+        pins, register = cells[name]["pins"], cells[name]["ff"]
+        if any(pin["direction"] == "output" for pin in pins):
+            texts[Path(out) / f"{name}.v"] = module(name, pins, register, library, liberty)
     return write_files(texts)
 
 

@@ -1,5 +1,7 @@
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -62,6 +64,117 @@ def garbled_number(text):
 @pytest.mark.parametrize("change, message", [(no_cell_fall, "no cell_fall"), (garbled_number, "'0.07x4092'")])
 def test_broken_liberty_fails(built, tmp_path, capsys, change, message):
     config, lib = built
+    broken = tmp_path / "broken.lib"
+    changed = change(lib.read_text())
+    assert changed != lib.read_text()
+    broken.write_text(changed)
+    assert run(config, broken, tmp_path / "v") == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "v").exists()
+
+
+# FLIP-FLOP
+def flip_flop_library(tmp_path, schematics, char=CASES / "central"):
+    text = (ROOT / "signoff" / "central.toml").read_text()
+    text = re.sub(r"^cells = .*$", 'cells = ["kb_tspc_1"]', text, count=1, flags=re.M)
+    text = text.replace('schematic = "cdl/{cell}.cdl"', f'schematic = "{schematics}/{{cell}}.cdl"')
+    config = tmp_path / "central.toml"
+    config.write_text(text)
+    out = tmp_path / "lib"
+    assert liberty.main([str(config), "--char", str(char), "--out", str(out), "--corner", "tt_fb"]) == 0
+    return config, out / "central_tt_fb.lib"
+
+
+def swap_setup_edges(record):
+    setup = next(item for item in record["constraints"] if item["timing_type"] == "setup_rising")
+    setup["rise_constraint"], setup["fall_constraint"] = setup["fall_constraint"], setup["rise_constraint"]
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_flip_flop_checks_are_the_middle_table_entries(tmp_path, schematics, swapped):
+    char = tmp_path / "char"
+    (char / "tt_fb").mkdir(parents=True)
+    record = json.loads((CASES / "central" / "tt_fb" / "kb_tspc_1.json").read_text())
+    if swapped:
+        swap_setup_edges(record)
+    (char / "tt_fb" / "kb_tspc_1.json").write_text(json.dumps(record))
+    config, lib = flip_flop_library(tmp_path, schematics, char)
+    assert run(config, lib, tmp_path / "v") == 0
+    text = (tmp_path / "v" / "kb_tspc_1.v").read_text()
+
+    # register and output
+    assert "module kb_tspc_1 (D, CLK, QN);" in text
+    assert "  reg IQN;\n  reg notifier;\n" in text
+    assert "  always @(posedge CLK) IQN <= ~D;\n  assign QN = IQN;\n" in text
+
+    constraints = {item["timing_type"]: item for item in record["constraints"]}
+    setup, hold, width = (constraints[kind] for kind in ("setup_rising", "hold_rising", "min_pulse_width"))
+    assert setup["rise_constraint"][1][1] != setup["fall_constraint"][1][1]
+    arc = record["arcs"][0]
+    assert f"(posedge CLK => (QN : D)) = ({arc['cell_rise'][2][2]!r}, {arc['cell_fall'][2][2]!r});" in text
+    for edge, side in (("posedge", "rise"), ("negedge", "fall")):
+        limits = f"{setup[f'{side}_constraint'][1][1]!r}, {hold[f'{side}_constraint'][1][1]!r}"
+        assert f"$setuphold(posedge CLK, {edge} D, {limits}, notifier);" in text
+    assert f"$width(posedge CLK, {width['rise_constraint'][1]!r}, 0, notifier);" in text
+    assert f"$width(negedge CLK, {width['fall_constraint'][1]!r}, 0, notifier);" in text
+
+
+def test_yosys_and_icarus_read_the_flip_flop(tmp_path, schematics):
+    config, lib = flip_flop_library(tmp_path, schematics)
+    assert run(config, lib, tmp_path / "v") == 0
+    model = tmp_path / "v" / "kb_tspc_1.v"
+
+    assert shutil.which("yosys"), "Yosys is not on the path"
+    done = subprocess.run(["yosys", "-p", f"read_verilog {model}; proc; opt; stat"], capture_output=True, text=True,
+                          timeout=60)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "Warning" not in output, output
+    assert "created $dff cell" in output and "with positive edge clock" in output, output
+
+    # QN takes the inverse of D at each rising edge, and only then
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on the path"
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg D = 1, CLK = 0;
+  wire QN;
+  kb_tspc_1 flop (D, CLK, QN);
+  initial begin
+    #1 CLK = 1; #1 $display("QN %b", QN);
+    D = 0; #1 $display("QN %b", QN);
+    CLK = 0; #1 CLK = 1; #1 $display("QN %b", QN);
+    $finish;
+  end
+endmodule
+""")
+    compiled = tmp_path / "bench.vvp"
+    done = subprocess.run(["iverilog", "-o", str(compiled), str(model), str(bench)], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0 and not done.stderr, done.stderr
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
+    assert re.findall(r"QN (\S)", done.stdout) == ["0", "0", "1"], done.stdout
+
+
+def unknown_check(text):
+    return text.replace("timing_type : hold_rising;", "timing_type : recovery_rising;", 1)
+
+
+def unknown_edge(text):
+    return text.replace("timing_type : rising_edge;", "timing_type : falling_edge;", 1)
+
+
+def no_hold(text):
+    return re.sub(r"\n\s*timing \(\) \{\n\s*related_pin : \"CLK\";\n\s*timing_type : hold_rising;.*?\n      \}\n",
+                  "\n", text, count=1, flags=re.S)
+
+
+@pytest.mark.parametrize("change, message", [
+    (unknown_check, "kb_tspc_1 pin D: timing_type recovery_rising from CLK is not modelled"),
+    (unknown_edge, "kb_tspc_1 pin QN: timing_type falling_edge from CLK is not modelled"),
+    (no_hold, "kb_tspc_1 pin D: setup_rising without its partner is not modelled"),
+])
+def test_flip_flop_timing_not_modelled_fails(tmp_path, capsys, schematics, change, message):
+    config, lib = flip_flop_library(tmp_path, schematics)
     broken = tmp_path / "broken.lib"
     changed = change(lib.read_text())
     assert changed != lib.read_text()
