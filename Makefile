@@ -3,7 +3,7 @@ CONFIGS := central plain
 NUM_CORES ?= 4
 BLOCKS := $(addprefix block-,$(CONFIGS))
 # CI blocks: instances and largest fan-out of each logic cell, random connections from a fixed seed
-BLOCK_CELLS ?= --cell kb_inv_1=480:4 --cell kb_inv_8=120:16
+BLOCK_CELLS ?= --cell kb_inv_1=480:4 --cell kb_inv_8=120:16 --register kb_tspc_1=16:kb_inv_8
 BLOCK_SEED ?= 1
 BLOCK_UTILISATION ?= 0.8
 
@@ -50,7 +50,8 @@ models: $(addprefix models-,$(CONFIGS))
 
 # one point of every committed Liberty file against a second simulation
 crosscheck: $(addprefix extract-,$(CONFIGS))
-	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))),crosscheck)
+	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))) && \
+	  $(PYTHON) -m kobiasgen.ffcheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))),crosscheck)
 
 # the characteriser's time steps against 1 ps steps
 steps: extract-central

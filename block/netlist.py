@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from kobiasgen.cells import CellError, read_parameters  # noqa: E402
 from kobiasgen.config import ConfigError, base_of, read_merged, read_ports  # noqa: E402
 from kobiasgen.rules import load  # noqa: E402
 
@@ -122,8 +123,9 @@ def settings(config, top, verilog_path):
 
 # VERILOG
 
-def parse_cells(texts, cells):
-    """{cell: (count, fan-out)} from CELL=COUNT:FANOUT, CELL the configuration's name or its base."""
+def parse_cells(texts, cells, registers=()):
+    """{cell: (count, fan-out)} from CELL=COUNT:FANOUT, CELL the configuration's name or its base.
+    Register cells take no random connections."""
     by_base = {base_of(cell): cell for cell in cells}
     found = {}
     for text in texts:
@@ -137,10 +139,48 @@ def parse_cells(texts, cells):
         if count < 1 or fanout < 1:
             raise NetlistError(f"--cell {text}: count and fan-out must be at least 1")
         found[name] = (count, fanout)
-    missing = [cell for cell, (inputs, _) in cells.items() if inputs and cell not in found]
+    missing = [cell for cell, (inputs, _) in cells.items() if inputs and cell not in found and cell not in registers]
     if missing:
         raise NetlistError(f"no --cell for {' '.join(missing)}, so the block would not use every logic cell")
     return found
+
+
+def parse_register(text, cells):
+    """(cell, stages, buffer, (data, clock, output)) from CELL=STAGES:BUFFER; the pins are the
+    flip-flop's, from its parameter set."""
+    match = re.fullmatch(r"(\w+)=(\d+):(\w+)", text)
+    if not match:
+        raise NetlistError(f"--register {text!r} is not CELL=STAGES:BUFFER")
+    by_base = {base_of(cell): cell for cell in cells}
+    cell, buffer = (name if name in cells else by_base.get(name) for name in (match[1], match[3]))
+    if cell is None or buffer is None:
+        raise NetlistError(f"--register {text}: {match[1]} and {match[3]} must be logic cells of the configuration")
+    try:
+        ff = read_parameters(base_of(cell)).get("ff")
+    except CellError as problem:
+        raise NetlistError(str(problem)) from None
+    if not ff:
+        raise NetlistError(f"--register {text}: {cell} is no flip-flop")
+    stages = int(match[2])
+    if stages < 2:
+        raise NetlistError(f"--register {text}: a shift register needs two stages at least")
+    return cell, stages, buffer, (ff["next_state"], ff["clocked_on"], ff["output"])
+
+
+def register_verilog(register, cells):
+    """Ports, instance lines and wires of a shift register clocked through the buffer, each output
+    driving only the next stage's data input."""
+    cell, stages, buffer, (data, clock, output) = register
+    buffer_in, buffer_out = cells[buffer][0][0], cells[buffer][1][0]
+    lines = [f"  {buffer} rb (.{buffer_in}(clk), .{buffer_out}(clk_tree));"]
+    wires = ["clk_tree"]
+    for stage in range(stages):
+        source = "rin" if stage == 0 else f"r{stage - 1}"
+        target = "rout" if stage == stages - 1 else f"r{stage}"
+        if target != "rout":
+            wires.append(target)
+        lines.append(f"  {cell} rs{stage} (.{data}({source}), .{clock}(clk_tree), .{output}({target}));")
+    return ["clk", "rin"], ["rout"], wires, lines
 
 
 def random_block(cells, counts, inputs, seed):
@@ -185,17 +225,21 @@ def fanouts(plan):
     return loads
 
 
-def verilog(top, cells, plan, inputs):
-    """Instance k drives wire nK, or port outK when nothing loads it.
-    A cell with no input, such as a tie cell, drives a port of its own."""
+def verilog(top, cells, plan, inputs, register=None):
+    """Instance k drives wire nK, or port outK when nothing loads it. A cell with no input, such as
+    a tie cell, drives a port of its own. The register, if any, has ports of its own."""
     sources = [cell for cell, (cell_inputs, _) in cells.items() if not cell_inputs]
     loads = fanouts(plan)
     ports_in = [f"in{number}" for number in range(inputs)]
     driven = [f"n{index}" if loads[index] else f"out{index}" for index in range(len(plan))]
     ports_out = [net for net in driven if net.startswith("out")] + [f"{cell}_out" for cell in sources]
-    lines = [f"module {top} ({', '.join(ports_in + ports_out)});"]
-    lines += [f"  input {port};" for port in ports_in] + [f"  output {port};" for port in ports_out]
-    lines += [f"  wire {net};" for net in driven if net.startswith("n")]
+    register_in, register_out, register_wires, register_lines = \
+        register_verilog(register, cells) if register else ([], [], [], [])
+    lines = [f"module {top} ({', '.join(ports_in + register_in + ports_out + register_out)});"]
+    lines += [f"  input {port};" for port in ports_in + register_in]
+    lines += [f"  output {port};" for port in ports_out + register_out]
+    lines += [f"  wire {net};" for net in [net for net in driven if net.startswith("n")] + register_wires]
+    lines += register_lines
     for index, (cell, drivers) in enumerate(plan):
         cell_inputs, cell_outputs = cells[cell]
         nets = [driven[int(driver)] if isinstance(driver, str) else ports_in[driver] for driver in drivers]
@@ -215,6 +259,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for TOP.v and settings.tcl")
     parser.add_argument("--cell", action="append", default=[], metavar="CELL=COUNT:FANOUT",
                         help="instances of a logic cell and the most loads on its output; every logic cell needs one")
+    parser.add_argument("--register", help="a shift register: CELL=STAGES:BUFFER, clocked through the buffer")
     parser.add_argument("--inputs", type=int, default=8, help="input ports")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
@@ -225,17 +270,20 @@ def main(argv=None):
             raise NetlistError("--inputs must be at least 1")
         config = read_config(args.config)
         cells = logic_cells(config)
-        counts = parse_cells(args.cell, cells)
+        register = parse_register(args.register, cells) if args.register else None
+        counts = parse_cells(args.cell, cells, [register[0]] if register else [])
         plan = random_block(cells, counts, args.inputs, args.seed)
         tcl = settings(config, args.top, netlist)
     except NetlistError as error:
         print(f"netlist: ERROR {error}", file=sys.stderr)
         return 2
     out.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(verilog(args.top, cells, plan, args.inputs))
+    netlist.write_text(verilog(args.top, cells, plan, args.inputs, register))
     (out / "settings.tcl").write_text(tcl)
     loads = fanouts(plan)
     most = {cell: max(load for (kind, _), load in zip(plan, loads) if kind == cell) for cell in counts}
+    if register:
+        print(f"netlist: shift register of {register[1]} {register[0]} clocked through {register[2]}")
     print(f"netlist: {len(plan)} instances, seed {args.seed}, {loads.count(0)} outputs to ports; "
           f"largest fan-out {', '.join(f'{cell} {most[cell]}' for cell in counts)}: {netlist}")
     return 0

@@ -90,6 +90,41 @@ tt_zb Liberty at the middle table point. Cells with no logic have area-only Libe
 and no Verilog. signoff judges their tie bench ``well_ties`` instead, which holds every bias net
 0.3 V inside the rails and requires less than 1 nA from it.
 
+Flip-flop
+---------
+
+``kb_tspc_1`` is characterised by ``kobiasgen/sequential.py`` on the same extracted netlist. Each
+run holds several copies of the cell, each with its own clock, data and load, in one transient;
+a copy first stores the opposite of the value under test with a fast clock edge, so that no slow
+edge has moved QN before the edge that is measured. Only the edges that define a figure take the
+table's transition.
+
+- Clock to QN: 5 x 5 tables over clock transition and load, both QN edges, energy as for the
+  inverters (supplies' energy plus half of vdd times the clock's charge, less leakage and less
+  C vdd² on a rising QN). The falling clock edges between are fast.
+- Setup and hold for both D edges: 3 x 3 tables over D transition (10, 120, 350 ps) and clock
+  transition (10 ps, 120 ps, 1 ns). A capture works when QN ends within 10 % of its rail and the
+  clock-to-QN delay is at most 1 % (1 ps at least) over that of a relaxed reference in the same
+  run. The search starts from a bracket of 0 and 100 ps at the first point and of ±15 ps around
+  the neighbouring result afterwards, widens it until one end works and the other fails, and
+  bisects to 2 ps in at most six steps. Where a slow edge makes a shorter time work below one
+  that fails, the entry is the least time above every failure.
+- Least high and low clock pulse: the same search over the pulse width at each clock transition,
+  the worse of both captured values.
+- Every constraint and pulse width is written 10 % of its magnitude (2 ps at least) beyond the
+  boundary on the side where the cell works. signoff asks that the cell works at an entry and is
+  disturbed 30 % short of it; the margin keeps the entry inside both in another simulator's
+  numerics.
+- Clock max_transition: the largest transition of 120 ps, 350 ps, 700 ps and 1 ns at which both
+  captures work with slow edges on both sides and QN stays within 20 % of its rail through the
+  following low phase. The sweep ends at 1 ns, and every Liberty corner reaches it.
+- Pin energy with QN held: the clock's rising and falling edge with D at the stored value
+  (``D & !QN`` and ``!D & QN``), and D's edges with the clock high and low.
+- Leakage: the operating point of each input state, as for the inverters. While the clock stops
+  high with D high, Y floats and the operating point leaves both stage 3 devices partly on, so
+  that state leaks about a thousand times more than the others. This is the cell's real state if
+  its clock stops high, which is one more reason that clock gating is not allowed on it.
+
 A flip-flop record (``kb_tspc_1``) adds ``ff`` (clock and data pin), the setup, hold and
 pulse-width tables, and the input pins' energies by state. The Liberty writer turns them into
 the cell's ff group, setup_rising and hold_rising groups on the data pin, a min_pulse_width group

@@ -298,7 +298,19 @@ def run_job(job):
               "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"], "fbb": corner["fbb"],
               "supplies": rails, "area": lef_area(cell),
               "pins": {}, "arcs": [], "leakage": []}
-    if logic is not None:
+    params = read_parameters(base_of(cell))
+    if "ff" in params:
+        from .sequential import Bench, characterise_ff
+        ports = [port for port, _ in read_ports(config["schematic"], cell)]
+        ff = params["ff"]
+        bench = Bench(cell, corner, Path(netlist).resolve(), ports, (ff["next_state"], ff["clocked_on"], ff["output"]),
+                      rails, kit_root, folder)
+        try:
+            record.update(characterise_ff(bench, params))
+        except CharError as error:
+            raise CharError(f"{cell} {corner['name']}: {error}") from None
+        record["seconds"] = round(bench.seconds, 1)
+    elif logic is not None:
         pin, output, function, sense, params = logic
         slews, loads, drive = grid(params)
         values, leakage = simulate(cell, corner, rails, netlist, folder, kit_root, config["schematic"])
@@ -345,7 +357,8 @@ def main(argv=None):
         jobs = []
         for cell in chosen:
             netlist = Path(args.extracted) / f"{cell}.spice"
-            if logic_of(cell) is not None and not netlist.is_file():
+            sequential = "ff" in read_parameters(base_of(cell))
+            if (sequential or logic_of(cell) is not None) and not netlist.is_file():
                 raise CharError(f"{netlist} not found: run signoff extract {args.config} first")
             for corner_name in corners:
                 rails = voltages(config, corner_name, style_of(cell))
@@ -361,4 +374,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run main from the package module, so that errors raised by kobiasgen.sequential are the
+    # same CharError class that main catches.
+    from kobiasgen.characterise import main as package_main
+    sys.exit(package_main())

@@ -7,14 +7,21 @@ from .characterise import (LOADS, MODELS, SETTLE_NS, SETTLE_NS_PER_PF, SLEW_HIGH
                            CharError, OUTPUT_NS, OUTPUT_NS_PER_PF, OUTPUT_SLEW_SHARE, STEP_SHARE,
                            run_ngspice)
 
-# clock and data transitions (20 to 80 %) of the constraint, pulse-width and pin-power tables, ns
+# clock transitions (20 to 80 %) of the constraint, pulse-width and pin-power tables, ns
 CONSTRAINT_SLEWS = [0.01, 0.12, 1.0]
+# data transitions of the constraint tables, ns; D's max_transition is the last
+DATA_SLEWS = [0.01, 0.12, 0.35]
 # clock transitions tried for max_transition; the sweep ends at 1 ns
 CLOCK_SWEEP = [0.12, 0.35, 0.7, 1.0]
-CONSTRAINT_LOAD = LOADS[1]
+CONSTRAINT_LOAD = LOADS[0]
 START_NS = 0.1
 PHASE_NS = 0.3               # clock phase beyond the ramps and the load's settle
 SETTLED = 0.1                # a captured value lies within this share of vdd from its rail
+PUSH_OUT = 0.01              # a capture works while its clock-to-QN delay is at most this much over
+                             # the relaxed reference's
+PUSH_FLOOR_NS = 0.001        # least push-out allowed, for a reference delay near zero (slow clock edges)
+MARGIN = 0.1                 # share of a constraint's magnitude added on its safe side, RESOLUTION_NS at least
+RELAXED_NS = 0.5             # D edge or pulse beyond what the test needs, for the reference delay
 KEEP = 0.2                   # QN stays within this share of vdd from its rail through the low phase
 CAPTURE_STEP_SHARE = 0.3     # of the faster of clock ramp and expected output edge, for pass or fail runs
 SEARCH_STEPS = 6             # bisections after the bracket
@@ -82,13 +89,17 @@ class Copy:
     def __init__(self, name, clock, data, load, step, meters=False):
         self.name, self.clock, self.data, self.load, self.step, self.meters = name, clock, data, load, step, meters
         self.measures = []
+        self.optional = set()
         self.stop = max(clock[-1][0], data[-1][0])
 
     def node(self, port):
         return f"{port}_{self.name}"
 
-    def measure(self, name, text):
+    def measure(self, name, text, optional=False):
+        """optional: a measure that may find nothing, such as a crossing that never comes."""
         self.measures.append((name, text))
+        if optional:
+            self.optional.add(name)
 
 
 def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
@@ -140,21 +151,28 @@ def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
 
 
 def parse(text, copies):
-    """{(copy, measure): value}; an error line, a gap or an unparsed value fails."""
+    """{(copy, measure): value}; an error line, a gap or an unparsed value fails, except for an
+    optional measure that found nothing, which is left out."""
+    optional = {f"m_{name}_{copy.name}" for copy in copies for name in copy.optional}
     for line in text.splitlines():
         if re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.I):
-            raise CharError(f"ngspice: {line.strip()}")
+            words = set(re.findall(r"[\w.]+", line.lower()))
+            if not words & optional:
+                raise CharError(f"ngspice: {line.strip()}")
     values = {}
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["VALUE"]:
+            if len(fields) == 3 and fields[2] in {name for copy in copies for name in copy.optional}:
+                continue
             if len(fields) != 4:
                 raise CharError(f"unparsed line {line!r}")
             try:
                 values[(fields[1], fields[2])] = float(fields[3])
             except ValueError:
                 raise CharError(f"garbled value in {line!r}") from None
-    missing = [(copy.name, name) for copy in copies for name, _ in copy.measures if (copy.name, name) not in values]
+    missing = [(copy.name, name) for copy in copies for name, _ in copy.measures
+               if (copy.name, name) not in values and name not in copy.optional]
     if missing:
         raise CharError(f"{len(missing)} measurements missing, first {missing[0]}")
     if any(not math.isfinite(value) for value in values.values()):
@@ -204,32 +222,40 @@ def holds(level, value, vdd, share=SETTLED):
     return level < share * vdd if value else level > (1 - share) * vdd
 
 
-def capture_copy(name, clock_slew, low, high, start, data_edges, captured, vdd, load=CONSTRAINT_LOAD,
-                 data_slew=CONSTRAINT_SLEWS[0]):
+def capture_copy(name, test_slews, low, high, start, data_edges, captured, vdd, data_slew, load=CONSTRAINT_LOAD):
     """A first rising edge stores !captured, then a low phase and a high phase of the given widths
-    (50 % to 50 %) end at the test edge's fall. QN is read at the 50 % point of that fall and again
-    after the low phase that follows. Each D edge is given by a function of the clock's 50 % times
-    (first rise, fall, test rise)."""
-    first = START_NS + ramp(data_slew) + ramp(clock_slew)
-    fall = first + ramp(clock_slew) + PHASE_NS + settle(load)
+    (50 % to 50 %) end at the test edge's fall. Only the test pulse's edges take the slews given
+    (fall before the test edge, test rise, fall after it); the first edge is fast, so that no slow
+    edge has moved QN before the test. Each D edge is given by a function of the clock's 50 %
+    times (first rise, fall, test rise)."""
+    fast = CONSTRAINT_SLEWS[0]
+    fall_slew, rise_slew, end_slew = test_slews
+    first = START_NS + ramp(data_slew) + ramp(fast)
+    fall = first + ramp(fast) + PHASE_NS + settle(load)
     second = fall + low
     end = second + high
-    clock = waveform(0, [(first, 1, clock_slew), (fall, 0, clock_slew), (second, 1, clock_slew),
-                         (end, 0, clock_slew)], vdd)
+    clock = waveform(0, [(first, 1, fast), (fall, 0, fall_slew), (second, 1, rise_slew), (end, 0, end_slew)], vdd)
     edges = [(time(first, fall, second), level, slew) for time, level, slew in data_edges]
-    step = CAPTURE_STEP_SHARE * min(ramp(clock_slew), expected(clock_slew, load))
+    slowest = max(test_slews)
+    step = CAPTURE_STEP_SHARE * min(ramp(min(test_slews)), expected(rise_slew, load))
     copy = Copy(name, clock, waveform(start, edges, vdd), load, step)
-    copy.stop = end + ramp(clock_slew) / 2 + PHASE_NS
-    copy.measure("qn", f"find v({{QN}}) at={end:.7g}n")
+    copy.stop = end + ramp(slowest) / 2 + PHASE_NS
+    after = f"td={second - ramp(rise_slew) / 2:.7g}n"
+    half = THRESHOLD * vdd
+    copy.measure("delay", f"trig v({{CLK}}) val={half} {after} rise=1 targ v({{QN}}) val={half} {after} cross=1",
+                 optional=True)
     copy.measure("kept", f"find v({{QN}}) at={copy.stop:.7g}n")
     copy.captured = captured
     copy.edges = (first, fall, second, end)
     return copy
 
 
-def works(copy, values, vdd):
-    """The test edge stored D, and QN still holds it after the clock falls."""
-    return holds(values[(copy.name, "qn")], copy.captured, vdd) and \
+def works(copy, values, vdd, reference):
+    """The test edge stored D, with the clock-to-QN delay at most PUSH_OUT of the reference's
+    magnitude (PUSH_FLOOR_NS at least) over it, and QN still holds it after the clock falls."""
+    delay = values.get((copy.name, "delay"))
+    allowed = max(PUSH_OUT * abs(reference), PUSH_FLOOR_NS * 1e-9)
+    return delay is not None and delay - reference <= allowed and \
         holds(values[(copy.name, "kept")], copy.captured, vdd)
 
 
@@ -242,34 +268,39 @@ KINDS = {
     ("hold_rising", "rise"): (1, 0, 1),
     ("hold_rising", "fall"): (0, 1, 0),
 }
-REACH = 2.0                  # largest constraint the bench draws, ns
+REACH = 4.0                  # largest constraint the bench draws, ns
 
 
 def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
+    """value None: D moves RELAXED_NS beyond its ramp away from the test edge, for the reference."""
     timing, _ = kind
+    if value is None:
+        value = ramp(data_slew) + RELAXED_NS
     if abs(value) > REACH:
         raise Failure(f"{kind}: {value:.3f} ns lies beyond the bench's reach of {REACH:.2f} ns")
     before, captured, after = KINDS[kind]
     wide = ramp(data_slew) + ramp(clock_slew) + abs(value) + PHASE_NS
+    fast = CONSTRAINT_SLEWS[0]
 
     def moved(first, fall, second):
         return second - value if timing == "setup_rising" else second + value
 
     def settled(first, fall, second):
-        return fall + (ramp(clock_slew) + ramp(data_slew)) / 2 + 0.05
+        return fall + (ramp(fast) + ramp(data_slew)) / 2 + 0.05
 
     if timing == "setup_rising":
         edges = [(moved, captured, data_slew)]
     else:
         edges = [(settled, captured, data_slew), (moved, after, data_slew)]
-    return capture_copy(name, clock_slew, wide, wide, before, edges, captured, vdd, data_slew=data_slew)
+    return capture_copy(name, (fast, clock_slew, fast), wide, wide, before, edges, captured, vdd, data_slew)
 
 
 def search(bench, points, make, scan, bracket, floor=None):
     """For each point in order, the least value that works, found between a failing and a working
     value: a scan at the first point, then a bracket around the neighbouring result widened until
-    it holds, then SEARCH_STEPS bisections. Every kind of a point runs in the same decks. A kind
-    that works at the floor, where one is given, takes the floor."""
+    it holds, then bisections down to RESOLUTION_NS, SEARCH_STEPS at most. Every kind of a point
+    runs in the same decks, and the first deck of a point holds each kind's relaxed reference. A
+    kind that works at the floor, where one is given, takes the floor."""
     results = {}
     previous = None
     for point in points:
@@ -277,13 +308,22 @@ def search(bench, points, make, scan, bracket, floor=None):
         pending = {kind: list(scan) if previous is None else [previous[kind] - bracket, previous[kind] + bracket]
                    for kind in kinds}
         tested = {kind: {} for kind in kinds}
-        edges = {}
+        references, edges = {}, {}
         for _ in range(8):
             copies = {(kind, value): make[kind](f"k{index}v{position}", value, point)
                       for index, kind in enumerate(kinds) for position, value in enumerate(pending[kind])}
+            if not references:
+                copies.update({(kind, None): make[kind](f"r{index}", None, point) for index, kind in enumerate(kinds)})
             values = bench.run(list(copies.values()))
+            if not references:
+                for kind in kinds:
+                    copy = copies.pop((kind, None))
+                    delay = values.get((copy.name, "delay"))
+                    if delay is None or not holds(values[(copy.name, "kept")], copy.captured, bench.vdd):
+                        raise Failure(f"{kind} at {point}: the relaxed reference does not capture")
+                    references[kind] = delay
             for (kind, value), copy in copies.items():
-                tested[kind][value] = works(copy, values, bench.vdd)
+                tested[kind][value] = works(copy, values, bench.vdd, references[kind])
             for kind in kinds:
                 pending[kind] = []
                 passing = [value for value, good in tested[kind].items() if good]
@@ -292,10 +332,13 @@ def search(bench, points, make, scan, bracket, floor=None):
                 if floor is not None and passing and min(passing) <= floor:
                     edges[kind] = [floor, floor]
                 elif passing and failing:
-                    if max(failing) > min(passing):
-                        raise Failure(f"{kind} at {point}: works at {min(passing):.3f} ns but not at "
-                                      f"{max(failing):.3f} ns, so the search is not monotonic")
-                    edges[kind] = [max(failing), min(passing)]
+                    # A value that works below one that fails (partial swings of slow edges) is
+                    # passed over: the entry is the least value above every failure.
+                    above = [value for value in passing if value > max(failing)]
+                    if above:
+                        edges[kind] = [max(failing), min(above)]
+                    else:
+                        pending[kind] = [max(failing) + width]
                 elif passing:
                     pending[kind] = [min(passing) - width if floor is None else max(min(passing) - width, floor)]
                 else:
@@ -312,10 +355,16 @@ def search(bench, points, make, scan, bracket, floor=None):
                 break
             values = bench.run(list(copies.values()))
             for kind, copy in copies.items():
-                edges[kind][0 if not works(copy, values, bench.vdd) else 1] = sum(edges[kind]) / 2
+                edges[kind][0 if not works(copy, values, bench.vdd, references[kind]) else 1] = sum(edges[kind]) / 2
         previous = {kind: edges[kind][1] for kind in kinds}
-        results[point] = dict(previous)
+        results[point] = {kind: safe(value) for kind, value in previous.items()}
     return results
+
+
+def safe(value):
+    """An entry MARGIN of its magnitude beyond the boundary on the side where the cell works, so
+    that it still works there in another simulator's numerics and fails some way short of it."""
+    return value + max(RESOLUTION_NS, MARGIN * abs(value))
 
 
 def snake(rows, columns):
@@ -323,56 +372,59 @@ def snake(rows, columns):
     return [(i, j if i % 2 == 0 else columns - 1 - j) for i in range(rows) for j in range(columns)]
 
 
-def constraints(bench):
+def constraints(bench, clock_slews):
     """Setup and hold tables, [D slew][clock slew], in ns."""
-    slews = CONSTRAINT_SLEWS
+    slews = DATA_SLEWS
     make = {kind: (lambda name, value, point, kind=kind:
-                   constraint_copy(name, kind, value, slews[point[0]], slews[point[1]], bench.vdd))
+                   constraint_copy(name, kind, value, slews[point[0]], clock_slews[point[1]], bench.vdd))
             for kind in KINDS}
-    found = search(bench, snake(len(slews), len(slews)), make, SCAN, BRACKET_NS)
-    tables = {}
-    for kind in KINDS:
-        tables[kind] = [[found[(i, j)][kind] for j in range(len(slews))] for i in range(len(slews))]
-    return tables
+    found = search(bench, snake(len(slews), len(clock_slews)), make, SCAN, BRACKET_NS)
+    return {kind: [[found[(i, j)][kind] for j in range(len(clock_slews))] for i in range(len(slews))]
+            for kind in KINDS}
 
 
 # PULSE WIDTHS
 def pulse_copy(name, phase, captured, width, clock_slew, vdd):
-    """The test edge's high phase, or the low phase before it, is `width` ns wide (50 % to 50 %).
-    D takes the captured value right after the first edge, so the low phase must both precharge
-    Y and let X follow D."""
+    """The test edge's high phase, or the low phase before it, is `width` ns wide (50 % to 50 %),
+    its two edges at the table's slew; width None gives the relaxed reference. D takes the
+    captured value right after the first edge, so the low phase must both precharge Y and let X
+    follow D."""
+    fast = CONSTRAINT_SLEWS[0]
     wide = PHASE_NS + ramp(clock_slew) + settle(CONSTRAINT_LOAD)
-    width = max(width, PULSE_FLOOR)
-    low, high = (width, wide) if phase == "low" else (wide, width)
+    width = wide + RELAXED_NS if width is None else max(width, PULSE_FLOOR)
+    if phase == "low":
+        low, high, slews = width, wide, (clock_slew, clock_slew, fast)
+    else:
+        low, high, slews = wide, width, (fast, clock_slew, clock_slew)
 
     def after_first(first, fall, second):
-        return first + ramp(clock_slew) + 0.05
+        return first + ramp(fast) + 0.05
 
-    return capture_copy(name, clock_slew, low, high, 1 - captured, [(after_first, captured, clock_slew)],
-                        captured, vdd, data_slew=clock_slew)
+    return capture_copy(name, slews, low, high, 1 - captured, [(after_first, captured, fast)], captured, vdd, fast)
 
 
-def pulse_widths(bench):
+def pulse_widths(bench, clock_slews):
     """Least high and low clock pulse, the worse of both captured values, for each clock slew."""
     make = {(phase, captured): (lambda name, value, point, phase=phase, captured=captured:
-                                pulse_copy(name, phase, captured, value, CONSTRAINT_SLEWS[point], bench.vdd))
+                                pulse_copy(name, phase, captured, value, clock_slews[point], bench.vdd))
             for phase in ("high", "low") for captured in (0, 1)}
-    found = search(bench, list(range(len(CONSTRAINT_SLEWS))), make, PULSE_SCAN, BRACKET_NS, floor=PULSE_FLOOR)
-    return {phase: [max(found[point][(phase, 0)], found[point][(phase, 1)]) for point in range(len(CONSTRAINT_SLEWS))]
+    found = search(bench, list(range(len(clock_slews))), make, PULSE_SCAN, BRACKET_NS, floor=PULSE_FLOOR)
+    return {phase: [max(found[point][(phase, 0)], found[point][(phase, 1)]) for point in range(len(clock_slews))]
             for phase in ("high", "low")}
 
 
 # CLOCK TRANSITION
 def sweep_copy(name, clock_slew, captured, vdd, load=LOADS[0]):
-    """A slow clock edge pair: the test edge must store D, and QN must stay within KEEP of its rail
-    through the following low phase."""
+    """Slow clock edges round the test edge: it must store D, and QN must stay within KEEP of its
+    rail through the following low phase."""
+    fast = CONSTRAINT_SLEWS[0]
     wide = PHASE_NS + ramp(clock_slew) + settle(load)
 
     def after_first(first, fall, second):
-        return first + ramp(clock_slew) + 0.05
+        return first + ramp(fast) + 0.05
 
-    copy = capture_copy(name, clock_slew, wide, wide, 1 - captured, [(after_first, captured, clock_slew)],
-                        captured, vdd, load=load, data_slew=clock_slew)
+    copy = capture_copy(name, (clock_slew,) * 3, wide, wide, 1 - captured, [(after_first, captured, fast)],
+                        captured, vdd, fast, load=load)
     first, fall, second, end = copy.edges
     worst = "min" if captured == 0 else "max"
     copy.measure("low_phase", f"{worst} v({{QN}}) from={end + ramp(clock_slew) / 2:.7g}n to={copy.stop:.7g}n")
@@ -387,7 +439,8 @@ def max_clock_transition(bench):
         copies = {captured: sweep_copy(f"s{index}c{captured}", slew, captured, bench.vdd) for captured in (0, 1)}
         values = bench.run(list(copies.values()))
         lowest.update({(slew, captured): values[(copy.name, "low_phase")] for captured, copy in copies.items()})
-        good = all(works(copy, values, bench.vdd) and holds(values[(copy.name, "low_phase")], captured, bench.vdd, KEEP)
+        good = all((copy.name, "delay") in values and holds(values[(copy.name, "kept")], captured, bench.vdd)
+                   and holds(values[(copy.name, "low_phase")], captured, bench.vdd, KEEP)
                    for captured, copy in copies.items())
         if not good:
             break
@@ -396,26 +449,27 @@ def max_clock_transition(bench):
 
 
 # CLOCK TO OUTPUT
-def clocked_copy(name, clock_slew, data_slew, load, data_levels, vdd, step=None):
-    """Three rising clock edges with their high phases; D takes each level of data_levels in the
-    low phase before the matching edge. Meters on. Returns the copy and the edges' 50 % times."""
-    high = ramp(clock_slew) + PHASE_NS + settle(load)
-    low = ramp(clock_slew) + ramp(data_slew) + PHASE_NS
+def clocked_copy(name, clock_slew, data_slew, load, data_levels, vdd, fall_slew=None):
+    """A rising clock edge for each level of data_levels, with its high phase; D takes the level
+    in the low phase before the edge. The falling edges take fall_slew where it is given. Meters on."""
+    fall_slew = fall_slew or clock_slew
+    high = (ramp(clock_slew) + ramp(fall_slew)) / 2 + PHASE_NS + settle(load)
+    low = (ramp(clock_slew) + ramp(fall_slew)) / 2 + ramp(data_slew) + PHASE_NS
     first = START_NS + ramp(data_slew) + ramp(clock_slew)
     rises = [first + k * (high + low) for k in range(len(data_levels))]
     edges = []
     for rise in rises:
-        edges += [(rise, 1, clock_slew), (rise + high, 0, clock_slew)]
+        edges += [(rise, 1, clock_slew), (rise + high, 0, fall_slew)]
     data = []
     level = data_levels[0]
     for rise, target in zip(rises[1:], data_levels[1:]):
         if target != level:
             data.append((rise - low / 2, target, data_slew))
             level = target
-    step = step or STEP_SHARE * min(ramp(clock_slew), ramp(data_slew), expected(clock_slew, load))
+    step = STEP_SHARE * min(ramp(clock_slew), ramp(data_slew), expected(clock_slew, load))
     copy = Copy(name, waveform(0, edges, vdd), waveform(data_levels[0], data, vdd), load, step, meters=True)
-    copy.stop = rises[-1] + high + ramp(clock_slew) / 2 + PHASE_NS
-    copy.rises, copy.high = rises, high
+    copy.stop = rises[-1] + high + ramp(fall_slew) / 2 + PHASE_NS
+    copy.rises, copy.high, copy.fall_slew = rises, high, fall_slew
     return copy
 
 
@@ -435,12 +489,12 @@ def windowed(values, copy, name):
 def arc_copy(name, clock_slew, load, vdd):
     """D = 0, 1, 0 at three edges: QN rises at the first (from whatever the start left), falls at
     the second and rises at the third, which are measured."""
-    copy = clocked_copy(name, clock_slew, CONSTRAINT_SLEWS[0], load, [0, 1, 0], vdd)
+    copy = clocked_copy(name, clock_slew, clock_slew, load, [0, 1, 0], vdd, fall_slew=CONSTRAINT_SLEWS[0])
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     for edge, sense in ((1, "fall"), (2, "rise")):
         rise = copy.rises[edge]
         start = rise - ramp(clock_slew) / 2
-        stop = rise + copy.high - ramp(clock_slew) / 2
+        stop = rise + copy.high - ramp(copy.fall_slew) / 2
         after = f"td={start:.7g}n"
         copy.measure(f"cell_{sense}", f"trig v({{CLK}}) val={half} {after} rise=1 targ v({{QN}}) val={half} {after} {sense}=1")
         first, second = (high, low) if sense == "fall" else (low, high)
@@ -579,3 +633,64 @@ def leakage_states(bench):
             raise Failure(f"leakage of {when} is {power:.3g} W, not positive")
         found.append({"when": when, "value": power * 1e12})
     return found
+
+
+# RECORD
+def capped(slews, limit):
+    """The slews up to the limit, ending at it when the limit cuts them."""
+    kept = [slew for slew in slews if slew < limit - 1e-12]
+    return kept + [limit]
+
+
+def median(values):
+    return sorted(values)[len(values) // 2]
+
+
+def characterise_ff(bench, params):
+    """Record fields of a positive-edge flip-flop: pins, ff, arcs, constraints, pin powers, leakage."""
+    ff = params["ff"]
+    data, clock, output = ff["next_state"], ff["clocked_on"], ff["output"]
+    spent = {}
+
+    def timed(name, function, *args):
+        before = time.monotonic()
+        result = function(bench, *args)
+        spent[name] = round(time.monotonic() - before, 1)
+        return result
+
+    leakage = timed("leakage", leakage_states)
+    leaked = median([state["value"] for state in leakage]) * 1e-12
+    limit, _ = timed("clock_transition", max_clock_transition)
+    if limit <= 0:
+        raise Failure(f"no clock transition of {CLOCK_SWEEP} works")
+    clock_slews = capped(SLEWS, limit)
+    constraint_slews = capped(CONSTRAINT_SLEWS, limit)
+    arcs = timed("arcs", arc_tables, clock_slews, LOADS, leaked)
+    found = timed("constraints", constraints, constraint_slews)
+    widths = timed("pulse_widths", pulse_widths, constraint_slews)
+    energy, capacitance = timed("pins", pin_tables, constraint_slews, leaked)
+
+    def input_pin(pin, **extra):
+        rise, fall = capacitance[(pin, "rise")], capacitance[(pin, "fall")]
+        return dict(direction="input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
+                    fall_capacitance=fall, **extra)
+
+    return {
+        "ff": {"clocked_on": clock, "next_state": data},
+        "pins": {data: input_pin(data, max_transition=DATA_SLEWS[-1]),
+                 clock: input_pin(clock, clock=True, max_transition=limit),
+                 output: {"direction": "output", "function": ff["function"]}},
+        "arcs": [dict(pin=output, related_pin=clock, timing_sense="non_unate", timing_type="rising_edge",
+                      index_1=clock_slews, index_2=LOADS, **arcs)],
+        "constraints": [
+            *(dict(pin=data, related_pin=clock, timing_type=timing, index_1=DATA_SLEWS,
+                   index_2=constraint_slews, rise_constraint=found[(timing, "rise")],
+                   fall_constraint=found[(timing, "fall")]) for timing in ("setup_rising", "hold_rising")),
+            dict(pin=clock, related_pin=clock, timing_type="min_pulse_width", index_1=constraint_slews,
+                 rise_constraint=widths["high"], fall_constraint=widths["low"]),
+        ],
+        "pin_power": [dict(pin=pin, when=when, index_1=constraint_slews, **tables)
+                      for (pin, when), tables in energy.items()],
+        "leakage": leakage,
+        "seconds_by_part": spent,
+    }

@@ -36,6 +36,16 @@ library (kobias_central_ss_fb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1) {
     area : 6.6528;
     cell_leakage_power : 1688.32;
@@ -275,6 +285,272 @@ library (kobias_central_ss_fb) {
             "0.00991531, 0.00990649, 0.0103797, 0.0112241, 0.0118349", \
             "0.0149352, 0.0136924, 0.0124229, 0.0117546, 0.0118591", \
             "0.0324548, 0.0293261, 0.0248782, 0.0197707, 0.015797" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1) {
+    area : 17.7408;
+    cell_leakage_power : 6325.24;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 2498.47;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 2642.52;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 3067.19;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 17092.8;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      nextstate_type : data;
+      capacitance : 0.00219591;
+      rise_capacitance : 0.00219673;
+      fall_capacitance : 0.00219509;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.061875, 0.078375, 0.142313", \
+            "0.113438, 0.127875, 0.183563", \
+            "0.165, 0.198, 0.268125" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0928125, 0.121688, 0.294937", \
+            "0.132, 0.15675, 0.319687", \
+            "0.191812, 0.202125, 0.35475" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0360938, 0.0835313, 0.174281", \
+            "0.0237187, 0.0690937, 0.147469", \
+            "0.0525937, 0.104156, 0.155719" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0351563, -0.0638438, -0.0216563", \
+            "-0.0604688, -0.0840938, -0.0317813", \
+            "-0.0773438, -0.0959062, 0.0745938" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000974704, 0.000814602, 0.000858425" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "4.89747e-05, 2.52549e-05, 2.24549e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00190031, 0.00173504, 0.00298051" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00224469, 0.00211372, 0.00310898" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      clock : true;
+      capacitance : 0.00418733;
+      rise_capacitance : 0.00419558;
+      fall_capacitance : 0.00417907;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0739063, 0.168781, 0.374688" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.089375, 0.16775, 0.11" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000857853, 0.000806872, 0.000772201" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.000791886, -0.000776275, -0.000757555" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00445668, 0.00413276, 0.0064225" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00296347, 0.00279036, 0.00432483" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0680769, 0.0817292, 0.113523, 0.200906, 0.445573", \
+            "0.0824126, 0.0963891, 0.128476, 0.215968, 0.46053", \
+            "0.109908, 0.124522, 0.157002, 0.244643, 0.489143", \
+            "0.15335, 0.170341, 0.204783, 0.293482, 0.538012", \
+            "0.217052, 0.240181, 0.280204, 0.370985, 0.616986" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0232491, 0.0386677, 0.0805009, 0.204495, 0.557454", \
+            "0.0242904, 0.039558, 0.0810367, 0.204761, 0.557678", \
+            "0.0265605, 0.0409789, 0.0815786, 0.204916, 0.557792", \
+            "0.0309224, 0.0449, 0.083911, 0.205646, 0.557706", \
+            "0.0465039, 0.0597719, 0.0935199, 0.208541, 0.558649" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0433224, 0.0753156, 0.156707, 0.389171, 1.04791", \
+            "0.0559487, 0.0885458, 0.17142, 0.408102, 1.07856", \
+            "0.0873373, 0.121863, 0.20616, 0.446986, 1.12909", \
+            "0.135196, 0.197946, 0.300469, 0.54431, 1.23566", \
+            "0.164337, 0.290249, 0.484218, 0.807382, 1.50518" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0366852, 0.0784818, 0.189599, 0.509118, 1.41368", \
+            "0.0375373, 0.0801947, 0.193529, 0.519342, 1.44121", \
+            "0.0471688, 0.0839142, 0.197256, 0.529327, 1.4686", \
+            "0.0894362, 0.129881, 0.219141, 0.536429, 1.48981", \
+            "0.185833, 0.252021, 0.369359, 0.614956, 1.50224" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00490615, 0.00499228, 0.00505782, 0.00508062, 0.00493879", \
+            "0.00465116, 0.00473685, 0.00481519, 0.00484857, 0.00468755", \
+            "0.0044203, 0.00452333, 0.00462989, 0.00468653, 0.00451767", \
+            "0.00457477, 0.00467967, 0.00480236, 0.00488699, 0.00473946", \
+            "0.00611649, 0.00619484, 0.00630468, 0.00641744, 0.00635193" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00218941, 0.00213121, 0.00208283, 0.0020572, 0.00204328", \
+            "0.00212732, 0.0020716, 0.0020246, 0.00200067, 0.0019909", \
+            "0.00208318, 0.00202677, 0.00197851, 0.00195502, 0.0019483", \
+            "0.00209759, 0.00202633, 0.00196563, 0.00193633, 0.0019297", \
+            "0.00213074, 0.00200684, 0.00189927, 0.00184237, 0.00182609" \
           );
         }
       }

@@ -36,6 +36,16 @@ library (kobias_central_ss_zb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1) {
     area : 6.6528;
     cell_leakage_power : 327.42;
@@ -275,6 +285,272 @@ library (kobias_central_ss_zb) {
             "0.008944, 0.00929181, 0.0101158, 0.0110875, 0.0116787", \
             "0.0110857, 0.0105315, 0.0102335, 0.0105839, 0.0112855", \
             "0.0197732, 0.0177678, 0.0153526, 0.013126, 0.0120339" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1) {
+    area : 17.7408;
+    cell_leakage_power : 1656.42;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 242.762;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 560.423;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 433.545;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 5388.95;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      nextstate_type : data;
+      capacitance : 0.00216615;
+      rise_capacitance : 0.00216695;
+      fall_capacitance : 0.00216535;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.06875, 0.0955625, 0.10175", \
+            "0.122375, 0.147125, 0.136812", \
+            "0.194562, 0.2255, 0.176" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.104844, 0.133719, 0.348219", \
+            "0.148156, 0.177031, 0.379156", \
+            "0.226531, 0.243031, 0.424531" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.04125, 0.0969375, 0.224812", \
+            "0.018875, 0.0721875, 0.193875", \
+            "0.033, 0.09075, 0.193875" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0407813, -0.0762188, -0.113344", \
+            "-0.0728438, -0.103219, -0.135281", \
+            "-0.104906, -0.130219, -0.158906" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000949511, 0.000789529, 0.000791808" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "4.04768e-05, 2.23988e-05, 2.11679e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00187512, 0.00166864, 0.00217772" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00214438, 0.00201071, 0.00230374" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      clock : true;
+      capacitance : 0.00417117;
+      rise_capacitance : 0.00417907;
+      fall_capacitance : 0.00416326;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0825, 0.187687, 0.471969" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.101406, 0.185625, 0.639375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000831736, 0.000782671, 0.000741763" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.000770452, -0.000751941, -0.000730713" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00422503, 0.00388876, 0.00484883" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00289368, 0.00267575, 0.00328608" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0769822, 0.0925117, 0.128736, 0.228268, 0.505951", \
+            "0.0936163, 0.109557, 0.146133, 0.245754, 0.523057", \
+            "0.12676, 0.143336, 0.1804, 0.280202, 0.557189", \
+            "0.184419, 0.203564, 0.242684, 0.343526, 0.620427", \
+            "0.269755, 0.294531, 0.338333, 0.440845, 0.719881" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0258844, 0.0434947, 0.0912021, 0.232359, 0.633865", \
+            "0.0272076, 0.0446464, 0.0919272, 0.232754, 0.634209", \
+            "0.0292582, 0.0461237, 0.0927016, 0.233103, 0.634495", \
+            "0.0343323, 0.0505642, 0.0954976, 0.233875, 0.634409", \
+            "0.0490505, 0.06368, 0.103181, 0.236069, 0.63544" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0482389, 0.0845423, 0.176855, 0.440962, 1.18924", \
+            "0.0618543, 0.098823, 0.192823, 0.461795, 1.22381", \
+            "0.0968969, 0.134707, 0.230464, 0.504546, 1.28102", \
+            "0.161232, 0.225059, 0.331955, 0.610014, 1.39822", \
+            "0.236005, 0.363208, 0.561031, 0.893726, 1.69018" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0407975, 0.0884486, 0.215131, 0.579327, 1.60912", \
+            "0.0418084, 0.090439, 0.219683, 0.591228, 1.64169", \
+            "0.0485285, 0.0930844, 0.22441, 0.603728, 1.67611", \
+            "0.0901397, 0.133075, 0.239704, 0.613473, 1.70385", \
+            "0.184796, 0.257137, 0.380565, 0.669735, 1.72293" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00465981, 0.00475101, 0.0048135, 0.00479545, 0.00438707", \
+            "0.00442499, 0.00451625, 0.00458994, 0.00457627, 0.00411225", \
+            "0.00416525, 0.0042725, 0.00437349, 0.00438019, 0.00386946", \
+            "0.00409228, 0.00421204, 0.00433649, 0.004382, 0.0038892", \
+            "0.00479169, 0.00490319, 0.00503493, 0.0051355, 0.00479992" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00216117, 0.00209204, 0.00204201, 0.00201699, 0.00200534", \
+            "0.00210592, 0.00203894, 0.00198998, 0.00196553, 0.00195428", \
+            "0.00205996, 0.00199316, 0.00194402, 0.00191963, 0.00190851", \
+            "0.0020539, 0.00197927, 0.00192433, 0.00189763, 0.00188558", \
+            "0.00201352, 0.00190597, 0.00182566, 0.00178598, 0.00176904" \
           );
         }
       }

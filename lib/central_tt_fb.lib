@@ -36,6 +36,16 @@ library (kobias_central_tt_fb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1) {
     area : 6.6528;
     cell_leakage_power : 221.555;
@@ -275,6 +285,272 @@ library (kobias_central_tt_fb) {
             "0.0140401, 0.0133326, 0.0131006, 0.0137056, 0.0144644", \
             "0.0264719, 0.0236287, 0.0201731, 0.0171507, 0.0157381", \
             "0.0665844, 0.0607442, 0.0515443, 0.039694, 0.0287783" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1) {
+    area : 17.7408;
+    cell_leakage_power : 812.983;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 213.522;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 287.72;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 345.208;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 2405.48;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      nextstate_type : data;
+      capacitance : 0.00227483;
+      rise_capacitance : 0.00227505;
+      fall_capacitance : 0.0022746;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0309375, 0.033, 0.142313", \
+            "0.0433125, 0.061875, 0.167063", \
+            "0.070125, 0.066, -0.037125" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0584375, 0.0914375, 0.221375", \
+            "0.0955625, 0.116187, 0.239938", \
+            "0.128562, 0.140937, 0.268812" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0223438, 0.0553437, 0.129594", \
+            "0.0204375, 0.0553437, 0.104844", \
+            "0.0574062, 0.100719, 0.106906" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0225, -0.0444375, 0.0694375", \
+            "-0.039375, -0.05625, 0.06325", \
+            "-0.0511875, -0.063, 0.050875" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00111977, 0.000943156, 0.00106846" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "5.40596e-05, 2.14547e-05, 2.18146e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00221547, 0.00215113, 0.00532282" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00274577, 0.00264728, 0.00555214" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      clock : true;
+      capacitance : 0.00428548;
+      rise_capacitance : 0.0042923;
+      fall_capacitance : 0.00427865;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0465781, 0.120828, 0.241588" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0567188, 0.119316, 0.903066" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00110701, 0.00102862, 0.000986642" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.00103823, -0.00100242, -0.00098063" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00553364, 0.0052794, 0.0110866" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00361349, 0.00355172, 0.00742599" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.044316, 0.0532769, 0.0740758, 0.131242, 0.291688", \
+            "0.0563357, 0.065544, 0.0865674, 0.143838, 0.304326", \
+            "0.0754213, 0.0855332, 0.107248, 0.164658, 0.325165", \
+            "0.10351, 0.115577, 0.138746, 0.196878, 0.357686", \
+            "0.141195, 0.158797, 0.188194, 0.249472, 0.411539" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.015217, 0.0253838, 0.0530442, 0.135104, 0.3687", \
+            "0.0160504, 0.0260396, 0.0533964, 0.135265, 0.368833", \
+            "0.0177598, 0.0274278, 0.0541452, 0.135364, 0.368809", \
+            "0.0224784, 0.0312468, 0.0559828, 0.135779, 0.368833", \
+            "0.0360965, 0.0455915, 0.0672985, 0.140652, 0.370176" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0273453, 0.046862, 0.0963014, 0.237218, 0.636096", \
+            "0.039409, 0.0592803, 0.109666, 0.253312, 0.659904", \
+            "0.0628374, 0.0902269, 0.142065, 0.287843, 0.700563", \
+            "0.0867363, 0.139342, 0.223583, 0.379301, 0.796422", \
+            "0.0654469, 0.171805, 0.33369, 0.598458, 1.05143" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0217506, 0.0472295, 0.114961, 0.309635, 0.859958", \
+            "0.0229298, 0.0483086, 0.117484, 0.316277, 0.878193", \
+            "0.0374563, 0.058072, 0.120326, 0.321353, 0.892557", \
+            "0.0727733, 0.104944, 0.163184, 0.331895, 0.902234", \
+            "0.153331, 0.208482, 0.301782, 0.468435, 0.93335" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00597176, 0.00607793, 0.00616941, 0.00623059, 0.00626338", \
+            "0.00558878, 0.00569751, 0.00581575, 0.00590328, 0.00594936", \
+            "0.00543552, 0.00556409, 0.00571668, 0.00583638, 0.00589851", \
+            "0.00618858, 0.00629883, 0.00645298, 0.00659913, 0.00668001", \
+            "0.00987309, 0.00993402, 0.0100396, 0.0101928, 0.0103019" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00263903, 0.00257136, 0.00251801, 0.00249178, 0.00248224", \
+            "0.00255074, 0.0024836, 0.00243026, 0.00240452, 0.00239682", \
+            "0.00252037, 0.00244037, 0.00237844, 0.00234899, 0.00234133", \
+            "0.00261644, 0.00248226, 0.00238182, 0.00233227, 0.00231777", \
+            "0.00275496, 0.00256297, 0.00235628, 0.00223817, 0.00219311" \
           );
         }
       }

@@ -36,6 +36,16 @@ library (kobias_central_tt_zb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1) {
     area : 6.6528;
     cell_leakage_power : 62.5293;
@@ -275,6 +285,272 @@ library (kobias_central_tt_zb) {
             "0.0118331, 0.011717, 0.0121953, 0.0133106, 0.0142363", \
             "0.0182941, 0.0165515, 0.0148363, 0.0138923, 0.0140965", \
             "0.0410529, 0.0365564, 0.0304596, 0.0238615, 0.0188518" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1) {
+    area : 17.7408;
+    cell_leakage_power : 36053;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 84.0308;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 71.9032;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 95.027;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 143961;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      nextstate_type : data;
+      capacitance : 0.0022495;
+      rise_capacitance : 0.00224979;
+      fall_capacitance : 0.00224921;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0378125, 0.0501875, 0.105875", \
+            "0.05225, 0.0914375, 0.124437", \
+            "0.0873125, 0.138875, 0.138875" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0653125, 0.100375, 0.253", \
+            "0.106562, 0.133375, 0.279813", \
+            "0.154, 0.168437, 0.312813" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0240625, 0.067375, 0.143687", \
+            "0.01825, 0.059125, 0.116875", \
+            "0.0405625, 0.0941875, 0.127187" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0267187, -0.0537187, -0.0145625", \
+            "-0.0503437, -0.0722812, -0.0267187", \
+            "-0.0672187, -0.0840937, -0.0385312" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00110358, 0.00091269, 0.000976588" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "4.37489e-05, 1.81688e-05, 1.86321e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00219739, 0.00201619, 0.00362114" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00266474, 0.002513, 0.0038325" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      clock : true;
+      capacitance : 0.00429221;
+      rise_capacitance : 0.00429904;
+      fall_capacitance : 0.00428538;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0516313, 0.138256, 0.302328" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0635938, 0.138875, 0.164656" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00107187, 0.0010016, 0.000951072" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.00100912, -0.000971641, -0.000948238" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00532607, 0.00493681, 0.00791661" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0035705, 0.00334883, 0.00544884" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0496338, 0.0596342, 0.0828363, 0.146645, 0.325736", \
+            "0.0636326, 0.0739488, 0.0974305, 0.161355, 0.340485", \
+            "0.0880219, 0.0992756, 0.123379, 0.187405, 0.366561", \
+            "0.124059, 0.137213, 0.162859, 0.227758, 0.407154", \
+            "0.174633, 0.19336, 0.224475, 0.291293, 0.471093" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0167366, 0.0280893, 0.0588941, 0.150168, 0.409915", \
+            "0.0177702, 0.0289585, 0.0594073, 0.150427, 0.410133", \
+            "0.0198745, 0.0307125, 0.0602322, 0.150548, 0.410193", \
+            "0.0240263, 0.0340413, 0.0620936, 0.151338, 0.410241", \
+            "0.0379872, 0.0480504, 0.0717149, 0.154203, 0.410832" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0302705, 0.0521197, 0.107475, 0.265544, 0.713187", \
+            "0.0431694, 0.0654287, 0.121872, 0.283088, 0.739645", \
+            "0.0713705, 0.099305, 0.156646, 0.32049, 0.784544", \
+            "0.10931, 0.163042, 0.249161, 0.418589, 0.88812", \
+            "0.126404, 0.234278, 0.400001, 0.671404, 1.16178" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.024025, 0.0526602, 0.128791, 0.347627, 0.966198", \
+            "0.0247989, 0.0539359, 0.13173, 0.355343, 0.987416", \
+            "0.0380695, 0.0611756, 0.134245, 0.361746, 1.00525", \
+            "0.0735701, 0.107634, 0.169561, 0.369163, 1.01793", \
+            "0.153608, 0.21279, 0.311011, 0.485994, 1.03823" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00576355, 0.00587665, 0.00596548, 0.0060218, 0.00604854", \
+            "0.0053915, 0.00550515, 0.00561714, 0.00569591, 0.00573274", \
+            "0.0051099, 0.00524928, 0.00539958, 0.00551031, 0.00556139", \
+            "0.00532249, 0.00546033, 0.00562813, 0.00576776, 0.00583651", \
+            "0.00727863, 0.00738332, 0.00753353, 0.00769728, 0.00779276" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00262921, 0.00254941, 0.00249152, 0.00246415, 0.00245473", \
+            "0.00254566, 0.00246762, 0.00241056, 0.00238395, 0.0023749", \
+            "0.00250009, 0.00241611, 0.00235555, 0.00232733, 0.00231793", \
+            "0.00253716, 0.00242232, 0.0023417, 0.00230346, 0.00229033", \
+            "0.0026062, 0.0024024, 0.00225527, 0.00217884, 0.00214895" \
           );
         }
       }

@@ -35,6 +35,16 @@ library (kobias_plain_ss_fb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1_plain) {
     area : 6.6528;
     cell_leakage_power : 1396.55;
@@ -264,6 +274,267 @@ library (kobias_plain_ss_fb) {
             "0.00901452, 0.00915866, 0.00980768, 0.0107945, 0.0114786", \
             "0.0126503, 0.0117292, 0.0109026, 0.0107253, 0.0112022", \
             "0.0258971, 0.0233204, 0.0198387, 0.0160727, 0.0134736" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1_plain) {
+    area : 17.7408;
+    cell_leakage_power : 2841.84;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 1638.23;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 2214.98;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 2552.15;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 4961.98;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      nextstate_type : data;
+      capacitance : 0.00218312;
+      rise_capacitance : 0.00218392;
+      fall_capacitance : 0.00218232;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0721875, 0.0886875, 0.0763125", \
+            "0.127875, 0.144375, 0.119625", \
+            "0.212438, 0.231, 0.18975" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0928125, 0.119625, 0.270187", \
+            "0.132, 0.154687, 0.297", \
+            "0.18975, 0.198, 0.325875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0395313, 0.0931562, 0.229281", \
+            "0.0191875, 0.0704687, 0.200406", \
+            "0.0333437, 0.0890312, 0.196281" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0365625, -0.06525, -0.0331875", \
+            "-0.061875, -0.0855, -0.048375", \
+            "-0.07875, -0.095625, -0.0568125" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000898138, 0.000745179, 0.000762911" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-8.57629e-07, -1.42226e-05, -1.04963e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0017823, 0.00158935, 0.00246495" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00231859, 0.00218925, 0.00280828" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      clock : true;
+      capacitance : 0.00416811;
+      rise_capacitance : 0.00417636;
+      fall_capacitance : 0.00415986;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0825, 0.18975, 0.490875" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0928125, 0.167063, 0.649688" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000972462, 0.000903808, 0.000859908" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.00091488, -0.000877181, -0.00085007" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00422521, 0.00389098, 0.00549609" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00296788, 0.00278632, 0.00381615" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0731823, 0.0872132, 0.119278, 0.206485, 0.449451", \
+            "0.089569, 0.104082, 0.136562, 0.223866, 0.466445", \
+            "0.121854, 0.137016, 0.169981, 0.257451, 0.499721", \
+            "0.178871, 0.196548, 0.231569, 0.320167, 0.562354", \
+            "0.274127, 0.297897, 0.338434, 0.429168, 0.673331" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0240523, 0.0393991, 0.080914, 0.204596, 0.557493", \
+            "0.0254747, 0.040671, 0.0817269, 0.204994, 0.557812", \
+            "0.0275614, 0.0421387, 0.0824776, 0.205282, 0.55802", \
+            "0.0324435, 0.0465217, 0.0851602, 0.206048, 0.557853", \
+            "0.0478348, 0.0606013, 0.0945595, 0.208844, 0.558889" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0489353, 0.0855642, 0.178631, 0.444506, 1.19817", \
+            "0.0625444, 0.0999647, 0.194949, 0.46627, 1.23503", \
+            "0.097442, 0.135746, 0.23259, 0.509227, 1.29286", \
+            "0.16162, 0.225982, 0.333622, 0.614265, 1.40974", \
+            "0.235223, 0.364018, 0.562362, 0.896435, 1.70011" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.041568, 0.0894737, 0.21678, 0.582887, 1.61974", \
+            "0.0426853, 0.0917076, 0.221902, 0.596193, 1.65546", \
+            "0.0493245, 0.0943292, 0.226783, 0.609146, 1.6908", \
+            "0.0913965, 0.133794, 0.241433, 0.61868, 1.71845", \
+            "0.188942, 0.257951, 0.380573, 0.672656, 1.73637" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00482263, 0.00490513, 0.00496272, 0.00494018, 0.00451064", \
+            "0.00456336, 0.00464628, 0.00471496, 0.00469471, 0.00419991", \
+            "0.00432099, 0.00441982, 0.0045144, 0.00451331, 0.00396802", \
+            "0.00436042, 0.00446804, 0.00458309, 0.00462039, 0.00409382", \
+            "0.00546375, 0.00555531, 0.00566919, 0.00576046, 0.00540326" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00215684, 0.00210171, 0.00205579, 0.00203051, 0.00201522", \
+            "0.00209024, 0.00203814, 0.00199388, 0.0019704, 0.0019588", \
+            "0.00204009, 0.00198903, 0.00194448, 0.00192167, 0.00191291", \
+            "0.00203937, 0.00197939, 0.00192629, 0.0018998, 0.00189143", \
+            "0.00204294, 0.00194104, 0.00185187, 0.00180498, 0.00179" \
           );
         }
       }

@@ -35,6 +35,16 @@ library (kobias_plain_ss_zb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1_plain) {
     area : 6.6528;
     cell_leakage_power : 327.42;
@@ -264,6 +274,267 @@ library (kobias_plain_ss_zb) {
             "0.00902902, 0.00937665, 0.0102009, 0.0111728, 0.0117642", \
             "0.0111727, 0.0106175, 0.010319, 0.0106692, 0.0113709", \
             "0.0198632, 0.0178557, 0.015439, 0.0132116, 0.0121194" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1_plain) {
+    area : 17.7408;
+    cell_leakage_power : 1656.4;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 242.762;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 560.423;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 433.545;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 5388.87;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      nextstate_type : data;
+      capacitance : 0.00216305;
+      rise_capacitance : 0.00216385;
+      fall_capacitance : 0.00216224;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.06875, 0.0955625, 0.10175", \
+            "0.122375, 0.147125, 0.136812", \
+            "0.194562, 0.2255, 0.176" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.103125, 0.134063, 0.3465", \
+            "0.1485, 0.177375, 0.3795", \
+            "0.226875, 0.241312, 0.424875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.04125, 0.0969375, 0.22275", \
+            "0.018875, 0.0721875, 0.191812", \
+            "0.033, 0.09075, 0.191812" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0407813, -0.0762188, -0.113344", \
+            "-0.0728437, -0.103219, -0.133594", \
+            "-0.104906, -0.130219, -0.158906" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000944757, 0.000785054, 0.000787092" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "3.87168e-05, 2.08175e-05, 1.96963e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00186849, 0.00166247, 0.00217212" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00214101, 0.00200733, 0.00230091" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      clock : true;
+      capacitance : 0.00416241;
+      rise_capacitance : 0.0041704;
+      fall_capacitance : 0.00415441;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0825, 0.187687, 0.469906" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.101406, 0.185625, 0.639375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.000861034, 0.000812223, 0.000771402" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.000799602, -0.000781347, -0.000760352" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00424728, 0.00391051, 0.00487194" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00285153, 0.00263356, 0.00324514" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0768136, 0.0923398, 0.12856, 0.228091, 0.505775", \
+            "0.0934568, 0.109396, 0.145968, 0.245588, 0.522891", \
+            "0.126589, 0.143166, 0.180226, 0.280028, 0.557011", \
+            "0.184131, 0.20328, 0.242398, 0.343241, 0.620135", \
+            "0.269223, 0.294031, 0.337814, 0.44032, 0.719353" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0258298, 0.0434429, 0.0911578, 0.232323, 0.63383", \
+            "0.0271605, 0.0445997, 0.0918861, 0.232722, 0.634178", \
+            "0.0292157, 0.046085, 0.0926625, 0.233072, 0.634465", \
+            "0.0342978, 0.0505058, 0.0954589, 0.233847, 0.634377", \
+            "0.0490506, 0.0636588, 0.103111, 0.236023, 0.635409" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0481555, 0.0844555, 0.176744, 0.440786, 1.18889", \
+            "0.0617741, 0.0987421, 0.192725, 0.461651, 1.22354", \
+            "0.0968123, 0.134631, 0.230374, 0.504422, 1.2808", \
+            "0.161068, 0.224959, 0.331876, 0.609908, 1.39805", \
+            "0.235659, 0.363012, 0.560913, 0.893646, 1.69006" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0406889, 0.0883337, 0.215, 0.579147, 1.60881", \
+            "0.0417022, 0.0903321, 0.219571, 0.591103, 1.64153", \
+            "0.0484437, 0.0929868, 0.224311, 0.603639, 1.67605", \
+            "0.0900282, 0.133002, 0.239626, 0.613403, 1.70386", \
+            "0.184592, 0.257004, 0.380511, 0.669701, 1.72299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00467652, 0.00476784, 0.00483023, 0.00481238, 0.00440421", \
+            "0.00444103, 0.00453241, 0.0046062, 0.00459254, 0.00412811", \
+            "0.00418118, 0.00428885, 0.00438975, 0.00439645, 0.00388522", \
+            "0.00410878, 0.00422885, 0.00435361, 0.00439893, 0.00390542", \
+            "0.00480979, 0.00492094, 0.00505278, 0.00515325, 0.00481656" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00219137, 0.00212198, 0.00207181, 0.00204677, 0.00203514", \
+            "0.00213606, 0.00206882, 0.00201974, 0.00199527, 0.00198405", \
+            "0.00209021, 0.00202313, 0.00197387, 0.00194945, 0.00193832", \
+            "0.00208428, 0.00200935, 0.00195426, 0.00192751, 0.00191546", \
+            "0.0020446, 0.0019367, 0.00185618, 0.00181643, 0.00179947" \
           );
         }
       }

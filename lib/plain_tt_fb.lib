@@ -35,6 +35,16 @@ library (kobias_plain_tt_fb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1_plain) {
     area : 6.6528;
     cell_leakage_power : 186.889;
@@ -264,6 +274,267 @@ library (kobias_plain_tt_fb) {
             "0.0125646, 0.0121256, 0.0122161, 0.0131228, 0.0140681", \
             "0.0221078, 0.0198069, 0.0171781, 0.0151214, 0.0145353", \
             "0.0537219, 0.0486143, 0.0409703, 0.0316524, 0.0235089" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1_plain) {
+    area : 17.7408;
+    cell_leakage_power : 272.325;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 85.0802;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 234.783;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 280.278;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 489.157;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      nextstate_type : data;
+      capacitance : 0.00226378;
+      rise_capacitance : 0.002264;
+      fall_capacitance : 0.00226356;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0360938, 0.0422812, 0.0917812", \
+            "0.0546562, 0.0835312, 0.118594", \
+            "0.0959062, 0.137156, 0.159844" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0584375, 0.089375, 0.1925", \
+            "0.0955625, 0.114125, 0.213125", \
+            "0.124438, 0.132688, 0.23375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0240625, 0.0653125, 0.168437", \
+            "0.016375, 0.0570625, 0.1375", \
+            "0.0385, 0.092125, 0.139562" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0239063, -0.0458437, 0.0594688", \
+            "-0.0407812, -0.0576562, 0.0532812", \
+            "-0.0475312, -0.0593437, 0.0491563" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00104784, 0.000873528, 0.000952858" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "1.08491e-06, -2.22702e-05, -1.8403e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00209816, 0.00196708, 0.00436504" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00283189, 0.00270444, 0.00480763" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      clock : true;
+      capacitance : 0.00427908;
+      rise_capacitance : 0.00428591;
+      fall_capacitance : 0.00427226;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0516313, 0.138256, 0.331581" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0567188, 0.118938, 0.754187" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00122922, 0.00113681, 0.00108701" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.00116952, -0.00111161, -0.00108375" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00530299, 0.00498547, 0.00938466" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00363432, 0.0034905, 0.00641112" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0475106, 0.0567277, 0.0777217, 0.134941, 0.295389", \
+            "0.0612807, 0.07085, 0.0921534, 0.14949, 0.309971", \
+            "0.0848728, 0.09537, 0.117331, 0.174767, 0.335261", \
+            "0.122889, 0.135305, 0.158847, 0.217127, 0.377901", \
+            "0.186174, 0.204306, 0.233971, 0.29512, 0.456682" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0157487, 0.0258895, 0.053351, 0.135197, 0.36875", \
+            "0.016805, 0.0268121, 0.0539022, 0.135448, 0.368947", \
+            "0.0187836, 0.0284738, 0.0546968, 0.135534, 0.36895", \
+            "0.0231155, 0.0320806, 0.0567446, 0.136211, 0.36898", \
+            "0.0371533, 0.0464185, 0.0676135, 0.140415, 0.369942" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0304065, 0.0524256, 0.108132, 0.26693, 0.71648", \
+            "0.0433009, 0.0657875, 0.122701, 0.284963, 0.744292", \
+            "0.0714569, 0.0995885, 0.157406, 0.322366, 0.789388", \
+            "0.109316, 0.16332, 0.24972, 0.420121, 0.89277", \
+            "0.125857, 0.234768, 0.400461, 0.672138, 1.16504" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0243466, 0.0530996, 0.129525, 0.349174, 0.970143", \
+            "0.0251738, 0.0544939, 0.132759, 0.35767, 0.993435", \
+            "0.0385065, 0.0616381, 0.135234, 0.364173, 1.01168", \
+            "0.0743611, 0.107922, 0.169981, 0.371203, 1.02437", \
+            "0.156259, 0.21325, 0.310472, 0.486204, 1.04292" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00589974, 0.00600407, 0.0060877, 0.00614181, 0.00616765", \
+            "0.00551671, 0.00562218, 0.00572855, 0.00580451, 0.00583983", \
+            "0.00530452, 0.00543376, 0.00557597, 0.00568239, 0.00573126", \
+            "0.00578694, 0.00590735, 0.006061, 0.00619371, 0.00625874", \
+            "0.00859928, 0.00868011, 0.00880417, 0.0089552, 0.00904758" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00261949, 0.00255575, 0.00250539, 0.00248077, 0.00247187", \
+            "0.00252555, 0.0024634, 0.00241377, 0.00238995, 0.00238289", \
+            "0.00248481, 0.0024139, 0.00235813, 0.00233191, 0.00232535", \
+            "0.00255078, 0.00243776, 0.00235179, 0.00231006, 0.00229864", \
+            "0.00269124, 0.00248518, 0.00230719, 0.00221003, 0.00217451" \
           );
         }
       }

@@ -35,6 +35,16 @@ library (kobias_plain_tt_zb) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (width_template_3) {
+    variable_1 : related_pin_transition;
+  }
+  power_lut_template (input_power_template_3) {
+    variable_1 : input_transition_time;
+  }
   cell (kb_inv_1_plain) {
     area : 6.6528;
     cell_leakage_power : 62.5293;
@@ -264,6 +274,267 @@ library (kobias_plain_tt_zb) {
             "0.0119393, 0.0118224, 0.0123004, 0.013416, 0.0143418", \
             "0.0184039, 0.0166589, 0.0149424, 0.0139978, 0.0142019", \
             "0.0411681, 0.0366676, 0.0305676, 0.0239678, 0.0189575" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_tspc_1_plain) {
+    area : 17.7408;
+    cell_leakage_power : 36053.2;
+    leakage_power () {
+      when : "!CLK & !D";
+      value : 84.0308;
+    }
+    leakage_power () {
+      when : "!CLK & D";
+      value : 71.9032;
+    }
+    leakage_power () {
+      when : "CLK & !D";
+      value : 95.027;
+    }
+    leakage_power () {
+      when : "CLK & D";
+      value : 143962;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      nextstate_type : data;
+      capacitance : 0.00224639;
+      rise_capacitance : 0.00224667;
+      fall_capacitance : 0.0022461;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0378125, 0.0501875, 0.107937", \
+            "0.05225, 0.0914375, 0.124437", \
+            "0.0873125, 0.138875, 0.138875" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0653125, 0.100375, 0.253", \
+            "0.106562, 0.133375, 0.27775", \
+            "0.154, 0.168437, 0.312813" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "0.0240625, 0.067375, 0.143687", \
+            "0.01825, 0.059125, 0.116875", \
+            "0.0405625, 0.0941875, 0.127187" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 1");
+          values ( \
+            "-0.0267187, -0.0537187, -0.0126875", \
+            "-0.0503437, -0.0722812, -0.0267187", \
+            "-0.0672187, -0.0840937, -0.0385312" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00109787, 0.000907377, 0.000970551" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "4.15817e-05, 1.62514e-05, 1.68333e-05" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00218972, 0.00200871, 0.00361461" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00266048, 0.00250886, 0.00382964" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      clock : true;
+      capacitance : 0.00428323;
+      rise_capacitance : 0.00429006;
+      fall_capacitance : 0.0042764;
+      max_transition : 1;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0516313, 0.138256, 0.302328" \
+          );
+        }
+        fall_constraint (width_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0635938, 0.138875, 0.164656" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00110803, 0.00103815, 0.000987697" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "-0.00104509, -0.00100803, -0.000984863" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & QN";
+        rise_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.00535258, 0.00496356, 0.00794694" \
+          );
+        }
+        fall_power (input_power_template_3) {
+          index_1 ("0.01, 0.12, 1");
+          values ( \
+            "0.0035183, 0.00329687, 0.005399" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "IQN";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0495346, 0.0595332, 0.0827325, 0.146541, 0.325631", \
+            "0.0635359, 0.0738517, 0.0973313, 0.161255, 0.340385", \
+            "0.0878906, 0.0991495, 0.123252, 0.187278, 0.366433", \
+            "0.123836, 0.136989, 0.162628, 0.227528, 0.406924", \
+            "0.174283, 0.192998, 0.224106, 0.290918, 0.470718" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.016701, 0.0280557, 0.0588673, 0.150145, 0.409892", \
+            "0.0177386, 0.028929, 0.0593808, 0.150406, 0.410113", \
+            "0.0198534, 0.0306859, 0.0602073, 0.150527, 0.410172", \
+            "0.0240049, 0.0339849, 0.062059, 0.151315, 0.41022", \
+            "0.0378897, 0.047991, 0.0716309, 0.154174, 0.410809" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.030222, 0.0520702, 0.107414, 0.265452, 0.713009", \
+            "0.0431225, 0.0653824, 0.121817, 0.283012, 0.739514", \
+            "0.0713003, 0.09926, 0.156596, 0.320423, 0.784434", \
+            "0.109168, 0.162959, 0.249109, 0.418534, 0.888032", \
+            "0.126105, 0.234116, 0.39988, 0.67135, 1.16172" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0239606, 0.052593, 0.128717, 0.347532, 0.966048", \
+            "0.024737, 0.053873, 0.131667, 0.355279, 0.987349", \
+            "0.0380167, 0.0611243, 0.134187, 0.361696, 1.00523", \
+            "0.0734725, 0.107575, 0.169524, 0.369125, 1.01793", \
+            "0.15343, 0.212671, 0.310982, 0.48598, 1.03826" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00578348, 0.00589689, 0.00598564, 0.00604195, 0.00606859", \
+            "0.00541095, 0.00552482, 0.00563691, 0.00571568, 0.00575221", \
+            "0.00512992, 0.00526952, 0.00541993, 0.00553076, 0.00558233", \
+            "0.00534375, 0.00548191, 0.00564982, 0.00578944, 0.00585809", \
+            "0.0073014, 0.00740686, 0.00755738, 0.00772114, 0.00781581" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.00266643, 0.00258623, 0.00252821, 0.00250093, 0.00249141", \
+            "0.00258289, 0.0025045, 0.00244738, 0.00242057, 0.00241161", \
+            "0.00253752, 0.00245317, 0.00239242, 0.00236415, 0.00235485", \
+            "0.0025749, 0.00245966, 0.00237883, 0.00234039, 0.00232736", \
+            "0.00264493, 0.00244048, 0.00229296, 0.00221646, 0.00218658" \
           );
         }
       }

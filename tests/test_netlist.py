@@ -66,3 +66,34 @@ def test_bad_cell_option_fails(texts, message):
 def test_base_name_serves_the_plain_cell():
     cells = {"kb_inv_1_plain": (["A"], ["Y"])}
     assert netlist.parse_cells(["kb_inv_1=2:4"], cells) == {"kb_inv_1_plain": (2, 4)}
+
+
+REGISTER_CELLS = dict(CELLS, kb_tspc_1=(["D", "CLK"], ["QN"]))
+
+
+def test_register_chain_each_output_drives_only_the_next_data_input():
+    register = netlist.parse_register("kb_tspc_1=4:kb_inv_8", REGISTER_CELLS)
+    assert register == ("kb_tspc_1", 4, "kb_inv_8", ("D", "CLK", "QN"))
+    text = netlist.verilog("top", REGISTER_CELLS, plan(counts={"kb_inv_1": (4, 4), "kb_inv_8": (2, 16)}), 8, register)
+    stages = re.findall(r"^  kb_tspc_1 rs(\d) \(\.D\((\w+)\), \.CLK\((\w+)\), \.QN\((\w+)\)\);", text, re.M)
+    assert [(data, clock, output) for _, data, clock, output in stages] == [
+        ("rin", "clk_tree", "r0"), ("r0", "clk_tree", "r1"), ("r1", "clk_tree", "r2"), ("r2", "clk_tree", "rout")]
+    assert "  kb_inv_8 rb (.A(clk), .Y(clk_tree));" in text
+    for net in ("r0", "r1", "r2"):
+        assert len(re.findall(rf"\({net}\)", text)) == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ("kb_tspc_1=4", "not CELL=STAGES:BUFFER"),
+    ("kb_tspc_1=1:kb_inv_8", "two stages"),
+    ("kb_inv_1=4:kb_inv_8", "no flip-flop"),
+    ("nokit_ff=4:kb_inv_8", "must be logic cells"),
+])
+def test_bad_register_option_fails(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.parse_register(text, REGISTER_CELLS)
+
+
+def test_register_cell_needs_no_random_count():
+    assert netlist.parse_cells(["kb_inv_1=2:4", "kb_inv_8=1:16"], REGISTER_CELLS, ["kb_tspc_1"]) == \
+        {"kb_inv_1": (2, 4), "kb_inv_8": (1, 16)}
