@@ -8,7 +8,8 @@ come from a second reading of the plan, in which nothing was simulated. Findings
 and 27 were found by runs of the characteriser against the kit's cells and a planted slip in a
 shipped Liberty file. Findings 20, 21, 28 and 29 came from placing and routing netlists of 2,000
 ``kb_inv_1`` and ``kb_inv_8`` cells at 50 % to 95 % utilisation, and from a random draw of
-faults against our own checks. Rows marked open have no covering test yet and stand in
+faults against our own checks. Findings 30 to 33 came from the first signoff runs of
+``kb_tspc_1``. Rows marked open have no covering test yet and stand in
 ``signoff/pending``.
 
 Findings
@@ -246,3 +247,39 @@ Findings
        fixed seed, fan-out up to 4 and 16, at about 80 % utilisation with taps and end-caps.
      - signoff's routed on both blocks; ``make isolation-block``; ``tests/test_netlist.py``
        (fan-out reaches each cell's limit and no more, every input driven, the seed repeats).
+   * - 30
+     - signoff's logic check failed ``kb_tspc_1`` at ff_fb: QN, floating while CLK is low, rose
+       to 0.154 V 5.4 ns into a 6 ns vector, past the check's 10 % band.
+     - medium
+     - Both configurations set ``step_ns = 2`` for the flip-flop, inside its operating condition
+       of a clock above 50 MHz. Retention itself stays with the retention bench (review 6.1).
+     - signoff logic at ff_fb and the four Liberty corners, both styles.
+   * - 31
+     - Constraints judged by the captured level alone disagreed with signoff's arcs, which takes a
+       capture as working with no glitch and under 1 % push-out and wants it disturbed 30 % short
+       of the entry: the hold of a falling D was 5 % too optimistic and the least high pulse
+       43 % too long.
+     - high
+     - A capture works when QN ends within 10 % of its rail and the clock-to-QN delay is at most
+       1 % over a relaxed reference in the same run. Each entry lies 10 % of its magnitude beyond
+       that boundary on the working side.
+     - signoff arcs at the four Liberty corners, both styles; ``make crosscheck`` runs
+       ``kobiasgen.ffcheck``, a second simulation of the least pulses at tt_zb that must find
+       each entry at most 25 % above its own boundary; ``tests/test_ffcheck.py`` (swapped,
+       doubled and halved entries fail, the limits just past either way).
+   * - 32
+     - At tt_fb the Liberty gave 38.8 ps for a falling QN at a 1 ns clock edge and 1 fF, against
+       62.3 ps in signoff's run, because the slow falling edge before it had already pulled QN
+       down.
+     - medium
+     - Only the edges that define a figure take the table's transition; the others are 10 ps.
+     - signoff arcs (delays and slews at every bend).
+   * - 33
+     - With the clock stopped high and D high, Y floats, and at the operating point both stage 3
+       devices conduct: ``kb_tspc_1`` leaks 144 nW at tt_zb in that state against under 0.1 nW
+       in the others.
+     - low
+     - The Liberty carries the state as it is, and ``doc/characterisation.rst`` says why clock
+       gating is not allowed on the cell.
+     - signoff arcs (leakage states within a factor of 1.35).
+
