@@ -164,7 +164,7 @@ Results
 
 The tables below are written by ``python3 -m kobiasgen.compare`` from the committed Liberty
 files, which ``make views`` produced on the 8-core development machine for the commit that
-adopted the kit's energy definition, and from the kit's sg13g2_stdcell Liberty at the matching
+added ``kb_tspc_1`` (62bb59f), and from the kit's sg13g2_stdcell Liberty at the matching
 corner. Both are read
 by bilinear interpolation at the same input slew and load. The kit has no forward-bias corner.
 
@@ -173,11 +173,34 @@ by bilinear interpolation at the same input slew and load. The kit has no forwar
 Notes on the figures:
 
 - Our inverters are slightly faster on the falling edge than the kit's and about equal on the
-  rising edge, with 14 to 28 % more input capacitance, because the devices are wider (0.80
+  rising edge, with 15 to 30 % more input capacitance, because the devices are wider (0.80
   and 1.20 um against 0.74 and 1.12 um).
-- ``kb_inv_1`` takes 12 % more internal energy than ``sg13g2_inv_1`` on the rising edge and
-  25 % more on the falling edge at tt_zb. Our falling edge is the larger one, the kit's the
+- ``kb_inv_1`` takes 11 % more internal energy than ``sg13g2_inv_1`` on the rising edge and
+  24 % more on the falling edge at tt_zb. Our falling edge is the larger one, the kit's the
   smaller, as the run on the kit's extracted cell above would lead one to expect.
 - Forward bias of 0.3 V speeds the isolated inverters up by about 10 % on both edges. The plain
   inverters gain only on the rising edge, because their NMOS body stays on VSS.
 - Forward bias raises leakage three to four times at tt and four to five times at ss.
+
+Flip-flop against the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m kobiasgen.compare`` also sets ``kb_tspc_1`` beside ``sg13g2_dfrbp_1`` from the same
+files, each figure read at one point (100 ps transitions, 10 fF).
+
+.. include:: flipflop_tables.rst
+
+- ``kb_tspc_1`` takes a third of the kit flip-flop's area and its worse clock-to-output edge
+  is 1.9 times as fast at tt_zb and ss_zb. The paper reports its TSPC about twice as fast as the
+  kit's flip-flop with 41 % less area. The kit cell holds a reset and both outputs, ours neither.
+- Its clock pin is 1.5 times as heavy, since four of the nine gates are clocked.
+- The hold of a rising D is positive (53 ps at tt_zb): D rising soon after the edge discharges
+  X while Y evaluates. The kit's flip-flop holds with negative times on both edges.
+- Energy per cycle with D toggling is about a seventh of the kit cell's. The kit's output
+  tables include the load's C vdd²/2 (about 7 fJ at 10 fF) and ours do not; the kit's second
+  output is left out.
+- Forward bias of 0.3 V speeds the clock-to-QN delay up by 10 to 15 %.
+- Characterisation takes 160 to 185 s per Liberty corner on one core (``seconds_by_part`` in
+  each record of the ``make views`` run above), of which the constraint searches take half,
+  against a budget of about 60 s. This stands in ``signoff/pending``.
+

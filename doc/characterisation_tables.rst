@@ -25,44 +25,44 @@
      - 1.562
    * - kb_inv_1
      - tt_zb
-     - 76.17
-     - 70.27
-     - 55.76
-     - 44.47
-     - 3.661
+     - 76.04
+     - 70.16
+     - 55.68
+     - 44.41
+     - 3.653
      - 62.53
-     - 1.798
-     - 1.955
+     - 1.775
+     - 1.93
    * - kb_inv_1
      - tt_fb
-     - 68.93
-     - 64.1
-     - 53.36
-     - 43.14
-     - 3.69
+     - 68.81
+     - 63.99
+     - 53.28
+     - 43.09
+     - 3.683
      - 221.6
-     - 1.976
-     - 2.059
+     - 1.953
+     - 2.035
    * - kb_inv_1_plain
      - tt_zb
-     - 76.15
-     - 70.26
-     - 55.75
-     - 44.46
-     - 3.655
+     - 76.03
+     - 70.15
+     - 55.67
+     - 44.4
+     - 3.647
      - 62.53
-     - 1.792
-     - 1.955
+     - 1.769
+     - 1.929
    * - kb_inv_1_plain
      - tt_fb
-     - 68.62
-     - 70.48
-     - 53.47
-     - 44.42
-     - 3.67
+     - 68.5
+     - 70.37
+     - 53.39
+     - 44.37
+     - 3.662
      - 186.9
-     - 1.985
-     - 1.898
+     - 1.96
+     - 1.874
    * - sg13g2_inv_1
      - kit slow_1p08V_125C
      - 103.6
@@ -75,44 +75,44 @@
      - 1.3
    * - kb_inv_1
      - ss_zb
-     - 100.2
-     - 92.66
-     - 75.13
-     - 60.68
-     - 3.533
+     - 100
+     - 92.5
+     - 75
+     - 60.59
+     - 3.526
      - 327.4
-     - 1.504
-     - 1.652
+     - 1.484
+     - 1.631
    * - kb_inv_1
      - ss_fb
-     - 90.3
-     - 85.11
-     - 69.6
-     - 57.05
-     - 3.568
+     - 90.13
+     - 84.97
+     - 69.48
+     - 56.97
+     - 3.56
      - 1688
-     - 1.611
-     - 1.697
+     - 1.591
+     - 1.676
    * - kb_inv_1_plain
      - ss_zb
-     - 100.2
-     - 92.64
-     - 75.11
-     - 60.67
-     - 3.528
+     - 100
+     - 92.48
+     - 74.97
+     - 60.57
+     - 3.52
      - 327.4
-     - 1.499
-     - 1.652
+     - 1.479
+     - 1.63
    * - kb_inv_1_plain
      - ss_fb
-     - 90.07
-     - 92.87
-     - 69.47
-     - 60.84
-     - 3.545
+     - 89.91
+     - 92.71
+     - 69.35
+     - 60.74
+     - 3.537
      - 1397
-     - 1.662
-     - 1.567
+     - 1.641
+     - 1.547
    * - sg13g2_inv_8
      - kit typ_1p20V_25C
      - 71.98
@@ -125,44 +125,44 @@
      - 10.28
    * - kb_inv_8
      - tt_zb
-     - 73.72
-     - 68.14
-     - 54.21
-     - 43.5
-     - 25.58
+     - 73.67
+     - 68.1
+     - 54.16
+     - 43.47
+     - 25.84
      - 500.2
-     - 10.46
-     - 12.2
+     - 10.22
+     - 12.25
    * - kb_inv_8
      - tt_fb
-     - 66.54
-     - 62.01
-     - 51.88
-     - 42.2
-     - 25.81
+     - 66.49
+     - 61.97
+     - 51.83
+     - 42.16
+     - 26.08
      - 1772
-     - 11.72
-     - 13.01
+     - 11.48
+     - 13.07
    * - kb_inv_8_plain
      - tt_zb
-     - 73.7
-     - 68.12
-     - 54.2
-     - 43.49
-     - 25.55
+     - 73.65
+     - 68.08
+     - 54.15
+     - 43.46
+     - 25.81
      - 500.2
-     - 10.31
-     - 12.29
+     - 10.06
+     - 12.36
    * - kb_inv_8_plain
      - tt_fb
-     - 66.23
-     - 68.33
-     - 52.06
-     - 43.4
-     - 25.67
+     - 66.18
+     - 68.29
+     - 52.02
+     - 43.37
+     - 25.94
      - 1495
-     - 11.4
-     - 12.18
+     - 11.15
+     - 12.24
    * - sg13g2_inv_8
      - kit slow_1p08V_125C
      - 98.55
@@ -175,44 +175,44 @@
      - 8.261
    * - kb_inv_8
      - ss_zb
-     - 96.58
-     - 89.52
-     - 72.35
-     - 58.66
-     - 24.56
+     - 96.52
+     - 89.47
+     - 72.27
+     - 58.59
+     - 24.82
      - 2619
-     - 8.548
-     - 10.09
+     - 8.355
+     - 10.14
    * - kb_inv_8
      - ss_fb
-     - 86.9
-     - 82.09
-     - 67.01
-     - 55.19
-     - 24.84
+     - 86.85
+     - 82.04
+     - 66.93
+     - 55.13
+     - 25.1
      - 1.312e+04
-     - 9.166
-     - 10.35
+     - 8.97
+     - 10.4
    * - kb_inv_8_plain
      - ss_zb
-     - 96.56
-     - 89.5
-     - 72.33
-     - 58.64
-     - 24.53
+     - 96.5
+     - 89.45
+     - 72.24
+     - 58.57
+     - 24.79
      - 2619
-     - 8.429
-     - 10.17
+     - 8.224
+     - 10.22
    * - kb_inv_8_plain
      - ss_fb
-     - 86.75
-     - 89.63
-     - 66.96
-     - 58.73
-     - 24.67
+     - 86.69
+     - 89.58
+     - 66.89
+     - 58.67
+     - 24.94
      - 1.109e+04
-     - 9.234
-     - 9.793
+     - 9.031
+     - 9.846
 
 .. list-table:: Forward-bias speed-up, delay at zero bias over delay at 0.3 V
    :header-rows: 1

@@ -86,18 +86,21 @@ def largest_step(slew, load, drive):
     return STEP_SHARE * min(ramp, expected)
 
 
-def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, points=None, reference=False):
-    vdd = corner["vdd"]
-    span = SLEW_HIGH - SLEW_LOW
-    slews, loads, drive = grid(params)
-    lines = [
+def deck_header(cell, corner, netlist, kit_root):
+    return [
         f"* {cell} at {corner['name']}: written by python3 -m kobiasgen.characterise",
         f".lib {kit_root}/{MODELS} mos_{corner['process']}",
         f".include {netlist}",
         f".temp {corner['temp']}",
         ".options reltol=1e-4",
-        ".param tslew=10p cload=1f trise=100p tfall=1n",
     ]
+
+
+def deck(cell, corner, netlist, pin, output, ports, params, kit_root, voltages, points=None, reference=False):
+    vdd = corner["vdd"]
+    span = SLEW_HIGH - SLEW_LOW
+    slews, loads, drive = grid(params)
+    lines = deck_header(cell, corner, netlist, kit_root) + [".param tslew=10p cload=1f trise=100p tfall=1n"]
 
     # DUT
     # A series source of 0 V lets op hold the input high for the second leakage state.

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .libparse import LibertyParseError, indexed_table, parse
+from .libparse import LibertyParseError, indexed_table, indexed_vector, parse
 
 WRITER = "python3 -m kobiasgen.compare"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
@@ -19,19 +19,41 @@ class CompareError(Exception):
     pass
 
 
+def bracket(index, value):
+    if not index[0] <= value <= index[-1]:
+        raise CompareError(f"{value} lies outside the table's {index[0]} to {index[-1]}")
+    high = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
+    low = high - 1
+    return low, high, (value - index[low]) / (index[high] - index[low])
+
+
 def interpolate(index_1, index_2, rows, x, y):
     """Bilinear interpolation inside the table, as a timer reads it."""
-    def bracket(index, value):
-        if not index[0] <= value <= index[-1]:
-            raise CompareError(f"{value} lies outside the table's {index[0]} to {index[-1]}")
-        high = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
-        low = high - 1
-        return low, high, (value - index[low]) / (index[high] - index[low])
-
     i0, i1, u = bracket(index_1, x)
     j0, j1, v = bracket(index_2, y)
     return ((1 - u) * (1 - v) * rows[i0][j0] + (1 - u) * v * rows[i0][j1]
             + u * (1 - v) * rows[i1][j0] + u * v * rows[i1][j1])
+
+
+def interpolate_line(index, values, x):
+    i0, i1, u = bracket(index, x)
+    return (1 - u) * values[i0] + u * values[i1]
+
+
+def read_library(path):
+    try:
+        return parse(Path(path).read_text(), path)
+    except FileNotFoundError:
+        raise CompareError(f"{path} not found") from None
+    except LibertyParseError as error:
+        raise CompareError(str(error)) from None
+
+
+def find_cell(library, cell, path):
+    found = [group for group in library.children("cell") if group.names == [cell]]
+    if len(found) != 1:
+        raise CompareError(f"{path}: no cell {cell}")
+    return found[0]
 
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -39,16 +61,7 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_p
 
 def cell_tables(path, cell):
     """The cell group, its input pin and {kind: (index_1, index_2, rows)} of a one-input, one-output cell."""
-    try:
-        library = parse(Path(path).read_text(), path)
-    except FileNotFoundError:
-        raise CompareError(f"{path} not found") from None
-    except LibertyParseError as error:
-        raise CompareError(str(error)) from None
-    found = [group for group in library.children("cell") if group.names == [cell]]
-    if len(found) != 1:
-        raise CompareError(f"{path}: no cell {cell}")
-    group = found[0]
+    group = find_cell(read_library(path), cell, path)
     pins = {pin.names[0]: pin for pin in group.children("pin")}
     inputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "input"]
     outputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "output"]
@@ -126,21 +139,225 @@ def rst(lines, speedups):
     return "\n".join(out) + "\n"
 
 
+# FLIP-FLOP AGAINST THE KIT
+FLOP = "kb_tspc_1"
+KIT_FLOP = "sg13g2_dfrbp_1"
+FLOP_TRANSITION_PS = 100.0
+FLOP_LOAD_FF = 10.0
+TIME_PS = {"1ps": 1.0, "10ps": 10.0, "100ps": 100.0, "1ns": 1000.0}
+CAPACITANCE_FF = {"ff": 1.0, "pf": 1000.0}
+VOLTAGE_V = {"1mV": 1e-3, "1V": 1.0}
+FLOP_ROWS = [
+    ("area (um2)", "area_um2"),
+    ("CLK to output rise (ps)", "delay_rise_ps"),
+    ("CLK to output fall (ps)", "delay_fall_ps"),
+    ("CLK to output, worse edge (ps)", "delay_worse_ps"),
+    ("setup, D rising (ps)", "setup_rise_ps"),
+    ("setup, D falling (ps)", "setup_fall_ps"),
+    ("hold, D rising (ps)", "hold_rise_ps"),
+    ("hold, D falling (ps)", "hold_fall_ps"),
+    ("CLK capacitance (fF)", "clock_ff"),
+    ("energy, output arc (fJ)", "energy_output_fj"),
+    ("energy, CLK pin (fJ)", "energy_clock_fj"),
+    ("energy, D pin (fJ)", "energy_data_fj"),
+    ("energy per cycle, D toggling (fJ)", "energy_fj"),
+]
+
+
+def library_units(library, path):
+    """Picoseconds, femtofarads and femtojoules in one unit of the library's time, capacitance and energy."""
+    time = library.attributes.get("time_unit")
+    load = library.attributes.get("capacitive_load_unit")
+    voltage = library.attributes.get("voltage_unit")
+    if time not in TIME_PS:
+        raise CompareError(f"{path}: cannot read time_unit {time!r}")
+    if not isinstance(load, list) or len(load) != 2 or load[1].lower() not in CAPACITANCE_FF:
+        raise CompareError(f"{path}: cannot read capacitive_load_unit {load!r}")
+    try:
+        capacitance_ff = float(load[0]) * CAPACITANCE_FF[load[1].lower()]
+    except ValueError:
+        raise CompareError(f"{path}: cannot read capacitive_load_unit {load!r}") from None
+    if voltage not in VOLTAGE_V:
+        raise CompareError(f"{path}: cannot read voltage_unit {voltage!r}")
+    # Liberty gives internal_power no unit of its own: it is capacitive_load_unit x voltage_unit squared
+    return {"ps": TIME_PS[time], "ff": capacitance_ff, "fj": capacitance_ff * VOLTAGE_V[voltage] ** 2}
+
+
+def only(groups, what, where):
+    if len(groups) != 1:
+        raise CompareError(f"{where}: {'no' if not groups else 'more than one'} {what}")
+    return groups[0]
+
+
+def lookup(library, owner, kind, point, where):
+    """One table of owner read at point, {variable: value}, taking the axes from the table's template."""
+    where = f"{where} {kind}"
+    try:
+        group = owner.child(kind, where)
+        template_name = group.name(where)
+        if template_name == "scalar":
+            values = group.attribute("values", where)
+            if len(values) != 1 or "," in values[0]:
+                raise CompareError(f"{where}: a scalar table with more than one value")
+            return float(values[0])
+        templates = [template for kind_of in ("lu_table_template", "power_lut_template")
+                     for template in library.children(kind_of) if template.names == [template_name]]
+        template = only(templates, f"template {template_name}", where)
+        variables = [template.attributes[f"variable_{n}"] for n in (1, 2, 3) if f"variable_{n}" in template.attributes]
+        unknown = [variable for variable in variables if variable not in point]
+        if unknown:
+            raise CompareError(f"{where}: template {template_name} has {', '.join(unknown)}, not read here")
+        if len(variables) == 2:
+            return interpolate(*indexed_table(owner, kind, where), point[variables[0]], point[variables[1]])
+        if len(variables) == 1:
+            return interpolate_line(*indexed_vector(owner, kind, where), point[variables[0]])
+        raise CompareError(f"{where}: template {template_name} has {len(variables)} variables")
+    except LibertyParseError as error:
+        raise CompareError(str(error)) from None
+    except ValueError:
+        raise CompareError(f"{where}: a value that is not a number") from None
+
+
+def pin_energy(library, pin, point, where, prefer_plain):
+    """Mean of rise_power plus fall_power over the pin's internal_power groups, in the library's unit."""
+    groups = pin.children("internal_power")
+    plain = [group for group in groups if "when" not in group.attributes]
+    states = [group for group in groups if "when" in group.attributes]
+    if prefer_plain and plain:
+        chosen = [only(plain, "internal_power without when", where)]
+    else:
+        chosen = states or plain
+    if not chosen:
+        raise CompareError(f"{where}: no internal_power")
+    total = 0.0
+    for group in chosen:
+        state = f"{where} internal_power {group.attributes.get('when', '')}".rstrip()
+        total += lookup(library, group, "rise_power", point, state) + lookup(library, group, "fall_power", point, state)
+    return total / len(chosen)
+
+
+def flop_figures(path, cell, output, clock_ps=FLOP_TRANSITION_PS, data_ps=FLOP_TRANSITION_PS, load_ff=FLOP_LOAD_FF):
+    """Area, CLK to output delay, setup, hold, clock capacitance and energy of a D flip-flop, in um2, ps, fF, fJ."""
+    library = read_library(path)
+    units = library_units(library, path)
+    group = find_cell(library, cell, path)
+    where = f"{path} {cell}"
+    pins = {pin.names[0]: pin for pin in group.children("pin") if pin.names}
+    for name in ("CLK", "D", output):
+        if name not in pins:
+            raise CompareError(f"{where}: no pin {name}")
+    clock, data, load = clock_ps / units["ps"], data_ps / units["ps"], load_ff / units["ff"]
+
+    # clock to output
+    arc_point = {"input_net_transition": clock, "input_transition_time": clock, "total_output_net_capacitance": load}
+    arc_where = f"{where} pin {output}"
+    arc = only([timing for timing in pins[output].children("timing")
+                if timing.attributes.get("related_pin") == "CLK"
+                and timing.attributes.get("timing_type") == "rising_edge"], "rising_edge timing from CLK", arc_where)
+    delay_rise = lookup(library, arc, "cell_rise", arc_point, arc_where) * units["ps"]
+    delay_fall = lookup(library, arc, "cell_fall", arc_point, arc_where) * units["ps"]
+
+    # setup and hold on D
+    constraint_point = {"constrained_pin_transition": data, "related_pin_transition": clock}
+    constraints = {}
+    for check in ("setup", "hold"):
+        timing = only([timing for timing in pins["D"].children("timing")
+                       if timing.attributes.get("related_pin") == "CLK"
+                       and timing.attributes.get("timing_type") == f"{check}_rising"],
+                      f"{check}_rising timing from CLK", f"{where} pin D")
+        for edge in ("rise", "fall"):
+            constraints[f"{check}_{edge}_ps"] = units["ps"] * lookup(
+                library, timing, f"{edge}_constraint", constraint_point, f"{where} pin D {check}_rising")
+
+    # energy per cycle
+    power = only([group for group in pins[output].children("internal_power")
+                  if group.attributes.get("related_pin") == "CLK"], "internal_power from CLK", arc_where)
+    output_energy = (lookup(library, power, "rise_power", arc_point, arc_where)
+                     + lookup(library, power, "fall_power", arc_point, arc_where)) / 2 * units["fj"]
+    clock_energy = pin_energy(library, pins["CLK"], {"input_transition_time": clock}, f"{where} pin CLK",
+                              prefer_plain=True) * units["fj"]
+    # D makes one edge a cycle, as the output does, so it too counts half its rise and fall
+    data_energy = pin_energy(library, pins["D"], {"input_transition_time": data}, f"{where} pin D",
+                             prefer_plain=False) / 2 * units["fj"]
+
+    try:
+        area = float(group.attribute("area", where))
+        clock_ff = float(pins["CLK"].attribute("capacitance", f"{where} pin CLK")) * units["ff"]
+    except LibertyParseError as error:
+        raise CompareError(str(error)) from None
+    except ValueError:
+        raise CompareError(f"{where}: area or CLK capacitance is not a number") from None
+    return {
+        "area_um2": area, "clock_ff": clock_ff,
+        "delay_rise_ps": delay_rise, "delay_fall_ps": delay_fall, "delay_worse_ps": max(delay_rise, delay_fall),
+        **constraints,
+        "energy_output_fj": output_energy, "energy_clock_fj": clock_energy, "energy_data_fj": data_energy,
+        "energy_fj": output_energy + clock_energy + data_energy,
+    }
+
+
+def flop_rows_for(lib_folder, pdk_root):
+    corners = []
+    gains = []
+    for process, kit_corner in KIT_CORNERS.items():
+        ours = flop_figures(Path(lib_folder) / f"central_{process}_zb.lib", FLOP, "QN")
+        forward = flop_figures(Path(lib_folder) / f"central_{process}_fb.lib", FLOP, "QN")
+        kit = flop_figures(Path(pdk_root) / KIT_LIB.format(kit_corner), KIT_FLOP, "Q")
+        corners.append((process, kit_corner, ours, kit))
+        gains.append((process, ours["delay_rise_ps"] / forward["delay_rise_ps"],
+                      ours["delay_fall_ps"] / forward["delay_fall_ps"]))
+    return corners, gains
+
+
+def ratio(ours, kit):
+    return f"{ours / kit:.3f}" if ours * kit > 0 else "n/a"
+
+
+def flop_rst(corners, gains):
+    columns = ["figure"]
+    for process, kit_corner, _, _ in corners:
+        columns += [f"{FLOP} {process}_zb", f"{KIT_FLOP} {kit_corner}", "ours/kit"]
+    out = [f".. written by {WRITER} from lib/ and the kit's sg13g2_stdcell Liberty", "",
+           f".. list-table:: {FLOP} (QN) beside {KIT_FLOP} (Q), read at a CLK and D transition of "
+           f"{FLOP_TRANSITION_PS:g} ps and a load of {FLOP_LOAD_FF:g} fF",
+           "   :header-rows: 1", ""]
+    out.append("   * - " + "\n     - ".join(columns))
+    for label, key in FLOP_ROWS:
+        cells = [label]
+        for _, _, ours, kit in corners:
+            cells += [f"{ours[key]:.4g}", f"{kit[key]:.4g}", ratio(ours[key], kit[key])]
+        out.append("   * - " + "\n     - ".join(cells))
+    out += ["", "QN is inverting, so its rise follows a falling D and its fall a rising D; the worse edge "
+            "compares the two cells whatever the sense. There is no ratio (n/a) where the two figures differ in sign.",
+            "Energy per cycle is half the output arc's rise_power and fall_power, plus the CLK pin's rise_power "
+            "and fall_power, plus half the D pin's, each pin's averaged over its when states "
+            "(the kit's CLK pin: its group without when).",
+            "", f".. list-table:: Forward-bias speed-up of {FLOP}, CLK to QN delay at zero bias over delay at 0.3 V",
+            "   :header-rows: 1", "", "   * - process\n     - rise\n     - fall"]
+    for process, rise, fall in gains:
+        out.append(f"   * - {process}\n     - {rise:.3f}\n     - {fall:.3f}")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=WRITER, description="our inverters beside the kit's, from the Liberty files")
+    parser = argparse.ArgumentParser(prog=WRITER,
+                                     description="our inverters and flip-flop beside the kit's, from the Liberty files")
     parser.add_argument("--lib", default="lib")
     parser.add_argument("--out", default="doc/characterisation_tables.rst")
+    parser.add_argument("--flipflop-out", default="doc/flipflop_tables.rst")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     try:
         if not pdk_root:
             raise CompareError("PDK_ROOT is not set")
-        text = rst(*rows_for(args.lib, pdk_root))
+        texts = {args.out: rst(*rows_for(args.lib, pdk_root)),
+                 args.flipflop_out: flop_rst(*flop_rows_for(args.lib, pdk_root))}
     except CompareError as error:
         print(f"compare: ERROR {error}", file=sys.stderr)
         return 2
-    Path(args.out).write_text(text)
-    print(f"compare: wrote {args.out}")
+    for out, text in texts.items():
+        Path(out).write_text(text)
+        print(f"compare: wrote {out}")
     return 0
 
 

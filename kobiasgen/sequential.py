@@ -3,9 +3,9 @@ import re
 import time
 from pathlib import Path
 
-from .characterise import (LOADS, MODELS, SETTLE_NS, SETTLE_NS_PER_PF, SLEW_HIGH, SLEW_LOW, SLEWS, THRESHOLD,
+from .characterise import (LOADS, SETTLE_NS, SETTLE_NS_PER_PF, SLEW_HIGH, SLEW_LOW, SLEWS, THRESHOLD,
                            CharError, OUTPUT_NS, OUTPUT_NS_PER_PF, OUTPUT_SLEW_SHARE, STEP_SHARE,
-                           run_ngspice)
+                           deck_header, run_ngspice)
 
 # clock transitions (20 to 80 %) of the constraint, pulse-width and pin-power tables, ns
 CONSTRAINT_SLEWS = [0.01, 0.12, 1.0]
@@ -107,13 +107,7 @@ def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
     data, clock, output = pins
     step = min(copy.step for copy in copies)
     stop = max(copy.stop for copy in copies) + 10 * step
-    lines = [
-        f"* {cell} at {corner['name']}: written by python3 -m kobiasgen.characterise",
-        f".lib {kit_root}/{MODELS} mos_{corner['process']}",
-        f".include {netlist}",
-        f".temp {corner['temp']}",
-        ".options reltol=1e-4",
-    ]
+    lines = deck_header(cell, corner, netlist, kit_root)
     lines += [f"V{port.lower()}_all {port}_all 0 {value}" for port, value in rails.items()]
     for copy in copies:
         name = copy.name
@@ -590,12 +584,9 @@ def leakage_states(bench):
     """Supply power in pW at the operating point of each input state, as for the inverters. QN is
     left to the operating point, since it floats while the clock is low."""
     data, clock, _ = bench.pins
-    lines = [
-        f"* {bench.cell} at {bench.corner['name']}: written by python3 -m kobiasgen.characterise",
-        f".lib {bench.kit_root}/{MODELS} mos_{bench.corner['process']}",
-        f".include {bench.netlist}",
-        f".temp {bench.corner['temp']}",
-    ]
+    # the operating point keeps ngspice's default tolerance, as the committed tables were made
+    lines = [line for line in deck_header(bench.cell, bench.corner, bench.netlist, bench.kit_root)
+             if not line.startswith(".options")]
     states = {}
     for clock_level in (0, 1):
         for data_level in (0, 1):
