@@ -177,15 +177,24 @@ def pulse_boundaries(run, slew, vdd):
 
 
 def slow_problems(run, limit, vdd):
-    """At the clock's max_transition, both captures work and QN keeps its band."""
-    wide = PHASE_NS + ramp(limit)
-    cases = {}
-    for captured in (0, 1):
-        cases[f"slowref{captured}"] = ((wide, wide), (0.01, limit, 0.01), captured)
-        cases[f"slow{captured}"] = ((wide, wide), (limit, limit, limit), captured)
-    values = run(cases)
-    return [f"max_transition {limit} ns: no clean capture of {captured} with slow edges" for captured in (0, 1)
-            if not captures(values[f"slow{captured}"], values[f"slowref{captured}"]["delay"], captured, vdd, KEEP)]
+    """At the clock's max_transition both captures work and QN keeps its band; below the sweep's
+    end, the cell must fail there too, or the entry is short of what the cell reaches."""
+    problems = []
+    for transition in sorted({limit, SWEEP_END_NS}):
+        wide = PHASE_NS + ramp(transition)
+        cases = {}
+        for captured in (0, 1):
+            cases[f"slowref{captured}"] = ((wide, wide), (0.01, transition, 0.01), captured)
+            cases[f"slow{captured}"] = ((wide, wide), (transition, transition, transition), captured)
+        values = run(cases)
+        works = [captures(values[f"slow{captured}"], values[f"slowref{captured}"]["delay"], captured, vdd, KEEP)
+                 for captured in (0, 1)]
+        if transition == limit:
+            problems += [f"max_transition {limit} ns: no clean capture of {captured} with slow edges"
+                         for captured, good in zip((0, 1), works) if not good]
+        elif all(works):
+            problems.append(f"max_transition {limit} ns: the cell still works at the sweep's end, {SWEEP_END_NS} ns")
+    return problems
 
 
 def entry_problems(figures, found):

@@ -98,3 +98,26 @@ def test_liberty_figures_of_committed_file():
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(ffcheck.FlipFlopCheckError, match="not found"):
         ffcheck.liberty_figures(tmp_path / "none.lib", "kb_tspc_1")
+
+
+def slow_run(reaches):
+    """The cell works with slow edges up to `reaches` ns."""
+    def run(cases):
+        found = {}
+        for name, (_, slews, captured) in cases.items():
+            good = name.startswith("slowref") or slews[1] <= reaches
+            level = (1.19 if captured == 0 else 0.01) if good else 0.6
+            found[name] = result(100e-12, level, level)
+        return found
+    return run
+
+
+@pytest.mark.parametrize("limit, reaches, problems", [
+    (1.0, 1.0, 0),      # the committed entry, the sweep's end
+    (0.5, 1.0, 1),      # halved
+    (1.0, 0.5, 2),      # the cell fails at the entry
+    (0.7, 0.7, 0),      # an entry short of the sweep's end where the cell stops
+])
+def test_max_transition_against_the_second_run(limit, reaches, problems):
+    assert len(ffcheck.slow_problems(slow_run(reaches), limit, VDD)) == problems
+
