@@ -146,6 +146,17 @@ def read_ports(pattern, cell):
     return [(port, directions.get(port, "B").upper()) for port in header[1].split()]
 
 
+def extracted_cell(config, config_path, base, extracted):
+    """The configuration's cell of the parameter set, in its style, and its extracted netlist."""
+    cells = [cell for cell in config["cells"] if base_of(cell) == base]
+    if len(cells) != 1:
+        raise ConfigError(f"{config_path} holds no cell {base}")
+    netlist = Path(extracted) / f"{cells[0]}.spice"
+    if not netlist.is_file():
+        raise ConfigError(f"{netlist} not found: run signoff extract {config_path} first")
+    return cells[0], netlist
+
+
 # FILES
 def pdk_root():
     root = os.environ.get("PDK_ROOT")

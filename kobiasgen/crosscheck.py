@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .characterise import MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, run_ngspice
 from .compare import CompareError, cell_tables
-from .config import (ConfigError, base_of, liberty_corners, pdk_root, read_config, read_ports, style_of,
+from .config import (ConfigError, extracted_cell, liberty_corners, pdk_root, read_config, read_ports, style_of,
                      voltages)
 
 TOLERANCE = 0.01             # the two runs agree to 0.02 %; the edges of kb_inv_1 differ by 4 % or more
@@ -170,14 +170,8 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
     cases, problems, conditions = [], [], {}
     for config_path in config_paths:
         config = read_config(config_path)
-        cells = [cell for cell in config["cells"] if base_of(cell) == base]
-        if len(cells) != 1:
-            raise CrossCheckError(f"{config_path} holds no cell {base}")
-        cell = cells[0]
+        cell, netlist = extracted_cell(config, config_path, base, extracted)
         ports = read_ports(config["schematic"], cell)
-        netlist = Path(extracted) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise CrossCheckError(f"{netlist} not found: run signoff extract {config_path} first")
         corners = liberty_corners(config)
         if not corners:
             raise CrossCheckError(f"{config_path} has no corner with a Liberty file")

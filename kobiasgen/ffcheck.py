@@ -5,17 +5,14 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .characterise import MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, run_ngspice
-from .config import ConfigError, base_of, liberty_corners, pdk_root, read_config, read_ports, style_of, voltages
+from .config import ConfigError, extracted_cell, liberty_corners, pdk_root, read_config, read_ports, style_of, voltages
 from .libparse import LibertyParseError, indexed_vector, parse
 from .rules import read_text
+from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, KEEP, PUSH_OUT, SETTLED  # the same definition of a capture
 
-PUSH_OUT = 0.01              # signoff's bar for a capture that works
-SHORT = 0.7                  # a pulse this share of the entry must be disturbed
-SETTLED = 0.1                # a captured value lies within this share of vdd from its rail
-KEEP = 0.2                   # QN's band through the low phase after a slow falling edge
-SWEEP_END_NS = 1.0           # the characteriser's clock sweep ends here
+SWEEP_END_NS = CLOCK_SWEEP[-1]
 STEP_NS = 0.001
-LOAD_PF = 0.001
+LOAD_PF = CONSTRAINT_LOAD
 PHASE_NS = 1.0               # clock phases outside the pulse under test
 BOUNDARY_STEPS = 10          # halvings of the width search, to 1 ps
 BOUNDARY_TOLERANCE_NS = 0.002
@@ -232,13 +229,7 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
     jobs_list = []
     for config_path in config_paths:
         config = read_config(config_path)
-        cells = [cell for cell in config["cells"] if base_of(cell) == base]
-        if len(cells) != 1:
-            raise FlipFlopCheckError(f"{config_path} holds no cell {base}")
-        cell = cells[0]
-        netlist = Path(extracted) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise FlipFlopCheckError(f"{netlist} not found: run signoff extract {config_path} first")
+        cell, netlist = extracted_cell(config, config_path, base, extracted)
         name = liberty_corners(config)[0]
         lib = config["corners"][name]["lib"][0]
         figures = liberty_figures(lib, cell)

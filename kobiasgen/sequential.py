@@ -484,6 +484,7 @@ def arc_copy(name, clock_slew, load, vdd):
     """D = 0, 1, 0 at three edges: QN rises at the first (from whatever the start left), falls at
     the second and rises at the third, which are measured."""
     copy = clocked_copy(name, clock_slew, clock_slew, load, [0, 1, 0], vdd, fall_slew=CONSTRAINT_SLEWS[0])
+    copy.windows = {}
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     for edge, sense in ((1, "fall"), (2, "rise")):
         rise = copy.rises[edge]
@@ -495,7 +496,7 @@ def arc_copy(name, clock_slew, load, vdd):
         copy.measure(f"{sense}_transition", f"trig v({{QN}}) val={first} {after} {sense}=1 "
                                             f"targ v({{QN}}) val={second} {after} {sense}=1")
         window(copy, f"{sense}_edge", start, stop)
-        copy.windows = getattr(copy, "windows", {}) | {sense: stop - start}
+        copy.windows[sense] = stop - start
     return copy
 
 

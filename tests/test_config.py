@@ -112,3 +112,14 @@ def test_the_committed_configurations_read_the_locked_corners():
         assert list(config["corners"]) == ["tt_zb", "ss_zb", "tt_fb", "ss_fb", "ff_fb"]
         assert liberty_corners(config) == ["tt_zb", "ss_zb", "tt_fb", "ss_fb"]
         assert config["corners"]["ff_fb"] == {"process": "ff", "vdd": 1.32, "temp": 125.0, "fbb": 0.3}
+
+
+def test_extracted_cell_by_base_and_style(tmp_path):
+    from kobiasgen.config import extracted_cell
+    (tmp_path / "kb_inv_1_plain.spice").write_text("")
+    config = {"cells": ["kb_inv_1_plain", "kb_inv_8_plain"]}
+    assert extracted_cell(config, "plain.toml", "kb_inv_1", tmp_path) == ("kb_inv_1_plain", tmp_path / "kb_inv_1_plain.spice")
+    with pytest.raises(ConfigError, match="holds no cell nokit_inv"):
+        extracted_cell(config, "plain.toml", "nokit_inv", tmp_path)
+    with pytest.raises(ConfigError, match="run signoff extract plain.toml"):
+        extracted_cell(config, "plain.toml", "kb_inv_8", tmp_path)
