@@ -24,11 +24,14 @@ def cdl(cell):
         f".SUBCKT {cell.name} {' '.join(cell.ports)}",
         "*.PININFO " + " ".join(f"{port}:{directions.get(port, 'B')}" for port in cell.ports),
     ]
-    for device in cell.devices():
-        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model} "
-                     f"w={_size(device.w)} l={_size(device.l)} ng=1 m=1")
+    lines += device_lines(cell.devices())
     lines += [".ENDS", ""]
     return "\n".join(lines)
+
+
+def device_lines(devices):
+    return [f"{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model} "
+            f"w={_size(device.w)} l={_size(device.l)} ng=1 m=1" for device in devices]
 
 
 # LEF

@@ -5,10 +5,10 @@ from pathlib import Path
 from ..layout import CellLayout
 from ..rules import load, read_toml
 from ..template import STYLES, Template
-from . import biastap, endcap, filler, inverter, majority, tspc
+from . import biastap, endcap, filler, guardgate, inverter, majority, tspc
 
 DRAWERS = {"inverter": inverter, "biastap": biastap, "filler": filler, "endcap": endcap, "tspc": tspc,
-           "majority": majority}
+           "majority": majority, "guardgate": guardgate}
 PARAMETERS = Path(__file__).resolve().parents[2] / "cells"
 
 
