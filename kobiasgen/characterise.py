@@ -41,10 +41,11 @@ class CharError(Exception):
     pass
 
 
-# A failed gmin stepping is only a warning when a later stepping of the same operating point
-# completes; ngspice then reports no error of its own.
+# A failed gmin stepping, or a singular matrix in the direct solution of an operating point, is
+# only a warning when a gmin stepping of the same operating point completes within the next few
+# lines; ngspice then reports no error of its own.
 PROBLEM = re.compile(r"\berror\b|failed|no such vector|singular|timestep too small", re.I)
-RECOVERED = re.compile(r"Warning: (Dynamic|True) gmin stepping failed")
+RECOVERED = re.compile(r"Warning: (Dynamic|True) gmin stepping failed|Warning: singular matrix")
 RECOVERY_LINES = 4
 
 
@@ -139,7 +140,16 @@ def all_points(slews, loads):
     return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
 
 
-def edges(slew, load, drive, reference=False, stacked=False):
+def own_delay(params):
+    """delay_ns of a cell whose output follows its input only after a long inner path (a delay
+    element), which every window waits on top of its settle."""
+    value = params.get("delay_ns", 0.0)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+        raise CharError(f"delay_ns {value!r} is not a time in ns")
+    return float(value)
+
+
+def edges(slew, load, drive, reference=False, stacked=False, delay=0.0):
     """Input edge times in ns: rise starts, fall starts, end of run.
 
     The reference run of a cell of several inputs keeps its settle: the nodes inside its stacks go on
@@ -147,7 +157,7 @@ def edges(slew, load, drive, reference=False, stacked=False):
     """
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     settle = STACK_SETTLE_NS if stacked else REFERENCE_SETTLE_NS if reference else SETTLE_NS
-    settle += SETTLE_NS_PER_PF * load / drive
+    settle += SETTLE_NS_PER_PF * load / drive + delay
     rise = START_NS
     fall = rise + ramp + settle
     return rise, fall, fall + ramp + settle, ramp
@@ -238,8 +248,8 @@ def held(side, vdd):
     return [f"alterparam {kind}_{pin}={vdd if level else 0}" for pin, level in side.items() for kind in ("lo", "hi")]
 
 
-def point_run(slew, load, drive, reference, stacked, stop=None):
-    rise, fall, end, _ = edges(slew, load, drive, reference, stacked)
+def point_run(slew, load, drive, reference, stacked, stop=None, delay=0.0):
+    rise, fall, end, _ = edges(slew, load, drive, reference, stacked, delay)
     step = REFERENCE_STEP_NS if reference else largest_step(slew, load, drive, stacked)
     return [f"alterparam tslew={slew}n", f"alterparam cload={load}p",
             f"alterparam trise={rise}n", f"alterparam tfall={fall}n",
@@ -270,13 +280,14 @@ def point_lines(arc, logic, i, j, slew, load, drive, vdd, reference):
     charging for nanoseconds after an edge, so that an edge soon after another comes out faster than
     one from rest.
     """
-    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked)
+    delay = own_delay(logic.params)
+    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked, delay)
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     a, y = f"v({arc.pin}_m)", f"v({logic.output}_m)"
     transitions = {"fall": f"out_fall_tran trig {y} val={high} fall=1 targ {y} val={low} fall=1",
                    "rise": f"out_rise_tran trig {y} val={low} rise=1 targ {y} val={high} rise=1"}
     if not logic.stacked:
-        return point_run(slew, load, drive, reference, logic.stacked) + [
+        return point_run(slew, load, drive, reference, logic.stacked, delay=delay) + [
             f"meas tran in_rise trig {a} val={half} rise=1 targ {y} val={half} cross=1",
             f"meas tran in_fall trig {a} val={half} fall=1 targ {y} val={half} cross=2",
             f"meas tran {transitions['fall']}",
@@ -292,7 +303,7 @@ def point_lines(arc, logic, i, j, slew, load, drive, vdd, reference):
     for window, edge, start, level in ((1, "rise", 0, vdd), (2, "fall", vdd, 0)):
         output = "rise" if (edge == "rise") == positive else "fall"
         lines += [f"alterparam lo_{arc.pin}={start}", f"alterparam hi_{arc.pin}={level}"]
-        lines += point_run(slew, load, drive, reference, logic.stacked, stop=fall)
+        lines += point_run(slew, load, drive, reference, logic.stacked, stop=fall, delay=delay)
         lines += [f"meas tran in_{edge} trig {a} val={half} {edge}=1 targ {y} val={half} cross=1",
                   f"meas tran {transitions[output]}", f"meas tran end_out_{window} find {y} at={fall}n"]
         names = [f"in_{edge}", f"out_{output}_tran"]
@@ -312,7 +323,8 @@ def selection(arc, logic, slews, loads, drive, vdd, reference):
     echoed values (slowest) cannot differ from the deck's where two states come out equal.
     """
     i, j = (len(slews) - 1) // 2, (len(loads) - 1) // 2
-    _, fall, _, _ = edges(slews[i], loads[j], drive, reference, logic.stacked)
+    delay = own_delay(logic.params)
+    _, fall, _, _ = edges(slews[i], loads[j], drive, reference, logic.stacked, delay)
     half = THRESHOLD * vdd
     a, y = f"v({arc.pin}_m)", f"v({logic.output}_m)"
     lines = ["set slowest = 0", "set longest = 0"]
@@ -320,7 +332,7 @@ def selection(arc, logic, slews, loads, drive, vdd, reference):
         lines += held(side, vdd)
         for edge, start, level in (("rise", 0, vdd), ("fall", vdd, 0)):
             lines += [f"alterparam lo_{arc.pin}={start}", f"alterparam hi_{arc.pin}={level}"]
-            lines += point_run(slews[i], loads[j], drive, reference, logic.stacked, stop=fall)
+            lines += point_run(slews[i], loads[j], drive, reference, logic.stacked, stop=fall, delay=delay)
             lines += [f"meas tran side_{edge} trig {a} val={half} {edge}=1 targ {y} val={half} cross=1",
                       f'set after_{edge} = "$&side_{edge}"']
         lines += [f'echo "SIDE {arc.pin} {number} $after_rise $after_fall"',
@@ -421,7 +433,7 @@ def point_entries(values, leakage, logic, arc, side, i, j, slew, load, drive, vd
     input, less C vdd^2 where the output rises.
     """
     get = lambda name: values[(arc.pin, i, j, name)]
-    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked)
+    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked, own_delay(logic.params))
     low_start = get("first_out") < THRESHOLD * vdd
     # output edge after the input rises, then after it falls
     if (arc.sense == "negative_unate") != (not low_start):

@@ -423,3 +423,21 @@ def test_gmin_stepping_without_recovery_fails():
     log = RECOVERED_LOG.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert [line.split(":")[0] for line in problem_lines(log)] == ["Warning"] * 3
     assert problem_lines("Error: no convergence in DC\n") == ["Error: no convergence in DC"]
+
+
+SINGULAR_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes xdut.g and vvpw_m#branch
+
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_that_gmin_stepping_solves_is_no_problem():
+    from kobiasgen.characterise import problem_lines
+    assert problem_lines(SINGULAR_LOG) == []
+
+
+def test_singular_matrix_without_recovery_fails():
+    from kobiasgen.characterise import problem_lines
+    log = SINGULAR_LOG.replace("Note: Dynamic gmin stepping completed", "Note: Starting source stepping")
+    assert len(problem_lines(log)) == 1
