@@ -2,15 +2,17 @@ PYTHON ?= python3
 CONFIGS := central plain
 NUM_CORES ?= 4
 BLOCKS := $(addprefix block-,$(CONFIGS))
-# CI blocks: instances and largest fan-out of each logic cell, random connections from a fixed seed
-BLOCK_CELLS ?= --cell kb_inv_1=480:4 --cell kb_inv_8=120:16 --voted kb_tspc_1=6:kb_inv_8:kb_maj3_1
+# CI blocks: instances and largest fan-out of each logic cell, random connections from a fixed seed,
+# and the register of voted bits, each behind a filter
+BLOCK_CELLS ?= --cell kb_inv_1=480:4 --cell kb_inv_8=120:16 --cell kb_ggf_180=12:2 \
+	--voted kb_tspc_1=6:kb_inv_8:kb_maj3_1:kb_ggf_500
 BLOCK_SEED ?= 1
 BLOCK_UTILISATION ?= 0.8
 
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages build views models crosscheck limits steps unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
+.PHONY: all packages build views models crosscheck calibration limits steps unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
 	$(addprefix extract-,$(CONFIGS)) $(addprefix char-,$(CONFIGS)) $(addprefix models-,$(CONFIGS))
 
 all: views
@@ -51,7 +53,12 @@ models: $(addprefix models-,$(CONFIGS))
 # one point of every committed Liberty file against a second simulation
 crosscheck: $(addprefix extract-,$(CONFIGS))
 	@$(call timed,$(PYTHON) -m kobiasgen.crosscheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))) && \
-	  $(PYTHON) -m kobiasgen.ffcheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))),crosscheck)
+	  $(PYTHON) -m kobiasgen.ffcheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))) && \
+	  $(PYTHON) -m kobiasgen.filtercheck $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS))),crosscheck)
+
+# each guard-gate filter's chain from the committed calibration table, simulated again
+calibration: packages
+	@$(call timed,$(PYTHON) -m kobiasgen.calibrate --check,calibration)
 
 # kb_tspc_1's clock transition limit and coupling limit at every corner of each configuration
 limits: $(addprefix extract-,$(CONFIGS))
@@ -95,7 +102,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: block-% models
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
 # one make run builds each prerequisite once; the configurations are signed off in order
-test: build rules unit isolation isolation-block steps models crosscheck limits $(BLOCKS)
+test: build rules unit calibration isolation isolation-block steps models crosscheck limits $(BLOCKS)
 	@$(foreach config,$(CONFIGS),($(call timed,signoff run signoff/$(config).toml,signoff $(config))) || exit 1;)
 
 clean:

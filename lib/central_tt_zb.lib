@@ -876,6 +876,250 @@ library (kobias_central_tt_zb) {
       }
     }
   }
+  cell (kb_ggf_500) {
+    area : 31.0464;
+    cell_leakage_power : 462.541;
+    leakage_power () {
+      when : "!A";
+      value : 481.438;
+    }
+    leakage_power () {
+      when : "A";
+      value : 443.643;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      capacitance : 0.0076551;
+      rise_capacitance : 0.0076775;
+      fall_capacitance : 0.00763271;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.524315, 0.536466, 0.561071, 0.622545, 0.790565", \
+            "0.530632, 0.542788, 0.567419, 0.628919, 0.796896", \
+            "0.554941, 0.567107, 0.591757, 0.653418, 0.821965", \
+            "0.619744, 0.631927, 0.656626, 0.718377, 0.88796", \
+            "0.716444, 0.729039, 0.75419, 0.81621, 0.985639" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0244848, 0.0344141, 0.0612555, 0.143958, 0.385627", \
+            "0.024513, 0.0344138, 0.0612892, 0.143982, 0.38563", \
+            "0.0245544, 0.0344874, 0.0613627, 0.144011, 0.385833", \
+            "0.02473, 0.0346384, 0.0614472, 0.144174, 0.386016", \
+            "0.0262412, 0.0360827, 0.0627176, 0.144733, 0.386274" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.530969, 0.542227, 0.564126, 0.614472, 0.746543", \
+            "0.539756, 0.551017, 0.572921, 0.623269, 0.755324", \
+            "0.569912, 0.581178, 0.603101, 0.653628, 0.786286", \
+            "0.659724, 0.670995, 0.692957, 0.743558, 0.877512", \
+            "0.831628, 0.842941, 0.864992, 0.915714, 1.04914" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0225714, 0.0308209, 0.0511467, 0.110347, 0.284972", \
+            "0.0225856, 0.0308335, 0.0512209, 0.110418, 0.284978", \
+            "0.02262, 0.0308705, 0.0512423, 0.110445, 0.285226", \
+            "0.0227349, 0.0309519, 0.0513739, 0.110562, 0.285136", \
+            "0.0235793, 0.0316472, 0.0519317, 0.11103, 0.285743" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0284619, 0.0285351, 0.0286964, 0.0289335, 0.0290878", \
+            "0.0279899, 0.0280615, 0.028223, 0.0284596, 0.0286068", \
+            "0.0274813, 0.0275523, 0.0277118, 0.0279464, 0.0281019", \
+            "0.0272943, 0.0273649, 0.0275233, 0.0277541, 0.0279369", \
+            "0.0283451, 0.0284072, 0.0285554, 0.0287819, 0.0289616" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0276828, 0.0277909, 0.0279987, 0.0282042, 0.0282904", \
+            "0.0273423, 0.0274484, 0.0276545, 0.027857, 0.0279391", \
+            "0.0269892, 0.0270945, 0.0272977, 0.0274973, 0.0275868", \
+            "0.0268404, 0.0269452, 0.0271466, 0.0273419, 0.027444", \
+            "0.0278592, 0.0279595, 0.0281565, 0.028348, 0.0284366" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_ggf_180) {
+    area : 19.9584;
+    cell_leakage_power : 191.74;
+    leakage_power () {
+      when : "!A";
+      value : 210.637;
+    }
+    leakage_power () {
+      when : "A";
+      value : 172.842;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      capacitance : 0.00537372;
+      rise_capacitance : 0.00539565;
+      fall_capacitance : 0.00535178;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW VPW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.190394, 0.202244, 0.226613, 0.287905, 0.455806", \
+            "0.199041, 0.210895, 0.235283, 0.296568, 0.46445", \
+            "0.226532, 0.238393, 0.262788, 0.324255, 0.492418", \
+            "0.286934, 0.298891, 0.323329, 0.384796, 0.553272", \
+            "0.409423, 0.424046, 0.451395, 0.514215, 0.68258" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0231483, 0.0332512, 0.0604698, 0.143596, 0.3856", \
+            "0.0231506, 0.0332731, 0.0604941, 0.14364, 0.385611", \
+            "0.0231849, 0.0333011, 0.0605645, 0.143751, 0.385757", \
+            "0.0238023, 0.0337136, 0.0607717, 0.143698, 0.385761", \
+            "0.0336956, 0.0433731, 0.0685599, 0.147477, 0.387155" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.189998, 0.201134, 0.222879, 0.272998, 0.404957", \
+            "0.200712, 0.211849, 0.233589, 0.283693, 0.415645", \
+            "0.232666, 0.243809, 0.26557, 0.315841, 0.448299", \
+            "0.303926, 0.315076, 0.336863, 0.387199, 0.519855", \
+            "0.442505, 0.455335, 0.479246, 0.531528, 0.665346" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.021926, 0.0302217, 0.0506373, 0.110027, 0.284919", \
+            "0.0219338, 0.0302284, 0.0507145, 0.110087, 0.284929", \
+            "0.0219595, 0.0302471, 0.0507251, 0.110247, 0.285086", \
+            "0.0221506, 0.0305347, 0.0509431, 0.110354, 0.285168", \
+            "0.0286109, 0.0366962, 0.0566205, 0.114173, 0.286848" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0142602, 0.0143519, 0.0145376, 0.0147764, 0.0148899", \
+            "0.0138723, 0.0139625, 0.014148, 0.0143844, 0.0144939", \
+            "0.0135351, 0.0136247, 0.0138081, 0.0140438, 0.014177", \
+            "0.0136305, 0.0137099, 0.0138789, 0.0141088, 0.014261", \
+            "0.0149664, 0.0149734, 0.0150626, 0.0152541, 0.0154506" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0138686, 0.0139918, 0.0142124, 0.0144015, 0.0144569", \
+            "0.0135785, 0.0136997, 0.0139181, 0.0141045, 0.0141611", \
+            "0.0133133, 0.0134334, 0.013649, 0.0138376, 0.0139242", \
+            "0.0134507, 0.0135622, 0.0137687, 0.0139573, 0.0140432", \
+            "0.0147782, 0.0148307, 0.0149887, 0.0151885, 0.0153329" \
+          );
+        }
+      }
+    }
+  }
   cell (kb_biastap) {
     area : 4.4352;
     cell_leakage_power : 0;

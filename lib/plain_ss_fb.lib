@@ -855,6 +855,240 @@ library (kobias_plain_ss_fb) {
       }
     }
   }
+  cell (kb_ggf_500_plain) {
+    area : 31.0464;
+    cell_leakage_power : 6478.07;
+    leakage_power () {
+      when : "!A";
+      value : 7293.74;
+    }
+    leakage_power () {
+      when : "A";
+      value : 5662.41;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      capacitance : 0.00749017;
+      rise_capacitance : 0.00751199;
+      fall_capacitance : 0.00746835;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.806481, 0.824255, 0.859183, 0.94412, 1.17491", \
+            "0.811061, 0.828839, 0.863775, 0.948714, 1.17947", \
+            "0.833825, 0.851611, 0.886559, 0.971581, 1.2027", \
+            "0.916133, 0.933936, 0.968908, 1.05402, 1.28581", \
+            "1.08835, 1.10624, 1.1413, 1.22649, 1.4583" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0375532, 0.0509012, 0.0866315, 0.19777, 0.525781", \
+            "0.0375803, 0.0509321, 0.0866722, 0.197826, 0.525788", \
+            "0.0376212, 0.0509734, 0.0867155, 0.197848, 0.525926", \
+            "0.0377406, 0.0510627, 0.0868332, 0.197855, 0.526078", \
+            "0.0383946, 0.0515558, 0.0872418, 0.19809, 0.525997" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.786413, 0.803464, 0.837933, 0.920304, 1.14042", \
+            "0.794963, 0.812022, 0.846486, 0.928831, 1.14892", \
+            "0.822529, 0.839586, 0.874059, 0.956507, 1.17689", \
+            "0.907117, 0.924179, 0.958676, 1.0412, 1.26239", \
+            "1.07069, 1.08781, 1.12235, 1.20493, 1.42641" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.034098, 0.0474639, 0.0810528, 0.180026, 0.470554", \
+            "0.0341134, 0.0474684, 0.0810892, 0.180066, 0.470554", \
+            "0.0341423, 0.0475091, 0.0811251, 0.180083, 0.470609", \
+            "0.0342336, 0.0475331, 0.0811372, 0.1802, 0.470636", \
+            "0.0349252, 0.0480571, 0.0814816, 0.18036, 0.470847" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0232925, 0.0233435, 0.0234607, 0.0236327, 0.0237433", \
+            "0.0229605, 0.0230104, 0.0231274, 0.0232984, 0.023404", \
+            "0.0225653, 0.0226144, 0.0227297, 0.0228978, 0.0230063", \
+            "0.0223396, 0.0223881, 0.0225023, 0.0226672, 0.0227803", \
+            "0.0229754, 0.023023, 0.0231358, 0.0232978, 0.0234087" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0221823, 0.0222573, 0.0224128, 0.0225875, 0.0226761", \
+            "0.0219995, 0.0220735, 0.0222281, 0.0224007, 0.0224865", \
+            "0.02176, 0.0218331, 0.0219854, 0.0221548, 0.022244", \
+            "0.0215576, 0.0216301, 0.0217802, 0.021946, 0.0220431", \
+            "0.0220907, 0.022162, 0.0223097, 0.0224709, 0.0225626" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_ggf_180_plain) {
+    area : 19.9584;
+    cell_leakage_power : 4206.98;
+    leakage_power () {
+      when : "!A";
+      value : 5022.65;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3391.32;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      capacitance : 0.00524224;
+      rise_capacitance : 0.00526431;
+      fall_capacitance : 0.00522017;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.294527, 0.311821, 0.346343, 0.43101, 0.661663", \
+            "0.301933, 0.319227, 0.353748, 0.438388, 0.669011", \
+            "0.330938, 0.348235, 0.382766, 0.467529, 0.698528", \
+            "0.412391, 0.429702, 0.464247, 0.548992, 0.780123", \
+            "0.595259, 0.614445, 0.650992, 0.736739, 0.967945" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0355875, 0.0491588, 0.085416, 0.197232, 0.525728", \
+            "0.035598, 0.0491617, 0.0854537, 0.197259, 0.525741", \
+            "0.0356179, 0.0491999, 0.0854529, 0.197333, 0.525872", \
+            "0.0357682, 0.0493087, 0.0855629, 0.197304, 0.525843", \
+            "0.0426956, 0.0560702, 0.0908226, 0.199562, 0.526424" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.276994, 0.293836, 0.328029, 0.410008, 0.62995", \
+            "0.286992, 0.303837, 0.338014, 0.419953, 0.639884", \
+            "0.316555, 0.333396, 0.367581, 0.449618, 0.66972", \
+            "0.383924, 0.400779, 0.434977, 0.517065, 0.737946", \
+            "0.508744, 0.527097, 0.563208, 0.646856, 0.868145" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.032923, 0.046378, 0.0801301, 0.179469, 0.47049", \
+            "0.0329292, 0.0463855, 0.0801417, 0.179495, 0.470502", \
+            "0.0329434, 0.0464072, 0.0801965, 0.17957, 0.47061", \
+            "0.0330452, 0.04652, 0.0802547, 0.179602, 0.470748", \
+            "0.0389938, 0.0525379, 0.0854409, 0.182604, 0.471679" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0117779, 0.011842, 0.0119763, 0.0121494, 0.0122312", \
+            "0.0114817, 0.0115447, 0.0116786, 0.0118499, 0.011928", \
+            "0.0112228, 0.0112851, 0.0114173, 0.0115851, 0.0116656", \
+            "0.0112655, 0.0113267, 0.0114562, 0.0116202, 0.0117075", \
+            "0.0120893, 0.0121171, 0.0122087, 0.0123611, 0.0124776" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0111427, 0.0112325, 0.0114023, 0.0115662, 0.0116278", \
+            "0.0109684, 0.011057, 0.0112253, 0.0113876, 0.0114495", \
+            "0.0107566, 0.0108439, 0.0110092, 0.0111692, 0.0112393", \
+            "0.0107541, 0.0108394, 0.0110006, 0.0111557, 0.0112292", \
+            "0.0115506, 0.0116002, 0.0117296, 0.0118915, 0.0119873" \
+          );
+        }
+      }
+    }
+  }
   cell (kb_biastap_plain) {
     area : 4.4352;
     cell_leakage_power : 0;

@@ -855,6 +855,240 @@ library (kobias_plain_tt_fb) {
       }
     }
   }
+  cell (kb_ggf_500_plain) {
+    area : 31.0464;
+    cell_leakage_power : 703.356;
+    leakage_power () {
+      when : "!A";
+      value : 817.867;
+    }
+    leakage_power () {
+      when : "A";
+      value : 588.845;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      capacitance : 0.00780992;
+      rise_capacitance : 0.0078323;
+      fall_capacitance : 0.00778754;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.495655, 0.507026, 0.529613, 0.584968, 0.735532", \
+            "0.501439, 0.512814, 0.535425, 0.590822, 0.741349", \
+            "0.526055, 0.537441, 0.560082, 0.615691, 0.766773", \
+            "0.594031, 0.605442, 0.628117, 0.683779, 0.835974", \
+            "0.707763, 0.719609, 0.74281, 0.798799, 0.951116" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0233389, 0.03229, 0.0561302, 0.129921, 0.346985", \
+            "0.0233694, 0.0323121, 0.0561892, 0.129975, 0.347008", \
+            "0.0234162, 0.0323533, 0.0562598, 0.13012, 0.347012", \
+            "0.0235397, 0.0325439, 0.0563883, 0.1301, 0.347281", \
+            "0.0251266, 0.0343491, 0.0578152, 0.130797, 0.347254" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.493457, 0.504199, 0.525562, 0.575512, 0.70748", \
+            "0.501857, 0.512604, 0.533979, 0.58395, 0.715896", \
+            "0.530107, 0.540856, 0.562252, 0.612416, 0.745064", \
+            "0.608102, 0.618869, 0.6403, 0.690582, 0.824641", \
+            "0.74267, 0.753661, 0.775428, 0.826011, 0.960303" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0212666, 0.0295381, 0.0499486, 0.109459, 0.284425", \
+            "0.0212733, 0.0295616, 0.0500165, 0.109526, 0.284436", \
+            "0.0213017, 0.0296044, 0.050053, 0.109583, 0.28468", \
+            "0.0214815, 0.0296327, 0.0500946, 0.10979, 0.284746", \
+            "0.0226655, 0.0308603, 0.0512593, 0.11044, 0.284801" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0293143, 0.0293676, 0.0295123, 0.0297351, 0.0298784", \
+            "0.0287875, 0.028839, 0.028984, 0.0292066, 0.0293415", \
+            "0.0282959, 0.0283467, 0.0284898, 0.0287114, 0.0288624", \
+            "0.0283198, 0.0283703, 0.0285126, 0.028731, 0.0289134", \
+            "0.0299955, 0.0300342, 0.0301635, 0.0303752, 0.030546" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0279973, 0.0280885, 0.0282888, 0.0285028, 0.0286027", \
+            "0.02766, 0.0277492, 0.0279485, 0.0281604, 0.028256", \
+            "0.0273239, 0.0274124, 0.0276087, 0.0278183, 0.0279246", \
+            "0.0273466, 0.0274346, 0.0276288, 0.0278341, 0.0279599", \
+            "0.0289656, 0.0290446, 0.029231, 0.0294329, 0.0295821" \
+          );
+        }
+      }
+    }
+  }
+  cell (kb_ggf_180_plain) {
+    area : 19.9584;
+    cell_leakage_power : 416.65;
+    leakage_power () {
+      when : "!A";
+      value : 531.161;
+    }
+    leakage_power () {
+      when : "A";
+      value : 302.139;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      capacitance : 0.00545548;
+      rise_capacitance : 0.00547738;
+      fall_capacitance : 0.00543358;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : "VNW";
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.181165, 0.192238, 0.214582, 0.269761, 0.420219", \
+            "0.189637, 0.200715, 0.22308, 0.278281, 0.428706", \
+            "0.21779, 0.228875, 0.251263, 0.306615, 0.457207", \
+            "0.281696, 0.292903, 0.31535, 0.370695, 0.521783", \
+            "0.415297, 0.428947, 0.454405, 0.511415, 0.662476" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0220919, 0.0311824, 0.0553562, 0.129574, 0.346951", \
+            "0.0221001, 0.031188, 0.0554005, 0.129633, 0.346972", \
+            "0.0221368, 0.0312462, 0.055446, 0.129624, 0.347005", \
+            "0.022819, 0.0318738, 0.0557093, 0.129823, 0.347046", \
+            "0.0318357, 0.0413032, 0.0637175, 0.133545, 0.348276" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.17578, 0.186421, 0.207639, 0.257364, 0.38922", \
+            "0.185887, 0.196531, 0.217753, 0.267482, 0.399324", \
+            "0.214515, 0.225163, 0.246407, 0.296304, 0.428745", \
+            "0.272096, 0.282909, 0.304326, 0.354367, 0.487444", \
+            "0.37318, 0.385462, 0.408882, 0.46078, 0.594329" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0206714, 0.0289815, 0.0494677, 0.10915, 0.28438", \
+            "0.0206756, 0.0289764, 0.0495501, 0.109223, 0.284406", \
+            "0.0207026, 0.0290205, 0.0495077, 0.109332, 0.284606", \
+            "0.0214522, 0.0297169, 0.0500885, 0.109608, 0.284585", \
+            "0.0274206, 0.0359834, 0.0554837, 0.113158, 0.286522" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0146132, 0.0146863, 0.0148562, 0.0150809, 0.0151852", \
+            "0.0142, 0.0142714, 0.0144415, 0.0146639, 0.0147642", \
+            "0.013938, 0.0140089, 0.014177, 0.0144008, 0.0145312", \
+            "0.0142499, 0.0143082, 0.0144588, 0.0146749, 0.0148243", \
+            "0.0163854, 0.0163556, 0.016416, 0.0165857, 0.0167691" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
+          values ( \
+            "0.0138758, 0.0139845, 0.0142005, 0.0144002, 0.0144688", \
+            "0.0135919, 0.0136984, 0.0139127, 0.0141094, 0.0141789", \
+            "0.0133702, 0.0134757, 0.0136868, 0.0138858, 0.0139899", \
+            "0.0137188, 0.0138098, 0.0140072, 0.0142091, 0.0143102", \
+            "0.0157909, 0.015809, 0.015943, 0.0161454, 0.0163043" \
+          );
+        }
+      }
+    }
+  }
   cell (kb_biastap_plain) {
     area : 4.4352;
     cell_leakage_power : 0;
