@@ -187,39 +187,74 @@ proc place_chain {groups} {
   return $chain
 }
 
+# Mirrors an instance about its vertical axis in its own place.
+proc mirror {inst} {
+  set mirrored [dict create R0 MY MX R180 MY R0 R180 MX]
+  set status [$inst getPlacementStatus]
+  $inst setPlacementStatus PLACED
+  set box [$inst getBBox]
+  set x [$box xMin]
+  set y [$box yMin]
+  $inst setOrient [dict get $mirrored [$inst getOrient]]
+  set moved [$inst getBBox]
+  lassign [$inst getLocation] location_x location_y
+  $inst setLocation [expr {$location_x + $x - [$moved xMin]}] [expr {$location_y + $y - [$moved yMin]}]
+  $inst setPlacementStatus $status
+}
+
+# Drivers and loads of a net, as {driver iterms} {load iterms}.
+proc net_ends {name} {
+  set net [[ord::get_db_block] findNet $name]
+  if {$net eq "NULL"} {
+    error "no net $name"
+  }
+  set drivers {}
+  set loads {}
+  foreach iterm [$net getITerms] {
+    if {[$iterm getIoType] eq "OUTPUT"} {
+      lappend drivers $iterm
+    } else {
+      lappend loads $iterm
+    }
+  }
+  return [list $drivers $loads]
+}
+
 # Mirrors each driver of the nets whose load lies on its left, so that its output pin faces
 # the load.
 proc face_loads {nets} {
-  set block [ord::get_db_block]
-  set mirrored [dict create R0 MY MX R180 MY R0 R180 MX]
   foreach name $nets {
-    set net [$block findNet $name]
-    if {$net eq "NULL"} {
-      error "no net $name"
-    }
-    set driver ""
-    set loads {}
-    foreach iterm [$net getITerms] {
-      if {[$iterm getIoType] eq "OUTPUT"} {
-        set driver [$iterm getInst]
-      } else {
-        lappend loads [$iterm getInst]
-      }
-    }
-    if {$driver eq "" || [llength $loads] == 0} {
+    lassign [net_ends $name] drivers loads
+    if {[llength $drivers] != 1 || [llength $loads] == 0} {
       continue
     }
-    set box [$driver getBBox]
-    if {[tcl::mathfunc::max {*}[lmap load $loads {[$load getBBox] xMax}]] <= [$box xMin]} {
-      set status [$driver getPlacementStatus]
-      $driver setPlacementStatus PLACED
-      set x [$box xMin]
-      set y [$box yMin]
-      $driver setOrient [dict get $mirrored [$driver getOrient]]
-      set moved [$driver getBBox]
-      lassign [$driver getLocation] location_x location_y
-      $driver setLocation [expr {$location_x + $x - [$moved xMin]}] [expr {$location_y + $y - [$moved yMin]}]
-      $driver setPlacementStatus $status
+    set driver [lindex $drivers 0]
+    set box [[$driver getInst] getBBox]
+    if {[tcl::mathfunc::max {*}[lmap load $loads {[[$load getInst] getBBox] xMax}]] <= [$box xMin]} {
+      mirror [$driver getInst]
+    }
+  }
+}
+
+# Mirrors each driver of the nets whose output pin lies in the half of the cell away from the
+# middle of its loads.
+proc face_pins {nets} {
+  foreach name $nets {
+    lassign [net_ends $name] drivers loads
+    if {[llength $drivers] != 1 || [llength $loads] == 0} {
+      continue
+    }
+    set driver [lindex $drivers 0]
+    set box [[$driver getInst] getBBox]
+    set centre [expr {([$box xMin] + [$box xMax]) / 2.0}]
+    set pin_box [$driver getBBox]
+    set pin [expr {([$pin_box xMin] + [$pin_box xMax]) / 2.0}]
+    set middle [expr {[tcl::mathop::+ {*}[lmap load $loads {
+      set load_box [[$load getInst] getBBox]
+      expr {([$load_box xMin] + [$load_box xMax]) / 2.0}
+    }]] / [llength $loads]}]
+    if {($pin - $centre) * ($middle - $centre) < 0} {
+      mirror [$driver getInst]
     }
   }
 }
@@ -511,19 +546,8 @@ proc guard_hops {nets} {
   # hops from the netlist
   set hops {}
   foreach name $nets {
+    lassign [net_ends $name] drivers loads
     set net [$block findNet $name]
-    if {$net eq "NULL"} {
-      error "no QN net $name"
-    }
-    set drivers {}
-    set loads {}
-    foreach iterm [$net getITerms] {
-      if {[$iterm getIoType] eq "OUTPUT"} {
-        lappend drivers $iterm
-      } else {
-        lappend loads $iterm
-      }
-    }
     if {[llength $drivers] != 1 || [llength $loads] != 1 || [llength [$net getBTerms]] > 0} {
       error "QN net $name is not one driver and one load pin"
     }
@@ -788,7 +812,8 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude left:* -exclude right:
 
 # Each flip-flop's QN floats while the clock is low and is sold for a short net only, so the
 # register is placed before the rest: its cells side by side in data order, each QN beside or one
-# cell away from the input it drives.
+# cell away from the input it drives. A bit's filter leads its group, its output turned towards
+# the flip-flops' data inputs.
 set chain {}
 if {[info exists register_chain]} {
   if {![info exists register_qn_nets]} {
@@ -796,6 +821,9 @@ if {[info exists register_chain]} {
   }
   set chain [place_chain $register_chain]
   face_loads $register_qn_nets
+  if {[info exists register_filter_nets]} {
+    face_pins $register_filter_nets
+  }
 }
 
 # PLACEMENT

@@ -114,10 +114,10 @@ def lef_files(config):
 
 # SETTINGS
 
-def settings(config, top, verilog_path, chain=(), qn_nets=()):
+def settings(config, top, verilog_path, chain=(), qn_nets=(), filter_nets=()):
     """Tcl that block/flow.tcl sources: the block's files, the masters of its physical cells, the
-    register's instances in data order, each group of them to be placed without a break, and the
-    nets that its flip-flops' QN drive."""
+    register's instances in data order, each group of them to be placed without a break, the
+    nets that its flip-flops' QN drive and the nets from its filters to the flip-flops."""
     library = config.get("library", {})
     classes = lef_classes(config)
     fills = sorted((cell for cell, (kind, _) in classes.items() if kind == "CORE SPACER"), key=lambda cell: -classes[cell][1])
@@ -140,6 +140,8 @@ def settings(config, top, verilog_path, chain=(), qn_nets=()):
         lines.append(f"set register_chain {{{' '.join(groups)}}}")
     if qn_nets:
         lines.append(f"set register_qn_nets {{{' '.join(qn_nets)}}}")
+    if filter_nets:
+        lines.append(f"set register_filter_nets {{{' '.join(filter_nets)}}}")
 
     # template lengths from the rule table
     R = load()
@@ -241,17 +243,18 @@ SLOTS = "abc"
 
 
 def parse_voted(text, cells):
-    """(cell, bits, buffer, (data, clock, output), voter, voter inputs of flip-flops a, b and c)
-    from CELL=BITS:BUFFER:VOTER; the voter's inputs go to a, b and c in the order of its ports."""
-    match = re.fullmatch(r"(\w+)=(\d+):(\w+):(\w+)", text)
+    """(cell, bits, buffer, (data, clock, output), voter, voter inputs of flip-flops a, b and c,
+    filter or None) from CELL=BITS:BUFFER:VOTER[:FILTER]; the voter's inputs go to a, b and c in
+    the order of its ports."""
+    match = re.fullmatch(r"(\w+)=(\d+):(\w+):(\w+)(?::(\w+))?", text)
     if not match:
-        raise NetlistError(f"--voted {text!r} is not CELL=BITS:BUFFER:VOTER")
+        raise NetlistError(f"--voted {text!r} is not CELL=BITS:BUFFER:VOTER[:FILTER]")
     by_base = {base_of(cell): cell for cell in cells}
-    names = [match[1], match[3], match[4]]
+    names = [name for name in (match[1], match[3], match[4], match[5]) if name]
     found = [name if name in cells else by_base.get(name) for name in names]
     if None in found:
         raise NetlistError(f"--voted {text}: {', '.join(names)} must be logic cells of the configuration")
-    cell, buffer, voter = found
+    cell, buffer, voter, filter_cell = found + [None] * (4 - len(found))
     pins = flip_flop_pins(cell, f"--voted {text}")
     bits = int(match[2])
     if bits < 1:
@@ -261,7 +264,9 @@ def parse_voted(text, cells):
     inputs, outputs = cells[voter]
     if len(inputs) != 3 or len(outputs) != 1:
         raise NetlistError(f"--voted {text}: {voter} has not three inputs and one output, as a voter has")
-    return cell, bits, buffer, pins, voter, tuple(inputs)
+    if filter_cell and [len(ports) for ports in cells[filter_cell]] != [1, 1]:
+        raise NetlistError(f"--voted {text}: {filter_cell} has not one input and one output, as a filter has")
+    return cell, bits, buffer, pins, voter, tuple(inputs), filter_cell
 
 
 def face_voter(voted, centres):
@@ -275,22 +280,30 @@ def face_voter(voted, centres):
         raise NetlistError(f"{voted[4]}: the LEF gives no shape for {' '.join(missing)}")
     left = min(inputs, key=lambda pin: centres[pin])
     high, low = sorted((pin for pin in inputs if pin != left), key=lambda pin: -centres[pin][1])
-    return voted[:5] + ((high, left, low),)
+    return voted[:5] + ((high, left, low),) + voted[6:]
 
 
 def voted_groups(voted):
-    """Instances of each bit in placement order."""
-    return [[f"rs{bit}a", f"rs{bit}b", f"rv{bit}", f"rs{bit}c"] for bit in range(voted[1])]
+    """Instances of each bit in placement order. The filter goes first, so that its output abuts
+    a's data input and reaches b's one cell on."""
+    return [([f"rf{bit}"] if voted[6] else []) + [f"rs{bit}a", f"rs{bit}b", f"rv{bit}", f"rs{bit}c"]
+            for bit in range(voted[1])]
 
 
 def voted_qn_nets(voted):
     return [f"q{bit}{slot}" for bit in range(voted[1]) for slot in SLOTS]
 
 
+def voted_filter_nets(voted):
+    """Nets from each bit's filter to its flip-flops' data inputs."""
+    return [f"f{bit}" for bit in range(voted[1])] if voted[6] else []
+
+
 def voted_verilog(voted, cells):
     """Ports, instance lines and wires of a register of voted bits clocked through the buffer. Each
-    bit's flip-flops take the previous bit's vote, or port rin, and each QN drives one voter input."""
-    cell, bits, buffer, (data, clock, output), voter, inputs = voted
+    bit's flip-flops take the previous bit's vote, or port rin, through the bit's filter if there
+    is one, and each QN drives one voter input."""
+    cell, bits, buffer, (data, clock, output), voter, inputs, filter_cell = voted
     buffer_in, buffer_out = cells[buffer][0][0], cells[buffer][1][0]
     slot_of = dict(zip(inputs, SLOTS))
     lines = [f"  {buffer} rb (.{buffer_in}(clk), .{buffer_out}(clk_tree));"]
@@ -298,6 +311,11 @@ def voted_verilog(voted, cells):
     for bit in range(bits):
         source = "rin" if bit == 0 else f"v{bit - 1}"
         vote = "rout" if bit == bits - 1 else f"v{bit}"
+        if filter_cell:
+            (filter_in,), (filter_out,) = cells[filter_cell]
+            lines.append(f"  {filter_cell} rf{bit} (.{filter_in}({source}), .{filter_out}(f{bit}));")
+            wires.append(f"f{bit}")
+            source = f"f{bit}"
         flops = [f"  {cell} rs{bit}{slot} (.{data}({source}), .{clock}(clk_tree), .{output}(q{bit}{slot}));"
                  for slot in SLOTS]
         pins = [f".{pin}(q{bit}{slot_of[pin]})" for pin in cells[voter][0]] + [f".{cells[voter][1][0]}({vote})"]
@@ -389,9 +407,10 @@ def main(argv=None):
     registers = parser.add_mutually_exclusive_group()
     registers.add_argument("--register", help="a shift register: CELL=STAGES:BUFFER[:OUTPUT], clocked through "
                                               "the buffer and driving its port through the output cell")
-    registers.add_argument("--voted", help="a register of voted bits: CELL=BITS:BUFFER:VOTER, each bit three "
-                                           "flip-flops whose QN drive one voter, all clocked through one buffer "
-                                           "and each bit taking the previous bit's vote")
+    registers.add_argument("--voted", help="a register of voted bits: CELL=BITS:BUFFER:VOTER[:FILTER], each bit "
+                                           "three flip-flops whose QN drive one voter, all clocked through one "
+                                           "buffer and each bit taking the previous bit's vote, through a filter "
+                                           "of its own if one is named")
     parser.add_argument("--inputs", type=int, default=8, help="input ports")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
@@ -405,15 +424,17 @@ def main(argv=None):
         register = parse_register(args.register, cells) if args.register else None
         voted = parse_voted(args.voted, cells) if args.voted else None
         if register:
-            chain, qn_nets, kept = chain_names(register), register_qn_nets(register), [register[0]]
+            chain, qn_nets, filter_nets = chain_names(register), register_qn_nets(register), ()
+            kept = [register[0]]
         elif voted:
             voted = face_voter(voted, pin_centres(config, voted[4]))
-            chain, qn_nets, kept = voted_groups(voted), voted_qn_nets(voted), [voted[0], voted[4]]
+            chain, qn_nets, filter_nets = voted_groups(voted), voted_qn_nets(voted), voted_filter_nets(voted)
+            kept = [cell for cell in (voted[0], voted[4], voted[6]) if cell]
         else:
-            chain, qn_nets, kept = (), (), []
+            chain, qn_nets, filter_nets, kept = (), (), (), []
         counts = parse_cells(args.cell, cells, kept)
         plan = random_block(cells, counts, args.inputs, args.seed)
-        tcl = settings(config, args.top, netlist, chain, qn_nets)
+        tcl = settings(config, args.top, netlist, chain, qn_nets, filter_nets)
     except NetlistError as error:
         print(f"netlist: ERROR {error}", file=sys.stderr)
         return 2
@@ -426,8 +447,9 @@ def main(argv=None):
         print(f"netlist: shift register of {register[1]} {register[0]} clocked through {register[2]}"
               + (f", output through {register[4]}" if register[4] else ""))
     if voted:
-        print(f"netlist: {voted[1]} voted bits of three {voted[0]} and a {voted[4]} clocked through {voted[2]}; "
-              f"flip-flops a, b and c on {', '.join(voted[5])}")
+        print(f"netlist: {voted[1]} voted bits of three {voted[0]} and a {voted[4]} clocked through {voted[2]}"
+              + (f", each behind a {voted[6]}" if voted[6] else "")
+              + f"; flip-flops a, b and c on {', '.join(voted[5])}")
     print(f"netlist: {len(plan)} instances, seed {args.seed}, {loads.count(0)} outputs to ports; "
           f"largest fan-out {', '.join(f'{cell} {most[cell]}' for cell in counts)}: {netlist}")
     return 0

@@ -128,8 +128,9 @@ VOTED_CELLS = dict(REGISTER_CELLS, kb_maj3_1=(["A", "B", "C"], ["X"]))
 VOTER_CENTRES = {"A": (0.7, 2.0), "B": (1.6, 0.8), "C": (1.6, 3.2), "X": (3.3, 2.5)}
 
 
-def voted_block(bits=3, centres=VOTER_CENTRES):
-    voted = netlist.parse_voted(f"kb_tspc_1={bits}:kb_inv_8:kb_maj3_1", VOTED_CELLS)
+def voted_block(bits=3, centres=VOTER_CENTRES, filter_cell=""):
+    voted = netlist.parse_voted(f"kb_tspc_1={bits}:kb_inv_8:kb_maj3_1" + (f":{filter_cell}" if filter_cell else ""),
+                                VOTED_CELLS)
     if centres:
         voted = netlist.face_voter(voted, centres)
     text = netlist.verilog("top", VOTED_CELLS, plan(counts={"kb_inv_1": (4, 4), "kb_inv_8": (2, 16)}), 8, voted=voted)
@@ -145,7 +146,8 @@ def loads_of(instances, net):
 
 def test_voted_option_reads_cells_and_pins():
     assert netlist.parse_voted("kb_tspc_1=5:kb_inv_8:kb_maj3_1", VOTED_CELLS) == \
-        ("kb_tspc_1", 5, "kb_inv_8", ("D", "CLK", "QN"), "kb_maj3_1", ("A", "B", "C"))
+        ("kb_tspc_1", 5, "kb_inv_8", ("D", "CLK", "QN"), "kb_maj3_1", ("A", "B", "C"), None)
+    assert netlist.parse_voted("kb_tspc_1=5:kb_inv_8:kb_maj3_1:kb_inv_1", VOTED_CELLS)[6] == "kb_inv_1"
 
 
 def test_voter_inputs_face_their_flip_flops():
@@ -194,7 +196,11 @@ def test_voted_bits_share_one_clock_buffer():
 
 @pytest.mark.parametrize("text, message", [
     ("kb_tspc_1=4:kb_inv_8", "not CELL=BITS:BUFFER:VOTER"),
-    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:kb_inv_1", "not CELL=BITS:BUFFER:VOTER"),
+    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:kb_inv_1:kb_inv_1", "not CELL=BITS:BUFFER:VOTER"),
+    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:", "not CELL=BITS:BUFFER:VOTER"),
+    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:nokit_ggf", "must be logic cells"),
+    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:kb_tspc_1", "kb_tspc_1 has not one input and one output"),
+    ("kb_tspc_1=4:kb_inv_8:kb_maj3_1:kb_maj3_1", "kb_maj3_1 has not one input and one output"),
     ("kb_tspc_1=-1:kb_inv_8:kb_maj3_1", "not CELL=BITS:BUFFER:VOTER"),
     ("kb_tspc_1=0:kb_inv_8:kb_maj3_1", "one bit at least"),
     ("kb_tspc_1=4:kb_inv_8:nokit_maj3", "must be logic cells"),
@@ -220,6 +226,77 @@ def test_settings_hand_each_bit_and_its_qn_nets_to_the_flow():
                            netlist.voted_groups(voted), netlist.voted_qn_nets(voted))
     assert "set register_chain {{rs0a rs0b rv0 rs0c} {rs1a rs1b rv1 rs1c}}\n" in tcl
     assert "set register_qn_nets {q0a q0b q0c q1a q1b q1c}\n" in tcl
+
+
+# FILTERED BITS
+
+# The committed cells of a style, so that these tests do not follow the signoff configurations.
+def small_config(folder, style=""):
+    cells = [f"{cell}{style}" for cell in ("kb_inv_1", "kb_inv_8", "kb_tspc_1", "kb_maj3_1", "kb_biastap", "kb_fill_1",
+                                           "kb_endcap")]
+    path = folder / f"small{style}.toml"
+    path.write_text("[library]\n"
+                    f"cells = [{', '.join(f'{cell!r}' for cell in cells)}]\n"
+                    'schematic = "cdl/{cell}.cdl"\n'
+                    'lef = ["lef/{cell}.lef", "lef/kobias_site.lef"]\n'
+                    f'tap = "kb_biastap{style}"\n'
+                    f'endcap = "kb_endcap{style}"\n'
+                    'joined = ["VDD", "VSS", "VNW"]\n')
+    return path
+
+
+def flow_settings(folder, voted):
+    return netlist.settings(netlist.read_config(small_config(folder)), "top", "top.v", netlist.voted_groups(voted),
+                            netlist.voted_qn_nets(voted), netlist.voted_filter_nets(voted))
+
+
+def test_unfiltered_bits_are_written_as_before(tmp_path):
+    voted, text, instances = voted_block(bits=2)
+    assert voted[6] is None and not any(name.startswith("rf") for name in instances)
+    assert "\n".join([
+        "  kb_inv_8 rb (.A(clk), .Y(clk_tree));",
+        "  kb_tspc_1 rs0a (.D(rin), .CLK(clk_tree), .QN(q0a));",
+        "  kb_tspc_1 rs0b (.D(rin), .CLK(clk_tree), .QN(q0b));",
+        "  kb_maj3_1 rv0 (.A(q0b), .B(q0c), .C(q0a), .X(v0));",
+        "  kb_tspc_1 rs0c (.D(rin), .CLK(clk_tree), .QN(q0c));",
+        "  kb_tspc_1 rs1a (.D(v0), .CLK(clk_tree), .QN(q1a));",
+    ]) in text
+    assert [net for net in re.findall(r"^  wire (\w+);", text, re.M) if not re.fullmatch(r"n\d+", net)] == \
+        ["clk_tree", "q0a", "q0b", "q0c", "v0", "q1a", "q1b", "q1c"]
+    assert netlist.voted_groups(voted) == [["rs0a", "rs0b", "rv0", "rs0c"], ["rs1a", "rs1b", "rv1", "rs1c"]]
+    assert "register_filter_nets" not in flow_settings(tmp_path, voted)
+
+
+def test_filter_takes_the_previous_vote_and_drives_the_bits_data_inputs():
+    _, text, instances = voted_block(filter_cell="kb_inv_1")
+    for bit in range(3):
+        cell, pins = instances[f"rf{bit}"]
+        assert cell == "kb_inv_1"
+        assert pins["A"] == ("rin" if bit == 0 else instances[f"rv{bit - 1}"][1]["X"])
+        assert pins["Y"] == f"f{bit}" and f"  wire f{bit};" in text
+        assert {instances[f"rs{bit}{slot}"][1]["D"] for slot in "abc"} == {f"f{bit}"}
+        assert sorted(loads_of(instances, f"f{bit}")) == [(f"rs{bit}{slot}", "D") for slot in "abc"]
+    assert loads_of(instances, "rin") == [("rf0", "A")]
+    for bit in range(2):
+        assert loads_of(instances, instances[f"rv{bit}"][1]["X"]) == [(f"rf{bit + 1}", "A")]
+    assert instances["rv2"][1]["X"] == "rout"
+
+
+def test_filter_leads_its_bits_group(tmp_path):
+    voted, _, _ = voted_block(bits=2, filter_cell="kb_inv_1")
+    tcl = flow_settings(tmp_path, voted)
+    assert "set register_chain {{rf0 rs0a rs0b rv0 rs0c} {rf1 rs1a rs1b rv1 rs1c}}\n" in tcl
+    assert "set register_qn_nets {q0a q0b q0c q1a q1b q1c}\n" in tcl
+    assert "set register_filter_nets {f0 f1}\n" in tcl
+
+
+@pytest.mark.parametrize("style", ["", "_plain"])
+def test_filter_cell_needs_no_random_count(tmp_path, style):
+    assert netlist.main([str(small_config(tmp_path, style)), "--top", "top", "--out", str(tmp_path),
+                         "--cell", "kb_inv_8=4:4", "--voted", "kb_tspc_1=2:kb_inv_8:kb_maj3_1:kb_inv_1"]) == 0
+    text = (tmp_path / "top.v").read_text()
+    assert f"  kb_inv_1{style} rf1 (.A(v0), .Y(f1));" in text
+    assert not re.search(r"^  kb_inv_1\w* u\d+ ", text, re.M)
 
 
 def test_pin_centres_from_the_lef():
