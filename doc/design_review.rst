@@ -11,7 +11,7 @@ shipped Liberty file. Findings 20, 21, 28 and 29 came from placing and routing n
 faults against our own checks. Findings 30 to 33 came from the first signoff runs of
 ``kb_tspc_1``, 34 to 37 from its retention and coupling benches and the block check of its QN
 nets, and 38 from the first CI run after its re-size. Findings 39 to 41 came from
-characterising ``kb_maj3_1`` and placing voted bits in the CI blocks. Rows marked open have no covering test yet and stand in
+characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, and 42 to 45 from calibrating and characterising the guard-gate filters. Rows marked open have no covering test yet and stand in
 ``signoff/pending``.
 
 Findings
@@ -364,3 +364,47 @@ Findings
        each bit is closed but for the corridors and the other pins' ways out.
      - ``block/qn_coupling.py`` in ``make block-central`` and ``make block-plain``;
        ``tests/test_netlist.py``.
+   * - 42
+     - The guard gate of ``kb_ggf_D`` needs its two inputs to overlap for 70 to 100 ps before X
+       moves, and the shortest delay element (two stages at 0.13 um) takes 61 ps, so no chain of
+       this filter removes pulses narrower than about 137 ps. The architecture gives the filter
+       the range 100 to 1000 ps. Larger guard and element devices brought the floor only to
+       113 ps in schematic runs at tt_zb.
+     - medium
+     - The range of 100 to 1000 ps holds for the delay element (``element_ps`` in
+       ``cells/calibration/delay.toml``), which ``kb_d1d2_D`` will use. A filter whose δ lies
+       under the first calibrated removal width is refused with the reach of every chain. The
+       unmet part of the range stands in ``signoff/pending``.
+     - ``tests/test_filter.py`` (the committed table reaches 100 and 1000 ps for the element,
+       and a δ one ps under the filter's floor is refused).
+   * - 43
+     - With delay stages of P 0.60 / N 0.30 um and a guard gate of P 0.60 / N 0.42 um, four
+       stages at 0.45 um removed high pulses up to 504 ps and low pulses up to 538 ps at tt_zb,
+       so the two polarities alone took 7 % of the ±10 % window about δ.
+     - medium
+     - Delay stages of P 0.90 / N 0.30 um and a guard PMOS of 0.80 um bring the two
+       polarities within 1 % at four stages. Both polarities are searched and the removal width
+       is the middle of the band from the widest pulse removed to the narrowest passed, of
+       either polarity.
+     - ``filter_500`` and ``filter_180`` benches (rows at tt_zb, both polarities);
+       ``make crosscheck`` (``kobiasgen/filtercheck.py``).
+   * - 44
+     - The extracted ``kb_ggf_180`` removed pulses 4 % wider than its schematic at tt_zb, and
+       its band from the widest pulse removed to the narrowest passed is 27 ps of the 36 ps that
+       ±10 % allows. A table from schematic runs alone put the narrowest passed pulse at 198.8
+       ps, past the 198 ps row.
+     - medium
+     - The calibration adds 0.2 fF to every node that a stage drives, the value at which the
+       schematic of ``kb_ggf_180`` matches its extraction. ``kb_ggf_500``, whose window is
+       wider, comes out 2 % slow with it.
+     - ``filter_180`` bench at tt_zb in both configurations; ``make calibration`` (every
+       chain from the table within 2 % of its δ).
+   * - 45
+     - The characteriser waited 0.1 ns after each input edge, so the window of a filter closed
+       before X moved, which follows A only after about δ.
+     - medium
+     - A parameter set may give ``delay_ns``, the longest A to X delay with margin, which every
+       window waits on top of its settle. The check that each window closes with the output
+       within 1 % of its rail still applies.
+     - signoff arcs on ``kb_ggf_500`` and ``kb_ggf_180`` in both configurations;
+       ``make steps`` on ``kb_ggf_500``.

@@ -22,13 +22,13 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | folder | contents |
 |---|---|
 | kobiasgen/ | rule table, template, drawing helpers, cell drawers, CDL and LEF writers |
-| cells/ | one parameter set per cell |
+| cells/ | one parameter set per cell; cells/calibration/delay.toml, the delay chains of the guard-gate filters, written by `python3 -m kobiasgen.calibrate` |
 | cdl/, lef/, lib/, verilog/ | committed views, written by `make` |
 | block/ | block netlist writer, OpenROAD flow, KLayout stream-out, the Metal3 track count and the QN coupling check, for signoff's routed check |
 | benches/ | SPICE benches that signoff runs: well ties, and the flip-flop's retention and QN coupling |
 | checks/ | our KLayout isolation check |
 | signoff/ | signoff configurations and the pending list |
-| doc/ | template budget, characterisation, design review, datasheets |
+| doc/ | template budget, characterisation, guard-gate filter, design review, datasheets |
 | tests/ | unit tests; tests/cases for our own inputs, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs |
 
 ## Our own checks
@@ -39,9 +39,10 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `make isolation` | a row of each isolated cell between end-caps, and a row longer than 2 LU.b with one tap in the middle, is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
 | `make block-central`, `make block-plain` | the routed block's bias stripes and their vias leave every Metal3 track free but their own (`block/tracks.py`), and every net that a `kb_tspc_1` QN drives stays below the sold coupling ratio (`block/qn_coupling.py`) |
 | `pytest tests/test_pins.py` | every signal pin of every committed LEF offers at least two Via1 landings on the routing grid (`kobiasgen/pins.py`) |
-| `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 %, and so does the arc from A of kb_maj3_1 at the side state its Liberty names, in each configuration that holds the voter; kb_tspc_1's least high and low clock pulse at tt_zb lie between the boundary that a second deck finds and 25 % above it, and both captures work with QN in its band at the clock's max_transition, which must be the 1 ns end of the sweep unless the cell fails there, in a capture or in a row of the retention bench (`kobiasgen/ffcheck.py`) |
+| `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 %, and so does the arc from A of kb_maj3_1 at the side state its Liberty names, in each configuration that holds the voter; every kb_ggf cell's widest removed and narrowest passed pulse at tt_zb, from the bisection of the filter bench, hold against fixed pulses 3 % inside each bound (`kobiasgen/filtercheck.py`); kb_tspc_1's least high and low clock pulse at tt_zb lie between the boundary that a second deck finds and 25 % above it, and both captures work with QN in its band at the clock's max_transition, which must be the 1 ns end of the sweep unless the cell fails there, in a capture or in a row of the retention bench (`kobiasgen/ffcheck.py`) |
 | `make limits` | at every corner of both configurations, each configuration's clock transition `tclk` is the largest of the sweep up to which every row of the retention bench holds (`kobiasgen/retention.py`); the sold QN coupling ratio is at most 0.8 of the least limit found, and at a ratio of 0.05 the step on QN agrees with vdd times the ratio within 25 % (`kobiasgen/coupling.py`). Both write their tables to doc/datasheets/ |
-| `make steps` | every table entry of kb_inv_1 and kb_inv_8, and of kb_maj3_1 where the configuration holds it, at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
+| `make calibration` | each kb_ggf cell's delay chain, taken from cells/calibration/delay.toml, removes pulses within 2 % of its δ when its schematic is simulated again at tt_zb |
+| `make steps` | every table entry of kb_inv_1 and kb_inv_8, and of kb_maj3_1 and kb_ggf_500 where the configuration holds them, at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
 
 ## Routed blocks
@@ -60,15 +61,16 @@ where Cc is the coupling to other signal nets and C_net is the net's ground capa
 
 A file, section, line, net or pin that cannot be read or matched fails the check, and so does a block without a `kb_tspc_1`.
 
-The CI blocks hold a register of six voted bits (`--voted kb_tspc_1=6:kb_inv_8:kb_maj3_1`, in the plain block the `_plain` cells). Each bit is three flip-flops that take the previous bit's vote and whose QN each drive one input of a `kb_maj3_1`. One `kb_inv_8` clocks all eighteen flip-flops.
+The CI blocks hold a register of six voted bits (`--voted kb_tspc_1=6:kb_inv_8:kb_maj3_1:kb_ggf_500`, in the plain block the `_plain` cells). Each bit holds a `kb_ggf_500` filter, which takes the previous bit's vote, and three flip-flops whose D take the filter's X and whose QN each drive one input of a `kb_maj3_1`. One `kb_inv_8` clocks all eighteen flip-flops. Without the last field of `--voted` the bits have no filter and the flip-flops take the previous vote directly. The random logic holds twelve `kb_ggf_180` (`--cell kb_ggf_180=12:2`), because signoff's routed check needs every row cell of the configuration in the block.
 
 | Instance | Cell | Connections |
 | --- | --- | --- |
 | `rb` | `kb_inv_8` | A from port `clk`, Y on `clk_tree` |
-| `rsBa`, `rsBb`, `rsBc` | `kb_tspc_1` | D on `vB-1` (port `rin` for bit 0), CLK on `clk_tree`, QN on `qBa`, `qBb`, `qBc` |
+| `rfB` | `kb_ggf_500` | A on `vB-1` (port `rin` for bit 0), X on `fB` |
+| `rsBa`, `rsBb`, `rsBc` | `kb_tspc_1` | D on `fB`, CLK on `clk_tree`, QN on `qBa`, `qBb`, `qBc` |
 | `rvB` | `kb_maj3_1` | `qBa` on C, `qBb` on B, `qBc` on A, X on `vB` (port `rout` for the last bit) |
 
-Before global placement the flow places each bit as `rsBa rsBb rvB rsBc`, so that `rsBb` and the mirrored `rsBc` abut the voter and only `rsBa`'s QN crosses a cell. `block/netlist.py` gives each flip-flop the voter input that suits its place: `rsBb` the leftmost, `rsBa`, whose QN runs above `rsBb`'s, the higher of the other two, and `rsBc` the last. The bits fill the fewest rows from the top with breaks at tap cells only between bits. The register's rows are one row apart, so that the clock and vote nets leave each of them through a free row, and data turns at each row's end.
+Before global placement the flow places each bit as `rfB rsBa rsBb rvB rsBc`, so that `rsBb` and the mirrored `rsBc` abut the voter and only `rsBa`'s QN crosses a cell. The filter leads its bit, where its X abuts `rsBa`'s D and lies one cell from `rsBb`'s, and it is mirrored if its X pin lies in the half of the cell away from the flip-flops. Any cell between the flip-flops and the voter would lengthen a QN net, so `rsBc`'s D, at the far end of the bit, is the one long branch of `fB`. `block/netlist.py` gives each flip-flop the voter input that suits its place: `rsBb` the leftmost, `rsBa`, whose QN runs above `rsBb`'s, the higher of the other two, and `rsBc` the last. The bits fill the fewest rows from the top with breaks at tap cells only between bits. The register's rows are one row apart, so that the clock, vote and filter nets leave each of them through a free row, and data turns at each row's end.
 
 While routing, Metal3 over the register's rows is closed and each QN net keeps a Metal2 corridor from its driver pin to its load pin. A corridor is one track of the row, with a climb over each pin to the tracks that hold its via. QN corridors that share some width keep a free track between them, since coupling between two QN nets of one bit counts as Cc too. Every other pin under a corridor keeps its vias two tracks away and a way out of the row. Metal2 over each bit is closed but for the corridors and those ways out.
 
