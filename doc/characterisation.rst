@@ -62,7 +62,12 @@ of the table, once with the rule and once as the characteriser ran before (1 ps 
 whole 5 x 5 grid the largest move was 0.36 % (a slew of ``kb_inv_8`` at tt_zb, from
 ``python3 -m kobiasgen.stepcheck signoff/central.toml --all-points`` on the development machine
 for the commit that added this note). A configuration that holds ``kb_maj3_1`` has it checked too,
-with the rules of a cell of several inputs below.
+with the rules of a cell of several inputs below, and so is ``kb_ggf_500``.
+
+The guard-gate filters (doc/filter.rst) move X only about δ after A. Their parameter sets give
+``delay_ns``, the longest delay from A to X with margin (1.2 ns for ``kb_ggf_500`` and 0.5 ns
+for ``kb_ggf_180``), and every window waits that long on top of its settle. The input pulse of
+a table point is then always wider than δ, so the filter passes it.
 
 Internal energy
 ---------------

@@ -163,10 +163,15 @@ def edges(slew, load, drive, reference=False, stacked=False, delay=0.0):
     return rise, fall, fall + ramp + settle, ramp
 
 
-def largest_step(slew, load, drive, stacked=False):
-    """Largest time step in ns, a share of the faster of the input ramp and the expected output edge."""
+def largest_step(slew, load, drive, stacked=False, inner=False):
+    """Largest time step in ns, a share of the faster of the input ramp and the expected output edge.
+
+    A cell of several inputs, or one with an inner path of its own (delay_ns), drives its output
+    through stages that sharpen the input, so the output edge takes no share of the input
+    transition.
+    """
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    unloaded = STACK_OUTPUT_NS if stacked else OUTPUT_NS + OUTPUT_SLEW_SHARE * slew
+    unloaded = STACK_OUTPUT_NS if stacked or inner else OUTPUT_NS + OUTPUT_SLEW_SHARE * slew
     expected = unloaded + OUTPUT_NS_PER_PF * load / drive
     return STEP_SHARE * min(ramp, expected)
 
@@ -250,7 +255,7 @@ def held(side, vdd):
 
 def point_run(slew, load, drive, reference, stacked, stop=None, delay=0.0):
     rise, fall, end, _ = edges(slew, load, drive, reference, stacked, delay)
-    step = REFERENCE_STEP_NS if reference else largest_step(slew, load, drive, stacked)
+    step = REFERENCE_STEP_NS if reference else largest_step(slew, load, drive, stacked, delay > 0)
     return [f"alterparam tslew={slew}n", f"alterparam cload={load}p",
             f"alterparam trise={rise}n", f"alterparam tfall={fall}n",
             "reset",

@@ -9,7 +9,7 @@ from .config import ConfigError, pdk_root, read_config, style_of, voltages
 
 LIMIT = 0.01                 # of the 1 ps result, for every table entry
 CELLS = ["kb_inv_1", "kb_inv_8"]
-WHERE_HELD = ["kb_maj3_1", "kb_ggf_500"]   # checked where the configuration holds them
+WHERE_HELD = ["kb_maj3_1", "kb_ggf_500", "kb_ggf_180"]   # checked where the configuration holds them
 CORNERS = ["tt_zb", "ss_fb"]
 
 

@@ -912,7 +912,7 @@ library (kobias_central_ss_fb) {
       related_bias_pin : "VNW VPW";
       capacitance : 0.00757277;
       rise_capacitance : 0.00758907;
-      fall_capacitance : 0.00755647;
+      fall_capacitance : 0.00755646;
       max_transition : 1;
     }
     pin (X) {
@@ -930,44 +930,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.757868, 0.77458, 0.808511, 0.892974, 1.12373", \
-            "0.762445, 0.779161, 0.813106, 0.897574, 1.12829", \
-            "0.784265, 0.800989, 0.834948, 0.919516, 1.15066", \
-            "0.859666, 0.876408, 0.910397, 0.995034, 1.22682", \
-            "0.99938, 1.01618, 1.05028, 1.13493, 1.3667" \
+            "0.757865, 0.77458, 0.808511, 0.892974, 1.12373", \
+            "0.762447, 0.779169, 0.813124, 0.897574, 1.12829", \
+            "0.784268, 0.800996, 0.834962, 0.919555, 1.15066", \
+            "0.859653, 0.876382, 0.910353, 0.99496, 1.22684", \
+            "0.999242, 1.01598, 1.04994, 1.13457, 1.36634" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0348583, 0.0483657, 0.0846544, 0.196724, 0.525184", \
-            "0.0348869, 0.0483864, 0.0847245, 0.196767, 0.525197", \
-            "0.0349302, 0.048436, 0.0847622, 0.196824, 0.525227", \
-            "0.0350696, 0.0485151, 0.0848057, 0.196797, 0.525243", \
-            "0.0359122, 0.0491516, 0.0851683, 0.19704, 0.525357" \
+            "0.0348867, 0.0483648, 0.0846544, 0.196724, 0.525184", \
+            "0.03492, 0.0484194, 0.0847756, 0.196767, 0.525197", \
+            "0.0349497, 0.0484459, 0.0847847, 0.19677, 0.525227", \
+            "0.034973, 0.0484821, 0.0847859, 0.196824, 0.525373", \
+            "0.034994, 0.0484998, 0.0847473, 0.196835, 0.525376" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.752069, 0.767885, 0.79948, 0.873682, 1.07022", \
-            "0.760153, 0.775975, 0.807567, 0.881755, 1.07827", \
-            "0.787637, 0.80346, 0.835064, 0.909356, 1.10623", \
-            "0.873947, 0.88978, 0.921409, 0.995778, 1.19355", \
-            "1.04842, 1.06425, 1.09594, 1.17038, 1.36848" \
+            "0.752056, 0.767885, 0.79948, 0.873682, 1.07022", \
+            "0.760151, 0.775979, 0.807571, 0.881755, 1.07827", \
+            "0.787642, 0.803468, 0.835073, 0.909373, 1.10623", \
+            "0.873934, 0.889761, 0.921372, 0.995709, 1.1934", \
+            "1.04825, 1.06407, 1.09568, 1.17001, 1.36765" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0323944, 0.0443586, 0.0741207, 0.161565, 0.419533", \
-            "0.0324121, 0.0443783, 0.074161, 0.161633, 0.419545", \
-            "0.0324467, 0.0444034, 0.0741943, 0.161734, 0.419638", \
-            "0.032528, 0.0445172, 0.0743202, 0.16169, 0.419862", \
-            "0.0328965, 0.0449587, 0.0746444, 0.16178, 0.419939" \
+            "0.032413, 0.0443644, 0.0741207, 0.161565, 0.419533", \
+            "0.0324442, 0.0444236, 0.0741797, 0.161633, 0.419545", \
+            "0.032455, 0.0444278, 0.0741791, 0.16164, 0.419638", \
+            "0.0324679, 0.0444174, 0.0741916, 0.161631, 0.419851", \
+            "0.0324813, 0.0444567, 0.07426, 0.161711, 0.419805" \
           );
         }
       }
@@ -977,22 +977,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0233192, 0.0233601, 0.0234702, 0.023643, 0.0237612", \
-            "0.0229934, 0.0230331, 0.0231432, 0.0233152, 0.0234277", \
-            "0.0226206, 0.0226597, 0.0227681, 0.0229376, 0.0230545", \
-            "0.0224777, 0.0225163, 0.0226236, 0.0227899, 0.0229119", \
-            "0.0234091, 0.0234468, 0.0235525, 0.023716, 0.0238379" \
+            "0.02332, 0.0233602, 0.0234702, 0.023643, 0.0237612", \
+            "0.0229939, 0.0230338, 0.0231443, 0.0233152, 0.0234277", \
+            "0.0226208, 0.0226599, 0.0227684, 0.0229381, 0.0230545", \
+            "0.0224771, 0.0225157, 0.0226228, 0.0227888, 0.0229109", \
+            "0.0234044, 0.0234422, 0.0235477, 0.0237098, 0.0238249" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0227978, 0.0228573, 0.0229978, 0.0231592, 0.0232406", \
-            "0.0225904, 0.0226487, 0.0227884, 0.0229476, 0.023026", \
-            "0.0223426, 0.0224001, 0.0225372, 0.0226936, 0.0227769", \
-            "0.0222225, 0.0222793, 0.0224146, 0.0225675, 0.0226613", \
-            "0.0230677, 0.0231234, 0.0232562, 0.0234042, 0.0234925" \
+            "0.0227984, 0.0228574, 0.0229978, 0.0231592, 0.0232406", \
+            "0.0225908, 0.0226493, 0.0227892, 0.0229476, 0.023026", \
+            "0.0223428, 0.0224003, 0.0225375, 0.0226941, 0.0227769", \
+            "0.0222219, 0.0222788, 0.0224138, 0.0225664, 0.0226588", \
+            "0.0230628, 0.0231184, 0.0232512, 0.0233985, 0.0234808" \
           );
         }
       }
@@ -1032,9 +1032,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00529547;
-      rise_capacitance : 0.00531192;
-      fall_capacitance : 0.00527902;
+      capacitance : 0.00529546;
+      rise_capacitance : 0.00531191;
+      fall_capacitance : 0.00527901;
       max_transition : 1;
     }
     pin (X) {
@@ -1052,44 +1052,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.271661, 0.287961, 0.321551, 0.405772, 0.636389", \
-            "0.278868, 0.295169, 0.328762, 0.412972, 0.643553", \
-            "0.306161, 0.322466, 0.35607, 0.440397, 0.67136", \
-            "0.376799, 0.393127, 0.426743, 0.511089, 0.742633", \
-            "0.528247, 0.546532, 0.58231, 0.667644, 0.898801" \
+            "0.271655, 0.287961, 0.321551, 0.405772, 0.636389", \
+            "0.278869, 0.295175, 0.328776, 0.412972, 0.643553", \
+            "0.306165, 0.322473, 0.356087, 0.440419, 0.67136", \
+            "0.376786, 0.393104, 0.426717, 0.511019, 0.742499", \
+            "0.528161, 0.546441, 0.58212, 0.667358, 0.898606" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0330359, 0.0467649, 0.0835504, 0.196228, 0.525142", \
-            "0.03304, 0.0467784, 0.0835985, 0.196238, 0.525154", \
-            "0.0330694, 0.0468077, 0.0835819, 0.196333, 0.525168", \
-            "0.0332, 0.0469629, 0.0836764, 0.196332, 0.525237", \
-            "0.040973, 0.0544196, 0.0893633, 0.19873, 0.525966" \
+            "0.0330587, 0.0467731, 0.0835504, 0.196228, 0.525142", \
+            "0.0330761, 0.0468131, 0.0836329, 0.196238, 0.525154", \
+            "0.0330989, 0.0468155, 0.0836113, 0.196349, 0.525168", \
+            "0.0331548, 0.0468737, 0.0836739, 0.196318, 0.525315", \
+            "0.0401925, 0.0537867, 0.0889173, 0.19865, 0.525625" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.264319, 0.279929, 0.31126, 0.385094, 0.581455", \
-            "0.274064, 0.289678, 0.320996, 0.394801, 0.591152", \
-            "0.303977, 0.319589, 0.350916, 0.424843, 0.621443", \
-            "0.373738, 0.389364, 0.420705, 0.494681, 0.692139", \
-            "0.509549, 0.526594, 0.559888, 0.635519, 0.833346" \
+            "0.264305, 0.279928, 0.31126, 0.385094, 0.581455", \
+            "0.274063, 0.289679, 0.320996, 0.394801, 0.591152", \
+            "0.303982, 0.319593, 0.350925, 0.424852, 0.621443", \
+            "0.37373, 0.389346, 0.420676, 0.494627, 0.69199", \
+            "0.509441, 0.526514, 0.559735, 0.635254, 0.832806" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0312488, 0.0433034, 0.0732318, 0.161008, 0.419435", \
-            "0.0312562, 0.0433028, 0.0732874, 0.161072, 0.419445", \
-            "0.031276, 0.0433356, 0.0732864, 0.161094, 0.41951", \
-            "0.0313588, 0.0434139, 0.0733774, 0.16121, 0.419757", \
-            "0.0372514, 0.0493189, 0.0785329, 0.164441, 0.420865" \
+            "0.0312617, 0.0432982, 0.0732318, 0.161008, 0.419435", \
+            "0.0312842, 0.0433373, 0.0733274, 0.161072, 0.419445", \
+            "0.0312846, 0.0433532, 0.0733096, 0.161146, 0.41951", \
+            "0.0313439, 0.0433847, 0.0733373, 0.161188, 0.419698", \
+            "0.0368129, 0.0489575, 0.0782522, 0.164156, 0.420591" \
           );
         }
       }
@@ -1099,22 +1099,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0117359, 0.0117924, 0.0119224, 0.0120984, 0.0121873", \
-            "0.0114495, 0.0115047, 0.0116347, 0.0118094, 0.0118961", \
-            "0.0112147, 0.0112695, 0.0113975, 0.01157, 0.0116635", \
-            "0.0113697, 0.011423, 0.0115479, 0.0117143, 0.0118128", \
-            "0.0125667, 0.0125771, 0.0126539, 0.0128021, 0.0129265" \
+            "0.0117368, 0.0117925, 0.0119224, 0.0120984, 0.0121873", \
+            "0.01145, 0.0115054, 0.0116357, 0.0118094, 0.0118961", \
+            "0.0112149, 0.0112697, 0.0113978, 0.0115704, 0.0116635", \
+            "0.0113692, 0.0114224, 0.0115472, 0.0117135, 0.0118108", \
+            "0.0125626, 0.0125729, 0.0126495, 0.0127964, 0.0129185" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0114788, 0.0115538, 0.0117088, 0.0118601, 0.0119163", \
-            "0.0112852, 0.0113588, 0.0115124, 0.0116621, 0.0117187", \
-            "0.0110933, 0.0111658, 0.0113165, 0.0114647, 0.0115328", \
-            "0.0112196, 0.01129, 0.0114363, 0.0115796, 0.0116511", \
-            "0.0123941, 0.0124231, 0.0125334, 0.0126797, 0.0127746" \
+            "0.0114795, 0.0115539, 0.0117088, 0.0118601, 0.0119163", \
+            "0.0112857, 0.0113594, 0.0115133, 0.0116621, 0.0117187", \
+            "0.0110935, 0.0111661, 0.0113168, 0.0114652, 0.0115328", \
+            "0.011219, 0.0112894, 0.0114356, 0.0115788, 0.0116495", \
+            "0.0123898, 0.0124187, 0.0125288, 0.0126743, 0.0127621" \
           );
         }
       }

@@ -930,44 +930,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.855684, 0.87483, 0.913461, 1.00982, 1.27333", \
-            "0.861035, 0.880184, 0.91882, 1.01516, 1.27863", \
-            "0.884143, 0.903298, 0.941944, 1.03838, 1.30212", \
-            "0.963954, 0.983123, 1.0218, 1.11827, 1.38271", \
-            "1.12053, 1.13974, 1.1785, 1.27504, 1.53955" \
+            "0.855678, 0.87483, 0.913461, 1.00982, 1.27333", \
+            "0.861034, 0.880188, 0.918829, 1.01516, 1.27863", \
+            "0.884147, 0.903303, 0.94195, 1.03838, 1.30212", \
+            "0.963939, 0.983102, 1.02176, 1.11823, 1.38258", \
+            "1.1204, 1.13957, 1.17823, 1.27469, 1.53912" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0393582, 0.0545905, 0.0960027, 0.223758, 0.597497", \
-            "0.039381, 0.0546082, 0.0960518, 0.223796, 0.597497", \
-            "0.0394194, 0.0546367, 0.0960707, 0.223818, 0.597621", \
-            "0.0395208, 0.0547273, 0.0961672, 0.223898, 0.597722", \
-            "0.0400374, 0.0552257, 0.0963212, 0.224055, 0.597851" \
+            "0.0393802, 0.0545883, 0.0960027, 0.223758, 0.597497", \
+            "0.0394163, 0.0546391, 0.0960718, 0.223796, 0.597497", \
+            "0.039438, 0.0546723, 0.0960681, 0.223878, 0.597621", \
+            "0.0394589, 0.054666, 0.0961004, 0.223798, 0.597717", \
+            "0.0394765, 0.054705, 0.0961138, 0.223851, 0.59767" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.85086, 0.868839, 0.904226, 0.987169, 1.20738", \
-            "0.859871, 0.877855, 0.91323, 0.996134, 1.21633", \
-            "0.889454, 0.907433, 0.942816, 1.0258, 1.2462", \
-            "0.983666, 1.00165, 1.03705, 1.12012, 1.34125", \
-            "1.19783, 1.21582, 1.25127, 1.33444, 1.55586" \
+            "0.850846, 0.868839, 0.904226, 0.987169, 1.20738", \
+            "0.859868, 0.877854, 0.913227, 0.996134, 1.21633", \
+            "0.889455, 0.907436, 0.942822, 1.02581, 1.2462", \
+            "0.983658, 1.00164, 1.03703, 1.12007, 1.34118", \
+            "1.19768, 1.21567, 1.25105, 1.33408, 1.55522" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0365498, 0.0497804, 0.0830794, 0.181416, 0.471435", \
-            "0.0365602, 0.0497952, 0.0831117, 0.181467, 0.471443", \
-            "0.0365835, 0.0498246, 0.0831361, 0.18154, 0.471586", \
-            "0.0366519, 0.0499111, 0.0832439, 0.181571, 0.471732", \
-            "0.0370412, 0.0502871, 0.0835962, 0.181708, 0.4718" \
+            "0.036569, 0.0497843, 0.0830794, 0.181416, 0.471435", \
+            "0.0365975, 0.04982, 0.0831435, 0.181467, 0.471443", \
+            "0.0365937, 0.0498305, 0.0831729, 0.181481, 0.471586", \
+            "0.0366132, 0.0498478, 0.0831474, 0.181575, 0.47148", \
+            "0.0366115, 0.0498375, 0.0831864, 0.181484, 0.471673" \
           );
         }
       }
@@ -977,22 +977,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0224559, 0.0225236, 0.0226551, 0.0228413, 0.0229646", \
-            "0.0221611, 0.0222277, 0.0223587, 0.0225438, 0.0226616", \
-            "0.0217862, 0.0218518, 0.0219813, 0.0221632, 0.0222824", \
-            "0.0214688, 0.0215336, 0.0216619, 0.0218403, 0.0219618", \
-            "0.0217539, 0.0218177, 0.0219444, 0.0221199, 0.022239" \
+            "0.0224566, 0.0225237, 0.0226551, 0.0228413, 0.0229646", \
+            "0.0221615, 0.0222281, 0.0223595, 0.0225438, 0.0226616", \
+            "0.0217863, 0.0218519, 0.0219815, 0.0221635, 0.0222824", \
+            "0.0214684, 0.0215333, 0.0216615, 0.0218396, 0.0219598", \
+            "0.0217511, 0.021815, 0.0219414, 0.0221159, 0.022231" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0218043, 0.0218916, 0.0220529, 0.0222196, 0.0222938", \
-            "0.021621, 0.0217073, 0.0218676, 0.0220316, 0.0221032", \
-            "0.0213763, 0.0214617, 0.0216195, 0.02178, 0.021854", \
-            "0.0211182, 0.0212031, 0.0213589, 0.0215155, 0.0215946", \
-            "0.0213331, 0.0214169, 0.0215704, 0.0217221, 0.0217889" \
+            "0.0218047, 0.0218916, 0.0220529, 0.0222196, 0.0222938", \
+            "0.0216213, 0.0217077, 0.0218681, 0.0220316, 0.0221032", \
+            "0.0213764, 0.0214619, 0.0216197, 0.0217803, 0.021854", \
+            "0.0211178, 0.0212027, 0.0213585, 0.0215149, 0.0215934", \
+            "0.0213303, 0.0214143, 0.021568, 0.0217197, 0.0217858" \
           );
         }
       }
@@ -1032,9 +1032,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00514254;
-      rise_capacitance : 0.00516546;
-      fall_capacitance : 0.00511961;
+      capacitance : 0.00514252;
+      rise_capacitance : 0.00516545;
+      fall_capacitance : 0.00511959;
       max_transition : 1;
     }
     pin (X) {
@@ -1052,44 +1052,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.310575, 0.329248, 0.367496, 0.463592, 0.726952", \
-            "0.318492, 0.337165, 0.375406, 0.471464, 0.734796", \
-            "0.347097, 0.365772, 0.404027, 0.500179, 0.763805", \
-            "0.425539, 0.444224, 0.482488, 0.578638, 0.842351", \
-            "0.595684, 0.616226, 0.656265, 0.753222, 1.01688" \
+            "0.310566, 0.329247, 0.367496, 0.463592, 0.726952", \
+            "0.318492, 0.337167, 0.375407, 0.471464, 0.734796", \
+            "0.347099, 0.365777, 0.404037, 0.500192, 0.763805", \
+            "0.425528, 0.444206, 0.482461, 0.578594, 0.842316", \
+            "0.59563, 0.616115, 0.656115, 0.75297, 1.0168" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0372846, 0.0528198, 0.0947795, 0.223229, 0.597475", \
-            "0.037286, 0.0528202, 0.0948227, 0.223234, 0.597485", \
-            "0.0373063, 0.0528399, 0.0948107, 0.223247, 0.597596", \
-            "0.0374262, 0.0529234, 0.0948635, 0.223336, 0.597683", \
-            "0.0444493, 0.0594224, 0.0996861, 0.225229, 0.597782" \
+            "0.0373038, 0.0528194, 0.0947795, 0.223229, 0.597475", \
+            "0.0373299, 0.0528563, 0.0948248, 0.223234, 0.597485", \
+            "0.0373293, 0.0528467, 0.0948618, 0.223332, 0.597596", \
+            "0.0373463, 0.0528852, 0.0948297, 0.223282, 0.597683", \
+            "0.0438837, 0.0590282, 0.0993057, 0.225108, 0.597815" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.302007, 0.319736, 0.354824, 0.437372, 0.657418", \
-            "0.312624, 0.330357, 0.365423, 0.447919, 0.667958", \
-            "0.345045, 0.362772, 0.397843, 0.48042, 0.700625", \
-            "0.429335, 0.447062, 0.482139, 0.564741, 0.785157", \
-            "0.599485, 0.618537, 0.655257, 0.739245, 0.960484" \
+            "0.301988, 0.319735, 0.354824, 0.437372, 0.657418", \
+            "0.31262, 0.330352, 0.365414, 0.447919, 0.667958", \
+            "0.345046, 0.362776, 0.397848, 0.480425, 0.700625", \
+            "0.429323, 0.447048, 0.482115, 0.564702, 0.785148", \
+            "0.599413, 0.618447, 0.65511, 0.73901, 0.959988" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0352661, 0.0486163, 0.0821125, 0.180843, 0.471359", \
-            "0.0352705, 0.048614, 0.0821532, 0.180864, 0.471362", \
-            "0.0352795, 0.0486232, 0.0821746, 0.180958, 0.471482", \
-            "0.0353278, 0.048704, 0.0822613, 0.180948, 0.471447", \
-            "0.0406885, 0.0537774, 0.0865944, 0.183424, 0.472101" \
+            "0.0352818, 0.0486184, 0.0821125, 0.180843, 0.471359", \
+            "0.0352992, 0.0486564, 0.0821843, 0.180864, 0.471362", \
+            "0.035291, 0.0486332, 0.0821787, 0.180902, 0.471482", \
+            "0.0353135, 0.0486475, 0.0821778, 0.180907, 0.471567", \
+            "0.0401286, 0.0533874, 0.0862447, 0.183293, 0.472175" \
           );
         }
       }
@@ -1099,22 +1099,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0114212, 0.0115007, 0.0116491, 0.0118364, 0.0119274", \
-            "0.0111559, 0.0112344, 0.0113822, 0.0115675, 0.0116564", \
-            "0.0108787, 0.0109566, 0.0111025, 0.0112837, 0.0113723", \
-            "0.0107801, 0.0108567, 0.0110001, 0.0111773, 0.0112691", \
-            "0.0112025, 0.0112515, 0.0113618, 0.0115304, 0.0116529" \
+            "0.0114219, 0.0115008, 0.0116491, 0.0118364, 0.0119274", \
+            "0.0111563, 0.0112349, 0.0113829, 0.0115675, 0.0116564", \
+            "0.0108788, 0.0109567, 0.0111026, 0.0112837, 0.0113723", \
+            "0.0107798, 0.0108564, 0.0109998, 0.0111768, 0.0112681", \
+            "0.0112, 0.011249, 0.0113592, 0.011527, 0.0116479" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0110929, 0.0111931, 0.0113658, 0.0115193, 0.0115668", \
-            "0.0109155, 0.0110144, 0.0111856, 0.0113369, 0.0113849", \
-            "0.0107008, 0.0107985, 0.0109666, 0.0111139, 0.0111629", \
-            "0.0105849, 0.0106811, 0.010846, 0.0109911, 0.0110501", \
-            "0.0110061, 0.0110764, 0.0112199, 0.011376, 0.0114565" \
+            "0.0110934, 0.0111932, 0.0113658, 0.0115193, 0.0115668", \
+            "0.0109159, 0.0110148, 0.0111862, 0.0113369, 0.0113849", \
+            "0.0107009, 0.0107986, 0.0109667, 0.011114, 0.0111629", \
+            "0.0105846, 0.0106808, 0.0108456, 0.0109906, 0.011049", \
+            "0.0110033, 0.0110738, 0.0112172, 0.0113729, 0.011449" \
           );
         }
       }

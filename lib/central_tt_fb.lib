@@ -910,8 +910,8 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00788315;
-      rise_capacitance : 0.00790086;
+      capacitance : 0.00788314;
+      rise_capacitance : 0.00790085;
       fall_capacitance : 0.00786543;
       max_transition : 1;
     }
@@ -930,44 +930,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.469379, 0.480158, 0.502171, 0.557243, 0.707786", \
-            "0.474965, 0.48575, 0.5078, 0.562917, 0.713427", \
-            "0.498112, 0.508906, 0.530977, 0.586341, 0.737358", \
-            "0.556411, 0.567223, 0.589341, 0.644787, 0.796827", \
-            "0.644569, 0.655905, 0.678559, 0.734377, 0.886878" \
+            "0.46938, 0.480158, 0.502171, 0.557243, 0.707786", \
+            "0.474974, 0.48577, 0.507841, 0.562917, 0.713427", \
+            "0.498119, 0.508919, 0.531004, 0.586369, 0.737358", \
+            "0.556377, 0.567179, 0.589257, 0.644676, 0.796914", \
+            "0.644318, 0.655534, 0.678099, 0.733739, 0.885909" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0219163, 0.0309219, 0.0550348, 0.129331, 0.346652", \
-            "0.0219422, 0.0309529, 0.0551104, 0.129365, 0.346671", \
-            "0.0219959, 0.0309864, 0.0551484, 0.129494, 0.346728", \
-            "0.0221093, 0.0311111, 0.0553165, 0.129452, 0.346932", \
-            "0.0241573, 0.0331866, 0.0571694, 0.130217, 0.346949" \
+            "0.0219613, 0.0309185, 0.0550348, 0.129331, 0.346652", \
+            "0.0220197, 0.0310292, 0.0551936, 0.129365, 0.346671", \
+            "0.0220291, 0.0310015, 0.0552017, 0.129544, 0.346728", \
+            "0.0220102, 0.0310537, 0.0551018, 0.129453, 0.346879", \
+            "0.0234035, 0.0324807, 0.0563699, 0.130085, 0.347113" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.47442, 0.484439, 0.504208, 0.549758, 0.669004", \
-            "0.482482, 0.492504, 0.512287, 0.557872, 0.67709", \
-            "0.511032, 0.521057, 0.540864, 0.586665, 0.706628", \
-            "0.591248, 0.601281, 0.621125, 0.667031, 0.788268", \
-            "0.739114, 0.749361, 0.769469, 0.815776, 0.937284" \
+            "0.474414, 0.484439, 0.504208, 0.549758, 0.669004", \
+            "0.482491, 0.492512, 0.512311, 0.557872, 0.67709", \
+            "0.511039, 0.521069, 0.540881, 0.586697, 0.706628", \
+            "0.591215, 0.601247, 0.621067, 0.666921, 0.787987", \
+            "0.738846, 0.74904, 0.769074, 0.815109, 0.936319" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0202781, 0.0277926, 0.0461407, 0.0994401, 0.256724", \
-            "0.0202929, 0.0278043, 0.0461855, 0.099508, 0.256728", \
-            "0.0203322, 0.0278367, 0.0462796, 0.0996033, 0.256912", \
-            "0.0204612, 0.0279837, 0.0464134, 0.0996342, 0.257272", \
-            "0.0219619, 0.0295842, 0.0473013, 0.100614, 0.257417" \
+            "0.0202998, 0.0278011, 0.0461407, 0.0994401, 0.256724", \
+            "0.0203629, 0.0278496, 0.0462515, 0.099508, 0.256728", \
+            "0.0203704, 0.0278721, 0.0462966, 0.09963, 0.256912", \
+            "0.0203335, 0.0278679, 0.046256, 0.0996878, 0.25692", \
+            "0.0209395, 0.0284771, 0.0468883, 0.100104, 0.257393" \
           );
         }
       }
@@ -977,22 +977,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0292894, 0.0293297, 0.0294645, 0.0296874, 0.0298398", \
-            "0.0287789, 0.0288173, 0.0289529, 0.0291766, 0.0293208", \
-            "0.0283303, 0.0283682, 0.0285019, 0.0287263, 0.0288968", \
-            "0.0285378, 0.0285754, 0.0287084, 0.028931, 0.0291495", \
-            "0.0307321, 0.0307533, 0.0308681, 0.0310827, 0.0313126" \
+            "0.0292912, 0.0293299, 0.0294645, 0.0296874, 0.0298398", \
+            "0.0287802, 0.0288192, 0.0289556, 0.0291766, 0.0293208", \
+            "0.0283308, 0.0283689, 0.0285028, 0.0287277, 0.0288968", \
+            "0.0285359, 0.0285733, 0.0287057, 0.0289266, 0.0291325", \
+            "0.0307153, 0.0307356, 0.0308492, 0.0310572, 0.0312555" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0286666, 0.0287356, 0.0289172, 0.0291165, 0.0292091", \
-            "0.0282958, 0.0283626, 0.0285432, 0.0287405, 0.0288285", \
-            "0.0279813, 0.0280476, 0.0282252, 0.0284215, 0.028524", \
-            "0.0281964, 0.0282623, 0.028438, 0.0286298, 0.0287498", \
-            "0.0303919, 0.0304482, 0.0306141, 0.0308038, 0.0309569" \
+            "0.028668, 0.0287358, 0.0289172, 0.0291165, 0.0292091", \
+            "0.0282969, 0.0283642, 0.0285455, 0.0287405, 0.0288285", \
+            "0.0279818, 0.0280483, 0.0282261, 0.0284227, 0.028524", \
+            "0.0281948, 0.0282603, 0.0284357, 0.0286271, 0.0287501", \
+            "0.0303754, 0.0304311, 0.0305972, 0.0307832, 0.0309107" \
           );
         }
       }
@@ -1052,44 +1052,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.168787, 0.17931, 0.20112, 0.256035, 0.40647", \
-            "0.176855, 0.187384, 0.209228, 0.264171, 0.41458", \
-            "0.202409, 0.212945, 0.234806, 0.29, 0.440806", \
-            "0.256585, 0.26737, 0.289455, 0.344615, 0.495899", \
-            "0.361295, 0.374223, 0.398979, 0.455505, 0.606054" \
+            "0.168784, 0.17931, 0.20112, 0.256035, 0.40647", \
+            "0.176867, 0.187402, 0.209261, 0.264171, 0.41458", \
+            "0.20242, 0.212959, 0.234833, 0.290024, 0.440806", \
+            "0.256561, 0.267335, 0.289399, 0.344564, 0.495911", \
+            "0.361171, 0.374145, 0.398749, 0.455137, 0.606172" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0207437, 0.0299033, 0.0543229, 0.129006, 0.346624", \
-            "0.020756, 0.0299095, 0.0543832, 0.129044, 0.346645", \
-            "0.0207985, 0.0299581, 0.0544276, 0.129178, 0.346842", \
-            "0.0218855, 0.0309291, 0.0550623, 0.129171, 0.347077", \
-            "0.0304671, 0.0399323, 0.0622702, 0.13297, 0.34788" \
+            "0.0207772, 0.0299026, 0.0543229, 0.129006, 0.346624", \
+            "0.0208225, 0.0299189, 0.0544719, 0.129044, 0.346645", \
+            "0.0208457, 0.0299862, 0.0544811, 0.129025, 0.346842", \
+            "0.021798, 0.0308476, 0.0549625, 0.129296, 0.346695", \
+            "0.0296359, 0.0389721, 0.0616047, 0.132465, 0.347942" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.168625, 0.178546, 0.198181, 0.243522, 0.362659", \
-            "0.178658, 0.188582, 0.208224, 0.253587, 0.372708", \
-            "0.207783, 0.217712, 0.237374, 0.282944, 0.402761", \
-            "0.26836, 0.278456, 0.298316, 0.343988, 0.464443", \
-            "0.380557, 0.391943, 0.413769, 0.461347, 0.581898" \
+            "0.168614, 0.178545, 0.198181, 0.243522, 0.362659", \
+            "0.178666, 0.188591, 0.208242, 0.253587, 0.372708", \
+            "0.207789, 0.217721, 0.237388, 0.28298, 0.402761", \
+            "0.268339, 0.27842, 0.298272, 0.343938, 0.464233", \
+            "0.38046, 0.391861, 0.413558, 0.460947, 0.581356" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0196949, 0.0272543, 0.0456778, 0.0991372, 0.256667", \
-            "0.0197026, 0.0272464, 0.045771, 0.0992507, 0.256695", \
-            "0.0197237, 0.0272962, 0.0458068, 0.099299, 0.256943", \
-            "0.0204799, 0.0280077, 0.0464098, 0.0995793, 0.25731", \
-            "0.0264921, 0.0341508, 0.0520389, 0.10363, 0.258537" \
+            "0.0197354, 0.0272558, 0.0456778, 0.0991372, 0.256667", \
+            "0.0197747, 0.0273372, 0.0457641, 0.0992507, 0.256695", \
+            "0.0197668, 0.0272996, 0.0458521, 0.0994214, 0.256943", \
+            "0.0204445, 0.0279388, 0.0462863, 0.0995402, 0.257131", \
+            "0.0255022, 0.0332421, 0.0512874, 0.102987, 0.258522" \
           );
         }
       }
@@ -1099,22 +1099,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0145379, 0.0146008, 0.0147643, 0.0149924, 0.0151067", \
-            "0.0141426, 0.0142039, 0.0143679, 0.0145937, 0.0147037", \
-            "0.0139432, 0.0140039, 0.014166, 0.0143955, 0.0145328", \
-            "0.0144451, 0.0144873, 0.0146256, 0.0148442, 0.0150597", \
-            "0.0173456, 0.0172874, 0.0173223, 0.0174806, 0.0176647" \
+            "0.0145397, 0.014601, 0.0147643, 0.0149924, 0.0151067", \
+            "0.0141439, 0.0142056, 0.01437, 0.0145937, 0.0147037", \
+            "0.0139438, 0.0140046, 0.014167, 0.0143976, 0.0145328", \
+            "0.0144432, 0.0144852, 0.0146229, 0.0148404, 0.0150217", \
+            "0.0173344, 0.0172752, 0.0173088, 0.0174634, 0.0176496" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.014234, 0.0143217, 0.0145194, 0.0147051, 0.0147685", \
-            "0.0139368, 0.0140222, 0.0142183, 0.0144012, 0.0144652", \
-            "0.0137881, 0.0138725, 0.0140658, 0.0142532, 0.0143565", \
-            "0.0143641, 0.0144315, 0.0146092, 0.0147983, 0.0148999", \
-            "0.017147, 0.0171301, 0.0172369, 0.0174179, 0.0175388" \
+            "0.0142355, 0.0143219, 0.0145194, 0.0147051, 0.0147685", \
+            "0.0139381, 0.0140238, 0.01422, 0.0144012, 0.0144652", \
+            "0.0137887, 0.0138732, 0.0140667, 0.0142543, 0.0143565", \
+            "0.0143623, 0.0144294, 0.0146067, 0.0147954, 0.014912", \
+            "0.0171351, 0.0171167, 0.0172225, 0.0174005, 0.0175236" \
           );
         }
       }

@@ -910,9 +910,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0076551;
-      rise_capacitance : 0.0076775;
-      fall_capacitance : 0.00763271;
+      capacitance : 0.00765509;
+      rise_capacitance : 0.00767749;
+      fall_capacitance : 0.00763269;
       max_transition : 1;
     }
     pin (X) {
@@ -930,44 +930,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.524315, 0.536466, 0.561071, 0.622545, 0.790565", \
-            "0.530632, 0.542788, 0.567419, 0.628919, 0.796896", \
-            "0.554941, 0.567107, 0.591757, 0.653418, 0.821965", \
-            "0.619744, 0.631927, 0.656626, 0.718377, 0.88796", \
-            "0.716444, 0.729039, 0.75419, 0.81621, 0.985639" \
+            "0.524313, 0.536466, 0.561071, 0.622545, 0.790565", \
+            "0.530637, 0.542803, 0.567448, 0.628919, 0.796896", \
+            "0.554947, 0.567118, 0.591773, 0.653447, 0.821965", \
+            "0.619716, 0.631889, 0.656559, 0.71829, 0.887483", \
+            "0.716264, 0.728746, 0.753738, 0.815607, 0.98465" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0244848, 0.0344141, 0.0612555, 0.143958, 0.385627", \
-            "0.024513, 0.0344138, 0.0612892, 0.143982, 0.38563", \
-            "0.0245544, 0.0344874, 0.0613627, 0.144011, 0.385833", \
-            "0.02473, 0.0346384, 0.0614472, 0.144174, 0.386016", \
-            "0.0262412, 0.0360827, 0.0627176, 0.144733, 0.386274" \
+            "0.0245205, 0.0344083, 0.0612555, 0.143958, 0.385627", \
+            "0.0245474, 0.0344867, 0.0613492, 0.143982, 0.38563", \
+            "0.0245452, 0.03448, 0.0614031, 0.144129, 0.385833", \
+            "0.0246062, 0.0345155, 0.0613612, 0.144104, 0.386009", \
+            "0.025619, 0.0355303, 0.0622169, 0.144507, 0.386016" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.530969, 0.542227, 0.564126, 0.614472, 0.746543", \
-            "0.539756, 0.551017, 0.572921, 0.623269, 0.755324", \
-            "0.569912, 0.581178, 0.603101, 0.653628, 0.786286", \
-            "0.659724, 0.670995, 0.692957, 0.743558, 0.877512", \
-            "0.831628, 0.842941, 0.864992, 0.915714, 1.04914" \
+            "0.53096, 0.542225, 0.564126, 0.614472, 0.746543", \
+            "0.539758, 0.551024, 0.572935, 0.623269, 0.755324", \
+            "0.569916, 0.581185, 0.603116, 0.653665, 0.786286", \
+            "0.659701, 0.670968, 0.692902, 0.743496, 0.877237", \
+            "0.831442, 0.842733, 0.864672, 0.915216, 1.04867" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0225714, 0.0308209, 0.0511467, 0.110347, 0.284972", \
-            "0.0225856, 0.0308335, 0.0512209, 0.110418, 0.284978", \
-            "0.02262, 0.0308705, 0.0512423, 0.110445, 0.285226", \
-            "0.0227349, 0.0309519, 0.0513739, 0.110562, 0.285136", \
-            "0.0235793, 0.0316472, 0.0519317, 0.11103, 0.285743" \
+            "0.0225952, 0.0308249, 0.0511467, 0.110347, 0.284972", \
+            "0.0226444, 0.0308713, 0.0512989, 0.110418, 0.284978", \
+            "0.0226238, 0.0308894, 0.0512687, 0.110523, 0.285226", \
+            "0.0226336, 0.0308874, 0.0512541, 0.110455, 0.285388", \
+            "0.0227653, 0.0309902, 0.0512886, 0.110648, 0.28538" \
           );
         }
       }
@@ -977,22 +977,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0284619, 0.0285351, 0.0286964, 0.0289335, 0.0290878", \
-            "0.0279899, 0.0280615, 0.028223, 0.0284596, 0.0286068", \
-            "0.0274813, 0.0275523, 0.0277118, 0.0279464, 0.0281019", \
-            "0.0272943, 0.0273649, 0.0275233, 0.0277541, 0.0279369", \
-            "0.0283451, 0.0284072, 0.0285554, 0.0287819, 0.0289616" \
+            "0.0284633, 0.0285353, 0.0286964, 0.0289335, 0.0290878", \
+            "0.0279908, 0.0280627, 0.0282249, 0.0284596, 0.0286068", \
+            "0.0274816, 0.0275528, 0.0277124, 0.027947, 0.0281019", \
+            "0.0272931, 0.0273636, 0.0275219, 0.027752, 0.0279198", \
+            "0.0283348, 0.0283966, 0.0285446, 0.0287671, 0.0289335" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0276828, 0.0277909, 0.0279987, 0.0282042, 0.0282904", \
-            "0.0273423, 0.0274484, 0.0276545, 0.027857, 0.0279391", \
-            "0.0269892, 0.0270945, 0.0272977, 0.0274973, 0.0275868", \
-            "0.0268404, 0.0269452, 0.0271466, 0.0273419, 0.027444", \
-            "0.0278592, 0.0279595, 0.0281565, 0.028348, 0.0284366" \
+            "0.0276839, 0.0277909, 0.0279987, 0.0282042, 0.0282904", \
+            "0.0273432, 0.0274495, 0.0276561, 0.027857, 0.0279391", \
+            "0.0269896, 0.0270949, 0.0272983, 0.0274978, 0.0275868", \
+            "0.0268392, 0.0269439, 0.0271451, 0.0273402, 0.0274375", \
+            "0.0278483, 0.0279501, 0.0281469, 0.0283363, 0.0284352" \
           );
         }
       }
@@ -1052,44 +1052,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.190394, 0.202244, 0.226613, 0.287905, 0.455806", \
-            "0.199041, 0.210895, 0.235283, 0.296568, 0.46445", \
-            "0.226532, 0.238393, 0.262788, 0.324255, 0.492418", \
-            "0.286934, 0.298891, 0.323329, 0.384796, 0.553272", \
-            "0.409423, 0.424046, 0.451395, 0.514215, 0.68258" \
+            "0.190387, 0.202243, 0.226613, 0.287905, 0.455806", \
+            "0.199049, 0.210908, 0.235297, 0.296568, 0.46445", \
+            "0.226539, 0.238404, 0.262806, 0.324267, 0.492418", \
+            "0.286916, 0.298863, 0.323273, 0.384717, 0.553148", \
+            "0.409393, 0.423955, 0.451183, 0.513874, 0.682265" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0231483, 0.0332512, 0.0604698, 0.143596, 0.3856", \
-            "0.0231506, 0.0332731, 0.0604941, 0.14364, 0.385611", \
-            "0.0231849, 0.0333011, 0.0605645, 0.143751, 0.385757", \
-            "0.0238023, 0.0337136, 0.0607717, 0.143698, 0.385761", \
-            "0.0336956, 0.0433731, 0.0685599, 0.147477, 0.387155" \
+            "0.0231855, 0.0332531, 0.0604698, 0.143596, 0.3856", \
+            "0.0232041, 0.033344, 0.0606036, 0.14364, 0.385611", \
+            "0.0232172, 0.0333383, 0.0606014, 0.143667, 0.385757", \
+            "0.0237173, 0.0336826, 0.0607346, 0.143801, 0.385997", \
+            "0.032754, 0.0427558, 0.0678758, 0.147104, 0.386711" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.189998, 0.201134, 0.222879, 0.272998, 0.404957", \
-            "0.200712, 0.211849, 0.233589, 0.283693, 0.415645", \
-            "0.232666, 0.243809, 0.26557, 0.315841, 0.448299", \
-            "0.303926, 0.315076, 0.336863, 0.387199, 0.519855", \
-            "0.442505, 0.455335, 0.479246, 0.531528, 0.665346" \
+            "0.189984, 0.201134, 0.222879, 0.272998, 0.404957", \
+            "0.200714, 0.211857, 0.233597, 0.283693, 0.415645", \
+            "0.232669, 0.243815, 0.265585, 0.315882, 0.448299", \
+            "0.303908, 0.31505, 0.336827, 0.387139, 0.519737", \
+            "0.442427, 0.455213, 0.479076, 0.531227, 0.664511" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.021926, 0.0302217, 0.0506373, 0.110027, 0.284919", \
-            "0.0219338, 0.0302284, 0.0507145, 0.110087, 0.284929", \
-            "0.0219595, 0.0302471, 0.0507251, 0.110247, 0.285086", \
-            "0.0221506, 0.0305347, 0.0509431, 0.110354, 0.285168", \
-            "0.0286109, 0.0366962, 0.0566205, 0.114173, 0.286848" \
+            "0.0219551, 0.0302146, 0.0506373, 0.110027, 0.284919", \
+            "0.0219878, 0.0302618, 0.0507774, 0.110087, 0.284929", \
+            "0.0219817, 0.0302988, 0.0507676, 0.110184, 0.285086", \
+            "0.0221244, 0.0303955, 0.050876, 0.110265, 0.28533", \
+            "0.0279171, 0.0363366, 0.0562511, 0.113754, 0.286847" \
           );
         }
       }
@@ -1099,22 +1099,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142602, 0.0143519, 0.0145376, 0.0147764, 0.0148899", \
-            "0.0138723, 0.0139625, 0.014148, 0.0143844, 0.0144939", \
-            "0.0135351, 0.0136247, 0.0138081, 0.0140438, 0.014177", \
-            "0.0136305, 0.0137099, 0.0138789, 0.0141088, 0.014261", \
-            "0.0149664, 0.0149734, 0.0150626, 0.0152541, 0.0154506" \
+            "0.0142616, 0.0143521, 0.0145376, 0.0147764, 0.0148899", \
+            "0.0138733, 0.0139637, 0.0141496, 0.0143844, 0.0144939", \
+            "0.0135355, 0.0136251, 0.0138087, 0.0140446, 0.014177", \
+            "0.0136292, 0.0137086, 0.0138773, 0.0141064, 0.014261", \
+            "0.0149586, 0.0149653, 0.0150542, 0.0152435, 0.0154295" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0138686, 0.0139918, 0.0142124, 0.0144015, 0.0144569", \
-            "0.0135785, 0.0136997, 0.0139181, 0.0141045, 0.0141611", \
-            "0.0133133, 0.0134334, 0.013649, 0.0138376, 0.0139242", \
-            "0.0134507, 0.0135622, 0.0137687, 0.0139573, 0.0140432", \
-            "0.0147782, 0.0148307, 0.0149887, 0.0151885, 0.0153329" \
+            "0.0138697, 0.0139919, 0.0142124, 0.0144015, 0.0144569", \
+            "0.0135794, 0.0137008, 0.0139195, 0.0141045, 0.0141611", \
+            "0.0133137, 0.0134339, 0.0136497, 0.0138389, 0.0139242", \
+            "0.0134495, 0.013561, 0.0137672, 0.0139554, 0.014053", \
+            "0.0147696, 0.014822, 0.0149798, 0.0151796, 0.0152998" \
           );
         }
       }

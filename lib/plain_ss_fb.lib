@@ -886,7 +886,7 @@ library (kobias_plain_ss_fb) {
       related_bias_pin : "VNW";
       capacitance : 0.00749017;
       rise_capacitance : 0.00751199;
-      fall_capacitance : 0.00746835;
+      fall_capacitance : 0.00746834;
       max_transition : 1;
     }
     pin (X) {
@@ -904,44 +904,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.806481, 0.824255, 0.859183, 0.94412, 1.17491", \
-            "0.811061, 0.828839, 0.863775, 0.948714, 1.17947", \
-            "0.833825, 0.851611, 0.886559, 0.971581, 1.2027", \
-            "0.916133, 0.933936, 0.968908, 1.05402, 1.28581", \
-            "1.08835, 1.10624, 1.1413, 1.22649, 1.4583" \
+            "0.806476, 0.824256, 0.859183, 0.94412, 1.17491", \
+            "0.811063, 0.828843, 0.863791, 0.948714, 1.17947", \
+            "0.833827, 0.851616, 0.88657, 0.971622, 1.2027", \
+            "0.916124, 0.933914, 0.968874, 1.05396, 1.28572", \
+            "1.08825, 1.10605, 1.14101, 1.22606, 1.45785" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0375532, 0.0509012, 0.0866315, 0.19777, 0.525781", \
-            "0.0375803, 0.0509321, 0.0866722, 0.197826, 0.525788", \
-            "0.0376212, 0.0509734, 0.0867155, 0.197848, 0.525926", \
-            "0.0377406, 0.0510627, 0.0868332, 0.197855, 0.526078", \
-            "0.0383946, 0.0515558, 0.0872418, 0.19809, 0.525997" \
+            "0.0375741, 0.0509027, 0.0866315, 0.19777, 0.525781", \
+            "0.0376218, 0.0509489, 0.0867325, 0.197826, 0.525788", \
+            "0.0376388, 0.051004, 0.0867096, 0.197861, 0.525926", \
+            "0.037655, 0.0509666, 0.0867352, 0.197901, 0.526058", \
+            "0.0376752, 0.0510138, 0.0867497, 0.197901, 0.52597" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.786413, 0.803464, 0.837933, 0.920304, 1.14042", \
-            "0.794963, 0.812022, 0.846486, 0.928831, 1.14892", \
-            "0.822529, 0.839586, 0.874059, 0.956507, 1.17689", \
-            "0.907117, 0.924179, 0.958676, 1.0412, 1.26239", \
-            "1.07069, 1.08781, 1.12235, 1.20493, 1.42641" \
+            "0.786399, 0.803463, 0.837933, 0.920304, 1.14042", \
+            "0.794965, 0.812024, 0.846487, 0.928831, 1.14892", \
+            "0.82253, 0.839592, 0.874068, 0.956523, 1.17689", \
+            "0.907101, 0.924159, 0.958639, 1.04114, 1.26232", \
+            "1.07056, 1.08762, 1.12209, 1.20457, 1.42576" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.034098, 0.0474639, 0.0810528, 0.180026, 0.470554", \
-            "0.0341134, 0.0474684, 0.0810892, 0.180066, 0.470554", \
-            "0.0341423, 0.0475091, 0.0811251, 0.180083, 0.470609", \
-            "0.0342336, 0.0475331, 0.0811372, 0.1802, 0.470636", \
-            "0.0349252, 0.0480571, 0.0814816, 0.18036, 0.470847" \
+            "0.0341121, 0.0474635, 0.0810528, 0.180026, 0.470554", \
+            "0.034136, 0.0475, 0.0811405, 0.180066, 0.470554", \
+            "0.0341515, 0.0475141, 0.0811588, 0.180175, 0.470609", \
+            "0.0341587, 0.047515, 0.0811282, 0.180129, 0.47067", \
+            "0.0341612, 0.0475177, 0.0811714, 0.180091, 0.470694" \
           );
         }
       }
@@ -951,22 +951,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0232925, 0.0233435, 0.0234607, 0.0236327, 0.0237433", \
-            "0.0229605, 0.0230104, 0.0231274, 0.0232984, 0.023404", \
-            "0.0225653, 0.0226144, 0.0227297, 0.0228978, 0.0230063", \
-            "0.0223396, 0.0223881, 0.0225023, 0.0226672, 0.0227803", \
-            "0.0229754, 0.023023, 0.0231358, 0.0232978, 0.0234087" \
+            "0.0232933, 0.0233436, 0.0234607, 0.0236327, 0.0237433", \
+            "0.022961, 0.023011, 0.0231283, 0.0232984, 0.023404", \
+            "0.0225655, 0.0226146, 0.02273, 0.0228982, 0.0230063", \
+            "0.0223392, 0.0223877, 0.0225017, 0.0226663, 0.0227783", \
+            "0.0229716, 0.0230193, 0.0231318, 0.0232927, 0.0233976" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0221823, 0.0222573, 0.0224128, 0.0225875, 0.0226761", \
-            "0.0219995, 0.0220735, 0.0222281, 0.0224007, 0.0224865", \
-            "0.02176, 0.0218331, 0.0219854, 0.0221548, 0.022244", \
-            "0.0215576, 0.0216301, 0.0217802, 0.021946, 0.0220431", \
-            "0.0220907, 0.022162, 0.0223097, 0.0224709, 0.0225626" \
+            "0.0221827, 0.0222573, 0.0224128, 0.0225875, 0.0226761", \
+            "0.0219999, 0.022074, 0.0222288, 0.0224007, 0.0224865", \
+            "0.0217601, 0.0218333, 0.0219856, 0.0221551, 0.022244", \
+            "0.0215571, 0.0216296, 0.0217796, 0.0219451, 0.0220413", \
+            "0.0220865, 0.022158, 0.0223055, 0.0224658, 0.0225536" \
           );
         }
       }
@@ -1001,9 +1001,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00524224;
-      rise_capacitance : 0.00526431;
-      fall_capacitance : 0.00522017;
+      capacitance : 0.00524223;
+      rise_capacitance : 0.0052643;
+      fall_capacitance : 0.00522016;
       max_transition : 1;
     }
     pin (X) {
@@ -1021,44 +1021,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.294527, 0.311821, 0.346343, 0.43101, 0.661663", \
-            "0.301933, 0.319227, 0.353748, 0.438388, 0.669011", \
-            "0.330938, 0.348235, 0.382766, 0.467529, 0.698528", \
-            "0.412391, 0.429702, 0.464247, 0.548992, 0.780123", \
-            "0.595259, 0.614445, 0.650992, 0.736739, 0.967945" \
+            "0.294521, 0.311821, 0.346343, 0.43101, 0.661663", \
+            "0.301934, 0.319229, 0.353754, 0.438388, 0.669011", \
+            "0.330942, 0.34824, 0.382775, 0.467541, 0.698528", \
+            "0.412383, 0.429684, 0.464214, 0.548966, 0.78002", \
+            "0.595222, 0.614358, 0.650819, 0.736475, 0.967674" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0355875, 0.0491588, 0.085416, 0.197232, 0.525728", \
-            "0.035598, 0.0491617, 0.0854537, 0.197259, 0.525741", \
-            "0.0356179, 0.0491999, 0.0854529, 0.197333, 0.525872", \
-            "0.0357682, 0.0493087, 0.0855629, 0.197304, 0.525843", \
-            "0.0426956, 0.0560702, 0.0908226, 0.199562, 0.526424" \
+            "0.0356126, 0.0491623, 0.085416, 0.197232, 0.525728", \
+            "0.0356435, 0.0491934, 0.0855093, 0.197259, 0.525741", \
+            "0.0356223, 0.0492113, 0.0854806, 0.19727, 0.525872", \
+            "0.0356535, 0.049242, 0.0854837, 0.197347, 0.52582", \
+            "0.0422335, 0.055572, 0.0903589, 0.199392, 0.526258" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.276994, 0.293836, 0.328029, 0.410008, 0.62995", \
-            "0.286992, 0.303837, 0.338014, 0.419953, 0.639884", \
-            "0.316555, 0.333396, 0.367581, 0.449618, 0.66972", \
-            "0.383924, 0.400779, 0.434977, 0.517065, 0.737946", \
-            "0.508744, 0.527097, 0.563208, 0.646856, 0.868145" \
+            "0.276978, 0.293834, 0.328029, 0.410008, 0.62995", \
+            "0.286991, 0.303835, 0.338012, 0.419953, 0.639884", \
+            "0.316558, 0.333401, 0.367586, 0.449626, 0.66972", \
+            "0.383912, 0.40076, 0.434947, 0.517023, 0.737785", \
+            "0.508657, 0.527006, 0.563049, 0.646603, 0.867761" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.032923, 0.046378, 0.0801301, 0.179469, 0.47049", \
-            "0.0329292, 0.0463855, 0.0801417, 0.179495, 0.470502", \
-            "0.0329434, 0.0464072, 0.0801965, 0.17957, 0.47061", \
-            "0.0330452, 0.04652, 0.0802547, 0.179602, 0.470748", \
-            "0.0389938, 0.0525379, 0.0854409, 0.182604, 0.471679" \
+            "0.0329405, 0.0463848, 0.0801301, 0.179469, 0.47049", \
+            "0.0329656, 0.0464212, 0.0802194, 0.179495, 0.470502", \
+            "0.0329548, 0.0464168, 0.0801985, 0.17951, 0.47061", \
+            "0.0330037, 0.0464555, 0.0802508, 0.179624, 0.470784", \
+            "0.0385554, 0.0520205, 0.0850595, 0.182467, 0.471618" \
           );
         }
       }
@@ -1068,22 +1068,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0117779, 0.011842, 0.0119763, 0.0121494, 0.0122312", \
-            "0.0114817, 0.0115447, 0.0116786, 0.0118499, 0.011928", \
-            "0.0112228, 0.0112851, 0.0114173, 0.0115851, 0.0116656", \
-            "0.0112655, 0.0113267, 0.0114562, 0.0116202, 0.0117075", \
-            "0.0120893, 0.0121171, 0.0122087, 0.0123611, 0.0124776" \
+            "0.0117788, 0.0118422, 0.0119763, 0.0121494, 0.0122312", \
+            "0.0114822, 0.0115453, 0.0116795, 0.0118499, 0.011928", \
+            "0.0112229, 0.0112853, 0.0114175, 0.0115852, 0.0116656", \
+            "0.0112651, 0.0113263, 0.0114557, 0.0116194, 0.0117055", \
+            "0.012086, 0.0121137, 0.0122052, 0.0123565, 0.0124686" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0111427, 0.0112325, 0.0114023, 0.0115662, 0.0116278", \
-            "0.0109684, 0.011057, 0.0112253, 0.0113876, 0.0114495", \
-            "0.0107566, 0.0108439, 0.0110092, 0.0111692, 0.0112393", \
-            "0.0107541, 0.0108394, 0.0110006, 0.0111557, 0.0112292", \
-            "0.0115506, 0.0116002, 0.0117296, 0.0118915, 0.0119873" \
+            "0.0111432, 0.0112326, 0.0114023, 0.0115662, 0.0116278", \
+            "0.0109689, 0.0110575, 0.0112261, 0.0113876, 0.0114495", \
+            "0.0107567, 0.0108441, 0.0110094, 0.0111696, 0.0112393", \
+            "0.0107536, 0.010839, 0.0110001, 0.0111551, 0.0112281", \
+            "0.011547, 0.0115966, 0.0117259, 0.0118871, 0.0119818" \
           );
         }
       }

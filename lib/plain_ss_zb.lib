@@ -886,7 +886,7 @@ library (kobias_plain_ss_zb) {
       related_bias_pin : "VNW";
       capacitance : 0.00728184;
       rise_capacitance : 0.00730398;
-      fall_capacitance : 0.0072597;
+      fall_capacitance : 0.00725969;
       max_transition : 1;
     }
     pin (X) {
@@ -904,44 +904,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.85414, 0.873283, 0.911904, 1.00825, 1.27176", \
-            "0.859479, 0.878626, 0.917249, 1.01359, 1.27705", \
-            "0.882584, 0.901736, 0.940368, 1.0368, 1.30054", \
-            "0.962371, 0.98154, 1.0202, 1.11667, 1.38109", \
-            "1.11873, 1.13792, 1.17666, 1.27317, 1.53768" \
+            "0.854135, 0.873283, 0.911904, 1.00825, 1.27176", \
+            "0.859479, 0.87863, 0.917259, 1.01359, 1.27705", \
+            "0.882586, 0.90174, 0.940382, 1.03681, 1.30054", \
+            "0.962359, 0.981519, 1.02017, 1.11663, 1.38096", \
+            "1.11857, 1.13774, 1.17638, 1.27285, 1.53728" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.03929, 0.0545214, 0.095938, 0.223709, 0.597457", \
-            "0.0393173, 0.0545309, 0.0959875, 0.223749, 0.597466", \
-            "0.0393548, 0.0545857, 0.0960108, 0.223803, 0.597577", \
-            "0.0394556, 0.054695, 0.0960668, 0.22385, 0.59766", \
-            "0.0401268, 0.0552888, 0.096377, 0.223962, 0.597816" \
+            "0.0393106, 0.054519, 0.095938, 0.223709, 0.597457", \
+            "0.0393477, 0.0545864, 0.0960336, 0.223749, 0.597466", \
+            "0.0393718, 0.0545913, 0.0960208, 0.223816, 0.597577", \
+            "0.0393834, 0.0546236, 0.0960476, 0.223761, 0.597683", \
+            "0.0394118, 0.0546104, 0.096049, 0.223748, 0.597592" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.849349, 0.867325, 0.902701, 0.98563, 1.20584", \
-            "0.858351, 0.876333, 0.911697, 0.99459, 1.21478", \
-            "0.887931, 0.905909, 0.94128, 1.02424, 1.24465", \
-            "0.982144, 1.00012, 1.03551, 1.11855, 1.33969", \
-            "1.1961, 1.21407, 1.24952, 1.33268, 1.55407" \
+            "0.849334, 0.867325, 0.902701, 0.98563, 1.20584", \
+            "0.858349, 0.876329, 0.911693, 0.99459, 1.21478", \
+            "0.887933, 0.905913, 0.941286, 1.02426, 1.24465", \
+            "0.982125, 1.0001, 1.03548, 1.11851, 1.33961", \
+            "1.19595, 1.21392, 1.2493, 1.33231, 1.55344" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0364871, 0.0497178, 0.0830193, 0.181368, 0.471401", \
-            "0.0365008, 0.0497283, 0.0830729, 0.181399, 0.471404", \
-            "0.0365226, 0.0497512, 0.0830872, 0.181508, 0.471554", \
-            "0.0365966, 0.0498234, 0.0831398, 0.181467, 0.471707", \
-            "0.0369451, 0.0501896, 0.083473, 0.181569, 0.471791" \
+            "0.0365065, 0.0497224, 0.0830193, 0.181368, 0.471401", \
+            "0.0365259, 0.0497602, 0.0830912, 0.181399, 0.471404", \
+            "0.036542, 0.0497759, 0.083107, 0.181486, 0.471554", \
+            "0.0365389, 0.0497758, 0.0831023, 0.181524, 0.471487", \
+            "0.0365571, 0.0497922, 0.08311, 0.181438, 0.47166" \
           );
         }
       }
@@ -951,22 +951,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0225392, 0.0226071, 0.0227388, 0.0229252, 0.0230477", \
-            "0.022244, 0.0223106, 0.022442, 0.0226271, 0.0227446", \
-            "0.0218688, 0.0219346, 0.0220643, 0.0222464, 0.0223654", \
-            "0.0215517, 0.0216167, 0.0217452, 0.0219238, 0.0220448", \
-            "0.0218374, 0.0219014, 0.0220284, 0.022204, 0.022322" \
+            "0.0225399, 0.0226072, 0.0227388, 0.0229252, 0.0230477", \
+            "0.0222444, 0.0223111, 0.0224428, 0.0226271, 0.0227446", \
+            "0.0218689, 0.0219347, 0.0220645, 0.0222467, 0.0223654", \
+            "0.0215513, 0.0216164, 0.0217448, 0.0219231, 0.0220428", \
+            "0.0218346, 0.0218987, 0.0220253, 0.0221999, 0.022314" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0216424, 0.0217299, 0.0218915, 0.0220582, 0.0221323", \
-            "0.0214586, 0.0215453, 0.0217057, 0.0218699, 0.0219413", \
-            "0.0212138, 0.0212996, 0.0214575, 0.021618, 0.0216919", \
-            "0.0209559, 0.0210409, 0.021197, 0.0213537, 0.0214326", \
-            "0.0211715, 0.0212555, 0.0214091, 0.0215609, 0.0216273" \
+            "0.0216428, 0.02173, 0.0218915, 0.0220582, 0.0221323", \
+            "0.021459, 0.0215457, 0.0217063, 0.0218699, 0.0219413", \
+            "0.0212139, 0.0212997, 0.0214577, 0.0216183, 0.0216919", \
+            "0.0209555, 0.0210405, 0.0211967, 0.0213531, 0.0214313", \
+            "0.0211686, 0.0212528, 0.0214067, 0.0215585, 0.0216244" \
           );
         }
       }
@@ -1001,9 +1001,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00512928;
-      rise_capacitance : 0.0051522;
-      fall_capacitance : 0.00510636;
+      capacitance : 0.00512927;
+      rise_capacitance : 0.00515219;
+      fall_capacitance : 0.00510634;
       max_transition : 1;
     }
     pin (X) {
@@ -1021,44 +1021,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.309978, 0.328648, 0.366887, 0.462975, 0.726334", \
-            "0.317891, 0.336561, 0.374793, 0.47084, 0.734173", \
-            "0.346497, 0.36517, 0.403416, 0.499562, 0.763187", \
-            "0.424876, 0.443555, 0.481811, 0.577949, 0.84166", \
-            "0.594897, 0.615452, 0.655483, 0.752433, 1.01609" \
+            "0.309969, 0.328648, 0.366887, 0.462975, 0.726334", \
+            "0.317892, 0.336563, 0.374796, 0.47084, 0.734173", \
+            "0.346501, 0.365175, 0.403423, 0.499576, 0.763187", \
+            "0.42486, 0.443536, 0.481782, 0.577903, 0.841622", \
+            "0.594852, 0.615341, 0.655333, 0.752176, 1.01601" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0372123, 0.0527479, 0.0947154, 0.223182, 0.597434", \
-            "0.0372218, 0.0527517, 0.0947529, 0.223197, 0.597443", \
-            "0.0372419, 0.0527707, 0.094743, 0.223214, 0.597557", \
-            "0.0373497, 0.0528397, 0.0948316, 0.223295, 0.597634", \
-            "0.0442811, 0.0593451, 0.0996814, 0.225155, 0.597715" \
+            "0.0372332, 0.052749, 0.0947154, 0.223182, 0.597434", \
+            "0.0372492, 0.0527926, 0.0947332, 0.223197, 0.597443", \
+            "0.0372567, 0.0527865, 0.0947958, 0.223277, 0.597557", \
+            "0.0372775, 0.0527978, 0.094791, 0.223247, 0.597649", \
+            "0.0438381, 0.0589618, 0.099286, 0.225081, 0.597792" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.301432, 0.31916, 0.354235, 0.43677, 0.656811", \
-            "0.312047, 0.329776, 0.36483, 0.447313, 0.667347", \
-            "0.344465, 0.362191, 0.397249, 0.479815, 0.700014", \
-            "0.428689, 0.446411, 0.481476, 0.564059, 0.784484", \
-            "0.598715, 0.617763, 0.654468, 0.738449, 0.959688" \
+            "0.301414, 0.319159, 0.354235, 0.43677, 0.656811", \
+            "0.312042, 0.329771, 0.364821, 0.447313, 0.667347", \
+            "0.344468, 0.362194, 0.397254, 0.479821, 0.700014", \
+            "0.428674, 0.446398, 0.481452, 0.564028, 0.784472", \
+            "0.598633, 0.617668, 0.654322, 0.738213, 0.959184" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0352032, 0.0485458, 0.0820481, 0.180795, 0.471327", \
-            "0.0352069, 0.0485584, 0.0820905, 0.180809, 0.471333", \
-            "0.0352234, 0.0485652, 0.0821099, 0.180899, 0.471441", \
-            "0.0352767, 0.0486227, 0.0821809, 0.180872, 0.471435", \
-            "0.0406812, 0.0536984, 0.0865421, 0.183381, 0.472096" \
+            "0.0352235, 0.0485488, 0.0820481, 0.180795, 0.471327", \
+            "0.0352303, 0.0485755, 0.082117, 0.180809, 0.471333", \
+            "0.0352293, 0.048591, 0.0821237, 0.180864, 0.471441", \
+            "0.0352412, 0.0485827, 0.0821328, 0.180876, 0.471519", \
+            "0.0400891, 0.0533505, 0.0862078, 0.183256, 0.472152" \
           );
         }
       }
@@ -1068,22 +1068,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0114593, 0.0115391, 0.0116876, 0.0118752, 0.0119667", \
-            "0.0111938, 0.0112724, 0.0114205, 0.011606, 0.0116946", \
-            "0.0109166, 0.0109946, 0.0111407, 0.0113222, 0.0114106", \
-            "0.0108185, 0.0108953, 0.0110389, 0.0112162, 0.0113074", \
-            "0.0112407, 0.0112898, 0.0114002, 0.0115689, 0.0116912" \
+            "0.0114601, 0.0115392, 0.0116876, 0.0118752, 0.0119667", \
+            "0.0111942, 0.0112729, 0.0114212, 0.011606, 0.0116946", \
+            "0.0109167, 0.0109948, 0.0111409, 0.0113222, 0.0114106", \
+            "0.0108182, 0.010895, 0.0110385, 0.0112157, 0.0113064", \
+            "0.0112382, 0.0112874, 0.0113976, 0.0115655, 0.0116862" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.011012, 0.0111123, 0.0112854, 0.0114389, 0.0114861", \
-            "0.0108342, 0.0109333, 0.0111048, 0.0112561, 0.0113039", \
-            "0.0106195, 0.0107175, 0.0108857, 0.011033, 0.0110819", \
-            "0.010504, 0.0106004, 0.0107656, 0.0109106, 0.0109695", \
-            "0.0109253, 0.0109957, 0.0111394, 0.0112957, 0.0113763" \
+            "0.0110125, 0.0111124, 0.0112854, 0.0114389, 0.0114861", \
+            "0.0108346, 0.0109338, 0.0111054, 0.0112561, 0.0113039", \
+            "0.0106196, 0.0107176, 0.0108859, 0.0110331, 0.0110819", \
+            "0.0105037, 0.0106, 0.0107652, 0.0109101, 0.0109684", \
+            "0.0109225, 0.0109931, 0.0111367, 0.0112925, 0.0113687" \
           );
         }
       }

@@ -886,7 +886,7 @@ library (kobias_plain_tt_fb) {
       related_bias_pin : "VNW";
       capacitance : 0.00780992;
       rise_capacitance : 0.0078323;
-      fall_capacitance : 0.00778754;
+      fall_capacitance : 0.00778753;
       max_transition : 1;
     }
     pin (X) {
@@ -904,44 +904,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.495655, 0.507026, 0.529613, 0.584968, 0.735532", \
-            "0.501439, 0.512814, 0.535425, 0.590822, 0.741349", \
-            "0.526055, 0.537441, 0.560082, 0.615691, 0.766773", \
-            "0.594031, 0.605442, 0.628117, 0.683779, 0.835974", \
-            "0.707763, 0.719609, 0.74281, 0.798799, 0.951116" \
+            "0.495655, 0.507027, 0.529613, 0.584968, 0.735532", \
+            "0.501443, 0.512829, 0.535455, 0.590822, 0.741349", \
+            "0.526063, 0.537452, 0.560106, 0.615735, 0.766773", \
+            "0.594011, 0.605405, 0.628058, 0.683674, 0.835442", \
+            "0.707585, 0.719308, 0.742341, 0.798194, 0.950187" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0233389, 0.03229, 0.0561302, 0.129921, 0.346985", \
-            "0.0233694, 0.0323121, 0.0561892, 0.129975, 0.347008", \
-            "0.0234162, 0.0323533, 0.0562598, 0.13012, 0.347012", \
-            "0.0235397, 0.0325439, 0.0563883, 0.1301, 0.347281", \
-            "0.0251266, 0.0343491, 0.0578152, 0.130797, 0.347254" \
+            "0.0233788, 0.0322983, 0.0561302, 0.129921, 0.346985", \
+            "0.0234325, 0.032371, 0.0562286, 0.129975, 0.347008", \
+            "0.0234358, 0.0323879, 0.0563028, 0.13011, 0.347012", \
+            "0.0234472, 0.0324334, 0.0562863, 0.130086, 0.347396", \
+            "0.0245622, 0.0335562, 0.0572148, 0.130453, 0.347371" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.493457, 0.504199, 0.525562, 0.575512, 0.70748", \
-            "0.501857, 0.512604, 0.533979, 0.58395, 0.715896", \
-            "0.530107, 0.540856, 0.562252, 0.612416, 0.745064", \
-            "0.608102, 0.618869, 0.6403, 0.690582, 0.824641", \
-            "0.74267, 0.753661, 0.775428, 0.826011, 0.960303" \
+            "0.493448, 0.5042, 0.525562, 0.575512, 0.70748", \
+            "0.501862, 0.512614, 0.533999, 0.58395, 0.715896", \
+            "0.53011, 0.540865, 0.562267, 0.612462, 0.745064", \
+            "0.608082, 0.618835, 0.640245, 0.690477, 0.824127", \
+            "0.742477, 0.753396, 0.775021, 0.825432, 0.959162" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0212666, 0.0295381, 0.0499486, 0.109459, 0.284425", \
-            "0.0212733, 0.0295616, 0.0500165, 0.109526, 0.284436", \
-            "0.0213017, 0.0296044, 0.050053, 0.109583, 0.28468", \
-            "0.0214815, 0.0296327, 0.0500946, 0.10979, 0.284746", \
-            "0.0226655, 0.0308603, 0.0512593, 0.11044, 0.284801" \
+            "0.0212907, 0.0295438, 0.0499486, 0.109459, 0.284425", \
+            "0.0213338, 0.0295919, 0.0500917, 0.109526, 0.284436", \
+            "0.0213384, 0.029633, 0.0500168, 0.109559, 0.28468", \
+            "0.0213405, 0.029645, 0.0501081, 0.109566, 0.284869", \
+            "0.0219159, 0.0302216, 0.0506483, 0.10999, 0.284749" \
           );
         }
       }
@@ -951,22 +951,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0293143, 0.0293676, 0.0295123, 0.0297351, 0.0298784", \
-            "0.0287875, 0.028839, 0.028984, 0.0292066, 0.0293415", \
-            "0.0282959, 0.0283467, 0.0284898, 0.0287114, 0.0288624", \
-            "0.0283198, 0.0283703, 0.0285126, 0.028731, 0.0289134", \
-            "0.0299955, 0.0300342, 0.0301635, 0.0303752, 0.030546" \
+            "0.029316, 0.0293678, 0.0295123, 0.0297351, 0.0298784", \
+            "0.0287887, 0.0288405, 0.0289863, 0.0292066, 0.0293415", \
+            "0.0282963, 0.0283473, 0.0284905, 0.0287122, 0.0288624", \
+            "0.0283183, 0.0283687, 0.0285106, 0.0287281, 0.0289114", \
+            "0.0299817, 0.0300203, 0.0301489, 0.0303576, 0.030525" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0279973, 0.0280885, 0.0282888, 0.0285028, 0.0286027", \
-            "0.02766, 0.0277492, 0.0279485, 0.0281604, 0.028256", \
-            "0.0273239, 0.0274124, 0.0276087, 0.0278183, 0.0279246", \
-            "0.0273466, 0.0274346, 0.0276288, 0.0278341, 0.0279599", \
-            "0.0289656, 0.0290446, 0.029231, 0.0294329, 0.0295821" \
+            "0.0279985, 0.0280886, 0.0282888, 0.0285028, 0.0286027", \
+            "0.027661, 0.0277506, 0.0279505, 0.0281604, 0.028256", \
+            "0.0273243, 0.027413, 0.0276094, 0.0278192, 0.0279246", \
+            "0.0273451, 0.027433, 0.027627, 0.0278315, 0.0279495", \
+            "0.0289516, 0.0290313, 0.0292172, 0.0294168, 0.0295409" \
           );
         }
       }
@@ -1021,44 +1021,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.181165, 0.192238, 0.214582, 0.269761, 0.420219", \
-            "0.189637, 0.200715, 0.22308, 0.278281, 0.428706", \
-            "0.21779, 0.228875, 0.251263, 0.306615, 0.457207", \
-            "0.281696, 0.292903, 0.31535, 0.370695, 0.521783", \
-            "0.415297, 0.428947, 0.454405, 0.511415, 0.662476" \
+            "0.18116, 0.192238, 0.214582, 0.269761, 0.420219", \
+            "0.189647, 0.20073, 0.223113, 0.278281, 0.428706", \
+            "0.217797, 0.228887, 0.251276, 0.306646, 0.457207", \
+            "0.281669, 0.292875, 0.315298, 0.370639, 0.521936", \
+            "0.415218, 0.428865, 0.454188, 0.511059, 0.66228" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0220919, 0.0311824, 0.0553562, 0.129574, 0.346951", \
-            "0.0221001, 0.031188, 0.0554005, 0.129633, 0.346972", \
-            "0.0221368, 0.0312462, 0.055446, 0.129624, 0.347005", \
-            "0.022819, 0.0318738, 0.0557093, 0.129823, 0.347046", \
-            "0.0318357, 0.0413032, 0.0637175, 0.133545, 0.348276" \
+            "0.0221333, 0.0311977, 0.0553562, 0.129574, 0.346951", \
+            "0.0221483, 0.031274, 0.0555164, 0.129633, 0.346972", \
+            "0.0221718, 0.0312755, 0.055499, 0.12978, 0.347005", \
+            "0.0227374, 0.0317212, 0.0557134, 0.129834, 0.347341", \
+            "0.0312022, 0.0404912, 0.0629755, 0.133322, 0.348248" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.17578, 0.186421, 0.207639, 0.257364, 0.38922", \
-            "0.185887, 0.196531, 0.217753, 0.267482, 0.399324", \
-            "0.214515, 0.225163, 0.246407, 0.296304, 0.428745", \
-            "0.272096, 0.282909, 0.304326, 0.354367, 0.487444", \
-            "0.37318, 0.385462, 0.408882, 0.46078, 0.594329" \
+            "0.175771, 0.18642, 0.207639, 0.257364, 0.38922", \
+            "0.185891, 0.19654, 0.217768, 0.267482, 0.399324", \
+            "0.214521, 0.225174, 0.24642, 0.296333, 0.428745", \
+            "0.27208, 0.28288, 0.304283, 0.3543, 0.487336", \
+            "0.373107, 0.385355, 0.408684, 0.460393, 0.593913" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0206714, 0.0289815, 0.0494677, 0.10915, 0.28438", \
-            "0.0206756, 0.0289764, 0.0495501, 0.109223, 0.284406", \
-            "0.0207026, 0.0290205, 0.0495077, 0.109332, 0.284606", \
-            "0.0214522, 0.0297169, 0.0500885, 0.109608, 0.284585", \
-            "0.0274206, 0.0359834, 0.0554837, 0.113158, 0.286522" \
+            "0.0206956, 0.028986, 0.0494677, 0.10915, 0.28438", \
+            "0.0207385, 0.0290381, 0.0496233, 0.109223, 0.284406", \
+            "0.020732, 0.0290268, 0.0495507, 0.109364, 0.284606", \
+            "0.0213636, 0.0296403, 0.04996, 0.109501, 0.284918", \
+            "0.0267569, 0.0352249, 0.0551668, 0.112984, 0.286253" \
           );
         }
       }
@@ -1068,22 +1068,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0146132, 0.0146863, 0.0148562, 0.0150809, 0.0151852", \
-            "0.0142, 0.0142714, 0.0144415, 0.0146639, 0.0147642", \
-            "0.013938, 0.0140089, 0.014177, 0.0144008, 0.0145312", \
-            "0.0142499, 0.0143082, 0.0144588, 0.0146749, 0.0148243", \
-            "0.0163854, 0.0163556, 0.016416, 0.0165857, 0.0167691" \
+            "0.0146149, 0.0146866, 0.0148562, 0.0150809, 0.0151852", \
+            "0.0142012, 0.0142729, 0.0144434, 0.0146639, 0.0147642", \
+            "0.0139385, 0.0140095, 0.0141778, 0.0144017, 0.0145312", \
+            "0.0142483, 0.0143064, 0.0144566, 0.0146722, 0.0148192", \
+            "0.016376, 0.0163455, 0.0164051, 0.0165726, 0.0167541" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0138758, 0.0139845, 0.0142005, 0.0144002, 0.0144688", \
-            "0.0135919, 0.0136984, 0.0139127, 0.0141094, 0.0141789", \
-            "0.0133702, 0.0134757, 0.0136868, 0.0138858, 0.0139899", \
-            "0.0137188, 0.0138098, 0.0140072, 0.0142091, 0.0143102", \
-            "0.0157909, 0.015809, 0.015943, 0.0161454, 0.0163043" \
+            "0.0138771, 0.0139847, 0.0142005, 0.0144002, 0.0144688", \
+            "0.013593, 0.0136998, 0.0139142, 0.0141094, 0.0141789", \
+            "0.0133707, 0.0134762, 0.0136876, 0.0138872, 0.0139899", \
+            "0.0137173, 0.0138081, 0.0140052, 0.0142063, 0.0143253", \
+            "0.0157806, 0.0157977, 0.0159311, 0.01613, 0.0162772" \
           );
         }
       }

@@ -884,9 +884,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00763457;
+      capacitance : 0.00763456;
       rise_capacitance : 0.00765697;
-      fall_capacitance : 0.00761217;
+      fall_capacitance : 0.00761216;
       max_transition : 1;
     }
     pin (X) {
@@ -904,44 +904,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.523399, 0.535549, 0.560148, 0.621617, 0.789635", \
-            "0.529709, 0.541865, 0.566484, 0.627989, 0.795961", \
-            "0.55402, 0.566182, 0.59083, 0.652495, 0.821013", \
-            "0.618746, 0.630936, 0.655623, 0.717386, 0.886925", \
-            "0.715334, 0.727902, 0.75307, 0.81506, 0.984524" \
+            "0.523395, 0.535549, 0.560148, 0.621617, 0.789635", \
+            "0.529718, 0.541879, 0.566513, 0.627989, 0.795961", \
+            "0.554024, 0.566192, 0.590848, 0.652524, 0.821013", \
+            "0.618725, 0.630896, 0.655558, 0.717272, 0.886531", \
+            "0.715138, 0.727622, 0.752619, 0.814492, 0.983661" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0244421, 0.0343592, 0.0612235, 0.143927, 0.385601", \
-            "0.0244697, 0.0343953, 0.0612933, 0.14396, 0.385609", \
-            "0.0244969, 0.0344059, 0.0612826, 0.144024, 0.385799", \
-            "0.0245672, 0.0346161, 0.0614582, 0.14416, 0.386", \
-            "0.0260449, 0.0361411, 0.062721, 0.144639, 0.386257" \
+            "0.0244659, 0.034371, 0.0612235, 0.143927, 0.385601", \
+            "0.0245403, 0.0344458, 0.0613505, 0.14396, 0.385609", \
+            "0.0245509, 0.034463, 0.0613289, 0.144094, 0.385799", \
+            "0.0245471, 0.0344705, 0.0613346, 0.144091, 0.385984", \
+            "0.0255737, 0.0354883, 0.062172, 0.144458, 0.386003" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.530057, 0.541313, 0.563204, 0.613541, 0.745607", \
-            "0.53884, 0.550097, 0.571995, 0.622338, 0.754385", \
-            "0.568997, 0.580259, 0.602176, 0.652686, 0.785359", \
-            "0.658777, 0.670045, 0.691998, 0.742601, 0.876512", \
-            "0.830528, 0.841872, 0.863904, 0.914616, 1.04808" \
+            "0.530045, 0.541311, 0.563204, 0.613541, 0.745607", \
+            "0.538843, 0.550102, 0.572009, 0.622338, 0.754385", \
+            "0.569005, 0.580266, 0.60219, 0.652728, 0.785359", \
+            "0.658748, 0.670015, 0.691946, 0.742529, 0.876292", \
+            "0.830361, 0.841651, 0.863584, 0.914109, 1.04758" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0225323, 0.0307843, 0.0511025, 0.110314, 0.284949", \
-            "0.0225426, 0.0308014, 0.0511746, 0.110395, 0.28496", \
-            "0.0225636, 0.0308265, 0.0511978, 0.110439, 0.28521", \
-            "0.0226729, 0.0308936, 0.0512642, 0.110582, 0.285047", \
-            "0.0234517, 0.031301, 0.0519019, 0.111018, 0.285741" \
+            "0.0225551, 0.0307868, 0.0511025, 0.110314, 0.284949", \
+            "0.0225699, 0.0308607, 0.0512487, 0.110395, 0.28496", \
+            "0.0226055, 0.0308704, 0.0512074, 0.110532, 0.28521", \
+            "0.022619, 0.0308742, 0.0512584, 0.11048, 0.285335", \
+            "0.0227231, 0.0309729, 0.0512959, 0.110613, 0.285321" \
           );
         }
       }
@@ -951,22 +951,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0285643, 0.0286377, 0.0287993, 0.0290367, 0.029191", \
-            "0.0280916, 0.0281635, 0.0283253, 0.0285621, 0.028709", \
-            "0.0275831, 0.0276543, 0.0278141, 0.0280489, 0.0282041", \
-            "0.0273969, 0.0274677, 0.0276265, 0.0278575, 0.0280411", \
-            "0.0284481, 0.02851, 0.0286586, 0.028885, 0.0290638" \
+            "0.0285657, 0.0286379, 0.0287993, 0.0290367, 0.029191", \
+            "0.0280926, 0.0281648, 0.0283272, 0.0285621, 0.028709", \
+            "0.0275835, 0.0276547, 0.0278147, 0.0280494, 0.0282041", \
+            "0.0273957, 0.0274664, 0.027625, 0.0278553, 0.0280241", \
+            "0.0284376, 0.0284995, 0.0286477, 0.0288704, 0.0290388" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0274825, 0.0275908, 0.0277989, 0.0280046, 0.0280905", \
-            "0.0271415, 0.0272479, 0.0274544, 0.0276569, 0.0277388", \
-            "0.0267884, 0.026894, 0.0270976, 0.0272971, 0.0273869", \
-            "0.0266401, 0.0267452, 0.0269469, 0.0271422, 0.0272434", \
-            "0.0276598, 0.0277605, 0.0279576, 0.028149, 0.028238" \
+            "0.0274835, 0.0275909, 0.0277989, 0.0280046, 0.0280905", \
+            "0.0271424, 0.0272489, 0.027456, 0.0276569, 0.0277388", \
+            "0.0267888, 0.0268945, 0.0270981, 0.0272976, 0.0273869", \
+            "0.0266389, 0.0267439, 0.0269454, 0.0271405, 0.0272373", \
+            "0.0276488, 0.0277508, 0.027948, 0.0281373, 0.0282366" \
           );
         }
       }
@@ -1021,44 +1021,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.190035, 0.201883, 0.226246, 0.287533, 0.455434", \
-            "0.198682, 0.210534, 0.234915, 0.2962, 0.464076", \
-            "0.226165, 0.238024, 0.262416, 0.323876, 0.492031", \
-            "0.286521, 0.298477, 0.322912, 0.384371, 0.552823", \
-            "0.408888, 0.423502, 0.450852, 0.513672, 0.682019" \
+            "0.190028, 0.201883, 0.226246, 0.287533, 0.455434", \
+            "0.19869, 0.210547, 0.234933, 0.2962, 0.464076", \
+            "0.226171, 0.238036, 0.262428, 0.323887, 0.492031", \
+            "0.286501, 0.298449, 0.322858, 0.38429, 0.552841", \
+            "0.408851, 0.42342, 0.450643, 0.513333, 0.681718" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0231021, 0.0332142, 0.0604282, 0.143567, 0.385574", \
-            "0.0231109, 0.0332204, 0.0604624, 0.1436, 0.385582", \
-            "0.023133, 0.0332531, 0.0605224, 0.143719, 0.385732", \
-            "0.0237516, 0.0336673, 0.0607516, 0.143689, 0.385784", \
-            "0.0336348, 0.0432588, 0.068474, 0.147449, 0.387137" \
+            "0.0231433, 0.0332153, 0.0604282, 0.143567, 0.385574", \
+            "0.0231513, 0.0332831, 0.0605568, 0.1436, 0.385582", \
+            "0.0231847, 0.0332721, 0.0605657, 0.143652, 0.385732", \
+            "0.0236701, 0.0336585, 0.060684, 0.143778, 0.385948", \
+            "0.0327281, 0.0427066, 0.0678468, 0.147087, 0.386661" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.189645, 0.200779, 0.222516, 0.272624, 0.40458", \
-            "0.200356, 0.211493, 0.233225, 0.283316, 0.415268", \
-            "0.232306, 0.243446, 0.265201, 0.315464, 0.448001", \
-            "0.303511, 0.314662, 0.336445, 0.386771, 0.519427", \
-            "0.441971, 0.454801, 0.478698, 0.53097, 0.664774" \
+            "0.189631, 0.200779, 0.222516, 0.272624, 0.40458", \
+            "0.200357, 0.211498, 0.233234, 0.283316, 0.415268", \
+            "0.23231, 0.243455, 0.265216, 0.315505, 0.448001", \
+            "0.303495, 0.314641, 0.336409, 0.386709, 0.519319", \
+            "0.441883, 0.454665, 0.478524, 0.530667, 0.663967" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0218903, 0.0301896, 0.0505967, 0.109995, 0.284898", \
-            "0.0218945, 0.0301935, 0.0506773, 0.110063, 0.284903", \
-            "0.0219033, 0.0302221, 0.0506841, 0.110223, 0.285119", \
-            "0.0221383, 0.0304787, 0.0509278, 0.110304, 0.285119", \
-            "0.0286361, 0.036668, 0.0564693, 0.114084, 0.286855" \
+            "0.0219227, 0.0301875, 0.0505967, 0.109995, 0.284898", \
+            "0.0219572, 0.030245, 0.0507474, 0.110063, 0.284903", \
+            "0.0219242, 0.0302434, 0.0507419, 0.110144, 0.285119", \
+            "0.0220963, 0.0303338, 0.0508463, 0.110252, 0.285322", \
+            "0.0278854, 0.0363161, 0.0562064, 0.113748, 0.286841" \
           );
         }
       }
@@ -1068,22 +1068,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0143071, 0.014399, 0.014585, 0.014824, 0.0149373", \
-            "0.013919, 0.0140094, 0.0141953, 0.0144317, 0.0145414", \
-            "0.0135821, 0.0136719, 0.0138557, 0.0140915, 0.0142244", \
-            "0.0136771, 0.0137568, 0.0139259, 0.014156, 0.0143074", \
-            "0.0150142, 0.0150213, 0.0151106, 0.0153022, 0.0155" \
+            "0.0143085, 0.0143991, 0.014585, 0.014824, 0.0149373", \
+            "0.01392, 0.0140106, 0.0141969, 0.0144317, 0.0145414", \
+            "0.0135825, 0.0136723, 0.0138563, 0.0140922, 0.0142244", \
+            "0.0136758, 0.0137554, 0.0139242, 0.0141536, 0.0143074", \
+            "0.0150064, 0.0150131, 0.0151021, 0.0152915, 0.015478" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0137682, 0.0138918, 0.0141128, 0.0143019, 0.014357", \
-            "0.013478, 0.0135994, 0.0138183, 0.0140047, 0.0140611", \
-            "0.0132129, 0.0133333, 0.0135494, 0.0137378, 0.013821", \
-            "0.0133507, 0.0134625, 0.0136692, 0.0138579, 0.0139441", \
-            "0.0146789, 0.0147314, 0.0148898, 0.0150894, 0.015233" \
+            "0.0137693, 0.013892, 0.0141128, 0.0143019, 0.014357", \
+            "0.0134789, 0.0136005, 0.0138197, 0.0140047, 0.0140611", \
+            "0.0132133, 0.0133338, 0.0135502, 0.0137392, 0.013821", \
+            "0.0133495, 0.0134613, 0.0136677, 0.0138559, 0.013954", \
+            "0.0146703, 0.0147227, 0.0148807, 0.0150808, 0.0152013" \
           );
         }
       }

@@ -322,6 +322,22 @@ def test_step_follows_the_faster_edge():
     assert largest_step(1.0, 0.001, 1) == pytest.approx(characterise.STEP_SHARE * expected)
     # a wider drive makes the same load faster
     assert largest_step(1.0, 0.008, 8) == pytest.approx(largest_step(1.0, 0.001, 1))
+    # an inner path sharpens the input, as the stages of a cell of several inputs do
+    sharp = characterise.STACK_OUTPUT_NS + characterise.OUTPUT_NS_PER_PF * 0.001
+    assert largest_step(1.0, 0.001, 1, inner=True) == pytest.approx(characterise.STEP_SHARE * sharp)
+    assert largest_step(1.0, 0.001, 1, stacked=True) == pytest.approx(characterise.STEP_SHARE * sharp)
+
+
+def test_own_delay_lengthens_every_window():
+    plain = edges(0.04, 0.001, 1)
+    delayed = edges(0.04, 0.001, 1, delay=1.2)
+    assert delayed[1] - plain[1] == pytest.approx(1.2)
+    assert delayed[2] - plain[2] == pytest.approx(2.4)
+    assert characterise.own_delay({"delay_ns": 1.2}) == 1.2
+    assert characterise.own_delay({}) == 0.0
+    for value in (-0.1, "1.2", True):
+        with pytest.raises(characterise.CharError, match="delay_ns"):
+            characterise.own_delay({"delay_ns": value})
 
 
 def test_settle_tail_grows_with_load():

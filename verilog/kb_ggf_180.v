@@ -10,7 +10,7 @@ module kb_ggf_180 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.262788, 0.26557);
+    (A => X) = (0.262806, 0.265585);
   endspecify
 endmodule
 `endcelldefine

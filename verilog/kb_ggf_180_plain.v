@@ -10,7 +10,7 @@ module kb_ggf_180_plain (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.262416, 0.265201);
+    (A => X) = (0.262428, 0.265216);
   endspecify
 endmodule
 `endcelldefine

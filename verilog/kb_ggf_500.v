@@ -10,7 +10,7 @@ module kb_ggf_500 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.591757, 0.603101);
+    (A => X) = (0.591773, 0.603116);
   endspecify
 endmodule
 `endcelldefine

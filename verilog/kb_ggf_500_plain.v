@@ -10,7 +10,7 @@ module kb_ggf_500_plain (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.59083, 0.602176);
+    (A => X) = (0.590848, 0.60219);
   endspecify
 endmodule
 `endcelldefine
