@@ -151,3 +151,90 @@ hold time.
 tt_zb it applies fixed pulses 3 % inside each bound that the search found, which must be removed
 and passed as the bound says. At ff_fb it reads G 3 % before and after each hold time that ended
 inside the window, where G must be inside and then outside its band.
+
+Results
+-------
+
+The figures below come from the filter benches in the clean-clone CI run of 7b8ec5f (8 cores),
+in ps, for the isolated style. Removed is the widest pulse removed and passed the narrowest
+pulse passed, each the worse of the two polarities. Element is the delay from A to AD.
+
+.. list-table:: ``kb_ggf_500``
+   :header-rows: 1
+
+   * - corner
+     - removed
+     - passed
+     - passed less removed
+     - element
+   * - tt_zb
+     - 495.7
+     - 524.4
+     - 28.7
+     - 421.5
+   * - ss_zb
+     - 790.8
+     - 833.9
+     - 43.1
+     - 673.0
+   * - tt_fb
+     - 445.5
+     - 469.4
+     - 23.9
+     - 379.5
+   * - ss_fb
+     - 700.7
+     - 740.6
+     - 39.9
+     - 600.6
+   * - ff_fb
+     - 419.2
+     - 449.5
+     - 30.3
+     - 377.7
+
+.. list-table:: ``kb_ggf_180``
+   :header-rows: 1
+
+   * - corner
+     - removed
+     - passed
+     - passed less removed
+     - element
+   * - tt_zb
+     - 165.6
+     - 192.3
+     - 26.6
+     - 99.6
+   * - ss_zb
+     - 249.8
+     - 300.4
+     - 50.6
+     - 151.6
+   * - tt_fb
+     - 147.2
+     - 171.2
+     - 24.0
+     - 90.0
+   * - ss_fb
+     - 219.2
+     - 263.6
+     - 44.4
+     - 135.4
+   * - ff_fb
+     - 115.3
+     - 145.9
+     - 30.6
+     - 80.6
+
+- At tt_zb both filters meet the 0.9 δ and 1.1 δ rows, ``kb_ggf_180`` by 3.6 ps on the removed
+  side.
+- The removal width follows the delay element across corners. The widest pulse removed is 1.39
+  to 1.58 times δ at ss_zb and 0.64 to 0.84 times δ at ff_fb. At every corner a filter removes
+  every transient up to half its δ and passes every pulse wider than twice δ. A design that
+  needs a tighter band must size δ for its corner.
+- The plain style is within 1 % of these at zero bias. With forward bias it removes 3 to 5 %
+  wider pulses, because only VNW is biased.
+- G floated at 1 for the whole 200 ns window at every corner. At 0, where the PMOS of AD leaks
+  it up, it held 22.3 ns (``kb_ggf_500``) and 22.1 ns (``kb_ggf_180``) at ff_fb, 45 and 123
+  times δ, and the whole window elsewhere.
