@@ -1,4 +1,3 @@
-"""Delay chains from the committed calibration table (cells/calibration/delay.toml)."""
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 

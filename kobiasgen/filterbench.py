@@ -1,5 +1,3 @@
-"""Pulse filtering of a kb_ggf cell: the A to AD delay and the widest and narrowest pulse widths, by
-bisection in one ngspice run."""
 import argparse
 import math
 import os
