@@ -174,15 +174,20 @@ def forced(netlist_text, cell):
     return "\n".join([f"{lines[start].replace(cell, cell + '_forced', 1)} AD_FORCED", *body, lines[end]])
 
 
-def hold_lines(cell, ports, rails, vdd, internal="xdut"):
-    """G left floating by A against a held AD: from G at 1 (A rises, AD stays low) and from G at 0
-    (A falls, AD stays high), the time until G leaves BAND of its rail, or the window if it never does."""
+def hold_stimulus_lines(cell, ports, rails, internal="xdut"):
+    """A steps from a0 to a1 while AD_FORCED stays at ad, on the forced copy of the cell."""
     lines = [".param a0=0 a1=0 ad=0",
              f"Vin A_m 0 pwl(0 {{a0}} {HOLD_START_NS}n {{a0}} {HOLD_START_NS + ramp_ns()}n {{a1}})",
              "Vad AD_m 0 {ad}"]
     lines += [f"V{port.lower()}_m {port}_m 0 {value}" for port, value in rails.items()]
-    lines += [f"{internal} {' '.join(f'{port}_m' for port in ports)} AD_m {cell}_forced", f"Cload X_m 0 {LOAD_PF}p"]
-    lines += [".control", "set num_threads=1"]
+    return lines + [f"{internal} {' '.join(f'{port}_m' for port in ports)} AD_m {cell}_forced",
+                    f"Cload X_m 0 {LOAD_PF}p"]
+
+
+def hold_lines(cell, ports, rails, vdd, internal="xdut"):
+    """G left floating by A against a held AD: from G at 1 (A rises, AD stays low) and from G at 0
+    (A falls, AD stays high), the time until G leaves BAND of its rail, or the window if it never does."""
+    lines = hold_stimulus_lines(cell, ports, rails, internal) + [".control", "set num_threads=1"]
     step = HOLD_WINDOW_NS / 2000
     for name, a0, a1, ad, level, edge in (("g1", 0, vdd, 0, (1 - BAND) * vdd, "fall"),
                                           ("g0", vdd, 0, vdd, BAND * vdd, "rise")):
@@ -227,6 +232,32 @@ def parse_hold(text, vdd):
         except ValueError:
             raise CharError(f"G's {name} crossing {left!r} is not a number") from None
     return result
+
+
+# RUNS
+def guess_of(delta_ps):
+    """A to AD delay in ns that bounds the searches of a filter of δ delta_ps."""
+    return delta_ps * 1e-3
+
+
+def run_filter(models, cell, ports, rails, vdd, guess_ns, folder, kit_root):
+    """Widths of the bisection deck; models are the deck's model and netlist lines."""
+    deck = models + deck_lines(cell, ports, rails, vdd, guess_ns) + [".end", ""]
+    status, log = run_ngspice(Path(folder) / "filter", "\n".join(deck), kit_root)
+    if status:
+        raise CharError(f"{cell}: filter run: ngspice exit {status}")
+    return parse(log, guess_ns)
+
+
+def run_hold(models, netlist_text, cell, ports, rails, vdd, folder, kit_root):
+    """Hold times of G; models are the deck's model lines, and the forced copy of the cell follows them."""
+    deck = models + [forced(netlist_text, cell)] + hold_lines(cell, ports, rails, vdd) + [".end", ""]
+    status, log = run_ngspice(Path(folder) / "hold", "\n".join(deck), kit_root)
+    if status:
+        raise CharError(f"{cell}: hold run: ngspice exit {status}")
+    for line in problem_lines(log):
+        raise CharError(f"{cell}: hold run: ngspice: {line.strip()}")
+    return parse_hold(log, vdd)
 
 
 # SIGNOFF BENCH
@@ -276,23 +307,10 @@ def main(argv=None):
         text = Path(netlist).read_text()
         ports = subckt_ports(text, args.cell)
         kit_root = pdk_root()
-        guess = delta * 1e-3
-        deck = [f"* {args.cell} pulse filtering at {corner}: written by python3 -m kobiasgen.filterbench",
-                f".include {header}", f".include {netlist}"]
-        deck += deck_lines(args.cell, ports, rails, vdd, guess)
-        status, log = run_ngspice(Path(folder) / "filter", "\n".join(deck + [".end", ""]), kit_root)
-        if status:
-            raise CharError(f"filter run: ngspice exit {status}")
-        filtering = parse(log, guess)
-        deck = [f"* {args.cell} guard-gate hold at {corner}: written by python3 -m kobiasgen.filterbench",
-                f".include {header}", forced(text, args.cell)]
-        deck += hold_lines(args.cell, ports, rails, vdd)
-        status, log = run_ngspice(Path(folder) / "hold", "\n".join(deck + [".end", ""]), kit_root)
-        if status:
-            raise CharError(f"hold run: ngspice exit {status}")
-        for line in problem_lines(log):
-            raise CharError(f"hold run: ngspice: {line.strip()}")
-        hold = parse_hold(log, vdd)
+        models = [f"* {args.cell} at {corner}: written by python3 -m kobiasgen.filterbench", f".include {header}"]
+        filtering = run_filter(models + [f".include {netlist}"], args.cell, ports, rails, vdd, guess_of(delta),
+                               folder, kit_root)
+        hold = run_hold(models, text, args.cell, ports, rails, vdd, folder, kit_root)
     except (CharError, ConfigError, CalibrationError, CellError, OSError) as error:
         print(f"filterbench: ERROR {error}", file=sys.stderr)
         return 1

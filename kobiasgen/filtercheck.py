@@ -73,8 +73,7 @@ def judge(text, runs, vdd):
 
 def hold_check_lines(cell, ports, rails, vdd, holds):
     """G read at MARGIN before and after each hold time that ended inside the window."""
-    lines = filterbench.hold_lines(cell, ports, rails, vdd)
-    lines = lines[:lines.index(".control") + 2]
+    lines = filterbench.hold_stimulus_lines(cell, ports, rails) + [".control", "set num_threads=1"]
     for name, a0, a1, ad in (("g1", 0, vdd, 0), ("g0", vdd, 0, vdd)):
         hold = holds[f"{name}_hold_ns"]
         if hold >= filterbench.HOLD_WINDOW_NS - filterbench.HOLD_START_NS:
@@ -113,17 +112,12 @@ def check_hold(config, cell, netlist, folder, kit_root):
     rails = voltages(config, HOLD_CORNER, style_of(cell))
     ports = [port for port, _ in read_ports(config["schematic"], cell)]
     # the forced copy of the subcircuit stands in the deck in place of the netlist
-    header = [line for line in deck_header(cell, corner, netlist, kit_root) if not line.startswith(".include")]
-    text = "\n".join(header + [filterbench.forced(Path(netlist).read_text(), cell)])
-    status, log = run_ngspice(Path(folder) / "hold", "\n".join(
-        [text] + filterbench.hold_lines(cell, ports, rails, vdd) + [".end", ""]), kit_root)
-    if status:
-        raise CharError(f"{cell}: hold: ngspice exit {status}")
-    for line in problem_lines(log):
-        raise CharError(f"{cell}: hold: ngspice: {line.strip()}")
-    holds = filterbench.parse_hold(log, vdd)
+    models = [line for line in deck_header(cell, corner, netlist, kit_root) if not line.startswith(".include")]
+    text = Path(netlist).read_text()
+    holds = filterbench.run_hold(models, text, cell, ports, rails, vdd, folder, kit_root)
     status, log = run_ngspice(Path(folder) / "around", "\n".join(
-        [text] + hold_check_lines(cell, ports, rails, vdd, holds) + [".end", ""]), kit_root)
+        models + [filterbench.forced(text, cell)] + hold_check_lines(cell, ports, rails, vdd, holds) + [".end", ""]),
+        kit_root)
     if status:
         raise CharError(f"{cell}: hold around: ngspice exit {status}")
     return holds, judge_hold(log, holds, vdd)
@@ -136,13 +130,9 @@ def check_cell(job):
     vdd = corner["vdd"]
     rails = voltages(config, CORNER, style_of(cell))
     ports = [port for port, _ in read_ports(config["schematic"], cell)]
-    guess = delta_of(base_of(cell), read_parameters(base_of(cell))) * 1e-3
+    guess = filterbench.guess_of(delta_of(base_of(cell), read_parameters(base_of(cell))))
     header = deck_header(cell, corner, Path(netlist).resolve(), kit_root)
-    status, log = run_ngspice(Path(folder) / "bisection", "\n".join(
-        header + filterbench.deck_lines(cell, ports, rails, vdd, guess) + [".end", ""]), kit_root)
-    if status:
-        raise CharError(f"{cell}: bisection: ngspice exit {status}")
-    widths = filterbench.parse(log, guess)
+    widths = filterbench.run_filter(header, cell, ports, rails, vdd, guess, folder, kit_root)
     runs = runs_of(widths)
     status, log = run_ngspice(Path(folder) / "fixed", "\n".join(
         header + fixed_lines(cell, ports, rails, vdd, runs) + [".end", ""]), kit_root)
