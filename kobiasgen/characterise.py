@@ -78,6 +78,10 @@ class Logic:
     def stacked(self):
         return len(self.inputs) > 1
 
+    @property
+    def delay(self):
+        return own_delay(self.params)
+
 
 def read_logic(cell, text, params):
     """The arcs of a combinational function; a function that is not unate in every input is refused."""
@@ -285,7 +289,7 @@ def point_lines(arc, logic, i, j, slew, load, drive, vdd, reference):
     charging for nanoseconds after an edge, so that an edge soon after another comes out faster than
     one from rest.
     """
-    delay = own_delay(logic.params)
+    delay = logic.delay
     rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked, delay)
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     a, y = f"v({arc.pin}_m)", f"v({logic.output}_m)"
@@ -328,7 +332,7 @@ def selection(arc, logic, slews, loads, drive, vdd, reference):
     echoed values (slowest) cannot differ from the deck's where two states come out equal.
     """
     i, j = (len(slews) - 1) // 2, (len(loads) - 1) // 2
-    delay = own_delay(logic.params)
+    delay = logic.delay
     _, fall, _, _ = edges(slews[i], loads[j], drive, reference, logic.stacked, delay)
     half = THRESHOLD * vdd
     a, y = f"v({arc.pin}_m)", f"v({logic.output}_m)"
@@ -438,7 +442,7 @@ def point_entries(values, leakage, logic, arc, side, i, j, slew, load, drive, vd
     input, less C vdd^2 where the output rises.
     """
     get = lambda name: values[(arc.pin, i, j, name)]
-    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked, own_delay(logic.params))
+    rise, fall, end, _ = edges(slew, load, drive, reference, logic.stacked, logic.delay)
     low_start = get("first_out") < THRESHOLD * vdd
     # output edge after the input rises, then after it falls
     if (arc.sense == "negative_unate") != (not low_start):
