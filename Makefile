@@ -12,7 +12,7 @@ BLOCK_UTILISATION ?= 0.8
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages build views models crosscheck calibration limits steps unit rules isolation isolation-block test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
+.PHONY: all packages build views models crosscheck calibration limits steps unit rules isolation isolation-block qn-extract voted-short test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
 	$(addprefix extract-,$(CONFIGS)) $(addprefix char-,$(CONFIGS)) $(addprefix models-,$(CONFIGS))
 
 all: views
@@ -91,18 +91,27 @@ $(BLOCKS): block-%: build
 	  $(PYTHON) block/tracks.py signoff/$*.toml build/block/$*/stripes.txt && \
 	  $(PYTHON) block/qn_coupling.py signoff/$*.toml build/block/$*/$*_block.v build/block/$*/$*_block.spef,block $*)
 
+# one QN net of each routed block: OpenRCX's coupling against Magic's on the same routes
+qn-extract: $(BLOCKS)
+	@$(call timed,$(PYTHON) block/qn_extract.py signoff/central.toml build/block/central q0a --work build/qn_extract/central && \
+	  $(PYTHON) block/qn_extract.py signoff/plain.toml build/block/plain q0a --work build/qn_extract/plain,qn extract)
+
 # the isolated block's p-wells
 isolation-block: block-central
 	@$(call timed,$(PYTHON) checks/isolation.py build/block/central/central_block.gds,isolation block)
 
 unit: packages
-	@$(call timed,$(PYTHON) -m pytest -q tests,unit)
+	@$(call timed,$(PYTHON) -m pytest -q tests --ignore=tests/extracted,unit)
+
+# tests that simulate the extracted cells
+voted-short: extract-central
+	@$(call timed,$(PYTHON) -m pytest -q tests/extracted,voted short)
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: block-% models
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
 # one make run builds each prerequisite once; the configurations are signed off in order
-test: build rules unit calibration isolation isolation-block steps models crosscheck limits $(BLOCKS)
+test: build rules unit voted-short calibration isolation isolation-block steps models crosscheck limits $(BLOCKS) qn-extract
 	@$(foreach config,$(CONFIGS),($(call timed,signoff run signoff/$(config).toml,signoff $(config))) || exit 1;)
 
 clean:

@@ -1,12 +1,15 @@
 kb_tspc_1_plain coupling: QN floating in the low phase against a full-swing neighbour
 * Each case holds one kb_tspc_1_plain whose QN drives the D pin of a second one on the same clock (the
-* lightest load sold, no wire). The clock falls with the corner's tclk and an aggressor swings
+* lightest load sold, no wire), and runs again with QN at the heaviest load sold instead, csold (fF,
+* QN's max_capacitance in cells/kb_tspc_1.toml) to ground. The clock falls with the corner's tclk and an aggressor swings
 * rail to rail in 50 ps through Cc, 1 ns later. Cc is set from the ratio Cc / (Cc + C of the net),
 * where C of the net is everything on QN but Cc: a first run measures it on two more copies from
 * the step a known charge makes, and the second run takes Cc = ratio / (1 - ratio) * C.
 * qnV_E_kept: QN holding V with the aggressor's edge E, least distance from the opposite rail
-* from the edge to the end of the 10 ns low phase of a 50 MHz clock, as a share of vdd.
-* qnV_E_step: QN's step at the aggressor's edge, share of vdd, for the hand check (vdd * ratio).
+* from the edge to the end of the 10 ns low phase of a 50 MHz clock, as a share of vdd, the worse
+* of both loads.
+* qnV_E_step, qnV_E_step_sold: QN's step at the aggressor's edge, share of vdd, at each load, for
+* the hand check (vdd * ratio). cnetV_ff, cnetV_sold_ff: C of the net at each load.
 
 .subckt ff D CLK QN VDD VSS VNW VPW
 * the plain cell has no p-well pin, so VPW ends here
@@ -14,6 +17,7 @@ X1 D CLK QN VDD VSS VNW kb_tspc_1_plain
 .ends
 
 .param ratio=0.1
+.param csold=6
 .param charge=0.2
 .param half=10
 .param rmp={tclk/0.6}
@@ -52,6 +56,20 @@ Xqn0_fall D1 CK Q_qn0_fall VDD VSS VNW VPW ff
 Xload_qn0_fall Q_qn0_fall CK QL_qn0_fall VDD VSS VNW VPW ff
 Cc_qn0_fall AFALL Q_qn0_fall 1e-18
 
+* CASES AT THE SOLD LOAD
+Xqn1_fall_s D0 CK Q_qn1_fall_s VDD VSS VNW VPW ff
+Cs_qn1_fall Q_qn1_fall_s 0 {csold*1e-15}
+Cc_qn1_fall_s AFALL Q_qn1_fall_s 1e-18
+Xqn1_rise_s D0 CK Q_qn1_rise_s VDD VSS VNW VPW ff
+Cs_qn1_rise Q_qn1_rise_s 0 {csold*1e-15}
+Cc_qn1_rise_s ARISE Q_qn1_rise_s 1e-18
+Xqn0_rise_s D1 CK Q_qn0_rise_s VDD VSS VNW VPW ff
+Cs_qn0_rise Q_qn0_rise_s 0 {csold*1e-15}
+Cc_qn0_rise_s ARISE Q_qn0_rise_s 1e-18
+Xqn0_fall_s D1 CK Q_qn0_fall_s VDD VSS VNW VPW ff
+Cs_qn0_fall Q_qn0_fall_s 0 {csold*1e-15}
+Cc_qn0_fall_s AFALL Q_qn0_fall_s 1e-18
+
 * CHARGE STEPS
 * A trapezoid of current moves the charge in pulse (ns) onto QN, toward the opposite rail.
 .param current={charge*1e-15/((pulse-0.01)*1e-9)}
@@ -61,6 +79,12 @@ Ic1 Q_c1 0 pwl(0 0 {ti*1n} 0 {(ti+0.01)*1n} {current} {(ti+pulse-0.01)*1n} {curr
 Xc0 D1 CK Q_c0 VDD VSS VNW VPW ff
 Xload_c0 Q_c0 CK QL_c0 VDD VSS VNW VPW ff
 Ic0 0 Q_c0 pwl(0 0 {ti*1n} 0 {(ti+0.01)*1n} {current} {(ti+pulse-0.01)*1n} {current} {(ti+pulse)*1n} 0)
+Xc1s D0 CK Q_c1s VDD VSS VNW VPW ff
+Cs_c1 Q_c1s 0 {csold*1e-15}
+Ic1s Q_c1s 0 pwl(0 0 {ti*1n} 0 {(ti+0.01)*1n} {current} {(ti+pulse-0.01)*1n} {current} {(ti+pulse)*1n} 0)
+Xc0s D1 CK Q_c0s VDD VSS VNW VPW ff
+Cs_c0 Q_c0s 0 {csold*1e-15}
+Ic0s 0 Q_c0s pwl(0 0 {ti*1n} 0 {(ti+0.01)*1n} {current} {(ti+pulse-0.01)*1n} {current} {(ti+pulse)*1n} 0)
 
 .csparam ratio={ratio}
 .csparam charge={charge*1e-15}
@@ -84,6 +108,14 @@ let cnet1_ff = cnet1 * 1e15
 let cnet0_ff = cnet0 * 1e15
 echo "cnet1_ff = $&cnet1_ff"
 echo "cnet0_ff = $&cnet0_ff"
+let drop1 = vecmax(v(q_c1s) * before - 9 * (1 - before)) - vecmax(v(q_c1s) * after - 9 * (1 - after))
+let rise0 = vecmax(v(q_c0s) * after - 9 * (1 - after)) - vecmax(v(q_c0s) * before - 9 * (1 - before))
+let cnet1s = charge / drop1
+let cnet0s = charge / rise0
+let cnet1_sold_ff = cnet1s * 1e15
+let cnet0_sold_ff = cnet0s * 1e15
+echo "cnet1_sold_ff = $&cnet1_sold_ff"
+echo "cnet0_sold_ff = $&cnet0_sold_ff"
 
 * AGGRESSORS
 let cc1 = ratio / (1 - ratio) * cnet1
@@ -92,23 +124,42 @@ alter cc_qn1_fall $&cc1
 alter cc_qn1_rise $&cc1
 alter cc_qn0_rise $&cc0
 alter cc_qn0_fall $&cc0
+let cc1s = ratio / (1 - ratio) * cnet1s
+let cc0s = ratio / (1 - ratio) * cnet0s
+alter cc_qn1_fall_s $&cc1s
+alter cc_qn1_rise_s $&cc1s
+alter cc_qn0_rise_s $&cc0s
+alter cc_qn0_fall_s $&cc0s
 tran 5p $&tend 0 20p
 let vdd = v(vdd)[0]
 let watch = (time ge ta-25p) * (time le tend)
 let before = (time ge ta-70p) * (time le ta-50p)
 let after = (time ge ta+50p) * (time le ta+70p)
 
-let kept = vecmin(v(q_qn1_fall) * watch + 9 * (1 - watch)) / vdd
+* worse of both loads
+let light = vecmin(v(q_qn1_fall) * watch + 9 * (1 - watch)) / vdd
+let sold = vecmin(v(q_qn1_fall_s) * watch + 9 * (1 - watch)) / vdd
+let kept = light * (light le sold) + sold * (light gt sold)
 echo "qn1_fall_kept = $&kept"
-let kept = vecmin(v(q_qn1_rise) * watch + 9 * (1 - watch)) / vdd
+let light = vecmin(v(q_qn1_rise) * watch + 9 * (1 - watch)) / vdd
+let sold = vecmin(v(q_qn1_rise_s) * watch + 9 * (1 - watch)) / vdd
+let kept = light * (light le sold) + sold * (light gt sold)
 echo "qn1_rise_kept = $&kept"
-let kept = 1 - vecmax(v(q_qn0_rise) * watch - 9 * (1 - watch)) / vdd
+let light = 1 - vecmax(v(q_qn0_rise) * watch - 9 * (1 - watch)) / vdd
+let sold = 1 - vecmax(v(q_qn0_rise_s) * watch - 9 * (1 - watch)) / vdd
+let kept = light * (light le sold) + sold * (light gt sold)
 echo "qn0_rise_kept = $&kept"
-let kept = 1 - vecmax(v(q_qn0_fall) * watch - 9 * (1 - watch)) / vdd
+let light = 1 - vecmax(v(q_qn0_fall) * watch - 9 * (1 - watch)) / vdd
+let sold = 1 - vecmax(v(q_qn0_fall_s) * watch - 9 * (1 - watch)) / vdd
+let kept = light * (light le sold) + sold * (light gt sold)
 echo "qn0_fall_kept = $&kept"
 let step = (vecmax(v(q_qn1_fall) * before - 9 * (1 - before)) - vecmax(v(q_qn1_fall) * after - 9 * (1 - after))) / vdd
 echo "qn1_fall_step = $&step"
 let step = (vecmax(v(q_qn0_rise) * after - 9 * (1 - after)) - vecmax(v(q_qn0_rise) * before - 9 * (1 - before))) / vdd
 echo "qn0_rise_step = $&step"
+let step = (vecmax(v(q_qn1_fall_s) * before - 9 * (1 - before)) - vecmax(v(q_qn1_fall_s) * after - 9 * (1 - after))) / vdd
+echo "qn1_fall_step_sold = $&step"
+let step = (vecmax(v(q_qn0_rise_s) * after - 9 * (1 - after)) - vecmax(v(q_qn0_rise_s) * before - 9 * (1 - before))) / vdd
+echo "qn0_rise_step_sold = $&step"
 .endc
 .end

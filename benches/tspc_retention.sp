@@ -1,6 +1,7 @@
 kb_tspc_1 retention: every floating node from the slowest allowed clock edge
 * Each case holds one kb_tspc_1 whose QN drives the D pin of a second one on the same clock (the
-* lightest load sold, no wire). tclk (ns, 20 to 80 %) is the corner's clock transition limit,
+* lightest load sold, no wire). The QN cases run again at the heaviest load sold, csold (fF, QN's
+* max_capacitance in cells/kb_tspc_1.toml) to ground, and each QN figure is the worse of the two. tclk (ns, 20 to 80 %) is the corner's clock transition limit,
 * from the configuration's corner params, and every edge of the clock takes it.
 * NAME_ns: time from the 50 % point of the edge that starts the phase until the node leaves its
 * band (within 20 % of vdd from its rail). A node that holds to the end of the window prints the
@@ -12,6 +13,7 @@ X1 D CLK QN VDD VSS VNW VPW kb_tspc_1
 .ends
 
 .param window=100
+.param csold=6
 .param half=10
 .param fast=0.02
 .param rmp={tclk/0.6}
@@ -66,6 +68,18 @@ Xload_h_c0d1 Q_h_c0d1 CKS QL_h_c0d1 VDD VSS VNW VPW ff
 Xr_c0d0 D0 CKR Q_r_c0d0 VDD VSS VNW VPW ff
 Xload_r_c0d0 Q_r_c0d0 CKR QL_r_c0d0 VDD VSS VNW VPW ff
 
+* QN cases at the sold load
+Xls_c0d0 D0 CKP Q_ls_c0d0 VDD VSS VNW VPW ff
+Cls_c0d0 Q_ls_c0d0 0 {csold*1e-15}
+Xls_c0d1 DL01 CKP Q_ls_c0d1 VDD VSS VNW VPW ff
+Cls_c0d1 Q_ls_c0d1 0 {csold*1e-15}
+Xls_c1d1 D1 CKP Q_ls_c1d1 VDD VSS VNW VPW ff
+Cls_c1d1 Q_ls_c1d1 0 {csold*1e-15}
+Xls_c1d0 DL10 CKP Q_ls_c1d0 VDD VSS VNW VPW ff
+Cls_c1d0 Q_ls_c1d0 0 {csold*1e-15}
+Xrs_c0d0 D0 CKR Q_rs_c0d0 VDD VSS VNW VPW ff
+Crs_c0d0 Q_rs_c0d0 0 {csold*1e-15}
+
 .csparam tr={tr*1n}
 .csparam tf={tf*1n}
 .csparam tr2={tr2*1n}
@@ -83,19 +97,19 @@ let vdd = v(vdd)[0]
 
 * RETENTION
 * out: 1 where the node is outside its band after the watch starts
-let out = (time ge wl) * (v(q_l_c0d0) lt 0.8*vdd)
+let out = (time ge wl) * (((v(q_l_c0d0) lt 0.8*vdd) + (v(q_ls_c0d0) lt 0.8*vdd)) gt 0)
 let held = vecmin(out * time + (1 - out)) - tf
 let qn1_d0 = ((held lt window) * held + (held ge window) * window) * 1e9
 echo "qn1_d0_ns = $&qn1_d0"
-let out = (time ge wl) * (v(q_l_c0d1) lt 0.8*vdd)
+let out = (time ge wl) * (((v(q_l_c0d1) lt 0.8*vdd) + (v(q_ls_c0d1) lt 0.8*vdd)) gt 0)
 let held = vecmin(out * time + (1 - out)) - tf
 let qn1_d1 = ((held lt window) * held + (held ge window) * window) * 1e9
 echo "qn1_d1_ns = $&qn1_d1"
-let out = (time ge wl) * (v(q_l_c1d1) gt 0.2*vdd)
+let out = (time ge wl) * (((v(q_l_c1d1) gt 0.2*vdd) + (v(q_ls_c1d1) gt 0.2*vdd)) gt 0)
 let held = vecmin(out * time + (1 - out)) - tf
 let qn0_d1 = ((held lt window) * held + (held ge window) * window) * 1e9
 echo "qn0_d1_ns = $&qn0_d1"
-let out = (time ge wl) * (v(q_l_c1d0) gt 0.2*vdd)
+let out = (time ge wl) * (((v(q_l_c1d0) gt 0.2*vdd) + (v(q_ls_c1d0) gt 0.2*vdd)) gt 0)
 let held = vecmin(out * time + (1 - out)) - tf
 let qn0_d0 = ((held lt window) * held + (held ge window) * window) * 1e9
 echo "qn0_d0_ns = $&qn0_d0"
@@ -121,14 +135,21 @@ let y0_d1 = ((held lt window) * held + (held ge window) * window) * 1e9
 echo "y0_d1_ns = $&y0_d1"
 
 * QN LEVELS
+* lowest of both loads
 let inside = (time ge tf-rmp/2) * (time le wl)
-let fall = vecmin(v(q_l_c0d0) * inside + 9 * (1 - inside)) / vdd
+let light = vecmin(v(q_l_c0d0) * inside + 9 * (1 - inside)) / vdd
+let sold = vecmin(v(q_ls_c0d0) * inside + 9 * (1 - inside)) / vdd
+let fall = light * (light le sold) + sold * (light gt sold)
 echo "qn1_fall_share = $&fall"
 let inside = (time ge tf-rmp/2) * (time le tf+half)
-let low = vecmin(v(q_l_c0d0) * inside + 9 * (1 - inside)) / vdd
+let light = vecmin(v(q_l_c0d0) * inside + 9 * (1 - inside)) / vdd
+let sold = vecmin(v(q_ls_c0d0) * inside + 9 * (1 - inside)) / vdd
+let low = light * (light le sold) + sold * (light gt sold)
 echo "qn1_low_share = $&low"
 let inside = (time ge tr2-rmp/2) * (time le tr2+rmp/2+0.5n)
-let dip = vecmin(v(q_r_c0d0) * inside + 9 * (1 - inside)) / vdd
+let light = vecmin(v(q_r_c0d0) * inside + 9 * (1 - inside)) / vdd
+let sold = vecmin(v(q_rs_c0d0) * inside + 9 * (1 - inside)) / vdd
+let dip = light * (light le sold) + sold * (light gt sold)
 echo "qn1_dip_share = $&dip"
 .endc
 .end

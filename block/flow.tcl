@@ -32,6 +32,44 @@ proc area_of {insts} {
   return $area
 }
 
+# Slots that place_pins finds on the top and bottom edges for pins of a vertical layer, two tracks
+# apart by its default or the given tracks apart. It keeps 1 um clear at each corner, rounded up to
+# whole slots at its default but to whole tracks at a given spacing, so its default holds one slot
+# fewer on each edge than an explicit two tracks. tests/test_pin_slots.py holds them to PPL-0001.
+proc edge_slots {layer spacing} {
+  set block [ord::get_db_block]
+  set die [$block getDieArea]
+  set half [expr {([$layer getWidth] + 1) / 2}]
+  set grid [[$block findTrackGrid $layer] getGridX]
+  set pitch [expr {[lindex $grid 1] - [lindex $grid 0]}]
+  set tracks 0
+  foreach x $grid {
+    if {$x - $half >= [$die xMin] && $x + $half <= [$die xMax]} {
+      incr tracks
+    }
+  }
+  set corner [expr {min(15 * $pitch, [$block getDbUnitsPerMicron])}]
+  if {$spacing eq "default"} {
+    set step 2
+    set clear [expr {$step * int(ceil(double($corner) / ($step * $pitch)))}]
+  } else {
+    set step $spacing
+    set clear [expr {int(ceil(double($corner) / $pitch))}]
+  }
+  return [expr {2 * max(0, ($tracks - 1 - 2 * $clear) / $step + 1)}]
+}
+
+# Ports of the block, supplies left out.
+proc signal_ports {} {
+  set ports {}
+  foreach bterm [[ord::get_db_block] getBTerms] {
+    if {[$bterm getSigType] ni {POWER GROUND}} {
+      lappend ports $bterm
+    }
+  }
+  return $ports
+}
+
 # Groups per span when the widths fill the spans in order, as many as fit; spans left empty at
 # the end are not counted.
 proc fill_spans {widths spans} {
@@ -698,13 +736,20 @@ source $block_dir/settings.tcl
 set tech_lef [setting TECH_LEF $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
 set num_cores [setting NUM_CORES 4]
 set utilisation [setting BLOCK_UTILISATION 0.5]
+set stop [setting BLOCK_STOP ""]
+if {$stop ni {"" pins}} {
+  error "BLOCK_STOP must be pins or empty, not $stop"
+}
 set site KobiasSite
 set track_pitch_x $site_width
 set track_pitch_y $track_pitch
 set isolated [expr {"VPW" in $supply_nets}]
-set rcx_rules [setting RCX_RULES [setting FLOW_HOME ""]/platforms/ihp-sg13g2/rcx_patterns.rules]
+# The ORFS platform's rules table holds no lateral coupling beyond 0.42 um spacing, so every QN
+# corridor, a free track from its neighbours, read 0 fF where Magic finds 0.3 fF. The kit's
+# Magic-derived table at its max corner keeps that coupling for the QN check.
+set rcx_rules [setting RCX_RULES $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules]
 if {![file exists $rcx_rules]} {
-  error "OpenRCX rules $rcx_rules not found: set FLOW_HOME to the ORFS flow folder or RCX_RULES to the file"
+  error "OpenRCX rules $rcx_rules not found: set PDK_ROOT to the kit's root or RCX_RULES to the file"
 }
 
 set_thread_count $num_cores
@@ -806,7 +851,44 @@ pdngen -skip_trim
 
 # PINS
 
-place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude left:* -exclude right:*
+# spacing from the port count
+set ports [llength [signal_ports]]
+set pin_layer [[ord::get_db_tech] findLayer Metal2]
+set default_slots [edge_slots $pin_layer default]
+set tight_slots [edge_slots $pin_layer 1]
+if {$ports <= $default_slots} {
+  place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude left:* -exclude right:*
+  puts "pins: $ports ports in $default_slots slots two tracks apart"
+} elseif {$ports <= $tight_slots} {
+  place_pins -hor_layers Metal3 -ver_layers Metal2 -exclude left:* -exclude right:* \
+    -min_distance 1 -min_distance_in_tracks
+  puts "pins: $ports ports in $tight_slots slots one track apart ($default_slots slots two tracks apart)"
+} else {
+  error "$ports ports but the top and bottom edges hold $tight_slots Metal2 slots one track apart.\
+    Lower BLOCK_UTILISATION to widen the die, or give the block fewer ports."
+}
+
+# every port placed
+set unplaced {}
+foreach bterm [signal_ports] {
+  set placed 0
+  foreach bpin [$bterm getBPins] {
+    if {[$bpin getPlacementStatus] in {PLACED FIRM LOCKED COVER}} {
+      set placed 1
+    }
+  }
+  if {!$placed} {
+    lappend unplaced [$bterm getName]
+  }
+}
+if {[llength $unplaced] > 0} {
+  error "place_pins left [llength $unplaced] of $ports ports unplaced: [join [lrange $unplaced 0 9]]"
+}
+
+if {$stop eq "pins"} {
+  write_def $block_dir/${block_top}_pins.def
+  exit
+}
 
 # REGISTER
 
@@ -928,8 +1010,8 @@ puts "block: utilisation [format %.1f [expr {100 * $logic_area / $core_area}]] %
 
 # EXTRACTION
 
-# OpenRCX grounds each coupling below its threshold, 0.1 fF by default, which on a net a few
-# microns long is nearly all of it. The QN check needs every coupling, so none is grounded.
+# OpenRCX grounds each coupling below its threshold, 0.1 fF by default. The QN check needs every
+# coupling, so none is grounded.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $rcx_rules -coupling_threshold 0
 write_spef $block_dir/$block_top.spef

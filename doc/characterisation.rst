@@ -171,21 +171,25 @@ table's transition.
   inverters (supplies' energy plus half of vdd times the clock's charge, less leakage and less
   C vdd² on a rising QN). The falling clock edges between are fast.
 - Setup and hold for both D edges: 3 x 3 tables over D transition (10, 120, 350 ps) and clock
-  transition (10 ps, 120 ps, 1 ns). A capture works when QN ends within 10 % of its rail and the
-  clock-to-QN delay is at most 1 % (1 ps at least) over that of a relaxed reference in the same
-  run. The search starts from a bracket of 0 and 100 ps at the first point and of ±15 ps around
+  transition (10 ps, 120 ps, 1 ns). A capture works when QN ends within 10 % of its rail 0.3 ns
+  after the clock's fall and the clock-to-QN delay is at most 1 % (1 ps at least) over that of a
+  relaxed reference, with D moved 0.5 ns beyond its ramp, run first at the same point. Every copy
+  of a point keeps the reference's clock phases, so that each meets the test edge from the same
+  state. The search starts from a bracket of 0 and 100 ps at the first point and of ±15 ps around
   the neighbouring result afterwards, widens it until one end works and the other fails, and
   bisects to 2 ps in at most six steps. Where a slow edge makes a shorter time work below one
   that fails, the entry is the least time above every failure.
 - Least high and low clock pulse: the same search over the pulse width at each clock transition,
-  the worse of both captured values.
+  the worse of both captured values, with QN at its max_capacitance. That is the sold load of the
+  operating table in ``cells/kb_tspc_1.toml`` (6 fF), and the Liberty carries it on QN in place of
+  the last table load.
 - Every constraint and pulse width is written 10 % of its magnitude (2 ps at least) beyond the
   boundary on the side where the cell works. signoff asks that the cell works at an entry and is
   disturbed 30 % short of it; the margin keeps the entry inside both in another simulator's
   numerics.
 - Clock max_transition: the largest transition of 120 ps, 350 ps, 700 ps and 1 ns up to which
-  both captures work with slow edges on both sides, QN stays within 20 % of its rail through the
-  following low phase, and every spec row of the configuration's retention bench holds after
+  both captures work with slow edges on both sides at 1 fF and at the sold load, QN stays within
+  20 % of its rail through the following low phase, and every spec row of the configuration's retention bench holds after
   edges of that transition. The characteriser runs the bench's own deck, under our model header,
   with its window cut to 1 ns past the 20 ns rows. The sweep ends at 1 ns. The isolated style
   stops at 700 ps at tt_fb, where QN's dip at a slower rising edge with D at 0 again passes half
@@ -268,12 +272,13 @@ Flip-flop against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``python3 -m kobiasgen.compare`` also sets ``kb_tspc_1`` beside ``sg13g2_dfrbp_1`` from the same
-files, each figure read at one point (100 ps transitions, 10 fF).
+files, each figure read at one point (100 ps transitions, 6 fF, which is ``kb_tspc_1``'s
+max_capacitance).
 
 .. include:: flipflop_tables.rst
 
 - ``kb_tspc_1`` takes a third of the kit flip-flop's area and its worse clock-to-output edge
-  is 1.8 times as fast at tt_zb and ss_zb. The paper reports its TSPC about twice as fast as the
+  is 2.2 times as fast at tt_zb and 2.3 times at ss_zb. The paper reports its TSPC about twice as fast as the
   kit's flip-flop with 41 % less area. The kit cell holds a reset and both outputs, ours neither.
 - Its clock pin is 2.3 times as heavy, since four of the nine gates are clocked and MP1C is
   1.40 by 0.25 um for retention (doc/datasheets/kb_tspc_1.rst).
@@ -283,7 +288,7 @@ files, each figure read at one point (100 ps transitions, 10 fF).
   costs 3 % on the worse clock-to-output edge at tt_zb and 5 % at ss_zb, 31 % on the setup of a
   rising D (78 to 102 ps at tt_zb), 50 % more clock capacitance and 22 % more energy per cycle.
 - Energy per cycle with D toggling is about a sixth of the kit cell's. The kit's output
-  tables include the load's C vdd²/2 (about 7 fJ at 10 fF) and ours do not; the kit's second
+  tables include the load's C vdd²/2 (about 4 fJ at 6 fF) and ours do not; the kit's second
   output is left out.
 - Forward bias of 0.3 V speeds the clock-to-QN delay up by 10 to 15 %.
 - Characterisation takes 140 to 180 s per Liberty corner on one core (``seconds_by_part`` in

@@ -11,7 +11,9 @@ shipped Liberty file. Findings 20, 21, 28 and 29 came from placing and routing n
 faults against our own checks. Findings 30 to 33 came from the first signoff runs of
 ``kb_tspc_1``, 34 to 37 from its retention and coupling benches and the block check of its QN
 nets, and 38 from the first CI run after its re-size. Findings 39 to 41 came from
-characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, and 42 to 45 from calibrating and characterising the guard-gate filters. Rows marked open have no covering test yet and stand in
+characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, 42 to 45 from calibrating and characterising the guard-gate filters, and 46 to 52 from
+holding the flip-flop's pulses at its load, a second deck of its constraints at every corner, a
+second extraction of a QN net and a block with many ports. Rows marked open have no covering test yet and stand in
 ``signoff/pending``.
 
 Findings
@@ -408,3 +410,69 @@ Findings
        within 1 % of its rail still applies.
      - signoff arcs on ``kb_ggf_500`` and ``kb_ggf_180`` in both configurations;
        ``make steps`` on ``kb_ggf_500``.
+   * - 46
+     - The least high clock pulse was found with 1 fF on QN. At central ss_zb its 92.8 ps left
+       each QN of a voted bit at 0.47 V when CLK fell, and the voter kept its old output through
+       the 10 ns low phase. At the Liberty widths the voted bench failed its high-pulse
+       row at all four Liberty corners of both configurations (Liberty of d518c9e).
+     - high
+     - QN's max_capacitance is the sold load of the operating table, 6 fF (a ``kb_maj3_1`` input
+       and a short wire), and the least pulses are found at it. The least high pulse at 10 ps
+       grew to 129 to 241 ps.
+     - signoff spec rows ``voted_high_pulse`` and ``voted_low_pulse`` (``kobiasgen/votedbench.py``)
+       at the four Liberty corners, both configurations; ``make voted-short``.
+   * - 47
+     - QN's max_capacitance was the delay table's last load, 0.1 pF, a net that neither the
+       retention nor the coupling bench had run with.
+     - medium
+     - The retention and coupling benches run every QN case at the sold load too, and each QN
+       figure is the worse of the two loads. The characteriser's clock sweep captures at both.
+     - signoff spec rows ``retention_*`` and ``coupling_*`` at every corner; ``make limits``;
+       ``tests/test_coupling.py`` (each bench's load equals the operating table's).
+   * - 48
+     - ``kobiasgen.ffcheck`` bisected the least pulses at tt_zb only and read QN 1 ns after the
+       clock's fall, against the characteriser's 0.3 ns. Run at every corner, it found the least
+       low pulse at ss_fb, 281.9 ps isolated and 378.1 ps plain, against 109.0 ps by its own
+       bisection, an entry that no run had held.
+     - medium
+     - ffcheck bisects at every Liberty corner of both configurations, at the sold load and the
+       characteriser's instant, with its own copies of the capture criteria so that a change on
+       either side shows. The re-characterised entries are 122.0 ps in both styles.
+     - ``make crosscheck``; ``tests/test_ffcheck.py``.
+   * - 49
+     - The ``tool:`` rows for signoff's pulse items said that ffcheck found our boundary again,
+       though it ran at tt_zb only and with another instant.
+     - low
+     - The rows name what signoff reports at each corner and the load and instant of both
+       definitions.
+     - ``signoff/pending``; ``make crosscheck``.
+   * - 50
+     - Every QN coupling in the SPEF was exactly 0. The ORFS platform's OpenRCX table holds no
+       lateral coupling beyond 0.42 um spacing on Metal2 to Metal5, and a QN corridor keeps a
+       free track to its neighbours. Magic on the same routes gave 0.296 fF on ``q0a`` of the
+       central block, and the plate term alone of the kit's Metal2 data gives at least 0.054 fF
+       to ``q0b``.
+     - high
+     - The block extraction takes the kit's Magic-derived OpenRCX table at its max corner. Its
+       coupling on ``q0a`` must agree with Magic's within a factor of 2. The worst QN ratio of the
+       central block is 0.079.
+     - ``make qn-extract`` (``block/qn_extract.py``); ``tests/test_qn_extract.py``.
+   * - 51
+     - No second deck held the setup and hold entries. With the characteriser's push-out planted
+       at 10 %, central tt_zb setup of a rising D fell from 0.118 to 0.025 ns and signoff's arcs
+       still passed. A second deck then found the setup of a rising D at tt_fb at 44.9 ps against
+       the entry's 91.1 ps. Each copy's low phase had been cut to the time under test, which moved
+       the clock-to-QN delay by 0.4 ps where it falls only 0.02 ps per ps of setup.
+     - medium
+     - ffcheck bisects one setup and one hold of each D edge per Liberty file, at 120 ps on D and
+       clock, and holds each entry to its band. Every copy of a point keeps the reference's
+       phases. The entry at tt_fb is now 48.8 ps.
+     - ``make crosscheck``; ``tests/test_ffcheck.py`` (the planted 0.025 ns entry fails);
+       ``tests/test_sequential.py``.
+   * - 52
+     - ``place_pins`` at two tracks stopped with PPL-0024 on a block of 2,040 instances and 482
+       ports, whose top and bottom edges hold 446 slots.
+     - medium
+     - The flow counts the ports and places them one track apart when two-track slots run out,
+       and stops with both counts when one-track slots run out too. The CI blocks are unchanged.
+     - ``tests/test_pin_slots.py`` (142 and 143 ports against 142 slots, 70 and 71 against 70).

@@ -1,6 +1,6 @@
 .. written by python3 -m kobiasgen.compare from lib/ and the kit's sg13g2_stdcell Liberty
 
-.. list-table:: kb_tspc_1 (QN) beside sg13g2_dfrbp_1 (Q), read at a CLK and D transition of 100 ps and a load of 10 fF
+.. list-table:: kb_tspc_1 (QN) beside sg13g2_dfrbp_1 (Q), read at a CLK and D transition of 100 ps and a load of 6 fF
    :header-rows: 1
 
    * - figure
@@ -18,33 +18,33 @@
      - 52.62
      - 0.337
    * - CLK to output rise (ps)
-     - 110.6
-     - 252.6
-     - 0.438
-     - 157.4
-     - 375.8
-     - 0.419
+     - 98.24
+     - 242.1
+     - 0.406
+     - 138.8
+     - 359.4
+     - 0.386
    * - CLK to output fall (ps)
-     - 137.4
-     - 231.9
-     - 0.593
-     - 207.3
-     - 349.2
-     - 0.593
+     - 107.8
+     - 222.7
+     - 0.484
+     - 157.2
+     - 334.2
+     - 0.470
    * - CLK to output, worse edge (ps)
-     - 137.4
-     - 252.6
-     - 0.544
-     - 207.3
-     - 375.8
-     - 0.552
+     - 107.8
+     - 242.1
+     - 0.446
+     - 157.2
+     - 359.4
+     - 0.437
    * - setup, D rising (ps)
-     - 101.5
+     - 97.34
      - 126.3
-     - 0.804
-     - 167.2
+     - 0.770
+     - 160.4
      - 205.9
-     - 0.812
+     - 0.779
    * - setup, D falling (ps)
      - 127.5
      - 123.6
@@ -53,19 +53,19 @@
      - 191.7
      - 0.909
    * - hold, D rising (ps)
-     - 42.82
+     - 43.1
      - -69.31
      - n/a
-     - 55.12
+     - 57.08
      - -109.7
      - n/a
    * - hold, D falling (ps)
-     - -61.74
+     - -60.58
      - -41.15
-     - 1.500
-     - -88.2
+     - 1.472
+     - -85.64
      - -55.71
-     - 1.583
+     - 1.537
    * - CLK capacitance (fF)
      - 6.448
      - 2.796
@@ -74,12 +74,12 @@
      - 2.614
      - 2.355
    * - energy, output arc (fJ)
-     - 4.142
-     - 36.84
-     - 0.112
-     - 3.411
-     - 29.37
-     - 0.116
+     - 4.121
+     - 33.83
+     - 0.122
+     - 3.402
+     - 26.94
+     - 0.126
    * - energy, CLK pin (fJ)
      - 5.054
      - 31.02
@@ -95,12 +95,12 @@
      - 3.13
      - 0.617
    * - energy per cycle, D toggling (fJ)
-     - 11.57
-     - 71.72
-     - 0.161
-     - 9.316
-     - 57.44
-     - 0.162
+     - 11.55
+     - 68.7
+     - 0.168
+     - 9.306
+     - 55.01
+     - 0.169
 
 QN is inverting, so its rise follows a falling D and its fall a rising D; the worse edge compares the two cells whatever the sense. There is no ratio (n/a) where the two figures differ in sign.
 Energy per cycle is half the output arc's rise_power and fall_power, plus the CLK pin's rise_power and fall_power, plus half the D pin's, each pin's averaged over its when states (the kit's CLK pin: its group without when).
@@ -115,5 +115,5 @@ Energy per cycle is half the output arc's rise_power and fall_power, plus the CL
      - 1.133
      - 1.103
    * - ss
-     - 1.134
-     - 1.116
+     - 1.131
+     - 1.113

@@ -174,7 +174,7 @@ def rst(lines, speedups):
 FLOP = "kb_tspc_1"
 KIT_FLOP = "sg13g2_dfrbp_1"
 FLOP_TRANSITION_PS = 100.0
-FLOP_LOAD_FF = 10.0
+FLOP_LOAD_FF = 6.0            # the sold max_capacitance of kb_tspc_1
 TIME_PS = {"1ps": 1.0, "10ps": 10.0, "100ps": 100.0, "1ns": 1000.0}
 CAPACITANCE_FF = {"ff": 1.0, "pf": 1000.0}
 VOLTAGE_V = {"1mV": 1e-3, "1V": 1.0}

@@ -9,8 +9,8 @@ from .config import ConfigError, extracted_cell, pdk_root, read_config, write_fi
 from .retention import RetentionError, bench_of, failing, simulate
 
 BENCH = "coupling"
-STEPS = ("qn1_fall_step", "qn0_rise_step")
-NETS = ("cnet1_ff", "cnet0_ff")
+STEPS = ("qn1_fall_step", "qn0_rise_step", "qn1_fall_step_sold", "qn0_rise_step_sold")
+NETS = ("cnet1_ff", "cnet0_ff", "cnet1_sold_ff", "cnet0_sold_ff")
 REACH = 0.5                  # largest ratio the search tries
 SEARCH_STEPS = 7             # bisections: REACH / 2**7 = 0.004
 HAND_RATIO = 0.05            # small droop, where the step is vdd * ratio within HAND_TOLERANCE
@@ -95,12 +95,16 @@ def rst(studies, command, sold):
         lines += [title, "-" * len(title), "",
                   f".. list-table:: Coupling limit, sold ratio {sold:g}", "   :header-rows: 1", "",
                   "   * - corner", "     - limit Cc / (Cc + C)", "     - first row lost past it",
-                  "     - C of the net, QN at 1 / 0 (fF)",
-                  f"     - step at ratio {HAND_RATIO:g}, QN at 1 / 0 (share of vdd)"]
+                  "     - C of the net, QN at 1 / 0, lightest load (fF)",
+                  "     - the same at the sold load (fF)",
+                  f"     - step at ratio {HAND_RATIO:g}, QN at 1 / 0, lightest load (share of vdd)",
+                  "     - the same at the sold load"]
         for corner, best, worst, hand, _ in results:
             lines += [f"   * - {corner}", f"     - {best:.3f}", f"     - {worst[0] if worst else 'none'}",
                       f"     - {hand['cnet1_ff']:.2f} / {hand['cnet0_ff']:.2f}",
-                      f"     - {hand['qn1_fall_step']:.4f} / {hand['qn0_rise_step']:.4f}"]
+                      f"     - {hand['cnet1_sold_ff']:.2f} / {hand['cnet0_sold_ff']:.2f}",
+                      f"     - {hand['qn1_fall_step']:.4f} / {hand['qn0_rise_step']:.4f}",
+                      f"     - {hand['qn1_fall_step_sold']:.4f} / {hand['qn0_rise_step_sold']:.4f}"]
         lines.append("")
     return "\n".join(lines)
 
@@ -128,7 +132,7 @@ def main(argv=None):
     for name, cell, results in studies:
         for corner, best, worst, hand, hand_wrong in results:
             print(f"coupling: {cell} {corner}: limit {best:.3f}, steps at {HAND_RATIO:g} "
-                  f"{hand['qn1_fall_step']:.4f} / {hand['qn0_rise_step']:.4f}")
+                  + ", ".join(f"{name} {hand[name]:.4f}" for name in STEPS))
             problems += [f"{cell} {corner}: {problem}" for problem in hand_wrong]
         problems += [f"{cell}: {problem}" for problem in sold_problems(results, sold)]
     for problem in problems:

@@ -1,23 +1,43 @@
 import argparse
-import re
 import sys
+from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .cells import CellError, read_parameters
 from .characterise import MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, problem_lines, run_ngspice
-from .config import ConfigError, extracted_cell, liberty_corners, pdk_root, read_config, read_ports, style_of, voltages
-from .libparse import LibertyParseError, indexed_vector, parse
+from .config import ConfigError, extracted_cell, liberty_corners, pdk_root, read_config, read_ports, \
+    style_of, voltages
+from .libparse import LibertyParseError, indexed_table, indexed_vector, parse
 from .rules import read_text
 from . import retention
-from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, KEEP, SETTLED, in_time  # the same definition of a capture
+from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, sold_load
+
+# The characteriser's definitions of a capture, held here apart from kobiasgen/sequential.py, so
+# that a change to either side shows up as a disagreement.
+PUSH_OUT = 0.01              # clock-to-QN delay at most this share over the reference's
+PUSH_FLOOR_NS = 0.001        # and at least this much
+SETTLED = 0.1                # QN within this share of vdd from its rail
+KEEP = 0.2                   # with slow clock edges, through the low phase
+INSTANT_NS = 0.3             # QN is read this long after the clock's fall has ended
 
 SWEEP_END_NS = CLOCK_SWEEP[-1]
 STEP_NS = 0.001
-LOAD_PF = CONSTRAINT_LOAD
 PHASE_NS = 1.0               # clock phases outside the pulse under test
 BOUNDARY_STEPS = 10          # halvings of the width search, to 1 ps
 BOUNDARY_TOLERANCE_NS = 0.002
 ENTRY_SPAN = 0.25            # the characteriser writes 10 % beyond its own boundary
+CONSTRAINT_POINT = (0.12, 0.12)      # D and clock transition of the setup and hold entries held, ns
+CONSTRAINT_RANGE = (-0.5, 1.0)       # every constraint must fail at the first and work at the second, ns
+CONSTRAINT_STEPS = 10                # halvings, to 1.5 ps
+CONSTRAINT_LOW_NS = 1.5              # low phase before the test edge of a constraint case
+CONSTRAINT_TOLERANCE_NS = 0.003
+RELAXED_NS = 0.5             # D edge beyond its ramp away from the test edge, for the reference
+KINDS = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
+
+# widths (low, high) at 50 %; slews (fall before, rise, fall after); the value captured at the test
+# edge; QN's load in pF; data None, or (kind, value, D transition) of a setup or hold case
+Case = namedtuple("Case", "widths slews captured load data", defaults=(None,))
 
 
 class FlipFlopCheckError(Exception):
@@ -27,17 +47,19 @@ class FlipFlopCheckError(Exception):
 # LIBERTY TEXT
 
 def liberty_figures(path, cell):
-    """Least high and low pulse at the first clock transition, that transition, and the clock's
-    max_transition, all in ns."""
+    """Least high and low pulse at the first clock transition and that transition, the clock's
+    max_transition, QN's max_capacitance (pF), and the setup and hold entries at CONSTRAINT_POINT
+    by (timing type, D edge), all times in ns."""
     try:
         library = parse(read_text(path, FlipFlopCheckError), path)
         cells = [group for group in library.children("cell") if group.name(path) == cell]
         if len(cells) != 1:
             raise FlipFlopCheckError(f"{path}: {len(cells)} cells named {cell}")
-        clocks = [pin for pin in cells[0].children("pin") if pin.name(cell) == "CLK"]
-        if len(clocks) != 1:
-            raise FlipFlopCheckError(f"{path}: {cell} has no pin CLK")
-        widths = [timing for timing in clocks[0].children("timing")
+        pins = {pin.name(cell): pin for pin in cells[0].children("pin")}
+        for name in ("D", "CLK", "QN"):
+            if name not in pins:
+                raise FlipFlopCheckError(f"{path}: {cell} has no pin {name}")
+        widths = [timing for timing in pins["CLK"].children("timing")
                   if timing.attribute("timing_type", cell) == "min_pulse_width"]
         if len(widths) != 1:
             raise FlipFlopCheckError(f"{path}: {cell} CLK has {len(widths)} min_pulse_width groups")
@@ -46,10 +68,35 @@ def liberty_figures(path, cell):
         low_index, low = indexed_vector(widths[0], "fall_constraint", where)
         if high_index != low_index:
             raise FlipFlopCheckError(f"{where}: rise and fall are indexed differently")
-        limit = float(clocks[0].attribute("max_transition", cell))
+        limit = float(pins["CLK"].attribute("max_transition", cell))
+        load = float(pins["QN"].attribute("max_capacitance", cell))
+        constraints = {}
+        for timing in pins["D"].children("timing"):
+            kind = timing.attribute("timing_type", cell)
+            for edge in ("rise", "fall"):
+                if (kind, edge) in KINDS:
+                    if (kind, edge) in constraints:
+                        raise FlipFlopCheckError(f"{path}: {cell} D has two {kind} groups")
+                    constraints[(kind, edge)] = point_value(timing, f"{edge}_constraint", f"{path}: {cell} {kind}")
+        missing = [f"{kind} {edge}" for kind, edge in KINDS if (kind, edge) not in constraints]
+        if missing:
+            raise FlipFlopCheckError(f"{path}: {cell} D has no {missing[0]} table")
     except (LibertyParseError, ValueError) as error:
         raise FlipFlopCheckError(f"{path}: {error}") from None
-    return {"slew": high_index[0], "high": high[0], "low": low[0], "max_transition": limit}
+    return {"slew": high_index[0], "high": high[0], "low": low[0], "max_transition": limit,
+            "max_capacitance": load, "constraints": constraints}
+
+
+def point_value(timing, kind, where):
+    """The entry of a constraint table at CONSTRAINT_POINT, which must be among its indices."""
+    index_1, index_2, rows = indexed_table(timing, kind, where)
+    data, clock = CONSTRAINT_POINT
+    try:
+        i = [round(value, 9) for value in index_1].index(data)
+        j = [round(value, 9) for value in index_2].index(clock)
+    except ValueError:
+        raise FlipFlopCheckError(f"{where} {kind}: no entry at D {data} ns and CLK {clock} ns") from None
+    return rows[i][j]
 
 
 # SECOND SIMULATION
@@ -61,12 +108,34 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def sources(widths, slews, captured, vdd):
+def data_points(case, first, fast, rise, vdd):
+    """D's PWL points: the opposite of the captured value at the first edge, then the captured
+    value right after it, or, for a setup or hold case, moved `value` ns before or after the test
+    edge's 50 % point."""
+    before, after = (1 - case.captured) * vdd, case.captured * vdd
+    swap = first + fast + 0.05
+    if case.data is None:
+        return [(0, before), (swap, before), (swap + fast, after)]
+    kind, value, data_slew = case.data
+    edge = ramp(data_slew)
+    if kind == "setup_rising":
+        centre = rise - value
+        points = [(0, before), (centre - edge / 2, before), (centre + edge / 2, after)]
+    else:
+        centre = rise + value
+        points = [(0, before), (swap, before), (swap + fast, after), (centre - edge / 2, after),
+                  (centre + edge / 2, before)]
+    if centre - edge / 2 <= swap + fast:
+        raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before the first edge has stored")
+    return points
+
+
+def sources(case, vdd):
     """Clock and D sources: a first pulse, then the low and high phase before and after the test
-    edge, `widths` (low, high) at 50 % and `slews` (fall before, rise, fall after). Returns the
-    sources, the test edge's start and the time QN is read."""
-    fall_before, rise_slew, fall_after = (ramp(slew) for slew in slews)
-    low, high = widths
+    edge at 50 %, with the case's slews. Returns the sources, the test edge's start, the time QN
+    is read and the end of the clock's fall."""
+    fall_before, rise_slew, fall_after = (ramp(slew) for slew in case.slews)
+    low, high = case.widths
     if low <= (fall_before + rise_slew) / 2 or high <= (rise_slew + fall_after) / 2:
         raise FlipFlopCheckError(f"a pulse of {min(low, high):.4f} ns is narrower than its edges")
     first, fast = 0.3, ramp(0.01)
@@ -77,15 +146,15 @@ def sources(widths, slews, captured, vdd):
               (fall + fall_before / 2, 0), (rise - rise_slew / 2, 0), (rise + rise_slew / 2, vdd),
               (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
     clock = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in points) + ")"
-    swap = first + fast + 0.05
-    data = (f"pwl(0 {(1 - captured) * vdd} {swap:.7g}n {(1 - captured) * vdd} "
-            f"{swap + fast:.7g}n {captured * vdd})")
-    return clock, data, rise - rise_slew / 2, end + fall_after / 2 + PHASE_NS, end + fall_after / 2
+    data = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in
+                             data_points(case, first, fast, rise, vdd)) + ")"
+    fallen = end + fall_after / 2
+    return clock, data, rise - rise_slew / 2, fallen + INSTANT_NS, fallen
 
 
 def deck(cell, corner, ports, rails, netlist, cases, kit_root):
-    """cases: {name: (widths, slews, captured)}; each prints its delay, final QN and the extreme of
-    QN through the low phase after the test pulse."""
+    """cases: {name: Case}; each prints its delay, QN at the read instant and the extreme of QN
+    from the clock's fall to that instant."""
     vdd = corner["vdd"]
     half = THRESHOLD * vdd
     lines = [f"second simulation of {cell} at {corner['name']}",
@@ -95,13 +164,13 @@ def deck(cell, corner, ports, rails, netlist, cases, kit_root):
              ".options reltol=1e-4"]
     lines += [f"V{port.lower()} {port.lower()} 0 {value}" for port, value in rails.items()]
     measures, stop = [], 0.0
-    for name, (widths, slews, captured) in cases.items():
-        clock, data, start, read, fallen = sources(widths, slews, captured, vdd)
+    for name, case in cases.items():
+        clock, data, start, read, fallen = sources(case, vdd)
         nodes = {port: f"{port.lower()}_{name}" if port in ("D", "CLK", "QN") else port.lower() for port, _ in ports}
         lines += [f"Vclk_{name} {nodes['CLK']} 0 {clock}", f"Vd_{name} {nodes['D']} 0 {data}",
-                  f"Cl_{name} {nodes['QN']} 0 {LOAD_PF}p",
+                  f"Cl_{name} {nodes['QN']} 0 {case.load}p",
                   f"X{name} {' '.join(nodes[port] for port, _ in ports)} {cell}"]
-        extreme = "min" if captured == 0 else "max"
+        extreme = "min" if case.captured == 0 else "max"
         measures += [
             (name, "delay", f"trig v({nodes['CLK']}) val={half} td={start:.7g}n rise=1 "
                             f"targ v({nodes['QN']}) val={half} td={start:.7g}n cross=1"),
@@ -138,9 +207,16 @@ def parse_cases(log, cases, where):
     return values
 
 
+def in_time(delay, reference):
+    """Clock-to-QN delay (s) at most PUSH_OUT of the reference's magnitude, and PUSH_FLOOR_NS at
+    least, over the reference."""
+    return delay is not None and reference is not None and \
+        delay - reference <= max(PUSH_OUT * abs(reference), PUSH_FLOOR_NS * 1e-9)
+
+
 def captures(result, reference, captured, vdd, band=SETTLED):
-    """QN ends at the captured rail in time (the characteriser's in_time) and keeps the band (if
-    one is given) through the low phase."""
+    """QN ends at the captured rail in time and keeps the band (if one is given) from the clock's
+    fall to the read instant."""
     if not in_time(result["delay"], reference):
         return False
     final = result["final"]
@@ -150,23 +226,23 @@ def captures(result, reference, captured, vdd, band=SETTLED):
 
 
 # CHECKS
-def boundary_cases(slew, width):
+def boundary_cases(slew, width, load):
     """The pulse of each phase at `width` for both captured values, and the two references."""
-    cases = {f"ref{captured}": ((PHASE_NS, PHASE_NS), (slew, slew, slew), captured) for captured in (0, 1)}
+    cases = {f"ref{captured}": Case((PHASE_NS, PHASE_NS), (slew, slew, slew), captured, load) for captured in (0, 1)}
     for phase, slews in (("high", (0.01, slew, slew)), ("low", (slew, slew, 0.01))):
         for captured in (0, 1):
             widths = (width[phase], PHASE_NS) if phase == "low" else (PHASE_NS, width[phase])
-            cases[f"{phase}{captured}"] = (widths, slews, captured)
+            cases[f"{phase}{captured}"] = Case(widths, slews, captured, load)
     return cases
 
 
-def pulse_boundaries(run, slew, vdd):
-    """Least high and low pulse (ns) at which both captured values work, each found by bisection
-    between the clock ramp and PHASE_NS to BOUNDARY_STEPS halvings."""
+def pulse_boundaries(run, slew, vdd, load):
+    """Least high and low pulse (ns) at which both captured values work with QN at `load`, each
+    found by bisection between the clock ramp and PHASE_NS to BOUNDARY_STEPS halvings."""
     edges = {phase: [ramp(slew) * 1.01, PHASE_NS] for phase in ("high", "low")}
     for _ in range(BOUNDARY_STEPS):
         width = {phase: sum(edges[phase]) / 2 for phase in edges}
-        values = run(boundary_cases(slew, width))
+        values = run(boundary_cases(slew, width, load))
         for phase in edges:
             good = all(captures(values[f"{phase}{captured}"], values[f"ref{captured}"]["delay"], captured, vdd, None)
                        for captured in (0, 1))
@@ -174,24 +250,27 @@ def pulse_boundaries(run, slew, vdd):
     return {phase: edges[phase][1] for phase in edges}
 
 
-def slow_problems(run, limit, vdd, holds_retention):
-    """At the clock's max_transition both captures work and QN keeps its band; below the sweep's
-    end, the cell must fail there too, in a capture or in a row of the retention bench, or the
-    entry is short of what the cell reaches."""
+def slow_problems(run, limit, vdd, holds_retention, loads):
+    """At the clock's max_transition both captures work and QN keeps its band at every load;
+    below the sweep's end, the cell must fail there too, in a capture or in a row of the retention
+    bench, or the entry is short of what the cell reaches."""
     problems = []
     for transition in sorted({limit, SWEEP_END_NS}):
         wide = PHASE_NS + ramp(transition)
         cases = {}
         for captured in (0, 1):
-            cases[f"slowref{captured}"] = ((wide, wide), (0.01, transition, 0.01), captured)
-            cases[f"slow{captured}"] = ((wide, wide), (transition, transition, transition), captured)
+            for number, load in enumerate(loads):
+                cases[f"slowref{captured}l{number}"] = Case((wide, wide), (0.01, transition, 0.01), captured, load)
+                cases[f"slow{captured}l{number}"] = Case((wide, wide), (transition,) * 3, captured, load)
         values = run(cases)
-        works = [captures(values[f"slow{captured}"], values[f"slowref{captured}"]["delay"], captured, vdd, KEEP)
-                 for captured in (0, 1)]
+        works = {captured: all(captures(values[f"slow{captured}l{number}"],
+                                        values[f"slowref{captured}l{number}"]["delay"], captured, vdd, KEEP)
+                               for number in range(len(loads)))
+                 for captured in (0, 1)}
         if transition == limit:
             problems += [f"max_transition {limit} ns: no clean capture of {captured} with slow edges"
-                         for captured, good in zip((0, 1), works) if not good]
-        elif all(works) and holds_retention(transition):
+                         for captured, good in works.items() if not good]
+        elif all(works.values()) and holds_retention(transition):
             problems.append(f"max_transition {limit} ns: the cell still works at the sweep's end, {SWEEP_END_NS} ns")
     return problems
 
@@ -207,8 +286,71 @@ def entry_problems(figures, found):
     return problems
 
 
+# SETUP AND HOLD
+def constraint_case(kind, value, captured, load):
+    """A capture with D moved `value` ns from the test edge; value None gives the reference, with D
+    moved RELAXED_NS beyond its ramp away from the edge."""
+    data, clock = CONSTRAINT_POINT
+    if value is None:
+        value = ramp(data) + RELAXED_NS
+    fast = 0.01
+    return Case((CONSTRAINT_LOW_NS, PHASE_NS), (fast, clock, fast), captured, load, (kind, value, data))
+
+
+# D's captured value by edge: a rising D edge captures 1 at a setup, and leaves 0 captured at a hold
+CAPTURED = {("setup_rising", "rise"): 1, ("setup_rising", "fall"): 0,
+            ("hold_rising", "rise"): 0, ("hold_rising", "fall"): 1}
+
+
+def constraint_boundaries(run, vdd, load=CONSTRAINT_LOAD):
+    """Least setup and hold (ns) of each D edge at CONSTRAINT_POINT, by bisection over
+    CONSTRAINT_RANGE; a constraint that works at its low end or fails at its high end fails."""
+    names = {key: f"{key[0][0]}{key[1][0]}" for key in KINDS}
+    edges = {key: list(CONSTRAINT_RANGE) for key in KINDS}
+    cases = {}
+    for key, name in names.items():
+        cases[f"{name}ref"] = constraint_case(key[0], None, CAPTURED[key], load)
+        cases[f"{name}lo"] = constraint_case(key[0], CONSTRAINT_RANGE[0], CAPTURED[key], load)
+        cases[f"{name}hi"] = constraint_case(key[0], CONSTRAINT_RANGE[1], CAPTURED[key], load)
+    values = run(cases)
+    references = {key: values[f"{name}ref"]["delay"] for key, name in names.items()}
+    for key, name in names.items():
+        if references[key] is None:
+            raise FlipFlopCheckError(f"{key[0]} {key[1]}: the reference does not capture")
+        if captures(values[f"{name}lo"], references[key], CAPTURED[key], vdd) or \
+                not captures(values[f"{name}hi"], references[key], CAPTURED[key], vdd):
+            raise FlipFlopCheckError(f"{key[0]} {key[1]}: no boundary between {CONSTRAINT_RANGE[0]} and "
+                                     f"{CONSTRAINT_RANGE[1]} ns")
+    for _ in range(CONSTRAINT_STEPS):
+        middle = {key: sum(edges[key]) / 2 for key in KINDS}
+        values = run({names[key]: constraint_case(key[0], middle[key], CAPTURED[key], load) for key in KINDS})
+        for key in KINDS:
+            good = captures(values[names[key]], references[key], CAPTURED[key], vdd)
+            edges[key][1 if good else 0] = middle[key]
+    return {key: edges[key][1] for key in KINDS}
+
+
+def constraint_problems(entries, found):
+    """Each setup and hold entry must lie at or above the second run's boundary and within
+    ENTRY_SPAN of its magnitude above it."""
+    problems = []
+    for key in KINDS:
+        entry, boundary = entries[key], found[key]
+        if not boundary - CONSTRAINT_TOLERANCE_NS <= entry <= \
+                boundary + ENTRY_SPAN * abs(boundary) + CONSTRAINT_TOLERANCE_NS:
+            problems.append(f"{key[0]} {key[1]} {entry * 1000:.1f} ps, second run {boundary * 1000:.1f} ps")
+    return problems
+
+
+def load_problems(figures, sold):
+    if abs(figures["max_capacitance"] - sold) > 1e-9:
+        return [f"QN max_capacitance {figures['max_capacitance']} pF, sold load {sold} pF"]
+    return []
+
+
+# RUNS
 def run_file(job):
-    cell, corner, ports, rails, netlist, figures, folder, kit_root, (retention_deck, rows) = job
+    cell, corner, ports, rails, netlist, figures, folder, kit_root, (retention_deck, rows), sold = job
     vdd, count = corner["vdd"], [0]
 
     def run(cases):
@@ -228,33 +370,47 @@ def run_file(job):
                                     folder / f"retention_{transition:g}", transition)
         return not retention.failing(values, rows)
 
-    found = pulse_boundaries(run, figures["slew"], vdd)
-    return found, entry_problems(figures, found) + slow_problems(run, figures["max_transition"], vdd, holds_retention)
+    pulses = pulse_boundaries(run, figures["slew"], vdd, sold)
+    limits = constraint_boundaries(run, vdd)
+    problems = load_problems(figures, sold) + entry_problems(figures, pulses) + \
+        constraint_problems(figures["constraints"], limits) + \
+        slow_problems(run, figures["max_transition"], vdd, holds_retention, (CONSTRAINT_LOAD, sold))
+    return pulses, limits, problems
 
 
 def check(config_paths, base, extracted, out, kit_root, jobs):
     jobs_list = []
+    try:
+        sold = sold_load(read_parameters(base))
+    except (CellError, CharError, ValueError) as error:
+        raise FlipFlopCheckError(f"{base}: {error}") from None
     for config_path in config_paths:
         config = read_config(config_path)
         cell, netlist = extracted_cell(config, config_path, base, extracted)
-        name = liberty_corners(config)[0]
-        lib = config["corners"][name]["lib"][0]
-        figures = liberty_figures(lib, cell)
-        if figures["max_transition"] > SWEEP_END_NS:
-            raise FlipFlopCheckError(f"{lib}: max_transition {figures['max_transition']} ns lies beyond the "
-                                     f"characteriser's sweep, which ends at {SWEEP_END_NS} ns")
-        corner = dict(config["corners"][name], name=name)
-        jobs_list.append((lib, (cell, corner, read_ports(config["schematic"], cell),
-                                voltages(config, name, style_of(cell)), netlist, figures,
-                                Path(out) / config["name"] / name, kit_root, retention.bench_of(config_path))))
+        for name in liberty_corners(config):
+            lib = config["corners"][name]["lib"][0]
+            figures = liberty_figures(lib, cell)
+            if figures["max_transition"] > SWEEP_END_NS:
+                raise FlipFlopCheckError(f"{lib}: max_transition {figures['max_transition']} ns lies beyond the "
+                                         f"characteriser's sweep, which ends at {SWEEP_END_NS} ns")
+            corner = dict(config["corners"][name], name=name)
+            jobs_list.append((lib, (cell, corner, read_ports(config["schematic"], cell),
+                                    voltages(config, name, style_of(cell)), netlist, figures,
+                                    Path(out) / config["name"] / name, kit_root, retention.bench_of(config_path),
+                                    sold)))
+    if not jobs_list:
+        raise FlipFlopCheckError("no Liberty file to check")
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         found = list(pool.map(run_file, [job for _, job in jobs_list]))
     problems = []
-    for (lib, job), (boundaries, file_problems) in zip(jobs_list, found):
+    for (lib, job), (pulses, limits, file_problems) in zip(jobs_list, found):
         figures = job[5]
-        print(f"ffcheck: {lib} {job[0]} at {figures['slew'] * 1000:.0f} ps: least high pulse {figures['high'] * 1000:.1f} ps "
-              f"(second run {boundaries['high'] * 1000:.1f}), low {figures['low'] * 1000:.1f} ps "
-              f"(second run {boundaries['low'] * 1000:.1f}), max_transition {figures['max_transition']} ns: "
+        print(f"ffcheck: {lib} {job[0]} at {figures['slew'] * 1000:.0f} ps and {sold * 1000:g} fF: least high pulse "
+              f"{figures['high'] * 1000:.1f} ps (second run {pulses['high'] * 1000:.1f}), low "
+              f"{figures['low'] * 1000:.1f} ps (second run {pulses['low'] * 1000:.1f}); "
+              + ", ".join(f"{kind} {edge} {figures['constraints'][(kind, edge)] * 1000:.1f} ps "
+                          f"({limits[(kind, edge)] * 1000:.1f})" for kind, edge in KINDS)
+              + f"; max_transition {figures['max_transition']} ns: "
               f"{'agree' if not file_problems else '; '.join(file_problems)}")
         problems += [f"{lib}: {problem}" for problem in file_problems]
     return len(jobs_list), problems
@@ -262,8 +418,10 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kobiasgen.ffcheck",
-                                     description="the flip-flop's least pulses and clock max_transition in the "
-                                                 "first Liberty file of each configuration against a second simulation")
+                                     description="the flip-flop's least pulses at its sold load, one setup and "
+                                                 "one hold entry of each D edge, and the clock max_transition in "
+                                                 "every Liberty file of each configuration against a second "
+                                                 "simulation")
     parser.add_argument("configs", nargs="+")
     parser.add_argument("--cell", default="kb_tspc_1")
     parser.add_argument("--extracted", default="build/extracted")

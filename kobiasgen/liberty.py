@@ -157,6 +157,10 @@ def _check_result(data, cell, corner, config):
                 raise LibertyError(f"pin {port} function {function!r}: {held[0]} needs an ff in the record")
             pin["function"] = _expression(function, f"pin {port} function", inputs + list(STATES if flop else ()))
             pin["held"] = bool(held)
+            if "max_capacitance" in entry:
+                pin["max_capacitance"] = _real(entry["max_capacitance"], f"pin {port} max_capacitance")
+                if pin["max_capacitance"] <= 0:
+                    raise LibertyError(f"pin {port} max_capacitance {pin['max_capacitance']} is not positive")
         pins[port] = pin
 
     # flip-flop
@@ -457,7 +461,9 @@ def cell_text(cell):
         else:
             lines.append(f'      function : "{pin["function"]}";')
             arcs = [arc for arc in cell["arcs"] if arc["pin"] == name]
-            if arcs:
+            if "max_capacitance" in pin:
+                lines.append(f"      max_capacitance : {number(pin['max_capacitance'])};")
+            elif arcs:
                 lines.append(f"      max_capacitance : {number(max(arc['index_2'][-1] for arc in arcs))};")
             for arc in arcs:
                 when = [f'        when : "{arc["when"]}";'] if arc.get("when") else []

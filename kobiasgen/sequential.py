@@ -292,7 +292,11 @@ def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
     if abs(value) > REACH:
         raise Failure(f"{kind}: {value:.3f} ns lies beyond the bench's reach of {REACH:.2f} ns")
     before, captured, after = KINDS[kind]
-    wide = ramp(data_slew) + ramp(clock_slew) + abs(value) + PHASE_NS
+    # Every copy of a point, the reference too, keeps the reference's phases, so that each meets
+    # the test edge from the same state. A low phase cut to the value under test moved the delay by
+    # 0.4 ps, which at tt_fb, where the delay falls only 0.02 ps per ps of setup, moved the setup
+    # boundary of a rising D from 45 to 85 ps.
+    wide = ramp(data_slew) + ramp(clock_slew) + max(abs(value), ramp(data_slew) + RELAXED_NS) + PHASE_NS
     fast = CONSTRAINT_SLEWS[0]
 
     def moved(first, fall, second):
@@ -397,13 +401,13 @@ def constraints(bench, clock_slews):
 
 
 # PULSE WIDTHS
-def pulse_copy(name, phase, captured, width, clock_slew, vdd):
+def pulse_copy(name, phase, captured, width, clock_slew, vdd, load):
     """The test edge's high phase, or the low phase before it, is `width` ns wide (50 % to 50 %),
     its two edges at the table's slew; width None gives the relaxed reference. D takes the
     captured value right after the first edge, so the low phase must both precharge Y and let X
     follow D."""
     fast = CONSTRAINT_SLEWS[0]
-    wide = PHASE_NS + ramp(clock_slew) + settle(CONSTRAINT_LOAD)
+    wide = PHASE_NS + ramp(clock_slew) + settle(load)
     width = wide + RELAXED_NS if width is None else max(width, PULSE_FLOOR)
     if phase == "low":
         low, high, slews = width, wide, (clock_slew, clock_slew, fast)
@@ -413,13 +417,15 @@ def pulse_copy(name, phase, captured, width, clock_slew, vdd):
     def after_first(first, fall, second):
         return first + ramp(fast) + 0.05
 
-    return capture_copy(name, slews, low, high, 1 - captured, [(after_first, captured, fast)], captured, vdd, fast)
+    return capture_copy(name, slews, low, high, 1 - captured, [(after_first, captured, fast)], captured, vdd, fast,
+                        load=load)
 
 
-def pulse_widths(bench, clock_slews):
-    """Least high and low clock pulse, the worse of both captured values, for each clock slew."""
+def pulse_widths(bench, clock_slews, load):
+    """Least high and low clock pulse, the worse of both captured values, for each clock slew, with
+    QN at the load given (pF)."""
     make = {(phase, captured): (lambda name, value, point, phase=phase, captured=captured:
-                                pulse_copy(name, phase, captured, value, clock_slews[point], bench.vdd))
+                                pulse_copy(name, phase, captured, value, clock_slews[point], bench.vdd, load))
             for phase in ("high", "low") for captured in (0, 1)}
     found = search(bench, list(range(len(clock_slews))), make, PULSE_SCAN, BRACKET_NS, floor=PULSE_FLOOR)
     return {phase: [max(found[point][(phase, 0)], found[point][(phase, 1)]) for point in range(len(clock_slews))]
@@ -444,18 +450,22 @@ def sweep_copy(name, clock_slew, captured, vdd, load=LOADS[0]):
     return copy
 
 
-def max_clock_transition(bench):
-    """The largest clock transition of the sweep at and below which every capture works, QN keeps
-    its band and every row of the retention bench holds; 0 if the fastest fails. Each transition
-    runs alone, at its own step."""
+def max_clock_transition(bench, loads):
+    """The largest clock transition of the sweep at and below which every capture works at each
+    load, QN keeps its band and every row of the retention bench holds; 0 if the fastest fails.
+    Each transition runs alone, at its own step."""
     best, lowest = 0.0, {}
     for index, slew in enumerate(CLOCK_SWEEP):
-        copies = {captured: sweep_copy(f"s{index}c{captured}", slew, captured, bench.vdd) for captured in (0, 1)}
+        copies = {(captured, load): sweep_copy(f"s{index}c{captured}l{number}", slew, captured, bench.vdd, load)
+                  for captured in (0, 1) for number, load in enumerate(loads)}
         values = bench.run(list(copies.values()))
-        lowest.update({(slew, captured): values[(copy.name, "low_phase")] for captured, copy in copies.items()})
+        for (captured, load), copy in copies.items():
+            level = values[(copy.name, "low_phase")]
+            worst = lowest.get((slew, captured))
+            lowest[(slew, captured)] = level if worst is None else (max if captured else min)(worst, level)
         good = all((copy.name, "delay") in values and holds(values[(copy.name, "kept")], captured, bench.vdd)
                    and holds(values[(copy.name, "low_phase")], captured, bench.vdd, KEEP)
-                   for captured, copy in copies.items())
+                   for (captured, _), copy in copies.items())
         if not good or bench.retention_failing(slew):
             break
         best = slew
@@ -658,6 +668,16 @@ def median(values):
     return sorted(values)[len(values) // 2]
 
 
+def sold_load(params):
+    """QN's max_capacitance from the operating table, pF: above the lightest table load and no
+    heavier than the last."""
+    value = params.get("operating", {}).get("max_capacitance_pf")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not LOADS[0] < value <= LOADS[-1]:
+        raise CharError(f"[operating] max_capacitance_pf {value!r} must be a load in pF above {LOADS[0]} "
+                        f"and at most {LOADS[-1]}")
+    return float(value)
+
+
 def characterise_ff(bench, params):
     """Record fields of a positive-edge flip-flop: pins, ff, arcs, constraints, pin powers, leakage."""
     ff = params["ff"]
@@ -670,16 +690,17 @@ def characterise_ff(bench, params):
         spent[name] = round(time.monotonic() - before, 1)
         return result
 
+    sold = sold_load(params)
     leakage = timed("leakage", leakage_states)
     leaked = median([state["value"] for state in leakage]) * 1e-12
-    limit, _ = timed("clock_transition", max_clock_transition)
+    limit, _ = timed("clock_transition", max_clock_transition, [LOADS[0], sold])
     if limit <= 0:
         raise Failure(f"no clock transition of {CLOCK_SWEEP} works")
     clock_slews = capped(SLEWS, limit)
     constraint_slews = capped(CONSTRAINT_SLEWS, limit)
     arcs = timed("arcs", arc_tables, clock_slews, LOADS, leaked)
     found = timed("constraints", constraints, constraint_slews)
-    widths = timed("pulse_widths", pulse_widths, constraint_slews)
+    widths = timed("pulse_widths", pulse_widths, constraint_slews, sold)
     energy, capacitance = timed("pins", pin_tables, constraint_slews, leaked)
 
     def input_pin(pin, **extra):
@@ -691,7 +712,7 @@ def characterise_ff(bench, params):
         "ff": {"clocked_on": clock, "next_state": data},
         "pins": {data: input_pin(data, max_transition=DATA_SLEWS[-1]),
                  clock: input_pin(clock, clock=True, max_transition=limit),
-                 output: {"direction": "output", "function": ff["function"]}},
+                 output: {"direction": "output", "function": ff["function"], "max_capacitance": sold}},
         "arcs": [dict(pin=output, related_pin=clock, timing_sense="non_unate", timing_type="rising_edge",
                       index_1=clock_slews, index_2=LOADS, **arcs)],
         "constraints": [

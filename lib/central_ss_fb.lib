@@ -348,9 +348,9 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0996875, 0.11825, 0.272937", \
-            "0.153312, 0.173937, 0.363687", \
-            "0.254375, 0.28325, 0.592625" \
+            "0.0790625, 0.0955625, 0.165688", \
+            "0.130625, 0.147125, 0.20075", \
+            "0.173937, 0.231688, 0.00075" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -370,18 +370,18 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0257812, 0.0794062, 0.172219", \
-            "-0.0045625, 0.0567187, 0.139219", \
-            "-0.0139375, 0.0587812, 0.124781" \
+            "0.0257812, 0.0814687, 0.172219", \
+            "-0.0008125, 0.0587812, 0.139219", \
+            "-0.0064375, 0.0649687, 0.124781" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.03375, -0.0590625, 0.0845625", \
-            "-0.054, -0.07425, 0.264", \
-            "-0.06075, -0.0759375, 0.608437" \
+            "-0.0309375, -0.0579375, 0.0240625", \
+            "-0.052875, -0.073125, 0.016375", \
+            "-0.059625, -0.0748125, 0.01825" \
           );
         }
       }
@@ -432,13 +432,13 @@ library (kobias_central_ss_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0825, 0.169125, 0.378812" \
+            "0.211406, 0.304219, 0.654844" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.281875, 0.281875, 1.07388" \
+            "0.122031, 0.196281, 0.806781" \
           );
         }
       }
@@ -479,7 +479,7 @@ library (kobias_central_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

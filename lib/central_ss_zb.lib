@@ -348,9 +348,9 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.101406, 0.126156, 0.163281", \
-            "0.157094, 0.181844, 0.218969", \
-            "0.262281, 0.291156, 0.313844" \
+            "0.09625, 0.121, 0.108625", \
+            "0.149875, 0.174625, 0.131312", \
+            "0.240625, 0.27775, 0.106562" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -370,18 +370,18 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0910938, 0.227219", \
-            "-0.0070625, 0.0622187, 0.190094", \
-            "-0.0284063, 0.0477812, 0.169469" \
+            "0.0292188, 0.0931562, 0.229281", \
+            "-0.0051875, 0.0642813, 0.190094", \
+            "-0.0199687, 0.0560313, 0.171531" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.039375, -0.073125, -0.093375", \
-            "-0.0680625, -0.0984375, -0.113625", \
-            "-0.09, -0.113625, -0.1305" \
+            "-0.0365625, -0.0703125, -0.088875", \
+            "-0.0669375, -0.095625, -0.109125", \
+            "-0.0905625, -0.1125, -0.124312" \
           );
         }
       }
@@ -432,13 +432,13 @@ library (kobias_central_ss_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0928125, 0.18975, 0.481938" \
+            "0.237188, 0.33825, 0.829125" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.12375, 0.210375, 0.18975" \
+            "0.128906, 0.217594, 0.617719" \
           );
         }
       }
@@ -479,7 +479,7 @@ library (kobias_central_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

@@ -348,9 +348,9 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0292188, 0.0457188, 0.142656", \
-            "0.0684062, 0.0910937, 0.192156", \
-            "0.124094, 0.109656, 0.0098125" \
+            "0.0240625, 0.0281875, -0.046125", \
+            "0.0653125, 0.0488125, -0.019125", \
+            "0.118938, 0.092125, 0.008875" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -358,7 +358,7 @@ library (kobias_central_tt_fb) {
           index_2 ("0.01, 0.12, 0.7");
           values ( \
             "0.0670313, 0.0959062, 0.209344", \
-            "0.0959062, 0.116531, 0.227906", \
+            "0.0959062, 0.118594, 0.227906", \
             "0.122719, 0.128906, 0.240281" \
           );
         }
@@ -371,17 +371,17 @@ library (kobias_central_tt_fb) {
           index_2 ("0.01, 0.12, 0.7");
           values ( \
             "0.0160625, 0.0567187, 0.102094", \
-            "-0.0045625, 0.0422812, 0.0773438", \
-            "-0.0101875, 0.0587813, 0.0773438" \
+            "-0.0026875, 0.0443438, 0.0773438", \
+            "-0.0064375, 0.0629062, 0.0773438" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "-0.0225, -0.04275, 0.0145", \
-            "-0.0343125, -0.0511875, 0.0145", \
-            "-0.032625, -0.046125, 0.0900625" \
+            "-0.0210938, -0.0413437, 0.0179375", \
+            "-0.0345937, -0.0497812, 0.0141875", \
+            "-0.0312187, -0.0447187, 0.0179375" \
           );
         }
       }
@@ -432,13 +432,13 @@ library (kobias_central_tt_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0516313, 0.117631, 0.224159" \
+            "0.128906, 0.215531, 0.376406" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0670313, 0.133031, 0.636281" \
+            "0.0721875, 0.144375, 0.53625" \
           );
         }
       }
@@ -479,7 +479,7 @@ library (kobias_central_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

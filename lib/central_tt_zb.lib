@@ -348,9 +348,9 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0498438, 0.0622188, 0.169469", \
-            "0.0787187, 0.117906, 0.208656", \
-            "0.140594, 0.188031, 0.276719" \
+            "0.0464063, 0.0608438, 0.143344", \
+            "0.0773438, 0.112406, 0.163969", \
+            "0.139219, 0.178406, -0.0045625" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -371,17 +371,17 @@ library (kobias_central_tt_zb) {
           index_2 ("0.01, 0.12, 1");
           values ( \
             "0.017625, 0.0666875, 0.143", \
-            "-0.008625, 0.0501875, 0.114125", \
-            "-0.021375, 0.0584375, 0.105875" \
+            "-0.00675, 0.0501875, 0.114125", \
+            "-0.016125, 0.0625625, 0.105875" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0267187, -0.0537187, 0.0060625", \
-            "-0.0452812, -0.0689062, -0.0233437", \
-            "-0.0520312, -0.0705938, 0.0135625" \
+            "-0.0253125, -0.0523125, -0.014875", \
+            "-0.0455625, -0.0675, -0.023625", \
+            "-0.050625, -0.0691875, -0.027" \
           );
         }
       }
@@ -432,13 +432,13 @@ library (kobias_central_tt_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0567188, 0.137156, 0.312091" \
+            "0.142656, 0.237531, 0.522156" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.075625, 0.150906, 0.215875" \
+            "0.0807813, 0.165344, 0.664469" \
           );
         }
       }
@@ -479,7 +479,7 @@ library (kobias_central_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

@@ -332,9 +332,9 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.116875, 0.131312, 0.172563", \
-            "0.174625, 0.193188, 0.242688", \
-            "0.29425, 0.314875, 0.391188" \
+            "0.09625, 0.110688, 0.0776875", \
+            "0.149875, 0.166375, 0.1045", \
+            "0.205563, 0.271563, 0.026125" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -342,7 +342,7 @@ library (kobias_plain_ss_fb) {
           index_2 ("0.01, 0.12, 1");
           values ( \
             "0.104844, 0.127531, 0.280156", \
-            "0.141969, 0.160531, 0.304906", \
+            "0.141969, 0.162594, 0.304906", \
             "0.187344, 0.193531, 0.321406" \
           );
         }
@@ -354,18 +354,18 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0275, 0.089375, 0.231688", \
-            "-0.00675, 0.0584375, 0.1925", \
-            "-0.0298125, 0.0460625, 0.16775" \
+            "0.0292188, 0.0910938, 0.233406", \
+            "-0.0033125, 0.0622187, 0.192156", \
+            "-0.0233438, 0.0539687, 0.167406" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.03375, -0.06075, 0.086625", \
-            "-0.0556875, -0.077625, 0.0969375", \
-            "-0.06075, -0.077625, 0.25575" \
+            "-0.0323438, -0.0593437, 0.0110625", \
+            "-0.0559687, -0.0762188, -0.0001875", \
+            "-0.0610312, -0.0762187, 0.0016875" \
           );
         }
       }
@@ -416,13 +416,13 @@ library (kobias_plain_ss_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0928125, 0.191812, 0.495344" \
+            "0.240625, 0.341688, 0.828438" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.378125, 0.308, 0.8195" \
+            "0.122031, 0.198344, 0.602594" \
           );
         }
       }
@@ -463,7 +463,7 @@ library (kobias_plain_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

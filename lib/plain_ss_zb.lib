@@ -332,9 +332,9 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.101406, 0.126156, 0.163281", \
-            "0.157094, 0.181844, 0.218969", \
-            "0.262281, 0.291156, 0.313844" \
+            "0.0945312, 0.119281, 0.108969", \
+            "0.150219, 0.174969, 0.131656", \
+            "0.240969, 0.278094, 0.104844" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -354,18 +354,18 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0910938, 0.227219", \
-            "-0.0070625, 0.0622188, 0.188031", \
-            "-0.0284062, 0.0477813, 0.169469" \
+            "0.0292188, 0.0931562, 0.227219", \
+            "-0.0051875, 0.0642813, 0.190094", \
+            "-0.0199687, 0.0560313, 0.171531" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.039375, -0.073125, -0.0916875", \
-            "-0.0680625, -0.0984375, -0.111937", \
-            "-0.09, -0.113625, -0.128812" \
+            "-0.0365625, -0.0703125, -0.088875", \
+            "-0.0669375, -0.095625, -0.107437", \
+            "-0.0905625, -0.1125, -0.124312" \
           );
         }
       }
@@ -416,13 +416,13 @@ library (kobias_plain_ss_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0910938, 0.190094, 0.481938" \
+            "0.237188, 0.33825, 0.829125" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.122031, 0.208656, 0.188031" \
+            "0.128906, 0.217594, 0.617719" \
           );
         }
       }
@@ -463,7 +463,7 @@ library (kobias_plain_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

@@ -332,16 +332,16 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0515625, 0.05775, 0.1815", \
-            "0.099, 0.113437, 0.241313", \
-            "0.150562, 0.195938, 0.363" \
+            "0.04125, 0.0474375, 0.121688", \
+            "0.0763125, 0.101062, 0.1485", \
+            "0.144375, 0.162938, -0.0253125" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0670313, 0.0959062, 0.217594", \
+            "0.0670313, 0.0959062, 0.215531", \
             "0.0979687, 0.116531, 0.234094", \
             "0.120656, 0.124781, 0.242344" \
           );
@@ -355,17 +355,17 @@ library (kobias_plain_tt_fb) {
           index_2 ("0.01, 0.12, 1");
           values ( \
             "0.017625, 0.064625, 0.163625", \
-            "-0.008625, 0.048125, 0.1265", \
-            "-0.02475, 0.0543125, 0.114125" \
+            "-0.00675, 0.048125, 0.1265", \
+            "-0.021375, 0.0584375, 0.114125" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0225, -0.0444375, 0.0694375", \
-            "-0.036, -0.052875, 0.0653125", \
-            "-0.0309375, -0.04275, 0.224125" \
+            "-0.0225, -0.04275, 0.0735625", \
+            "-0.036, -0.0511875, 0.0694375", \
+            "-0.02925, -0.04275, 0.07975" \
           );
         }
       }
@@ -416,13 +416,13 @@ library (kobias_plain_tt_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0567188, 0.135094, 0.337219" \
+            "0.142656, 0.237531, 0.522156" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0704687, 0.132344, 0.111719" \
+            "0.0773438, 0.145406, 0.673406" \
           );
         }
       }
@@ -463,7 +463,7 @@ library (kobias_plain_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

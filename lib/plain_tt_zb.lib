@@ -332,9 +332,9 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0498438, 0.0622188, 0.169469", \
-            "0.0787187, 0.117906, 0.210719", \
-            "0.140594, 0.188031, 0.276719" \
+            "0.0464063, 0.0608438, 0.143344", \
+            "0.0752813, 0.112406, 0.163969", \
+            "0.139219, 0.178406, -0.0045625" \
           );
         }
         fall_constraint (constraint_template_3x3) {
@@ -343,7 +343,7 @@ library (kobias_plain_tt_zb) {
           values ( \
             "0.075625, 0.108625, 0.279812", \
             "0.11275, 0.1375, 0.3025", \
-            "0.151937, 0.16225, 0.325187" \
+            "0.151937, 0.16225, 0.323125" \
           );
         }
       }
@@ -355,17 +355,17 @@ library (kobias_plain_tt_zb) {
           index_2 ("0.01, 0.12, 1");
           values ( \
             "0.017625, 0.0666875, 0.143", \
-            "-0.008625, 0.0501875, 0.112063", \
-            "-0.021375, 0.0584375, 0.105875" \
+            "-0.00675, 0.0501875, 0.112063", \
+            "-0.016125, 0.0625625, 0.105875" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0267187, -0.0537187, 0.0060625", \
-            "-0.0452812, -0.0689062, -0.0216562", \
-            "-0.0503437, -0.0705937, 0.0135625" \
+            "-0.0253125, -0.0523125, -0.014875", \
+            "-0.0455625, -0.0675, -0.023625", \
+            "-0.050625, -0.0691875, -0.027" \
           );
         }
       }
@@ -416,13 +416,13 @@ library (kobias_plain_tt_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0567188, 0.136778, 0.312091" \
+            "0.142656, 0.237531, 0.522156" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.075625, 0.150906, 0.215875" \
+            "0.0807813, 0.163281, 0.666531" \
           );
         }
       }
@@ -463,7 +463,7 @@ library (kobias_plain_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       function : "IQN";
-      max_capacitance : 0.1;
+      max_capacitance : 0.006;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

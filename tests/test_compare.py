@@ -164,10 +164,10 @@ def rows(tmp_path_factory):
 
 
 def test_written_flipflop_figures_by_hand(rows):
-    # ours: 100 ps and 10 fF lie three quarters of the way from 40 to 120 ps and from 4 to 12 fF
+    # ours: 100 ps lies three quarters of the way from 40 to 120 ps, and 6 fF a quarter from 4 to 12 fF
     (clock_index, load_index), rise = table_group(OURS_TT, FLOP, "QN", "rising_edge", "cell_rise")
     assert clock_index[1:3] == [0.04, 0.12] and load_index[1:3] == [0.004, 0.012]
-    hand = (rise[1][1] + 3 * rise[1][2] + 3 * rise[2][1] + 9 * rise[2][2]) / 16 * 1e3
+    hand = (3 * rise[1][1] + rise[1][2] + 9 * rise[2][1] + 3 * rise[2][2]) / 16 * 1e3
     assert rows["CLK to output rise (ps)"][0] == f"{hand:.4g}"
 
     # kit: both transitions at 100 ps, between the first two entries of each axis
@@ -212,9 +212,9 @@ def power_tables(path, cell, pin):
 
 
 def test_written_energy_by_hand(rows):
-    # ours, in pJ: the output arc at three quarters along both axes, as for the delay
+    # ours, in pJ: the output arc at the point of the delay
     (_, rise, fall, _), = power_tables(OURS_TT, FLOP, "QN")
-    output = sum((table[1][1] + 3 * table[1][2] + 3 * table[2][1] + 9 * table[2][2]) / 16
+    output = sum((3 * table[1][1] + table[1][2] + 9 * table[2][1] + 3 * table[2][2]) / 16
                  for table in (rise, fall)) / 2
 
     # input pins at 100 ps, 9/11 of the way from 10 to 120 ps; D makes one edge a cycle, CLK two
@@ -254,7 +254,7 @@ def test_swapped_delay_edges_change_sides(tmp_path, lib_copy):
     assert status == 0
     swapped = written_rows(flipflop_out)
     original = flop_figures(OURS_TT, FLOP, "QN")
-    assert abs(original["delay_rise_ps"] - original["delay_fall_ps"]) > 10
+    assert abs(original["delay_rise_ps"] - original["delay_fall_ps"]) > 5
     assert swapped["CLK to output rise (ps)"][0] == f"{original['delay_fall_ps']:.4g}"
     assert swapped["CLK to output fall (ps)"][0] == f"{original['delay_rise_ps']:.4g}"
 

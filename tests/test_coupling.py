@@ -36,8 +36,12 @@ def test_search_of_a_cell_that_never_holds_gives_zero():
     (0.025, 0.05, 1),           # an aggressor of half the swing
     (-0.05, 0.05, 1),           # a step of the wrong sense
 ])
-def test_steps_against_the_hand(fall, rise, problems):
-    assert len(coupling.hand_problems({"qn1_fall_step": fall, "qn0_rise_step": rise}, 0.05)) == problems
+@pytest.mark.parametrize("sold", [False, True])
+def test_steps_against_the_hand(fall, rise, problems, sold):
+    suffix = "_sold" if sold else ""
+    steps = {name: 0.05 for name in coupling.STEPS}
+    steps.update({f"qn1_fall_step{suffix}": fall, f"qn0_rise_step{suffix}": rise})
+    assert len(coupling.hand_problems(steps, 0.05)) == problems
 
 
 def results(*limits):
@@ -63,3 +67,14 @@ def test_decks_differ_in_the_cell_only():
     drop = ("kb_tspc_1", "VPW ends here")
     assert [line for line in central if not any(word in line for word in drop)] == \
         [line for line in plain if not any(word in line for word in drop)]
+
+
+# The benches hold the sold load as a deck parameter in fF, since signoff runs them as written.
+@pytest.mark.parametrize("deck", ["tspc_retention.sp", "tspc_retention_plain.sp", "tspc_coupling.sp",
+                                  "tspc_coupling_plain.sp"])
+def test_bench_load_is_the_sold_max_capacitance(deck):
+    from kobiasgen.cells import read_parameters
+    from kobiasgen.retention import deck_param
+    sold = read_parameters("kb_tspc_1")["operating"]["max_capacitance_pf"]
+    assert deck_param(ROOT / "benches" / deck, "csold") == pytest.approx(sold * 1000, rel=1e-9)
+

@@ -6,6 +6,7 @@ from kobiasgen import ffcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
+LOADS = (0.001, 0.006)
 
 
 def result(delay, final, band):
@@ -42,10 +43,10 @@ def fake_run(boundary, vdd=VDD):
     """A run function whose cell captures cleanly at and above the boundary of each phase."""
     def run(cases):
         values = {}
-        for name, (widths, _, captured) in cases.items():
-            level = 1.19 if captured == 0 else 0.01
+        for name, case in cases.items():
+            level = 1.19 if case.captured == 0 else 0.01
             phase = name.rstrip("01")
-            width = widths[0] if phase == "low" else widths[1]
+            width = case.widths[0] if phase == "low" else case.widths[1]
             wide = name.startswith("ref") or width >= boundary.get(phase, 0)
             values[name] = result(100e-12 if wide else 130e-12, level, level)
         return values
@@ -54,7 +55,7 @@ def fake_run(boundary, vdd=VDD):
 
 @pytest.mark.parametrize("high, low", [(0.047, 0.064), (0.064, 0.047)])
 def test_boundaries_found_in_both_orders(high, low):
-    found = ffcheck.pulse_boundaries(fake_run({"high": high, "low": low}), 0.01, VDD)
+    found = ffcheck.pulse_boundaries(fake_run({"high": high, "low": low}), 0.01, VDD, 0.006)
     assert found["high"] == pytest.approx(high, abs=0.001)
     assert found["low"] == pytest.approx(low, abs=0.001)
 
@@ -79,16 +80,16 @@ def test_entries_against_the_second_run(high, low, problems):
 
 def test_slow_edges_that_lose_the_band_fail():
     def run(cases):
-        return {name: result(100e-12, 1.19 if captured == 0 else 0.01,
-                             (0.9 if name == "slow0" else 1.19) if captured == 0 else 0.01)
-                for name, (_, _, captured) in cases.items()}
-    assert ffcheck.slow_problems(run, 1.0, VDD, lambda transition: True) == \
+        return {name: result(100e-12, 1.19 if case.captured == 0 else 0.01,
+                             (0.9 if name == "slow0l1" else 1.19) if case.captured == 0 else 0.01)
+                for name, case in cases.items()}
+    assert ffcheck.slow_problems(run, 1.0, VDD, lambda transition: True, LOADS) == \
         ["max_transition 1.0 ns: no clean capture of 0 with slow edges"]
 
 
 def test_pulse_narrower_than_its_edges_fails():
     with pytest.raises(ffcheck.FlipFlopCheckError, match="narrower"):
-        ffcheck.sources((0.01, 1.0), (1.0, 1.0, 0.01), 0, VDD)
+        ffcheck.sources(ffcheck.Case((0.01, 1.0), (1.0, 1.0, 0.01), 0, 0.001), VDD)
 
 
 def test_garbled_case_line_fails():
@@ -114,9 +115,9 @@ def slow_run(reaches):
     """The cell works with slow edges up to `reaches` ns."""
     def run(cases):
         found = {}
-        for name, (_, slews, captured) in cases.items():
-            good = name.startswith("slowref") or slews[1] <= reaches
-            level = (1.19 if captured == 0 else 0.01) if good else 0.6
+        for name, case in cases.items():
+            good = name.startswith("slowref") or case.slews[1] <= reaches
+            level = (1.19 if case.captured == 0 else 0.01) if good else 0.6
             found[name] = result(100e-12, level, level)
         return found
     return run
@@ -132,5 +133,104 @@ def slow_run(reaches):
 ])
 def test_max_transition_against_the_second_run(limit, reaches, retains, problems):
     assert len(ffcheck.slow_problems(slow_run(reaches), limit, VDD,
-                                     lambda transition: transition <= retains)) == problems
+                                     lambda transition: transition <= retains, LOADS)) == problems
 
+
+
+# SETUP AND HOLD
+KEYS = ffcheck.KINDS
+
+
+def constraint_run(boundary):
+    """A cell whose capture works once D moves at least the boundary of its kind from the edge."""
+    names = {f"{kind[0]}{edge[0]}": (kind, edge) for kind, edge in KEYS}
+
+    def run(cases):
+        values = {}
+        for name, case in cases.items():
+            kind, value, _ = case.data
+            key = names[name[:2]]
+            good = name.endswith("ref") or value >= boundary[key]
+            level = (1.19 if case.captured == 0 else 0.01) if good else 0.6
+            values[name] = result(100e-12 if good else 130e-12, level, level)
+        return values
+    return run
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_boundaries_of_each_kind(order):
+    values = [0.182, 0.05, 0.062, -0.098][::order]
+    boundary = dict(zip(KEYS, values))
+    found = ffcheck.constraint_boundaries(constraint_run(boundary), VDD)
+    for key in KEYS:
+        assert found[key] == pytest.approx(boundary[key], abs=0.0015)
+        assert found[key] >= boundary[key]
+
+
+@pytest.mark.parametrize("value", [-0.6, 1.1])
+def test_constraint_outside_the_range_fails(value):
+    boundary = dict(zip(KEYS, [0.1, 0.1, value, 0.0]))
+    with pytest.raises(ffcheck.FlipFlopCheckError, match="no boundary"):
+        ffcheck.constraint_boundaries(constraint_run(boundary), VDD)
+
+
+FOUND_CONSTRAINTS = dict(zip(KEYS, [0.105, 0.17, 0.056, -0.109]))
+
+
+@pytest.mark.parametrize("key, entry, problems", [
+    (KEYS[0], 0.118, 0),                          # within its band
+    (KEYS[0], 0.025, 1),                          # the push-out planted at 10 %
+    (KEYS[0], 0.105 - 0.0029, 0),
+    (KEYS[0], 0.105 - 0.0031, 1),
+    (KEYS[0], 0.105 * 1.25 + 0.0029, 0),
+    (KEYS[0], 0.105 * 1.25 + 0.0031, 1),
+    (KEYS[3], -0.098, 0),                         # a negative hold
+    (KEYS[3], -0.109 + 0.109 * 0.25 + 0.0031, 1),
+    (KEYS[3], -0.109 - 0.0031, 1),
+])
+def test_constraint_entries_against_the_second_run(key, entry, problems):
+    entries = dict(FOUND_CONSTRAINTS)
+    entries[key] = entry
+    assert len(ffcheck.constraint_problems(entries, FOUND_CONSTRAINTS)) == problems
+
+
+def test_constraint_entries_swapped_fail():
+    entries = dict(FOUND_CONSTRAINTS)
+    entries[KEYS[0]], entries[KEYS[1]] = entries[KEYS[1]], entries[KEYS[0]]
+    assert len(ffcheck.constraint_problems(entries, FOUND_CONSTRAINTS)) == 2
+
+
+@pytest.mark.parametrize("load, problems", [(0.006, 0), (0.1, 1), (0.001, 1)])
+def test_liberty_load_is_the_sold_load(load, problems):
+    assert len(ffcheck.load_problems({"max_capacitance": load}, 0.006)) == problems
+
+
+def test_setup_moved_before_the_first_edge_fails():
+    case = ffcheck.constraint_case("setup_rising", 2.4, 1, 0.001)
+    with pytest.raises(ffcheck.FlipFlopCheckError, match="before the first edge"):
+        ffcheck.sources(case, VDD)
+
+
+def garbled_liberty(tmp_path, old, new):
+    text = (ROOT / "lib" / "central_tt_zb.lib").read_text()
+    start = text.index("cell (kb_tspc_1)")
+    assert old in text[start:]
+    path = tmp_path / "garbled.lib"
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : setup_falling;", "no hold_rising rise"),
+    ('index_1 ("0.01, 0.12, 0.35");', 'index_1 ("0.01, 0.13, 0.35");', "no entry at D 0.12"),
+    ("max_capacitance", "max_cap", "max_capacitance"),
+])
+def test_garbled_liberty_fails(tmp_path, old, new, message):
+    with pytest.raises(ffcheck.FlipFlopCheckError, match=message):
+        ffcheck.liberty_figures(garbled_liberty(tmp_path, old, new), "kb_tspc_1")
+
+
+def test_liberty_constraints_of_committed_file():
+    figures = ffcheck.liberty_figures(ROOT / "lib" / "central_ss_zb.lib", "kb_tspc_1")
+    assert set(figures["constraints"]) == set(KEYS)
+    assert all(-1 < value < 1 for value in figures["constraints"].values())

@@ -413,3 +413,33 @@ def test_inverter_arc_takes_no_when(tmp_path, capsys):
     status, _ = write(tmp_path, "central", char=char)
     assert status == 2
     assert "arc 0: when 'A' is no state in which A alone decides Y" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sold, written", [(None, "0.1"), (0.006, "0.006")])
+def test_flip_flop_max_capacitance_is_the_sold_load(tmp_path, schematics, sold, written):
+    char = tmp_path / "char"
+    shutil.copytree(CASES / "central", char)
+    path = char / "tt_fb" / "kb_tspc_1.json"
+    record = json.loads(path.read_text())
+    if sold is not None:
+        record["pins"]["QN"]["max_capacitance"] = sold
+    path.write_text(json.dumps(record))
+    cells = (STYLES["central"][0], "kb_tspc_1", STYLES["central"][1])
+    status, lib = write(tmp_path, "central", cells=cells, char=char, schematics=schematics)
+    assert status == 0
+    output = group(group(lib.read_text(), "cell (kb_tspc_1)"), "pin (QN)")
+    assert f"max_capacitance : {written};" in output
+
+
+@pytest.mark.parametrize("sold", [-0.006, "6f"])
+def test_bad_max_capacitance_fails(tmp_path, schematics, capsys, sold):
+    char = tmp_path / "char"
+    shutil.copytree(CASES / "central", char)
+    path = char / "tt_fb" / "kb_tspc_1.json"
+    record = json.loads(path.read_text())
+    record["pins"]["QN"]["max_capacitance"] = sold
+    path.write_text(json.dumps(record))
+    cells = (STYLES["central"][0], "kb_tspc_1", STYLES["central"][1])
+    status, _ = write(tmp_path, "central", cells=cells, char=char, schematics=schematics)
+    assert status == 2
+    assert "max_capacitance" in capsys.readouterr().err

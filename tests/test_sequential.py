@@ -143,3 +143,29 @@ def test_reference_that_does_not_capture_fails():
                                 for key, value in {(copy.name, "kept"): VDD}.items()}
     with pytest.raises(s.Failure, match="reference"):
         s.search(bench, [0], {"a": make("a")}, s.SCAN, s.BRACKET_NS)
+
+
+# SOLD LOAD
+@pytest.mark.parametrize("value, good", [(0.006, True), (0.1, True), (0.1001, False), (0.001, False),
+                                         (True, False), ("0.006", False), (None, False)])
+def test_sold_load_lies_inside_the_table(value, good):
+    params = {"operating": {} if value is None else {"max_capacitance_pf": value}}
+    if good:
+        assert s.sold_load(params) == value
+    else:
+        with pytest.raises(CharError, match="max_capacitance_pf"):
+            s.sold_load(params)
+
+
+
+# CONSTRAINT PHASES
+def test_every_copy_of_a_point_meets_the_test_edge_after_the_same_phases():
+    edges = {s.constraint_copy(f"c{index}", kind, value, 0.12, 0.12, VDD).edges
+             for index, (kind, value) in enumerate((kind, value) for kind in s.KINDS for value in (None, -0.05, 0.3))}
+    assert len(edges) == 1
+
+
+def test_a_constraint_beyond_the_reference_widens_its_phases():
+    near = s.constraint_copy("a", ("setup_rising", "rise"), 0.3, 0.12, 0.12, VDD)
+    far = s.constraint_copy("b", ("setup_rising", "rise"), 1.2, 0.12, 0.12, VDD)
+    assert far.edges[2] - far.edges[1] > near.edges[2] - near.edges[1]

@@ -15,10 +15,10 @@ module kb_tspc_1 (D, CLK, QN);
 
   specify
     (posedge CLK => (QN : D)) = (0.123979, 0.160223);
-    $setuphold(posedge CLK, posedge D, 0.117906, 0.0501875, notifier);
-    $setuphold(posedge CLK, negedge D, 0.1375, -0.0689062, notifier);
-    $width(posedge CLK, 0.137156, 0, notifier);
-    $width(negedge CLK, 0.150906, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 0.112406, 0.0501875, notifier);
+    $setuphold(posedge CLK, negedge D, 0.1375, -0.0675, notifier);
+    $width(posedge CLK, 0.237531, 0, notifier);
+    $width(negedge CLK, 0.165344, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

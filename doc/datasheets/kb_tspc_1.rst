@@ -81,6 +81,12 @@ Operating limits
        the net is every other capacitance on QN
      - signoff spec rows ``coupling_*`` at that ratio; ``block/qn_coupling.py`` on every routed
        block
+   * - QN load
+     - at most 6 fF (the Liberty max_capacitance): one ``kb_maj3_1`` input, at most 4.2 fF at the
+       Liberty corners, and a wire of up to 1.8 fF
+     - the least clock pulses of the Liberty are found at this load; the retention and coupling
+       benches run at it as well as at one ``kb_tspc_1`` D pin; the ``voted`` bench holds three
+       flip-flops into ``kb_maj3_1`` at the Liberty's pulses
    * - clock gating
      - not allowed
      - a stopped clock loses QN once the retention time has passed, and with CLK stopped high and
@@ -107,21 +113,22 @@ The figures below come from ``make limits`` on commit 5869ba9 (8 cores), on the 
      - node and case
      - clock transition
    * - isolated
-     - 26.9 ns
-     - QN at 0, CLK low, D at 1
+     - 27.0 ns
+     - QN at 0, CLK low, D fallen to 0
      - 0.12 ns
    * - plain
      - 21.5 ns
-     - QN at 0, CLK low, D at 1
+     - QN at 0, CLK low, D fallen to 0
      - 0.12 ns
 
 Retention alone would allow a clock down to 1 / (2 x 21.5 ns), about 23 MHz, in the plain style
 at ff_fb. We sell 50 MHz, which leaves every floating node twice the half period. At the four
 Liberty corners every node holds for the whole 100 ns window of the bench.
 
-The coupling limit is the largest ratio at which QN, at the lightest load sold (one ``kb_tspc_1``
-D pin and no wire), keeps 80 % of vdd from the opposite rail through a 10 ns low phase, with an
-aggressor swinging rail to rail in 50 ps. The least limit found is 0.137 (isolated style, ff_fb),
+The coupling limit is the largest ratio at which QN keeps 80 % of vdd from the opposite rail
+through a 10 ns low phase, with an aggressor swinging rail to rail in 50 ps, both at the lightest
+load sold (one ``kb_tspc_1`` D pin and no wire) and at the heaviest (6 fF). Every limit equals
+the one that the lightest load alone gave on commit 5869ba9. The least limit found is 0.137 (isolated style, ff_fb),
 and the sold 0.1 is at most 0.8 of it, as ``kobiasgen.coupling`` requires. At a ratio of 0.05 the
 step on QN agrees with the charge-sharing hand value, vdd times the ratio, within 2 % at every
 corner; the study fails beyond 25 %.

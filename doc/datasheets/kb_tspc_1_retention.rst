@@ -28,7 +28,7 @@ kb_tspc_1 (central)
      - none shorter
    * - ff_fb
      - 0.35
-     - 26.9
+     - 27
      - qn0_d0
 
 .. list-table:: kb_tspc_1 at tt_zb
@@ -107,9 +107,9 @@ kb_tspc_1 (central)
      - 0.999
      - 0.996
    * - qn1_dip_share
-     - 0.799
-     - 0.836
-     - 0.712
+     - 0.8
+     - 0.835
+     - 0.713
      - 0.611
      - 0.554
    * - passes
@@ -195,9 +195,9 @@ kb_tspc_1 (central)
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.83
+     - 0.819
      - 0.864
-     - 0.77
+     - 0.771
      - 0.709
      - 0.63
    * - passes
@@ -271,21 +271,21 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.977
+     - 0.978
      - 0.996
      - 0.999
      - 0.999
      - 0.957
    * - qn1_low_share
-     - 0.977
+     - 0.978
      - 0.996
      - 0.999
      - 0.993
      - 0.951
    * - qn1_dip_share
-     - 0.806
-     - 0.841
-     - 0.78
+     - 0.789
+     - 0.843
+     - 0.718
      - 0.583
      - 0.468
    * - passes
@@ -373,7 +373,7 @@ kb_tspc_1 (central)
    * - qn1_dip_share
      - 0.801
      - 0.879
-     - 0.785
+     - 0.783
      - 0.646
      - 0.573
    * - passes
@@ -405,14 +405,14 @@ kb_tspc_1 (central)
      - 1.4
      - 1.65
    * - qn0_d1_ns
-     - 27.8
-     - 26.9
+     - 28
+     - 27
      - 32.6
      - 32.4
      - 32.4
    * - qn0_d0_ns
-     - 27.8
-     - 26.9
+     - 28
+     - 27
      - 32.6
      - 32.4
      - 32.4
@@ -424,13 +424,13 @@ kb_tspc_1 (central)
      - 100
    * - x0_d0_ns
      - 91.3
-     - 91.7
+     - 91.8
      - 93.9
      - 94.3
      - 94.5
    * - y1_d0_ns
-     - 28.8
-     - 29.3
+     - 28.9
+     - 29.4
      - 31.7
      - 32.1
      - 32.3
@@ -441,27 +441,27 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - y0_d1_ns
-     - 41.6
+     - 41.5
      - 41.6
      - 41.9
      - 42.1
      - 42.4
    * - qn1_fall_share
-     - 0.981
+     - 0.98
      - 0.996
      - 0.936
      - 0.735
      - 0.58
    * - qn1_low_share
-     - 0.981
-     - 0.988
+     - 0.98
+     - 0.987
      - 0.936
      - 0.735
      - 0.58
    * - qn1_dip_share
      - 0.733
-     - 0.762
-     - 0.585
+     - 0.764
+     - 0.555
      - 0.217
      - 0.0494
    * - passes
@@ -578,9 +578,9 @@ kb_tspc_1_plain (plain)
      - 0.999
      - 0.996
    * - qn1_dip_share
-     - 0.798
-     - 0.836
-     - 0.712
+     - 0.8
+     - 0.835
+     - 0.713
      - 0.61
      - 0.553
    * - passes
@@ -666,7 +666,7 @@ kb_tspc_1_plain (plain)
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.828
+     - 0.836
      - 0.864
      - 0.771
      - 0.71
@@ -742,22 +742,22 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.977
+     - 0.976
      - 0.996
      - 0.999
      - 0.999
      - 0.976
    * - qn1_low_share
-     - 0.977
+     - 0.976
      - 0.996
      - 0.999
      - 0.999
      - 0.97
    * - qn1_dip_share
-     - 0.82
-     - 0.84
-     - 0.74
-     - 0.616
+     - 0.806
+     - 0.852
+     - 0.741
+     - 0.614
      - 0.547
    * - passes
      - yes
@@ -842,9 +842,9 @@ kb_tspc_1_plain (plain)
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.823
+     - 0.834
      - 0.87
-     - 0.779
+     - 0.78
      - 0.706
      - 0.617
    * - passes
@@ -876,13 +876,13 @@ kb_tspc_1_plain (plain)
      - 1.41
      - 1.66
    * - qn0_d1_ns
-     - 22.7
+     - 23.1
      - 21.5
      - 27.7
      - 27.7
      - 27.6
    * - qn0_d0_ns
-     - 22.7
+     - 23.1
      - 21.5
      - 27.7
      - 27.7
@@ -895,12 +895,12 @@ kb_tspc_1_plain (plain)
      - 100
    * - x0_d0_ns
      - 79
-     - 79.1
+     - 79.2
      - 81.5
      - 82.1
      - 82.3
    * - y1_d0_ns
-     - 37.3
+     - 37.2
      - 37.4
      - 39.8
      - 40.5
@@ -918,20 +918,20 @@ kb_tspc_1_plain (plain)
      - 40
      - 40.2
    * - qn1_fall_share
-     - 0.981
+     - 0.98
      - 0.996
-     - 0.95
+     - 0.951
      - 0.783
      - 0.64
    * - qn1_low_share
-     - 0.981
+     - 0.98
      - 0.996
-     - 0.95
+     - 0.951
      - 0.783
      - 0.64
    * - qn1_dip_share
-     - 0.744
-     - 0.763
+     - 0.753
+     - 0.767
      - 0.605
      - 0.294
      - 0.101

@@ -25,11 +25,11 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | cells/ | one parameter set per cell; cells/calibration/delay.toml, the delay chains of the guard-gate filters, written by `python3 -m kobiasgen.calibrate` |
 | cdl/, lef/, lib/, verilog/ | committed views, written by `make` |
 | block/ | block netlist writer, OpenROAD flow, KLayout stream-out, the Metal3 track count and the QN coupling check, for signoff's routed check |
-| benches/ | SPICE benches that signoff runs: well ties, and the flip-flop's retention and QN coupling |
+| benches/ | SPICE benches that signoff runs: well ties, and the flip-flop's retention and QN coupling; the voted-bit and filter benches are commands in kobiasgen/ |
 | checks/ | our KLayout isolation check |
 | signoff/ | signoff configurations and the pending list |
-| doc/ | template budget, characterisation, guard-gate filter, design review, datasheets |
-| tests/ | unit tests; tests/cases for our own inputs, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs |
+| doc/ | template budget, characterisation, guard-gate filter, QN coupling against a second extraction, design review, datasheets |
+| tests/ | unit tests; tests/extracted for those that simulate the extracted cells; tests/cases for our own inputs, tests/faults for planted bugs |
 
 ## Our own checks
 
@@ -39,15 +39,19 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `make isolation` | a row of each isolated cell between end-caps, and a row longer than 2 LU.b with one tap in the middle, is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
 | `make block-central`, `make block-plain` | the routed block's bias stripes and their vias leave every Metal3 track free but their own (`block/tracks.py`), and every net that a `kb_tspc_1` QN drives stays below the sold coupling ratio (`block/qn_coupling.py`) |
 | `pytest tests/test_pins.py` | every signal pin of every committed LEF offers at least two Via1 landings on the routing grid (`kobiasgen/pins.py`) |
-| `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 %, and so does the arc from A of kb_maj3_1 at the side state its Liberty names, in each configuration that holds the voter; every kb_ggf cell's widest removed and narrowest passed pulse at tt_zb, from the bisection of the filter bench, hold against fixed pulses 3 % inside each bound (`kobiasgen/filtercheck.py`); kb_tspc_1's least high and low clock pulse at tt_zb lie between the boundary that a second deck finds and 25 % above it, and both captures work with QN in its band at the clock's max_transition, which must be the 1 ns end of the sweep unless the cell fails there, in a capture or in a row of the retention bench (`kobiasgen/ffcheck.py`) |
+| `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 %, and so does the arc from A of kb_maj3_1 at the side state its Liberty names, in each configuration that holds the voter; every kb_ggf cell's widest removed and narrowest passed pulse at tt_zb, from the bisection of the filter bench, hold against fixed pulses 3 % inside each bound (`kobiasgen/filtercheck.py`); in every Liberty file of both configurations, kb_tspc_1's least high and low clock pulse at 10 ps with QN at its max_capacitance, and its setup and hold for each D edge at 120 ps on D and clock, lie between the boundary that a second deck of its own finds and 25 % above it; QN's max_capacitance is the sold load of `cells/kb_tspc_1.toml`; and both captures work with QN in its band at the clock's max_transition at the lightest and the sold load, which must be the 1 ns end of the sweep unless the cell fails there, in a capture or in a row of the retention bench (`kobiasgen/ffcheck.py`) |
 | `make limits` | at every corner of both configurations, each configuration's clock transition `tclk` is the largest of the sweep up to which every row of the retention bench holds (`kobiasgen/retention.py`); the sold QN coupling ratio is at most 0.8 of the least limit found, and at a ratio of 0.05 the step on QN agrees with vdd times the ratio within 25 % (`kobiasgen/coupling.py`). Both write their tables to doc/datasheets/ |
+| `make qn-extract` | the coupling of QN net `q0a` of each routed block, from OpenRCX, agrees within a factor of 2 with Magic's extraction of the same routes (`block/qn_extract.py`) |
+| `make voted-short` | a voted bit at central ss_zb with both clock pulses 30 % short of the Liberty fails the voted bench's rows (`tests/extracted/`) |
 | `make calibration` | each kb_ggf cell's delay chain, taken from cells/calibration/delay.toml, removes pulses within 2 % of its δ when its schematic is simulated again at tt_zb |
 | `make steps` | every table entry of kb_inv_1 and kb_inv_8, and of kb_maj3_1 and kb_ggf_500 where the configuration holds them, at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
 
 ## Routed blocks
 
-`make block-central` and `make block-plain` write a block of the configuration's cells (`block/netlist.py`), place and route it in OpenROAD (`block/flow.tcl`) and extract it with OpenRCX, using the rules file that the ORFS ihp-sg13g2 platform names as `RCX_RULES` where it lies under `$FLOW_HOME`. The extraction keeps every coupling capacitance, however small, in `build/block/NAME/NAME_block.spef`. The target fails unless both block checks pass.
+`make block-central` and `make block-plain` write a block of the configuration's cells (`block/netlist.py`), place and route it in OpenROAD (`block/flow.tcl`) and extract it with OpenRCX, using the kit's Magic-derived rules at their max corner (under `libs.tech/librelane/openrcx`; `RCX_RULES` names another file). The ORFS platform's own table holds no lateral coupling beyond 0.42 um spacing, so it read every QN net's coupling as zero (design review 50). The extraction keeps every coupling capacitance, however small, in `build/block/NAME/NAME_block.spef`. The target fails unless both block checks pass.
+
+Pins go on the top and bottom edges, two tracks apart, or one track apart when the ports outnumber those slots; a block with more ports than one-track slots stops with the two counts. `BLOCK_STOP=pins` ends the flow after pin placement, for tests.
 
 QN of `kb_tspc_1` floats while CLK is low, so the cell is sold for short QN nets only. The QN coupling check finds each net that a QN drives in the block's Verilog, takes its parasitics from the SPEF and computes
 
