@@ -171,8 +171,9 @@ table's transition.
   inverters (supplies' energy plus half of vdd times the clock's charge, less leakage and less
   C vdd² on a rising QN). The falling clock edges between are fast.
 - Setup and hold for both D edges: 3 x 3 tables over D transition (10, 120, 350 ps) and clock
-  transition (10 ps, 120 ps, 1 ns). A capture works when QN ends within 10 % of its rail 0.3 ns
-  after the clock's fall and the clock-to-QN delay is at most 1 % (1 ps at least) over that of a
+  transition (10 ps, 120 ps, 1 ns). A capture works when QN lies within 10 % of its rail 0.3 ns
+  after the clock's fall, counted from the fall's 50 % point plus half the copy's slowest clock
+  ramp, and the clock-to-QN delay is at most 1 % (1 ps at least) over that of a
   relaxed reference, with D moved 0.5 ns beyond its ramp, run first at the same point. Every copy
   of a point keeps the reference's clock phases, so that each meets the test edge from the same
   state. The search starts from a bracket of 0 and 100 ps at the first point and of ±15 ps around

@@ -431,8 +431,8 @@ Findings
        ``tests/test_coupling.py`` (each bench's load equals the operating table's).
    * - 48
      - ``kobiasgen.ffcheck`` bisected the least pulses at tt_zb only and read QN 1 ns after the
-       clock's fall, against the characteriser's 0.3 ns. Run at every corner, it found the least
-       low pulse at ss_fb, 281.9 ps isolated and 378.1 ps plain, against 109.0 ps by its own
+       clock's fall, against the characteriser's 0.3 ns. Run at every corner on the Liberty of
+       d518c9e, it found the least low pulse at ss_fb, 281.9 ps isolated and 378.1 ps plain, against 109.0 ps by its own
        bisection, an entry that no run had held.
      - medium
      - ffcheck bisects at every Liberty corner of both configurations, at the sold load and the
@@ -454,19 +454,27 @@ Findings
        to ``q0b``.
      - high
      - The block extraction takes the kit's Magic-derived OpenRCX table at its max corner. Its
-       coupling on ``q0a`` must agree with Magic's within a factor of 2. The worst QN ratio of the
-       central block is 0.079.
+       coupling on ``q0a`` must agree with Magic's within a factor of 2 (0.381 against 0.296 fF
+       in the clean-clone CI run of db338ca). The worst QN ratio of the central block is 0.079.
+       Coupling inside the cells that a corridor crosses stays unseen by OpenRCX and is open
+       (doc/qn_coupling.rst).
      - ``make qn-extract`` (``block/qn_extract.py``); ``tests/test_qn_extract.py``.
    * - 51
      - No second deck held the setup and hold entries. With the characteriser's push-out planted
        at 10 %, central tt_zb setup of a rising D fell from 0.118 to 0.025 ns and signoff's arcs
        still passed. A second deck then found the setup of a rising D at tt_fb at 44.9 ps against
-       the entry's 91.1 ps. Each copy's low phase had been cut to the time under test, which moved
+       the entry's 91.1 ps in the Liberty of d518c9e. Each copy's low phase had been cut to the time under test, which moved
        the clock-to-QN delay by 0.4 ps where it falls only 0.02 ps per ps of setup.
      - medium
      - ffcheck bisects one setup and one hold of each D edge per Liberty file, at 120 ps on D and
-       clock, and holds each entry to its band. Every copy of a point keeps the reference's
-       phases. The entry at tt_fb is now 48.8 ps.
+       clock, and holds each entry to its band. At the tables' slowest corner it runs each entry
+       and a value 25 % and 5 ps short of it. Every copy of a point keeps the reference's phases.
+       A floating node drifts through the phase before the test edge, so the second deck keeps
+       the characteriser's phases and D's history too: with a shorter low phase it failed the
+       hold of a falling D at the slowest corner at plain ss_zb and ss_fb.
+       The entry at tt_fb is now 48.8 ps. At the slowest corner, where the short low phase had
+       met slow clock edges, the setup of a rising D fell from 277 to 593 ps to between -25 and
+       107 ps, and the hold of a falling D at ss_fb from 608 to 18 ps.
      - ``make crosscheck``; ``tests/test_ffcheck.py`` (the planted 0.025 ns entry fails);
        ``tests/test_sequential.py``.
    * - 52

@@ -98,5 +98,5 @@ twice the ORFS table's coupling at the 0.21 um minimum spacing, so it may read h
 Magic-derived tables are not independent of Magic, so their agreement shows that the flow reads
 them as intended, and the plate term bounds the coupling from below.
 
-The figures come from ``make block-central block-plain qn-extract`` on the tree of this change
-before its commit, and Magic took 5 to 10 s a run.
+The figures come from ``make qn-extract`` in the clean-clone CI run of db338ca (8 cores), where
+Magic took 5 to 10 s a run. The ORFS table's column is from the block of d518c9e.

@@ -19,7 +19,7 @@ PUSH_OUT = 0.01              # clock-to-QN delay at most this share over the ref
 PUSH_FLOOR_NS = 0.001        # and at least this much
 SETTLED = 0.1                # QN within this share of vdd from its rail
 KEEP = 0.2                   # with slow clock edges, through the low phase
-INSTANT_NS = 0.3             # QN is read this long after the clock's fall has ended
+INSTANT_NS = 0.3             # QN is read this long after the fall's 50 % point and half the case's slowest ramp
 
 SWEEP_END_NS = CLOCK_SWEEP[-1]
 STEP_NS = 0.001
@@ -30,8 +30,12 @@ ENTRY_SPAN = 0.25            # the characteriser writes 10 % beyond its own boun
 CONSTRAINT_POINT = (0.12, 0.12)      # D and clock transition of the setup and hold entries held, ns
 CONSTRAINT_RANGE = (-0.5, 1.0)       # every constraint must fail at the first and work at the second, ns
 CONSTRAINT_STEPS = 10                # halvings, to 1.5 ps
-CONSTRAINT_LOW_NS = 1.5              # low phase before the test edge of a constraint case
-CONSTRAINT_TOLERANCE_NS = 0.003
+# A floating node drifts through the phase before the test edge, so at slow clock edges the delay
+# and a 1 % push-out depend on that phase's length: a constraint case keeps the characteriser's
+# phases, the ramps and the reference's reach of RELAXED_NS beyond D's ramp, and this much more.
+CONSTRAINT_PHASE_NS = 0.3
+# the characteriser's least margin of 2 ps, its 2 ps bisection and 1 ps of the two decks' numerics
+CONSTRAINT_TOLERANCE_NS = 0.005
 RELAXED_NS = 0.5             # D edge beyond its ramp away from the test edge, for the reference
 KINDS = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
 
@@ -70,21 +74,33 @@ def liberty_figures(path, cell):
             raise FlipFlopCheckError(f"{where}: rise and fall are indexed differently")
         limit = float(pins["CLK"].attribute("max_transition", cell))
         load = float(pins["QN"].attribute("max_capacitance", cell))
-        constraints = {}
+        constraints, slowest = {}, {}
         for timing in pins["D"].children("timing"):
             kind = timing.attribute("timing_type", cell)
             for edge in ("rise", "fall"):
                 if (kind, edge) in KINDS:
                     if (kind, edge) in constraints:
                         raise FlipFlopCheckError(f"{path}: {cell} D has two {kind} groups")
-                    constraints[(kind, edge)] = point_value(timing, f"{edge}_constraint", f"{path}: {cell} {kind}")
+                    where = f"{path}: {cell} {kind}"
+                    constraints[(kind, edge)] = point_value(timing, f"{edge}_constraint", where)
+                    slowest[(kind, edge)] = last_value(timing, f"{edge}_constraint", where)
         missing = [f"{kind} {edge}" for kind, edge in KINDS if (kind, edge) not in constraints]
         if missing:
             raise FlipFlopCheckError(f"{path}: {cell} D has no {missing[0]} table")
     except (LibertyParseError, ValueError) as error:
         raise FlipFlopCheckError(f"{path}: {error}") from None
+    points = {point for point, _ in slowest.values()}
+    if len(points) != 1:
+        raise FlipFlopCheckError(f"{path}: {cell} setup and hold tables end at different transitions")
     return {"slew": high_index[0], "high": high[0], "low": low[0], "max_transition": limit,
-            "max_capacitance": load, "constraints": constraints}
+            "max_capacitance": load, "constraints": constraints, "slowest_point": points.pop(),
+            "slowest": {key: value for key, (_, value) in slowest.items()}}
+
+
+def last_value(timing, kind, where):
+    """((D transition, clock transition), entry) at the table's slowest corner."""
+    index_1, index_2, rows = indexed_table(timing, kind, where)
+    return (index_1[-1], index_2[-1]), rows[-1][-1]
 
 
 def point_value(timing, kind, where):
@@ -108,10 +124,11 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def data_points(case, first, fast, rise, vdd):
+def data_points(case, first, fast, fall, rise, vdd):
     """D's PWL points: the opposite of the captured value at the first edge, then the captured
     value right after it, or, for a setup or hold case, moved `value` ns before or after the test
-    edge's 50 % point."""
+    edge's 50 % point. A hold case takes the captured value early in the low phase, as the
+    characteriser's does."""
     before, after = (1 - case.captured) * vdd, case.captured * vdd
     swap = first + fast + 0.05
     if case.data is None:
@@ -123,17 +140,20 @@ def data_points(case, first, fast, rise, vdd):
         points = [(0, before), (centre - edge / 2, before), (centre + edge / 2, after)]
     else:
         centre = rise + value
-        points = [(0, before), (swap, before), (swap + fast, after), (centre - edge / 2, after),
-                  (centre + edge / 2, before)]
-    if centre - edge / 2 <= swap + fast:
+        settled = fall + (fast + edge) / 2 + 0.05
+        points = [(0, before), (settled - edge / 2, before), (settled + edge / 2, after),
+                  (centre - edge / 2, after), (centre + edge / 2, before)]
+    if kind == "setup_rising" and centre - edge / 2 <= swap + fast:
         raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before the first edge has stored")
+    if kind != "setup_rising" and centre - edge / 2 <= points[2][0]:
+        raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves back before it has settled")
     return points
 
 
 def sources(case, vdd):
     """Clock and D sources: a first pulse, then the low and high phase before and after the test
     edge at 50 %, with the case's slews. Returns the sources, the test edge's start, the time QN
-    is read and the end of the clock's fall."""
+    is read (the characteriser's instant) and the end of the clock's fall."""
     fall_before, rise_slew, fall_after = (ramp(slew) for slew in case.slews)
     low, high = case.widths
     if low <= (fall_before + rise_slew) / 2 or high <= (rise_slew + fall_after) / 2:
@@ -147,9 +167,9 @@ def sources(case, vdd):
               (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
     clock = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in points) + ")"
     data = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in
-                             data_points(case, first, fast, rise, vdd)) + ")"
+                             data_points(case, first, fast, fall, rise, vdd)) + ")"
     fallen = end + fall_after / 2
-    return clock, data, rise - rise_slew / 2, fallen + INSTANT_NS, fallen
+    return clock, data, rise - rise_slew / 2, end + max(fall_before, rise_slew, fall_after) / 2 + INSTANT_NS, fallen
 
 
 def deck(cell, corner, ports, rails, netlist, cases, kit_root):
@@ -287,14 +307,16 @@ def entry_problems(figures, found):
 
 
 # SETUP AND HOLD
-def constraint_case(kind, value, captured, load):
+def constraint_case(kind, value, captured, load, point=CONSTRAINT_POINT):
     """A capture with D moved `value` ns from the test edge; value None gives the reference, with D
-    moved RELAXED_NS beyond its ramp away from the edge."""
-    data, clock = CONSTRAINT_POINT
+    moved RELAXED_NS beyond its ramp away from the edge. point: D and clock transition."""
+    data, clock = point
+    reach = ramp(data) + RELAXED_NS
     if value is None:
-        value = ramp(data) + RELAXED_NS
+        value = reach
     fast = 0.01
-    return Case((CONSTRAINT_LOW_NS, PHASE_NS), (fast, clock, fast), captured, load, (kind, value, data))
+    wide = ramp(data) + ramp(clock) + max(abs(value), reach) + CONSTRAINT_PHASE_NS
+    return Case((wide, wide), (fast, clock, fast), captured, load, (kind, value, data))
 
 
 # D's captured value by edge: a rising D edge captures 1 at a setup, and leaves 0 captured at a hold
@@ -342,6 +364,32 @@ def constraint_problems(entries, found):
     return problems
 
 
+def slowest_problems(run, figures, vdd, load=CONSTRAINT_LOAD):
+    """At the tables' slowest corner, where slow clock edges meet, each setup and hold entry must
+    work, and must fail ENTRY_SPAN of its magnitude and CONSTRAINT_TOLERANCE_NS short of itself:
+    the same band as the bisected point, held by two runs of each case."""
+    point, entries = figures["slowest_point"], figures["slowest"]
+    names = {key: f"{key[0][0]}{key[1][0]}" for key in KINDS}
+    cases = {}
+    for key, name in names.items():
+        short = entries[key] - ENTRY_SPAN * abs(entries[key]) - CONSTRAINT_TOLERANCE_NS
+        cases[f"{name}ref"] = constraint_case(key[0], None, CAPTURED[key], load, point)
+        cases[f"{name}at"] = constraint_case(key[0], entries[key], CAPTURED[key], load, point)
+        cases[f"{name}short"] = constraint_case(key[0], short, CAPTURED[key], load, point)
+    values = run(cases)
+    problems = []
+    for key, name in names.items():
+        reference = values[f"{name}ref"]["delay"]
+        if reference is None:
+            raise FlipFlopCheckError(f"{key[0]} {key[1]} at {point}: the reference does not capture")
+        where = f"{key[0]} {key[1]} {entries[key] * 1000:.1f} ps at D {point[0]} ns, CLK {point[1]} ns"
+        if not captures(values[f"{name}at"], reference, CAPTURED[key], vdd):
+            problems.append(f"{where}: fails at the entry")
+        if captures(values[f"{name}short"], reference, CAPTURED[key], vdd):
+            problems.append(f"{where}: still works short of its band")
+    return problems
+
+
 def load_problems(figures, sold):
     if abs(figures["max_capacitance"] - sold) > 1e-9:
         return [f"QN max_capacitance {figures['max_capacitance']} pF, sold load {sold} pF"]
@@ -373,7 +421,7 @@ def run_file(job):
     pulses = pulse_boundaries(run, figures["slew"], vdd, sold)
     limits = constraint_boundaries(run, vdd)
     problems = load_problems(figures, sold) + entry_problems(figures, pulses) + \
-        constraint_problems(figures["constraints"], limits) + \
+        constraint_problems(figures["constraints"], limits) + slowest_problems(run, figures, vdd) + \
         slow_problems(run, figures["max_transition"], vdd, holds_retention, (CONSTRAINT_LOAD, sold))
     return pulses, limits, problems
 

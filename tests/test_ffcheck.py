@@ -180,13 +180,13 @@ FOUND_CONSTRAINTS = dict(zip(KEYS, [0.105, 0.17, 0.056, -0.109]))
 @pytest.mark.parametrize("key, entry, problems", [
     (KEYS[0], 0.118, 0),                          # within its band
     (KEYS[0], 0.025, 1),                          # the push-out planted at 10 %
-    (KEYS[0], 0.105 - 0.0029, 0),
-    (KEYS[0], 0.105 - 0.0031, 1),
-    (KEYS[0], 0.105 * 1.25 + 0.0029, 0),
-    (KEYS[0], 0.105 * 1.25 + 0.0031, 1),
+    (KEYS[0], 0.105 - 0.0049, 0),
+    (KEYS[0], 0.105 - 0.0051, 1),
+    (KEYS[0], 0.105 * 1.25 + 0.0049, 0),
+    (KEYS[0], 0.105 * 1.25 + 0.0051, 1),
     (KEYS[3], -0.098, 0),                         # a negative hold
-    (KEYS[3], -0.109 + 0.109 * 0.25 + 0.0031, 1),
-    (KEYS[3], -0.109 - 0.0031, 1),
+    (KEYS[3], -0.109 + 0.109 * 0.25 + 0.0051, 1),
+    (KEYS[3], -0.109 - 0.0051, 1),
 ])
 def test_constraint_entries_against_the_second_run(key, entry, problems):
     entries = dict(FOUND_CONSTRAINTS)
@@ -206,7 +206,8 @@ def test_liberty_load_is_the_sold_load(load, problems):
 
 
 def test_setup_moved_before_the_first_edge_fails():
-    case = ffcheck.constraint_case("setup_rising", 2.4, 1, 0.001)
+    # D moved 2 ns before a test edge that follows the first edge by a 1 ns high and 0.5 ns low phase
+    case = ffcheck.Case((0.5, 1.0), (0.01, 0.12, 0.01), 1, 0.001, ("setup_rising", 2.0, 0.12))
     with pytest.raises(ffcheck.FlipFlopCheckError, match="before the first edge"):
         ffcheck.sources(case, VDD)
 
@@ -234,3 +235,64 @@ def test_liberty_constraints_of_committed_file():
     figures = ffcheck.liberty_figures(ROOT / "lib" / "central_ss_zb.lib", "kb_tspc_1")
     assert set(figures["constraints"]) == set(KEYS)
     assert all(-1 < value < 1 for value in figures["constraints"].values())
+
+
+# SLOWEST CORNER
+SLOWEST = dict(zip(KEYS, [-0.0067, 0.3, 0.114, 0.0166]))
+
+
+def slowest_figures(entries):
+    return {"slowest_point": (0.35, 1.0), "slowest": entries}
+
+
+BOUNDARY = {name: value - max(0.002, 0.1 * abs(value)) / 1.1 for name, value in SLOWEST.items()}
+# the widest entry that still fails short of its band, for a positive boundary
+WIDEST = (BOUNDARY[KEYS[1]] + ffcheck.CONSTRAINT_TOLERANCE_NS) / (1 - ffcheck.ENTRY_SPAN)
+
+
+@pytest.mark.parametrize("key, entry, problems", [
+    (None, None, 0),                                      # each 10 % beyond its boundary
+    (KEYS[0], BOUNDARY[KEYS[0]] - 0.0001, 1),             # below the boundary: fails at the entry
+    (KEYS[1], WIDEST + 0.0005, 1),                        # far above: works short of the band
+    (KEYS[1], WIDEST - 0.0005, 0),
+    (KEYS[2], 0.114 * 2, 1),                              # doubled
+    (KEYS[3], 0.608, 1),                                  # the hold of a falling D at ss_fb before the phases were kept
+])
+def test_slowest_entries_against_two_runs(key, entry, problems):
+    boundary = BOUNDARY
+    entries = dict(SLOWEST)
+    if key is not None:
+        entries[key] = entry
+    found = ffcheck.slowest_problems(constraint_run(boundary), slowest_figures(entries), VDD)
+    assert len(found) == problems
+
+
+def test_slowest_cases_take_the_slow_transitions():
+    case = ffcheck.constraint_case("hold_rising", 0.1, 0, 0.001, (0.35, 1.0))
+    assert case.slews[1] == 1.0 and case.data[2] == 0.35
+    reach = ffcheck.ramp(0.35) + ffcheck.RELAXED_NS
+    assert case.widths == pytest.approx((ffcheck.ramp(0.35) + ffcheck.ramp(1.0) + reach + 0.3,) * 2)
+
+
+def test_constraint_cases_of_a_point_share_their_phases():
+    widths = {ffcheck.constraint_case(kind, value, 1, 0.001).widths
+              for kind, _ in KEYS for value in (None, -0.1, 0.0, 0.3)}
+    assert len(widths) == 1
+
+
+def test_liberty_slowest_corner_of_committed_file():
+    figures = ffcheck.liberty_figures(ROOT / "lib" / "central_tt_fb.lib", "kb_tspc_1")
+    assert figures["slowest_point"] == (0.35, 0.7)
+    assert set(figures["slowest"]) == set(KEYS)
+
+
+def test_tables_ending_apart_fail(tmp_path):
+    path = garbled_liberty(tmp_path, 'index_2 ("0.01, 0.12, 1");', 'index_2 ("0.01, 0.12, 0.9");')
+    with pytest.raises(ffcheck.FlipFlopCheckError, match="different transitions"):
+        ffcheck.liberty_figures(path, "kb_tspc_1")
+
+
+def test_hold_moved_back_before_it_settles_fails():
+    case = ffcheck.Case((0.3, 1.0), (0.01, 0.12, 0.01), 0, 0.001, ("hold_rising", -0.25, 0.12))
+    with pytest.raises(ffcheck.FlipFlopCheckError, match="before it has settled"):
+        ffcheck.sources(case, VDD)

@@ -102,8 +102,8 @@ at once.
 Measured limits
 ---------------
 
-The figures below come from ``make limits`` on commit 5869ba9 (8 cores), on the netlists that
-``signoff extract`` wrote.
+The figures below come from ``make limits`` in the clean-clone CI run of db338ca (8 cores), on
+the netlists that ``signoff extract`` wrote.
 
 .. list-table:: Shortest retention at ff_fb, over every allowed clock transition
    :header-rows: 1
