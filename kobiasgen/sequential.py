@@ -454,22 +454,18 @@ def max_clock_transition(bench, loads):
     """The largest clock transition of the sweep at and below which every capture works at each
     load, QN keeps its band and every row of the retention bench holds; 0 if the fastest fails.
     Each transition runs alone, at its own step."""
-    best, lowest = 0.0, {}
+    best = 0.0
     for index, slew in enumerate(CLOCK_SWEEP):
         copies = {(captured, load): sweep_copy(f"s{index}c{captured}l{number}", slew, captured, bench.vdd, load)
                   for captured in (0, 1) for number, load in enumerate(loads)}
         values = bench.run(list(copies.values()))
-        for (captured, load), copy in copies.items():
-            level = values[(copy.name, "low_phase")]
-            worst = lowest.get((slew, captured))
-            lowest[(slew, captured)] = level if worst is None else (max if captured else min)(worst, level)
         good = all((copy.name, "delay") in values and holds(values[(copy.name, "kept")], captured, bench.vdd)
                    and holds(values[(copy.name, "low_phase")], captured, bench.vdd, KEEP)
                    for (captured, _), copy in copies.items())
         if not good or bench.retention_failing(slew):
             break
         best = slew
-    return best, lowest
+    return best
 
 
 # CLOCK TO OUTPUT
@@ -693,7 +689,7 @@ def characterise_ff(bench, params):
     sold = sold_load(params)
     leakage = timed("leakage", leakage_states)
     leaked = median([state["value"] for state in leakage]) * 1e-12
-    limit, _ = timed("clock_transition", max_clock_transition, [LOADS[0], sold])
+    limit = timed("clock_transition", max_clock_transition, [LOADS[0], sold])
     if limit <= 0:
         raise Failure(f"no clock transition of {CLOCK_SWEEP} works")
     clock_slews = capped(SLEWS, limit)

@@ -14,7 +14,38 @@ qn_extract = importlib.util.module_from_spec(SPEC)
 sys.modules["qn_extract"] = qn_extract
 SPEC.loader.exec_module(qn_extract)
 
-FIXTURE = ROOT / "tests" / "cases" / "qn_extract" / "routes.ext"
+# q0a beside q0b and n506 in Magic's .ext format, with round capacitances of our own
+ROUTES_EXT = """\
+timestamp 0
+version 8.3
+tech ihp-sg13g2
+style ngspice()
+scale 1000 1 0.5
+resistclasses 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000
+node "VNW" 1087 27980.8 960 1660 m3 0 0 0 0 0 0 0 0 17664000 884800 9803904 223872 0 0 0 0 0 0 0 0 0 0 0 0
+node "VPW" 1087 39370.6 960 1072 m3 0 0 0 0 0 0 0 0 17664000 884800 9803904 223872 0 0 0 0 0 0 0 0 0 0 0 0
+node "q0b" 2 148.341 8323 18123 m1 0 0 0 0 4872 400 18400 1000 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "q0a" 4 480 7555 18123 m1 0 0 0 0 4872 400 66160 3388 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "VDD" 452 95471.8 960 1804 m1 0 0 0 0 19430400 443360 345600 22080 345600 22080 9803904 223872 0 0 0 0 0 0 0 0 0 0 0 0
+node "n506" 8 450 6499 17031 m1 0 0 0 0 7308 600 94912 4902 25360 1348 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "n506" 33 1040 8035 18879 m1 0 0 0 0 17052 1400 160772 8586 370720 18616 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+node "VSS" 486 98752.7 960 880 m1 0 0 0 0 21373440 487696 380160 24288 380160 24288 9803904 223872 0 0 0 0 0 0 0 0 0 0 0 0
+cap "q0a" "VSS" 12
+cap "q0a" "q0b" 150
+cap "VDD" "q0a" 110
+cap "n506" "q0a" 25
+cap "q0a" "VNW" 120
+cap "q0a" "VPW" 5
+cap "q0a" "n506" 8
+cap "n506" "q0b" 0.00406397
+cap "VDD" "q0b" 14.1696
+"""
+
+
+def routes(folder):
+    path = folder / "routes.ext"
+    path.write_text(ROUTES_EXT)
+    return path
 SUPPLIES = {"VDD", "VSS", "VNW", "VPW"}
 ExtractError = qn_extract.ExtractError
 
@@ -80,21 +111,21 @@ def test_a_value_that_is_no_capacitance_fails(value):
 
 # MAGIC .EXT
 
-def test_fixture_gives_q0a_coupling_and_ground():
-    side = qn_extract.magic_side(qn_extract.read_ext(FIXTURE), "q0a", {"q0a", "q0b", "n506"}, SUPPLIES, 3.0)
+def test_fixture_gives_q0a_coupling_and_ground(tmp_path):
+    side = qn_extract.magic_side(qn_extract.read_ext(routes(tmp_path)), "q0a", {"q0a", "q0b", "n506"}, SUPPLIES, 3.0)
     assert side.neighbours == pytest.approx({net: value / 1000 for net, value in Q0A_SIGNALS.items()})
     assert side.coupling == pytest.approx(sum(Q0A_SIGNALS.values()) / 1000)
     assert side.grounded == pytest.approx((Q0A_GROUND + Q0A_SUPPLIES) / 1000 + 3.0)
 
 
-def test_pieces_with_one_label_are_one_node():
-    extraction = qn_extract.read_ext(FIXTURE)
+def test_pieces_with_one_label_are_one_node(tmp_path):
+    extraction = qn_extract.read_ext(routes(tmp_path))
     assert extraction.ground["n506"] == pytest.approx((450 + 1040) / 1000)
 
 
 def test_unlabelled_well_counts_as_ground(tmp_path):
     path = tmp_path / "well.ext"
-    path.write_text(FIXTURE.read_text() + 'node "w_1620_1048#" 0 10 1620 1048 nw 0 0\ncap "q0a" "w_1620_1048#" 40\n')
+    path.write_text(ROUTES_EXT + 'node "w_1620_1048#" 0 10 1620 1048 nw 0 0\ncap "q0a" "w_1620_1048#" 40\n')
     side = qn_extract.magic_side(qn_extract.read_ext(path), "q0a", {"q0a"}, SUPPLIES, 0.0)
     assert side.grounded == pytest.approx((Q0A_GROUND + Q0A_SUPPLIES + 40) / 1000)
     assert side.coupling == pytest.approx(sum(Q0A_SIGNALS.values()) / 1000)
@@ -112,22 +143,22 @@ def test_unlabelled_well_counts_as_ground(tmp_path):
 ])
 def test_garbled_ext_line_fails(tmp_path, line):
     path = tmp_path / "garbled.ext"
-    path.write_text(FIXTURE.read_text() + line + "\n")
-    number = len(FIXTURE.read_text().splitlines()) + 1
+    path.write_text(ROUTES_EXT + line + "\n")
+    number = len(ROUTES_EXT.splitlines()) + 1
     with pytest.raises(ExtractError, match=f":{number}: cannot read"):
         qn_extract.read_ext(path)
 
 
 def test_rounding_below_zero_reads_as_zero(tmp_path):
     path = tmp_path / "rounding.ext"
-    path.write_text(FIXTURE.read_text() + 'cap "q0a" "n304" -1.2321e-18\n')
+    path.write_text(ROUTES_EXT + 'cap "q0a" "n304" -1.2321e-18\n')
     side = qn_extract.magic_side(qn_extract.read_ext(path), "q0a", {"q0a"}, SUPPLIES, 0.0)
     assert side.neighbours["n304"] == 0.0
 
 
 def test_ext_without_scale_fails(tmp_path):
     path = tmp_path / "noscale.ext"
-    path.write_text("".join(line + "\n" for line in FIXTURE.read_text().splitlines() if not line.startswith("scale")))
+    path.write_text("".join(line + "\n" for line in ROUTES_EXT.splitlines() if not line.startswith("scale")))
     with pytest.raises(ExtractError, match="before the scale"):
         qn_extract.read_ext(path)
 
@@ -137,14 +168,14 @@ def test_missing_ext_fails(tmp_path):
         qn_extract.read_ext(tmp_path / "absent.ext")
 
 
-def test_net_without_node_fails():
+def test_net_without_node_fails(tmp_path):
     with pytest.raises(ExtractError, match="no node for net q9z"):
-        qn_extract.magic_side(qn_extract.read_ext(FIXTURE), "q9z", {"q9z"}, SUPPLIES, 0.0)
+        qn_extract.magic_side(qn_extract.read_ext(routes(tmp_path)), "q9z", {"q9z"}, SUPPLIES, 0.0)
 
 
 def test_net_joined_to_another_fails(tmp_path):
     path = tmp_path / "short.ext"
-    path.write_text(FIXTURE.read_text() + 'equiv "q0a" "q0c"\n')
+    path.write_text(ROUTES_EXT + 'equiv "q0a" "q0c"\n')
     with pytest.raises(ExtractError, match="one node with q0c"):
         qn_extract.magic_side(qn_extract.read_ext(path), "q0a", {"q0a", "q0c"}, SUPPLIES, 0.0)
 
