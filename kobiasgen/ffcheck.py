@@ -11,7 +11,7 @@ from .config import ConfigError, extracted_cell, liberty_corners, pdk_root, read
 from .libparse import LibertyParseError, indexed_table, indexed_vector, parse
 from .rules import read_text
 from . import retention
-from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, sold_load
+from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, pwl, sold_load
 
 # The characteriser's definitions of a capture, held here apart from kobiasgen/sequential.py, so
 # that a change to either side shows up as a disagreement.
@@ -165,9 +165,7 @@ def sources(case, vdd):
     points = [(0, 0), (first - fast / 2, 0), (first + fast / 2, vdd), (fall - fall_before / 2, vdd),
               (fall + fall_before / 2, 0), (rise - rise_slew / 2, 0), (rise + rise_slew / 2, vdd),
               (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
-    clock = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in points) + ")"
-    data = "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in
-                             data_points(case, first, fast, fall, rise, vdd)) + ")"
+    clock, data = pwl(points), pwl(data_points(case, first, fast, fall, rise, vdd))
     fallen = end + fall_after / 2
     return clock, data, rise - rise_slew / 2, end + max(fall_before, rise_slew, fall_after) / 2 + INSTANT_NS, fallen
 

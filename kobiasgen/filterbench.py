@@ -270,10 +270,11 @@ def environment():
 
 
 def subckt_ports(text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise CharError(f"the netlist holds no subcircuit {cell}")
-    return match.group(1).split()
+    """Ports of the netlist's one subcircuit of that name."""
+    match = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if len(match) != 1:
+        raise CharError(f"the netlist holds {len(match)} subcircuits {cell}")
+    return match[0].split()
 
 
 def figures(filtering, hold, delta_ps):

@@ -1,13 +1,14 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 from .characterise import CharError, problem_lines, run_ngspice
 from .config import ConfigError, base_of, pdk_root, read_config, style_of, voltages
 from .ffcheck import FlipFlopCheckError, liberty_figures, ramp
+from . import filterbench
 from .filterbench import environment
+from .sequential import pwl
 
 FLIP_FLOP = "kb_tspc_1"
 VOTER = "kb_maj3_1"
@@ -57,11 +58,7 @@ def stimulus(phase, width, slew, captured, vdd):
     swap = STORE_NS + DATA_DELAY_NS
     data = [(0, (1 - captured) * vdd), (swap, (1 - captured) * vdd), (swap + fast, captured * vdd)]
     ended = end if phase == "high" else rise
-    return _pwl(points), _pwl(data), (ended + SETTLE_NS, end + LOW_PHASE_NS), end + ramps[2] / 2
-
-
-def _pwl(points):
-    return "pwl(" + " ".join(f"{time:.7g}n {value:.6g}" for time, value in points) + ")"
+    return pwl(points), pwl(data), (ended + SETTLE_NS, end + LOW_PHASE_NS), end + ramps[2] / 2
 
 
 # DECK
@@ -174,11 +171,11 @@ def cells_of(config):
 
 
 def subckt_ports(text, cell):
-    match = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if len(match) != 1:
-        raise VotedBitError(f"the netlist holds {len(match)} subcircuits {cell}: the bench needs "
-                            f"cell = [\"{FLIP_FLOP}\", \"{VOTER}\"] in the configuration's style")
-    return match[0].split()
+    try:
+        return filterbench.subckt_ports(text, cell)
+    except CharError as error:
+        raise VotedBitError(f"{error}: the bench needs cell = [\"{FLIP_FLOP}\", \"{VOTER}\"] in the "
+                            f"configuration's style") from None
 
 
 def widths_of(config, corner, flip_flop, scale=1.0):

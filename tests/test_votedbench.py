@@ -154,3 +154,9 @@ def test_run_with_part_of_the_environment_fails(project, monkeypatch, capsys, tm
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert votedbench.main([str(CONFIG)]) == 1
     assert "SIGNOFF_NETLIST not set" in capsys.readouterr().err
+
+
+def test_netlist_with_the_cell_twice_fails():
+    text = ".subckt kb_tspc_1 D CLK QN VDD VSS VNW VPW\n.ends\n" * 2
+    with pytest.raises(votedbench.VotedBitError, match="2 subcircuits kb_tspc_1"):
+        votedbench.subckt_ports(text, "kb_tspc_1")
