@@ -12,7 +12,7 @@ BLOCK_UTILISATION ?= 0.8
 # stage timer: prints the seconds a stage took
 timed = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all packages build views models crosscheck calibration limits steps unit rules isolation isolation-block qn-extract voted-short test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
+.PHONY: all packages build views models crosscheck calibration limits steps unit rules isolation isolation-block qn-extract voted-short register-race test $(addprefix signoff-,$(CONFIGS)) $(BLOCKS) clean \
 	$(addprefix extract-,$(CONFIGS)) $(addprefix char-,$(CONFIGS)) $(addprefix models-,$(CONFIGS))
 
 all: views
@@ -105,13 +105,17 @@ unit: packages
 
 # tests that simulate the extracted cells
 voted-short: extract-central
-	@$(call timed,$(PYTHON) -m pytest -q tests/extracted,voted short)
+	@$(call timed,$(PYTHON) -m pytest -q tests/extracted/test_voted_short.py,voted short)
+
+# a register bit feeding the next on one clock from kb_inv_1, at ff_fb
+register-race: $(addprefix extract-,$(CONFIGS))
+	@$(call timed,$(PYTHON) -m pytest -q tests/extracted/test_register_race.py,register race)
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: block-% models
 	@$(call timed,signoff run signoff/$*.toml,signoff $*)
 
 # one make run builds each prerequisite once; the configurations are signed off in order
-test: build rules unit voted-short calibration isolation isolation-block steps models crosscheck limits $(BLOCKS) qn-extract
+test: build rules unit voted-short register-race calibration isolation isolation-block steps models crosscheck limits $(BLOCKS) qn-extract
 	@$(foreach config,$(CONFIGS),($(call timed,signoff run signoff/$(config).toml,signoff $(config))) || exit 1;)
 
 clean:

@@ -7,6 +7,10 @@ kb_tspc_1_plain retention: every floating node from the slowest allowed clock ed
 * band (within 20 % of vdd from its rail). A node that holds to the end of the window prints the
 * window. qn1_*_share: QN holding 1, lowest level over the falling edge, over the 10 ns low phase
 * of a 50 MHz clock, and over the next rising edge with D at 0 again, as a share of vdd.
+* pair_qn*_share: a second kb_tspc_1_plain on the same clock takes the first one's QN as D, and QN of
+* the first falls (qnf) or rises (qnr) at the second rising edge. The second must capture the old
+* value: its QN's least distance from the new value's rail over the 10 ns high phase after that
+* edge, from 0.5 ns past the edge's end, as a share of vdd.
 
 .subckt ff D CLK QN VDD VSS VNW VPW
 * the plain cell has no p-well pin, so VPW ends here
@@ -68,6 +72,14 @@ Xh_c0d1 DH01 CKS Q_h_c0d1 VDD VSS VNW VPW ff
 Xload_h_c0d1 Q_h_c0d1 CKS QL_h_c0d1 VDD VSS VNW VPW ff
 Xr_c0d0 D0 CKR Q_r_c0d0 VDD VSS VNW VPW ff
 Xload_r_c0d0 Q_r_c0d0 CKR QL_r_c0d0 VDD VSS VNW VPW ff
+
+* hold race: QN of the first drives D of the second, whose QN drives a third D pin
+Xp_qnf DL01 CKR Q_p_qnf VDD VSS VNW VPW ff
+Xp2_qnf Q_p_qnf CKR Q2_p_qnf VDD VSS VNW VPW ff
+Xload_p_qnf Q2_p_qnf CKR QL_p_qnf VDD VSS VNW VPW ff
+Xp_qnr DL10 CKR Q_p_qnr VDD VSS VNW VPW ff
+Xp2_qnr Q_p_qnr CKR Q2_p_qnr VDD VSS VNW VPW ff
+Xload_p_qnr Q2_p_qnr CKR QL_p_qnr VDD VSS VNW VPW ff
 
 * QN cases at the sold load
 Xls_c0d0 D0 CKP Q_ls_c0d0 VDD VSS VNW VPW ff
@@ -152,5 +164,13 @@ let light = vecmin(v(q_r_c0d0) * inside + 9 * (1 - inside)) / vdd
 let sold = vecmin(v(q_rs_c0d0) * inside + 9 * (1 - inside)) / vdd
 let dip = light * (light le sold) + sold * (light gt sold)
 echo "qn1_dip_share = $&dip"
+
+* HOLD RACE
+* old value of the first QN: 1 for qnf, 0 for qnr
+let inside = (time ge tr2+rmp/2+0.5n) * (time le tr2+half)
+let pair = 1 - vecmax(v(q2_p_qnf) * inside) / vdd
+echo "pair_qnf_share = $&pair"
+let pair = vecmin(v(q2_p_qnr) * inside + 9 * (1 - inside)) / vdd
+echo "pair_qnr_share = $&pair"
 .endc
 .end

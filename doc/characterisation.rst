@@ -169,7 +169,9 @@ table's transition.
 
 - Clock to QN: 5 x 5 tables over clock transition and load, both QN edges, energy as for the
   inverters (supplies' energy plus half of vdd times the clock's charge, less leakage and less
-  C vdd² on a rising QN). The falling clock edges between are fast.
+  C vdd² on a rising QN). The falling clock edges between are fast. D's edge ends at least 1 ns
+  before each measured clock edge begins, longer than any setup entry, which the characteriser
+  checks.
 - Setup and hold for both D edges: 3 x 3 tables over D transition (10, 120, 350 ps) and clock
   transition (10 ps, 120 ps, 1 ns). A capture works when QN lies within 10 % of its rail 0.3 ns
   after the clock's fall, counted from the fall's 50 % point plus half the copy's slowest clock
@@ -252,7 +254,8 @@ Results
 
 The tables below are written by ``python3 -m kobiasgen.compare`` from the committed Liberty
 files, which ``make views`` produced on the 8-core development machine for the commit that
-re-sized ``kb_tspc_1`` for retention (5869ba9), and from the kit's sg13g2_stdcell Liberty at the
+re-sized ``kb_tspc_1`` so that a flip-flop fed by another's QN on one clock keeps the old value
+(design review 53), and from the kit's sg13g2_stdcell Liberty at the
 matching corner. Both are read by bilinear interpolation at the same input slew and load. The kit has no forward-bias corner.
 
 .. include:: characterisation_tables.rst
@@ -278,16 +281,21 @@ max_capacitance).
 
 .. include:: flipflop_tables.rst
 
-- ``kb_tspc_1`` takes a third of the kit flip-flop's area and its worse clock-to-output edge
-  is 2.2 times as fast at tt_zb and 2.3 times at ss_zb. The paper reports its TSPC about twice as fast as the
+- ``kb_tspc_1`` takes 0.38 of the kit flip-flop's area and its worse clock-to-output edge
+  is 2.2 times as fast at tt_zb and at ss_zb. The paper reports its TSPC about twice as fast as the
   kit's flip-flop with 41 % less area. The kit cell holds a reset and both outputs, ours neither.
-- Its clock pin is 2.3 times as heavy, since four of the nine gates are clocked and MP1C is
-  1.40 by 0.25 um for retention (doc/datasheets/kb_tspc_1.rst).
-- The hold of a rising D is positive (43 ps at tt_zb): D rising soon after the edge discharges
+- Its clock pin is 2.1 times as heavy, since four of the nine gates are clocked and MP1C is
+  0.50 by 0.50 um (doc/datasheets/kb_tspc_1.rst).
+- The hold of a rising D is positive (53 ps at tt_zb): D rising soon after the edge discharges
   X while Y evaluates. The kit's flip-flop holds with negative times on both edges.
 - Against the sizes of the first ``kb_tspc_1`` (commit 62bb59f), the re-size for retention
   costs 3 % on the worse clock-to-output edge at tt_zb and 5 % at ss_zb, 31 % on the setup of a
   rising D (78 to 102 ps at tt_zb), 50 % more clock capacitance and 22 % more energy per cycle.
+- The re-size of design review 53 (narrow, long MP1C, a ninth site) costs 2 % on the worse
+  clock-to-output edge at tt_zb (107.8 to 110.1 ps) and 3 % at ss_zb, 84 % on the setup of a
+  falling D (127.5 to 234.6 ps at tt_zb) and 2.6 times the least low clock pulse, and 12.5 %
+  in area. The setup of a rising D and the clock capacitance fell, and so did the energy per cycle
+  at tt_zb.
 - Energy per cycle with D toggling is about a sixth of the kit cell's. The kit's output
   tables include the load's C vdd²/2 (about 4 fJ at 6 fF) and ours do not; the kit's second
   output is left out.

@@ -13,7 +13,8 @@ faults against our own checks. Findings 30 to 33 came from the first signoff run
 nets, and 38 from the first CI run after its re-size. Findings 39 to 41 came from
 characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, 42 to 45 from calibrating and characterising the guard-gate filters, and 46 to 52 from
 holding the flip-flop's pulses at its load, a second deck of its constraints at every corner, a
-second extraction of a QN net and a block with many ports. Rows marked open have no covering test yet and stand in
+second extraction of a QN net and a block with many ports, and 53 from one flip-flop feeding
+another on the same clock. Rows marked open have no covering test yet and stand in
 ``signoff/pending``.
 
 Findings
@@ -484,3 +485,9 @@ Findings
      - The flow counts the ports and places them one track apart when two-track slots run out,
        and stops with both counts when one-track slots run out too. The CI blocks are unchanged.
      - ``tests/test_pin_slots.py`` (142 and 143 ports against 142 slots, 70 and 71 against 70).
+   * - 53
+     - At ff_fb with 0.35 ns clock edges, ``kb_tspc_1`` fed by another's QN on one clock captured
+       the new value.
+     - high
+     - MP1C 0.50 by 0.50 um, MN1D 0.60 um, stage-3 L 0.18 um, nine sites.
+     - spec rows ``retention_pair_*``; ``make limits``.

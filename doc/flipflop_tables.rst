@@ -11,96 +11,96 @@
      - sg13g2_dfrbp_1 slow_1p08V_125C
      - ours/kit
    * - area (um2)
-     - 17.74
+     - 19.96
      - 52.62
-     - 0.337
-     - 17.74
+     - 0.379
+     - 19.96
      - 52.62
-     - 0.337
+     - 0.379
    * - CLK to output rise (ps)
-     - 98.24
+     - 103.5
      - 242.1
-     - 0.406
-     - 138.8
+     - 0.427
+     - 146.1
      - 359.4
-     - 0.386
+     - 0.407
    * - CLK to output fall (ps)
-     - 107.8
+     - 110.1
      - 222.7
-     - 0.484
-     - 157.2
+     - 0.494
+     - 161.5
      - 334.2
-     - 0.470
+     - 0.483
    * - CLK to output, worse edge (ps)
-     - 107.8
+     - 110.1
      - 242.1
-     - 0.446
-     - 157.2
+     - 0.455
+     - 161.5
      - 359.4
-     - 0.437
+     - 0.449
    * - setup, D rising (ps)
-     - 97.34
+     - 65.3
      - 126.3
-     - 0.770
-     - 160.4
+     - 0.517
+     - 121.2
      - 205.9
-     - 0.779
+     - 0.589
    * - setup, D falling (ps)
-     - 127.5
+     - 234.6
      - 123.6
-     - 1.032
-     - 174.3
+     - 1.899
+     - 372.7
      - 191.7
-     - 0.909
+     - 1.945
    * - hold, D rising (ps)
-     - 43.1
+     - 52.85
      - -69.31
      - n/a
-     - 57.08
+     - 67.97
      - -109.7
      - n/a
    * - hold, D falling (ps)
-     - -60.58
+     - -100.7
      - -41.15
-     - 1.472
-     - -85.64
+     - 2.447
+     - -142.5
      - -55.71
-     - 1.537
+     - 2.558
    * - CLK capacitance (fF)
-     - 6.448
+     - 5.886
      - 2.796
-     - 2.306
-     - 6.155
+     - 2.105
+     - 5.636
      - 2.614
-     - 2.355
+     - 2.156
    * - energy, output arc (fJ)
-     - 4.121
+     - 3.571
      - 33.83
-     - 0.122
-     - 3.402
+     - 0.106
+     - 3.598
      - 26.94
-     - 0.126
+     - 0.134
    * - energy, CLK pin (fJ)
-     - 5.054
+     - 4.214
      - 31.02
-     - 0.163
-     - 3.974
+     - 0.136
+     - 4.163
      - 24.95
-     - 0.159
+     - 0.167
    * - energy, D pin (fJ)
-     - 2.374
+     - 1.482
      - 3.854
-     - 0.616
-     - 1.93
+     - 0.384
+     - 1.594
      - 3.13
-     - 0.617
+     - 0.509
    * - energy per cycle, D toggling (fJ)
-     - 11.55
+     - 9.266
      - 68.7
-     - 0.168
-     - 9.306
+     - 0.135
+     - 9.355
      - 55.01
-     - 0.169
+     - 0.170
 
 QN is inverting, so its rise follows a falling D and its fall a rising D; the worse edge compares the two cells whatever the sense. There is no ratio (n/a) where the two figures differ in sign.
 Energy per cycle is half the output arc's rise_power and fall_power, plus the CLK pin's rise_power and fall_power, plus half the D pin's, each pin's averaged over its when states (the kit's CLK pin: its group without when).
@@ -112,8 +112,8 @@ Energy per cycle is half the output arc's rise_power and fall_power, plus the CL
      - rise
      - fall
    * - tt
-     - 1.133
+     - 1.131
      - 1.103
    * - ss
-     - 1.131
-     - 1.113
+     - 1.132
+     - 1.118

@@ -67,36 +67,37 @@ Net ``q0a`` (``rs0a`` QN to ``rv0`` C) is the longest QN net of bit 0. It runs 1
      - 0.000
      - 0.318
      - 0.151
-     - 0.254
+     - 0.253
    * - Cc total
      - 0.000
-     - 0.381
-     - 0.296
-     - 1.297
+     - 0.357
+     - 0.334
+     - 1.349
    * - C_net
      - 4.707
-     - 5.300
-     - 4.477
-     - 5.046
+     - 5.437
+     - 4.505
+     - 5.056
    * - ratio
      - 0.000
-     - 0.067
      - 0.062
-     - 0.205
+     - 0.069
+     - 0.211
 
-In the plain block ``q0a`` gives 0.375 fF from OpenRCX with the kit's table and 0.245 fF from
-Magic on the routes. The worst QN ratio of either block is 0.079 (``q2b`` central, ``q4b``
-plain), under the sold 0.1.
+In the plain block ``q0a`` gives 0.529 fF from OpenRCX with the kit's table and 0.306 fF from
+Magic on the routes. The worst QN ratio is 0.081 in the central block (``q2a``) and 0.093 in the
+plain block (``q0a``), under the sold 0.1.
 
-Of the 1.297 fF with the cells, 0.700 fF is the end cells' own coupling onto their pins
-(``kb_maj3_1`` C 0.566 fF, ``kb_tspc_1`` QN 0.134 fF), which their extracted netlists and Liberty
-already hold. The rest, about 0.60 fF, is mostly coupling to ``q0b`` and ``q0c`` at the voter's
+Of the 1.349 fF with the cells, 0.702 fF is the end cells' own coupling onto their pins
+(``kb_maj3_1`` C 0.566 fF, ``kb_tspc_1`` QN 0.136 fF), which their extracted netlists and Liberty
+already hold. The rest, about 0.65 fF, is mostly coupling to ``q0b`` and ``q0c`` at the voter's
 pins and 0.07 fF to the inner nodes of ``rs0b``, which the corridor crosses. It would make the
-ratio about 0.106. OpenRCX never sees inside a cell, so no SPEF can hold it, and it stands in
+ratio about 0.113. OpenRCX never sees inside a cell, so no SPEF can hold it, and it stands in
 ``signoff/pending`` as ``kobiasgen:check:qn_cell_coupling``. Magic's sidewall model gives about
 twice the ORFS table's coupling at the 0.21 um minimum spacing, so it may read high. The kit's
 Magic-derived tables are not independent of Magic, so their agreement shows that the flow reads
 them as intended, and the plate term bounds the coupling from below.
 
-The figures come from ``make qn-extract`` in the clean-clone CI run of db338ca (8 cores), where
-Magic took 5 to 10 s a run. The ORFS table's column is from the block of d518c9e.
+The figures come from ``make qn-extract`` on the commit that re-sized ``kb_tspc_1`` for a second
+flip-flop on the same clock (design review 53), with 8 cores, where Magic took 3 to 7 s a run.
+The ORFS table's column is from the block of d518c9e.

@@ -282,6 +282,8 @@ KINDS = {
     ("hold_rising", "fall"): (0, 1, 0),
 }
 REACH = 4.0                  # largest constraint the bench draws, ns
+ARC_LEAD_NS = 1.0            # D's edge ends this long before a measured clock edge begins; every
+                             # setup entry must be shorter
 
 
 def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
@@ -389,6 +391,14 @@ def snake(rows, columns):
     return [(i, j if i % 2 == 0 else columns - 1 - j) for i in range(rows) for j in range(columns)]
 
 
+def arc_lead_holds(found):
+    """Every setup entry (ns) lies inside the lead that the delay tables give D."""
+    longest = max(value for (timing, _), table in found.items() if timing == "setup_rising"
+                  for row in table for value in row)
+    if longest >= ARC_LEAD_NS:
+        raise Failure(f"a setup of {longest:.3f} ns reaches the delay tables' D lead of {ARC_LEAD_NS:g} ns")
+
+
 def constraints(bench, clock_slews):
     """Setup and hold tables, [D slew][clock slew], in ns."""
     slews = DATA_SLEWS
@@ -469,12 +479,14 @@ def max_clock_transition(bench, loads):
 
 
 # CLOCK TO OUTPUT
-def clocked_copy(name, clock_slew, data_slew, load, data_levels, vdd, fall_slew=None):
+def clocked_copy(name, clock_slew, data_slew, load, data_levels, vdd, fall_slew=None, lead=0.0):
     """A rising clock edge for each level of data_levels, with its high phase; D takes the level
-    in the low phase before the edge. The falling edges take fall_slew where it is given. Meters on."""
+    in the middle of the low phase before the edge, at least `lead` ns between the end of D's ramp
+    and the start of the clock's. The falling edges take fall_slew where it is given. Meters on."""
     fall_slew = fall_slew or clock_slew
     high = (ramp(clock_slew) + ramp(fall_slew)) / 2 + PHASE_NS + settle(load)
-    low = (ramp(clock_slew) + ramp(fall_slew)) / 2 + ramp(data_slew) + PHASE_NS
+    low = max((ramp(clock_slew) + ramp(fall_slew)) / 2 + ramp(data_slew) + PHASE_NS,
+              2 * lead + ramp(data_slew) + ramp(clock_slew))
     first = START_NS + ramp(data_slew) + ramp(clock_slew)
     rises = [first + k * (high + low) for k in range(len(data_levels))]
     edges = []
@@ -509,7 +521,11 @@ def windowed(values, copy, name):
 def arc_copy(name, clock_slew, load, vdd):
     """D = 0, 1, 0 at three edges: QN rises at the first (from whatever the start left), falls at
     the second and rises at the third, which are measured."""
-    copy = clocked_copy(name, clock_slew, clock_slew, load, [0, 1, 0], vdd, fall_slew=CONSTRAINT_SLEWS[0])
+    # D leads each measured edge by more than any setup, or its delay is pushed out: with the
+    # low phase of the energy windows alone, a falling D reached the 10 ps edge 0.17 ns before it
+    # and slowed CLK to a rising QN at ss_zb from 78 to 120 ps.
+    copy = clocked_copy(name, clock_slew, clock_slew, load, [0, 1, 0], vdd, fall_slew=CONSTRAINT_SLEWS[0],
+                        lead=ARC_LEAD_NS)
     copy.windows = {}
     half, low, high = THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     for edge, sense in ((1, "fall"), (2, "rise")):
@@ -696,6 +712,7 @@ def characterise_ff(bench, params):
     constraint_slews = capped(CONSTRAINT_SLEWS, limit)
     arcs = timed("arcs", arc_tables, clock_slews, LOADS, leaked)
     found = timed("constraints", constraints, constraint_slews)
+    arc_lead_holds(found)
     widths = timed("pulse_widths", pulse_widths, constraint_slews, sold)
     energy, capacitance = timed("pins", pin_tables, constraint_slews, leaked)
 

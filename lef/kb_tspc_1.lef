@@ -6,7 +6,7 @@ MACRO kb_tspc_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kb_tspc_1 0 0 ;
-  SIZE 3.84 BY 4.62 ;
+  SIZE 4.32 BY 4.62 ;
   SYMMETRY X Y ;
   SITE KobiasSite ;
   PIN D
@@ -22,7 +22,7 @@ MACRO kb_tspc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 0.65 3.505 0.945 ;
+        RECT 3.215 0.65 3.985 0.945 ;
     END
   END CLK
   PIN QN
@@ -30,9 +30,9 @@ MACRO kb_tspc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 2.835 3.505 3.045 ;
-        RECT 3.305 1.32 3.465 3.045 ;
-        RECT 2.965 2.835 3.125 4.13 ;
+        RECT 3.215 2.835 3.985 3.045 ;
+        RECT 3.805 1.32 3.965 3.045 ;
+        RECT 3.465 2.835 3.625 4.13 ;
     END
   END QN
   PIN VDD
@@ -41,9 +41,9 @@ MACRO kb_tspc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 3.84 4.84 ;
+        RECT 0 4.4 4.32 4.84 ;
         RECT 0.31 2.89 0.47 4.62 ;
-        RECT 2.395 3.57 2.555 4.62 ;
+        RECT 2.875 3.57 3.035 4.62 ;
     END
   END VDD
   PIN VSS
@@ -52,9 +52,9 @@ MACRO kb_tspc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
         RECT 0.31 0 0.47 1.52 ;
-        RECT 2.395 0 2.555 1.86 ;
+        RECT 2.875 0 3.035 1.86 ;
     END
   END VSS
   PIN VNW
@@ -62,7 +62,7 @@ MACRO kb_tspc_1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.68 3.84 3.88 ;
+        RECT 0 3.68 4.32 3.88 ;
     END
   END VNW
   PIN VPW
@@ -70,18 +70,18 @@ MACRO kb_tspc_1
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.74 3.84 0.94 ;
+        RECT 0 0.74 4.32 0.94 ;
     END
   END VPW
   OBS
     LAYER Metal1 ;
-      RECT 0.82 1.32 0.98 2.34 ;
-      RECT 0.82 2.18 1.41 2.34 ;
-      RECT 1.25 2.18 1.41 4.13 ;
-      RECT 1.575 1.34 1.735 1.94 ;
-      RECT 1.575 1.78 2.045 1.94 ;
-      RECT 1.885 1.78 2.045 4.12 ;
-      RECT 1.885 2.18 2.905 2.34 ;
+      RECT 0.82 1.41 0.98 2.34 ;
+      RECT 0.82 2.18 1.78 2.34 ;
+      RECT 1.62 2.18 1.78 4.07 ;
+      RECT 2.055 1.34 2.215 1.94 ;
+      RECT 2.055 1.78 2.525 1.94 ;
+      RECT 2.365 1.78 2.525 4.12 ;
+      RECT 2.365 2.18 3.395 2.34 ;
   END
 END kb_tspc_1
 END LIBRARY

@@ -291,23 +291,23 @@ library (kobias_central_ss_fb) {
     }
   }
   cell (kb_tspc_1) {
-    area : 17.7408;
-    cell_leakage_power : 11036.3;
+    area : 19.9584;
+    cell_leakage_power : 11096.5;
     leakage_power () {
       when : "!CLK & !D";
-      value : 3448.48;
+      value : 3222.21;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 3971.41;
+      value : 3853.72;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 3971.93;
+      value : 3983.23;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 32753.3;
+      value : 33326.7;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -337,9 +337,9 @@ library (kobias_central_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       nextstate_type : data;
-      capacitance : 0.00276184;
-      rise_capacitance : 0.00276403;
-      fall_capacitance : 0.00275965;
+      capacitance : 0.00295031;
+      rise_capacitance : 0.00296208;
+      fall_capacitance : 0.00293855;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -348,18 +348,18 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0790625, 0.0955625, 0.165688", \
-            "0.130625, 0.147125, 0.20075", \
-            "0.173937, 0.231688, 0.00075" \
+            "0.048125, 0.0625625, 0.147125", \
+            "0.0955625, 0.105875, 0.157438", \
+            "0.103812, 0.155375, -0.055125" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.104844, 0.129594, 0.309031", \
-            "0.139906, 0.162594, 0.333781", \
-            "0.187344, 0.195594, 0.356469" \
+            "0.292187, 0.304562, 0.552063", \
+            "0.306625, 0.319, 0.620125", \
+            "0.32725, 0.337562, 0.626313" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0257812, 0.0814687, 0.172219", \
-            "-0.0008125, 0.0587812, 0.139219", \
-            "-0.0064375, 0.0649687, 0.124781" \
+            "0.0326562, 0.0842187, 0.191469", \
+            "0.0185625, 0.0697813, 0.170844", \
+            "0.0532813, 0.104844, 0.181156" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0309375, -0.0579375, 0.0240625", \
-            "-0.052875, -0.073125, 0.016375", \
-            "-0.059625, -0.0748125, 0.01825" \
+            "-0.0759375, -0.113063, -0.224437", \
+            "-0.08775, -0.124875, -0.221062", \
+            "-0.091125, -0.124875, -0.20925" \
           );
         }
       }
@@ -390,13 +390,13 @@ library (kobias_central_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00131867, 0.000948413, 0.000943371" \
+            "0.00109142, 0.00082548, 0.000702441" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000298524, 0.000292572, 0.000300516" \
+            "0.000228332, 0.000214349, 0.000212022" \
           );
         }
       }
@@ -405,13 +405,13 @@ library (kobias_central_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00246823, 0.00218112, 0.00360114" \
+            "0.00222892, 0.0019136, 0.00357107" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00463848, 0.00450704, 0.00560683" \
+            "0.00371235, 0.00365971, 0.00486098" \
           );
         }
       }
@@ -422,9 +422,9 @@ library (kobias_central_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       clock : true;
-      capacitance : 0.00633154;
-      rise_capacitance : 0.00633187;
-      fall_capacitance : 0.0063312;
+      capacitance : 0.00579472;
+      rise_capacitance : 0.00579441;
+      fall_capacitance : 0.00579503;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -432,13 +432,13 @@ library (kobias_central_ss_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.211406, 0.304219, 0.654844" \
+            "0.22, 0.31075, 0.6655" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.122031, 0.196281, 0.806781" \
+            "0.28875, 0.350625, 0.805406" \
           );
         }
       }
@@ -447,13 +447,13 @@ library (kobias_central_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000957033, 0.000924925, 0.000895746" \
+            "0.000746655, 0.000714009, 0.000683113" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.000884156, -0.000887931, -0.00087881" \
+            "-0.000667506, -0.000676811, -0.000666319" \
           );
         }
       }
@@ -462,13 +462,13 @@ library (kobias_central_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00469438, 0.00428458, 0.0071224" \
+            "0.00522325, 0.00492498, 0.00753153" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00406099, 0.00398814, 0.00547675" \
+            "0.00389428, 0.00374706, 0.00535539" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0644078, 0.0775903, 0.109198, 0.196619, 0.440871", \
-            "0.0781174, 0.0915026, 0.123342, 0.210887, 0.455013", \
-            "0.108314, 0.122363, 0.154671, 0.242471, 0.486588", \
-            "0.157408, 0.174073, 0.208455, 0.297216, 0.541534", \
-            "0.222963, 0.246454, 0.287411, 0.378863, 0.624955" \
+            "0.0696408, 0.0842723, 0.11939, 0.216535, 0.487674", \
+            "0.0824905, 0.0972593, 0.132568, 0.229829, 0.5008", \
+            "0.11251, 0.127863, 0.163632, 0.261187, 0.532128", \
+            "0.163974, 0.181979, 0.219792, 0.318273, 0.589504", \
+            "0.23275, 0.257419, 0.301299, 0.402308, 0.675476" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0235093, 0.0391487, 0.0813348, 0.204955, 0.555678", \
-            "0.0241064, 0.0396479, 0.0816435, 0.205144, 0.555856", \
-            "0.0263228, 0.0411693, 0.0822723, 0.205388, 0.556064", \
-            "0.031963, 0.0459319, 0.0848224, 0.20604, 0.556152", \
-            "0.049438, 0.0627536, 0.0962069, 0.209465, 0.556894" \
+            "0.0258777, 0.0432521, 0.090085, 0.226969, 0.61499", \
+            "0.0262794, 0.0435799, 0.0902758, 0.227085, 0.615099", \
+            "0.0283199, 0.0448684, 0.0908124, 0.227312, 0.6153", \
+            "0.0340037, 0.0495929, 0.0932616, 0.227915, 0.615502", \
+            "0.0513144, 0.0658819, 0.103541, 0.23079, 0.616021" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.049248, 0.0841298, 0.170805, 0.414323, 1.10195", \
-            "0.0607511, 0.0961898, 0.184056, 0.430931, 1.12794", \
-            "0.0896351, 0.126691, 0.215769, 0.466044, 1.17258", \
-            "0.128498, 0.194787, 0.302176, 0.555151, 1.26964", \
-            "0.124469, 0.256748, 0.458646, 0.795592, 1.51648" \
+            "0.0490175, 0.0867653, 0.177218, 0.428237, 1.13582", \
+            "0.0603457, 0.0986078, 0.190255, 0.444494, 1.16102", \
+            "0.0890055, 0.128907, 0.221872, 0.479668, 1.20609", \
+            "0.127095, 0.197357, 0.307807, 0.568402, 1.30294", \
+            "0.121384, 0.259684, 0.466806, 0.808121, 1.54857" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0420017, 0.0862579, 0.203692, 0.540973, 1.49505", \
-            "0.0427551, 0.0877185, 0.206942, 0.549289, 1.51742", \
-            "0.0516125, 0.0906381, 0.210049, 0.557549, 1.54005", \
-            "0.0949257, 0.136111, 0.2309, 0.563456, 1.55815", \
-            "0.194964, 0.258939, 0.38237, 0.645373, 1.56791" \
+            "0.0430207, 0.0886102, 0.209358, 0.555944, 1.53626", \
+            "0.0437234, 0.0899875, 0.212434, 0.563811, 1.55739", \
+            "0.0532944, 0.0927237, 0.215657, 0.572339, 1.5807", \
+            "0.0980212, 0.137716, 0.234884, 0.578411, 1.59906", \
+            "0.200988, 0.261698, 0.384689, 0.656196, 1.60885" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00548492, 0.00557688, 0.00564644, 0.00563548, 0.00529801", \
-            "0.0050649, 0.00516337, 0.00525388, 0.00526345, 0.00491756", \
-            "0.0046418, 0.00476092, 0.00488732, 0.00493374, 0.00458714", \
-            "0.00470744, 0.00482309, 0.00496524, 0.00505984, 0.00476505", \
-            "0.0064134, 0.00648806, 0.00660168, 0.00673, 0.0065904" \
+            "0.00605591, 0.00615308, 0.00622787, 0.00620905, 0.00579986", \
+            "0.00574468, 0.0058456, 0.00593781, 0.00593354, 0.00550026", \
+            "0.00532237, 0.00544192, 0.00556964, 0.0056032, 0.00516424", \
+            "0.00524926, 0.00536192, 0.00550497, 0.00559183, 0.00521296", \
+            "0.00644779, 0.00650769, 0.00661285, 0.00673739, 0.00653979" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0025286, 0.00246719, 0.00240034, 0.00235768, 0.00233795", \
-            "0.00247393, 0.00241662, 0.00235123, 0.00231047, 0.00229472", \
-            "0.00243826, 0.00238299, 0.0023166, 0.00227654, 0.00226466", \
-            "0.00246854, 0.00239955, 0.00231967, 0.0022727, 0.00226139", \
-            "0.00247069, 0.00234033, 0.00220497, 0.00212362, 0.00210052" \
+            "0.00228301, 0.0022602, 0.00219716, 0.00214994, 0.00212683", \
+            "0.00222237, 0.00220262, 0.00214156, 0.00209623, 0.00207671", \
+            "0.00217045, 0.00215009, 0.00208899, 0.00204426, 0.00202868", \
+            "0.00217648, 0.00213695, 0.002064, 0.00201328, 0.00199809", \
+            "0.00233318, 0.00222584, 0.00210057, 0.0020171, 0.0019905" \
           );
         }
       }

@@ -291,23 +291,23 @@ library (kobias_central_ss_zb) {
     }
   }
   cell (kb_tspc_1) {
-    area : 17.7408;
-    cell_leakage_power : 4172.33;
+    area : 19.9584;
+    cell_leakage_power : 4134.47;
     leakage_power () {
       when : "!CLK & !D";
-      value : 339.698;
+      value : 374.342;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 944.315;
+      value : 744.694;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 506.914;
+      value : 584.259;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 14898.4;
+      value : 14834.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -337,9 +337,9 @@ library (kobias_central_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       nextstate_type : data;
-      capacitance : 0.00271585;
-      rise_capacitance : 0.00271801;
-      fall_capacitance : 0.0027137;
+      capacitance : 0.00289645;
+      rise_capacitance : 0.00291275;
+      fall_capacitance : 0.00288014;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -348,18 +348,18 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.09625, 0.121, 0.108625", \
-            "0.149875, 0.174625, 0.131312", \
-            "0.240625, 0.27775, 0.106562" \
+            "0.0601563, 0.0828437, 0.0663437", \
+            "0.113781, 0.134406, 0.0560312", \
+            "0.136469, 0.204531, 0.0079375" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.120313, 0.145062, 0.3575", \
-            "0.161562, 0.186312, 0.388437", \
-            "0.227562, 0.242, 0.421437" \
+            "0.34375, 0.358188, 0.5665", \
+            "0.366438, 0.378813, 0.696438", \
+            "0.395313, 0.405625, 0.72325" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0931562, 0.229281", \
-            "-0.0051875, 0.0642813, 0.190094", \
-            "-0.0199687, 0.0560313, 0.171531" \
+            "0.0378125, 0.0955625, 0.246125", \
+            "0.01575, 0.0749375, 0.219312", \
+            "0.0378125, 0.0955625, 0.219312" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0365625, -0.0703125, -0.088875", \
-            "-0.0669375, -0.095625, -0.109125", \
-            "-0.0905625, -0.1125, -0.124312" \
+            "-0.0928125, -0.133313, -0.33075", \
+            "-0.113062, -0.153563, -0.3375", \
+            "-0.12825, -0.16875, -0.345938" \
           );
         }
       }
@@ -390,13 +390,13 @@ library (kobias_central_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00131967, 0.000954929, 0.000888516" \
+            "0.000970024, 0.000738083, 0.00059474" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000275214, 0.000276042, 0.000283625" \
+            "0.00023162, 0.000215789, 0.00021272" \
           );
         }
       }
@@ -405,13 +405,13 @@ library (kobias_central_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0025294, 0.00219931, 0.00273253" \
+            "0.00219218, 0.00184495, 0.00253037" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00426244, 0.00414142, 0.00445138" \
+            "0.00344806, 0.00347513, 0.00383352" \
           );
         }
       }
@@ -422,9 +422,9 @@ library (kobias_central_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       clock : true;
-      capacitance : 0.00615526;
-      rise_capacitance : 0.00615562;
-      fall_capacitance : 0.00615489;
+      capacitance : 0.00563615;
+      rise_capacitance : 0.00563555;
+      fall_capacitance : 0.00563674;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -432,13 +432,13 @@ library (kobias_central_ss_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.237188, 0.33825, 0.829125" \
+            "0.245781, 0.344781, 0.839781" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.128906, 0.217594, 0.617719" \
+            "0.347187, 0.409063, 0.908188" \
           );
         }
       }
@@ -447,13 +447,13 @@ library (kobias_central_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00080217, 0.000775506, 0.000737995" \
+            "0.000581391, 0.000555645, 0.00051703" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.000733279, -0.000737308, -0.000727439" \
+            "-0.000505777, -0.000517509, -0.00050614" \
           );
         }
       }
@@ -462,13 +462,13 @@ library (kobias_central_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00439895, 0.00393445, 0.00529778" \
+            "0.00486868, 0.00451708, 0.00572629" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00399181, 0.0038624, 0.00449091" \
+            "0.00384442, 0.00366761, 0.00429525" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.071775, 0.0869112, 0.123498, 0.224678, 0.506028", \
-            "0.0871908, 0.102573, 0.139424, 0.240709, 0.521655", \
-            "0.122539, 0.138493, 0.175838, 0.277437, 0.558159", \
-            "0.186213, 0.204756, 0.244089, 0.346749, 0.627753", \
-            "0.277033, 0.302268, 0.347152, 0.451985, 0.735604" \
+            "0.0781661, 0.0950875, 0.136021, 0.249078, 0.562908", \
+            "0.0923972, 0.109483, 0.150628, 0.263778, 0.577133", \
+            "0.126875, 0.144479, 0.186109, 0.299617, 0.612665", \
+            "0.193, 0.213222, 0.256828, 0.371415, 0.684929", \
+            "0.288239, 0.315009, 0.363949, 0.480964, 0.797504" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0259037, 0.0441033, 0.0930843, 0.236082, 0.641266", \
-            "0.0266243, 0.0447282, 0.0934969, 0.236361, 0.641532", \
-            "0.0284895, 0.0460147, 0.0941753, 0.236731, 0.641873", \
-            "0.0341316, 0.0506855, 0.0968183, 0.237454, 0.64203", \
-            "0.0512167, 0.0661114, 0.105831, 0.239841, 0.642758" \
+            "0.0286835, 0.0490034, 0.103629, 0.262737, 0.713276", \
+            "0.029135, 0.0493832, 0.103868, 0.262901, 0.713434", \
+            "0.0306786, 0.0504462, 0.104422, 0.26322, 0.713735", \
+            "0.0363544, 0.0550256, 0.107021, 0.263994, 0.714116", \
+            "0.0531004, 0.0699659, 0.115481, 0.266195, 0.714724" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0547649, 0.0941312, 0.191892, 0.467335, 1.2457", \
-            "0.067352, 0.107285, 0.206345, 0.485597, 1.27475", \
-            "0.0999584, 0.140474, 0.240931, 0.524245, 1.32487", \
-            "0.156482, 0.22342, 0.334843, 0.621577, 1.43206", \
-            "0.20154, 0.334088, 0.538528, 0.884145, 1.70183" \
+            "0.0559746, 0.0979536, 0.198921, 0.482033, 1.28133", \
+            "0.0683057, 0.110865, 0.213105, 0.499807, 1.30922", \
+            "0.100695, 0.143898, 0.247626, 0.538538, 1.35981", \
+            "0.157295, 0.227453, 0.341145, 0.635564, 1.46692", \
+            "0.201875, 0.340288, 0.547055, 0.896975, 1.73541" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0463282, 0.0964841, 0.229555, 0.611729, 1.69205", \
-            "0.0472246, 0.0981705, 0.233268, 0.62125, 1.71794", \
-            "0.053062, 0.100133, 0.237133, 0.63132, 1.74551", \
-            "0.0948224, 0.139124, 0.251332, 0.639434, 1.76879", \
-            "0.190761, 0.261958, 0.39331, 0.698153, 1.78423" \
+            "0.0473818, 0.0989063, 0.235323, 0.627022, 1.73421", \
+            "0.0482053, 0.100472, 0.238778, 0.635873, 1.75826", \
+            "0.053942, 0.102301, 0.242743, 0.64618, 1.78645", \
+            "0.0960556, 0.139471, 0.255589, 0.654447, 1.81003", \
+            "0.193336, 0.261646, 0.394777, 0.709603, 1.82527" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00515369, 0.00524954, 0.00531377, 0.00522933, 0.00447787", \
-            "0.00475324, 0.00485517, 0.00493679, 0.00486233, 0.00405491", \
-            "0.00431011, 0.00443426, 0.00455238, 0.00451487, 0.00367393", \
-            "0.00412303, 0.00425867, 0.00440635, 0.0044403, 0.0036614", \
-            "0.0049023, 0.00502271, 0.00517108, 0.00529094, 0.00478024" \
+            "0.00565848, 0.00576154, 0.00582888, 0.00571863, 0.00482322", \
+            "0.00536925, 0.00547672, 0.00556009, 0.00545875, 0.00450309", \
+            "0.00493143, 0.00505959, 0.00517964, 0.00511705, 0.0041225", \
+            "0.00463307, 0.00477227, 0.00492317, 0.00494173, 0.00401733", \
+            "0.0049544, 0.00507369, 0.00522091, 0.00533823, 0.0047196" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00240289, 0.00232138, 0.00224945, 0.00220532, 0.00218362", \
-            "0.00235706, 0.00227824, 0.00220718, 0.0021635, 0.00214209", \
-            "0.0023245, 0.00224727, 0.00217576, 0.00213224, 0.0021107", \
-            "0.00233885, 0.00225514, 0.00217611, 0.00212974, 0.00210662", \
-            "0.00224746, 0.00212778, 0.00201555, 0.00195207, 0.00192219" \
+            "0.00217525, 0.00211081, 0.00203294, 0.00198334, 0.00195856", \
+            "0.0021225, 0.0020615, 0.00198484, 0.00193553, 0.00191092", \
+            "0.00206971, 0.00201116, 0.00193448, 0.0018854, 0.00186053", \
+            "0.00204962, 0.00198557, 0.00190232, 0.00185073, 0.00182415", \
+            "0.00212168, 0.00202313, 0.00190896, 0.00184144, 0.00180827" \
           );
         }
       }

@@ -291,23 +291,23 @@ library (kobias_central_tt_fb) {
     }
   }
   cell (kb_tspc_1) {
-    area : 17.7408;
-    cell_leakage_power : 2081.87;
+    area : 19.9584;
+    cell_leakage_power : 2750.24;
     leakage_power () {
       when : "!CLK & !D";
-      value : 295.883;
+      value : 309.346;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 423.025;
+      value : 424.108;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 392.741;
+      value : 438.974;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 7215.83;
+      value : 9828.52;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -337,9 +337,9 @@ library (kobias_central_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       nextstate_type : data;
-      capacitance : 0.00287108;
-      rise_capacitance : 0.00287172;
-      fall_capacitance : 0.00287044;
+      capacitance : 0.00309476;
+      rise_capacitance : 0.0030981;
+      fall_capacitance : 0.00309142;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -348,18 +348,18 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0240625, 0.0281875, -0.046125", \
-            "0.0653125, 0.0488125, -0.019125", \
-            "0.118938, 0.092125, 0.008875" \
+            "0.02075, 0.00575, -0.0556875", \
+            "0.037125, 0.02075, -0.0388125", \
+            "0.05775, 0.0226875, -0.0388125" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0670313, 0.0959062, 0.209344", \
-            "0.0959062, 0.118594, 0.227906", \
-            "0.122719, 0.128906, 0.240281" \
+            "0.173594, 0.192156, 0.398406", \
+            "0.183906, 0.202469, 0.402531", \
+            "0.198344, 0.214844, 0.408719" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0160625, 0.0567187, 0.102094", \
-            "-0.0026875, 0.0443438, 0.0773438", \
-            "-0.0064375, 0.0629062, 0.0773438" \
+            "0.02075, 0.0598125, 0.113437", \
+            "0.015125, 0.0556875, 0.101062", \
+            "0.0515625, 0.0969375, 0.125812" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "-0.0210938, -0.0413437, 0.0179375", \
-            "-0.0345937, -0.0497812, 0.0141875", \
-            "-0.0312187, -0.0447187, 0.0179375" \
+            "-0.0478125, -0.0849375, -0.138938", \
+            "-0.0545625, -0.0883125, -0.128813", \
+            "-0.0545625, -0.086625, -0.12375" \
           );
         }
       }
@@ -390,13 +390,13 @@ library (kobias_central_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00146478, 0.00103476, 0.00107219" \
+            "0.00126945, 0.000911993, 0.000820966" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.000371053, 0.000360427, 0.000370694" \
+            "0.000296704, 0.000270036, 0.000270903" \
           );
         }
       }
@@ -405,13 +405,13 @@ library (kobias_central_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00283901, 0.00263574, 0.00492015" \
+            "0.00258149, 0.00236379, 0.00489241" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00588445, 0.00572777, 0.00767666" \
+            "0.00489183, 0.00465979, 0.00670288" \
           );
         }
       }
@@ -422,9 +422,9 @@ library (kobias_central_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       clock : true;
-      capacitance : 0.00659443;
-      rise_capacitance : 0.00659523;
-      fall_capacitance : 0.00659362;
+      capacitance : 0.00601985;
+      rise_capacitance : 0.00601993;
+      fall_capacitance : 0.00601977;
       max_transition : 0.7;
       timing () {
         related_pin : "CLK";
@@ -432,13 +432,13 @@ library (kobias_central_tt_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.128906, 0.215531, 0.376406" \
+            "0.132344, 0.218969, 0.381906" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.0721875, 0.144375, 0.53625" \
+            "0.180469, 0.246469, 0.533156" \
           );
         }
       }
@@ -447,13 +447,13 @@ library (kobias_central_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00123594, 0.00118019, 0.00114456" \
+            "0.000969314, 0.000910449, 0.000873337" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "-0.00115965, -0.00114891, -0.00113866" \
+            "-0.000885636, -0.000879122, -0.000867512" \
           );
         }
       }
@@ -462,13 +462,13 @@ library (kobias_central_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00583168, 0.00551069, 0.00974589" \
+            "0.00657495, 0.0063073, 0.0102617" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 0.7");
           values ( \
-            "0.00505289, 0.00511498, 0.00756627" \
+            "0.00482793, 0.00481762, 0.00743024" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0424037, 0.0512588, 0.072502, 0.131407, 0.296726", \
-            "0.0547938, 0.0638317, 0.0852864, 0.144331, 0.309715", \
-            "0.0770898, 0.0870007, 0.10911, 0.168359, 0.333814", \
-            "0.108819, 0.121014, 0.144836, 0.204817, 0.370408", \
-            "0.133785, 0.14928, 0.176484, 0.237923, 0.404076" \
+            "0.0458107, 0.0556722, 0.0793933, 0.145247, 0.330069", \
+            "0.0576429, 0.067636, 0.0915446, 0.157541, 0.342431", \
+            "0.0805216, 0.0913243, 0.115851, 0.182064, 0.367052", \
+            "0.114094, 0.127158, 0.153343, 0.220262, 0.405308", \
+            "0.140588, 0.156886, 0.186097, 0.25425, 0.439841" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0156241, 0.0262363, 0.0548754, 0.138702, 0.376421", \
-            "0.0162123, 0.0266874, 0.0551263, 0.138844, 0.376549", \
-            "0.0180719, 0.0281667, 0.0558782, 0.139027, 0.376634", \
-            "0.0238282, 0.0328939, 0.058114, 0.13938, 0.376608", \
-            "0.032241, 0.0413869, 0.0641156, 0.141313, 0.376937" \
+            "0.0172579, 0.0291099, 0.0610599, 0.154314, 0.418532", \
+            "0.0176906, 0.0294328, 0.0612268, 0.154408, 0.418621", \
+            "0.0194242, 0.0308407, 0.0619025, 0.154588, 0.418743", \
+            "0.0250882, 0.035249, 0.0639145, 0.154913, 0.418744", \
+            "0.0333315, 0.0434563, 0.0692866, 0.156416, 0.418915" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0304827, 0.0514918, 0.103387, 0.248853, 0.65925", \
-            "0.0415839, 0.0629067, 0.115534, 0.263132, 0.679565", \
-            "0.0628998, 0.0914944, 0.145346, 0.294712, 0.716195", \
-            "0.0785672, 0.132802, 0.219165, 0.378925, 0.804167", \
-            "0.0616204, 0.14696, 0.277961, 0.498319, 0.931374" \
+            "0.030705, 0.0532951, 0.106805, 0.255734, 0.675412", \
+            "0.0416979, 0.0646052, 0.118847, 0.269838, 0.695333", \
+            "0.0629203, 0.0932455, 0.14856, 0.301348, 0.731968", \
+            "0.0784017, 0.135581, 0.222965, 0.385231, 0.819558", \
+            "0.0611755, 0.150734, 0.283069, 0.505094, 0.946301" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0243917, 0.050862, 0.121115, 0.322855, 0.89302", \
-            "0.0252338, 0.0517694, 0.123165, 0.328152, 0.90747", \
-            "0.0394285, 0.0606258, 0.125453, 0.332356, 0.919379", \
-            "0.0744329, 0.106263, 0.167818, 0.34268, 0.927351", \
-            "0.119499, 0.163274, 0.245376, 0.406735, 0.93314" \
+            "0.024852, 0.0519448, 0.123695, 0.329683, 0.911827", \
+            "0.0257099, 0.0528188, 0.12566, 0.334747, 0.925624", \
+            "0.040116, 0.0609992, 0.127724, 0.338998, 0.937606", \
+            "0.075661, 0.10608, 0.168361, 0.348417, 0.945474", \
+            "0.121339, 0.162701, 0.245544, 0.410639, 0.950622" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00667997, 0.00679926, 0.00690573, 0.00697562, 0.00700866", \
-            "0.00599225, 0.00612367, 0.00626801, 0.00637412, 0.00642621", \
-            "0.00561922, 0.00576948, 0.00595399, 0.00610658, 0.00618471", \
-            "0.0063031, 0.00642641, 0.00660279, 0.0067902, 0.0068997", \
-            "0.00842765, 0.00851186, 0.0086467, 0.00883987, 0.00897627" \
+            "0.00745558, 0.00758586, 0.00770044, 0.00777473, 0.00780874", \
+            "0.00690174, 0.00704115, 0.00719109, 0.00730033, 0.00735202", \
+            "0.00643732, 0.00659516, 0.00678665, 0.00694465, 0.00702368", \
+            "0.00691136, 0.00703691, 0.00721732, 0.00740984, 0.00752244", \
+            "0.00855171, 0.00863188, 0.00876213, 0.00895437, 0.00908836" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 0.7");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00303814, 0.00296094, 0.00288423, 0.00283885, 0.00282116", \
-            "0.00295675, 0.00288134, 0.00280417, 0.00275908, 0.00274299", \
-            "0.00293357, 0.00284587, 0.00275764, 0.00270768, 0.00269125", \
-            "0.00306568, 0.00291729, 0.00278044, 0.00270383, 0.00267785", \
-            "0.00314476, 0.002921, 0.00270536, 0.00258017, 0.00253326" \
+            "0.00275986, 0.0027147, 0.00263237, 0.0025808, 0.00255998", \
+            "0.00267107, 0.00262794, 0.00254557, 0.00249449, 0.00247495", \
+            "0.00263418, 0.00257819, 0.00248552, 0.00242962, 0.00240943", \
+            "0.00274179, 0.00262353, 0.00248352, 0.00240149, 0.00237181", \
+            "0.00295797, 0.00276243, 0.00254507, 0.00241525, 0.00236468" \
           );
         }
       }

@@ -291,23 +291,23 @@ library (kobias_central_tt_zb) {
     }
   }
   cell (kb_tspc_1) {
-    area : 17.7408;
-    cell_leakage_power : 186021;
+    area : 19.9584;
+    cell_leakage_power : 689557;
     leakage_power () {
       when : "!CLK & !D";
-      value : 137.525;
+      value : 135.808;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 105.571;
+      value : 111.843;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 113.306;
+      value : 1.74441e+06;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 743729;
+      value : 1.01357e+06;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -337,9 +337,9 @@ library (kobias_central_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       nextstate_type : data;
-      capacitance : 0.00283227;
-      rise_capacitance : 0.00283317;
-      fall_capacitance : 0.00283137;
+      capacitance : 0.00305196;
+      rise_capacitance : 0.00305635;
+      fall_capacitance : 0.00304758;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -348,18 +348,18 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0464063, 0.0608438, 0.143344", \
-            "0.0773438, 0.112406, 0.163969", \
-            "0.139219, 0.178406, -0.0045625" \
+            "0.0309375, 0.04125, -0.077625", \
+            "0.0474375, 0.0763125, -0.057375", \
+            "0.0825, 0.0598125, -0.0489375" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.075625, 0.108625, 0.279812", \
-            "0.11275, 0.1375, 0.3025", \
-            "0.151937, 0.16225, 0.325187" \
+            "0.202813, 0.221375, 0.51425", \
+            "0.221375, 0.242, 0.539", \
+            "0.246125, 0.26675, 0.543125" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.017625, 0.0666875, 0.143", \
-            "-0.00675, 0.0501875, 0.114125", \
-            "-0.016125, 0.0625625, 0.105875" \
+            "0.0223438, 0.0697812, 0.158469", \
+            "0.0129375, 0.0594687, 0.139906", \
+            "0.0409062, 0.0945312, 0.152281" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0253125, -0.0523125, -0.014875", \
-            "-0.0455625, -0.0675, -0.023625", \
-            "-0.050625, -0.0691875, -0.027" \
+            "-0.0576562, -0.0981563, -0.217969", \
+            "-0.0711562, -0.109969, -0.216281", \
+            "-0.0762187, -0.109969, -0.211219" \
           );
         }
       }
@@ -390,13 +390,13 @@ library (kobias_central_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00148129, 0.00104322, 0.00105109" \
+            "0.000839877, 0.000326018, -0.00127885" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000343907, 0.00034449, 0.000356153" \
+            "-3.47801e-05, -0.000339517, -0.0025702" \
           );
         }
       }
@@ -405,13 +405,13 @@ library (kobias_central_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00290064, 0.0025931, 0.00439424" \
+            "0.00223121, 0.00174208, 0.00236799" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00551827, 0.00534743, 0.0067816" \
+            "0.00434583, 0.00387472, 0.00319008" \
           );
         }
       }
@@ -422,9 +422,9 @@ library (kobias_central_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
       clock : true;
-      capacitance : 0.00644758;
-      rise_capacitance : 0.00644788;
-      fall_capacitance : 0.00644729;
+      capacitance : 0.00588607;
+      rise_capacitance : 0.00588611;
+      fall_capacitance : 0.00588604;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -432,13 +432,13 @@ library (kobias_central_tt_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.142656, 0.237531, 0.522156" \
+            "0.146094, 0.240969, 0.529719" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0807813, 0.165344, 0.664469" \
+            "0.211406, 0.281531, 0.663781" \
           );
         }
       }
@@ -447,13 +447,13 @@ library (kobias_central_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00106227, 0.00101958, 0.000972522" \
+            "0.000319931, 8.98918e-05, -0.00144384" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.000991964, -0.000983005, -0.000969662" \
+            "-0.00102696, -0.00121008, -0.00268133" \
           );
         }
       }
@@ -462,13 +462,13 @@ library (kobias_central_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00554191, 0.00505263, 0.00864532" \
+            "0.00575553, 0.00514648, 0.00700292" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00501931, 0.00490192, 0.00698882" \
+            "0.00449729, 0.00415352, 0.00481775" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0469278, 0.0569044, 0.0809688, 0.1479, 0.335813", \
-            "0.0608302, 0.0710083, 0.0953041, 0.162379, 0.350353", \
-            "0.0880545, 0.0990553, 0.123979, 0.191244, 0.379302", \
-            "0.129248, 0.142489, 0.169051, 0.237128, 0.425293", \
-            "0.182573, 0.201756, 0.234305, 0.304441, 0.493191" \
+            "0.0509586, 0.0621491, 0.0891984, 0.164499, 0.375906", \
+            "0.0640409, 0.0753684, 0.102616, 0.178059, 0.389528", \
+            "0.0914631, 0.103591, 0.131398, 0.20707, 0.418647", \
+            "0.134991, 0.149347, 0.178834, 0.255278, 0.466917", \
+            "0.191317, 0.211468, 0.246341, 0.324577, 0.536896" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0170715, 0.0291277, 0.0615892, 0.156328, 0.424779", \
-            "0.0176916, 0.0296416, 0.0618998, 0.156523, 0.424963", \
-            "0.0196496, 0.0312442, 0.0626872, 0.156728, 0.425124", \
-            "0.024785, 0.0352963, 0.0646816, 0.157346, 0.425199", \
-            "0.0397106, 0.0505398, 0.075206, 0.160346, 0.425703" \
+            "0.0189479, 0.0324856, 0.0688651, 0.174776, 0.474654", \
+            "0.0193894, 0.0328237, 0.0690601, 0.174902, 0.474774", \
+            "0.0212069, 0.0342433, 0.069799, 0.17512, 0.474966", \
+            "0.0262805, 0.0381995, 0.0716212, 0.175643, 0.475149", \
+            "0.0406849, 0.0526015, 0.0809271, 0.178124, 0.475459" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.033732, 0.0570854, 0.114815, 0.277094, 0.735419", \
-            "0.0457307, 0.0694225, 0.127976, 0.292683, 0.757902", \
-            "0.0719858, 0.100956, 0.160223, 0.327065, 0.798342", \
-            "0.102587, 0.157459, 0.245492, 0.418181, 0.894064", \
-            "0.0949978, 0.203861, 0.37099, 0.648201, 1.14837" \
+            "0.0345223, 0.0591716, 0.118381, 0.284185, 0.752041", \
+            "0.0463839, 0.0713854, 0.1314, 0.299508, 0.773879", \
+            "0.0727331, 0.102807, 0.16355, 0.333815, 0.814299", \
+            "0.103633, 0.160535, 0.249114, 0.424603, 0.909623", \
+            "0.0962071, 0.209083, 0.376784, 0.655533, 1.16306" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0267319, 0.0562925, 0.134751, 0.360079, 0.996917", \
-            "0.0272857, 0.0573602, 0.137118, 0.36617, 1.01353", \
-            "0.0399461, 0.0637207, 0.139115, 0.371408, 1.02806", \
-            "0.0745286, 0.108692, 0.173899, 0.378348, 1.03853", \
-            "0.152599, 0.20997, 0.312327, 0.499448, 1.05999" \
+            "0.0271949, 0.0573625, 0.137305, 0.366876, 1.01567", \
+            "0.0277221, 0.0583677, 0.139527, 0.372579, 1.03122", \
+            "0.0401512, 0.0640872, 0.141487, 0.377823, 1.04573", \
+            "0.0747429, 0.108147, 0.174523, 0.384131, 1.05598", \
+            "0.153155, 0.208241, 0.3119, 0.502287, 1.07585" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00637747, 0.00650111, 0.0066016, 0.0066644, 0.00668735", \
-            "0.0057204, 0.00585435, 0.00598912, 0.00608268, 0.0061196", \
-            "0.00521912, 0.00538128, 0.00556308, 0.0057026, 0.00576226", \
-            "0.00532054, 0.00547688, 0.00567404, 0.00585668, 0.00594823", \
-            "0.00743334, 0.00754988, 0.00771038, 0.00791446, 0.00804784" \
+            "0.00662684, 0.00663975, 0.00642347, 0.00555716, 0.00294349", \
+            "0.00605741, 0.00607762, 0.00589299, 0.00505654, 0.00245616", \
+            "0.00535201, 0.00540045, 0.00526443, 0.00447572, 0.00189908", \
+            "0.00489181, 0.00493249, 0.0048111, 0.00406695, 0.00152388", \
+            "0.00528833, 0.0052833, 0.00511671, 0.00439056, 0.00189617" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00292526, 0.00282741, 0.00274275, 0.00269527, 0.00267705", \
-            "0.00285053, 0.00275457, 0.00267035, 0.00262354, 0.0026056", \
-            "0.00281338, 0.00271123, 0.00262183, 0.0025729, 0.00255453", \
-            "0.00287836, 0.00274057, 0.00262456, 0.00256181, 0.00253807", \
-            "0.00293392, 0.00269098, 0.00248711, 0.00237251, 0.00232568" \
+            "0.00219484, 0.00198649, 0.00156802, 0.000582403, -0.00207357", \
+            "0.00206286, 0.00185782, 0.00144021, 0.000455051, -0.00220054", \
+            "0.00187554, 0.00166578, 0.00124327, 0.000256162, -0.00240007", \
+            "0.00152367, 0.00128091, 0.000832287, -0.000168191, -0.00282951", \
+            "0.00067141, 0.000328063, -0.000207441, -0.00125908, -0.00394296" \
           );
         }
       }

@@ -280,23 +280,23 @@ library (kobias_plain_ss_fb) {
     }
   }
   cell (kb_tspc_1_plain) {
-    area : 17.7408;
-    cell_leakage_power : 3882.61;
+    area : 19.9584;
+    cell_leakage_power : 3660.41;
     leakage_power () {
       when : "!CLK & !D";
-      value : 2339.27;
+      value : 1999.6;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 3317.84;
+      value : 3181.3;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 3221.89;
+      value : 2982.76;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 6651.42;
+      value : 6477.98;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -321,9 +321,9 @@ library (kobias_plain_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       nextstate_type : data;
-      capacitance : 0.00274853;
-      rise_capacitance : 0.00275066;
-      fall_capacitance : 0.00274641;
+      capacitance : 0.00293369;
+      rise_capacitance : 0.00294456;
+      fall_capacitance : 0.00292281;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -332,18 +332,18 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.09625, 0.110688, 0.0776875", \
-            "0.149875, 0.166375, 0.1045", \
-            "0.205563, 0.271563, 0.026125" \
+            "0.0567188, 0.0711562, 0.0484687", \
+            "0.112406, 0.122719, -0.0064375", \
+            "0.135094, 0.194906, -0.0497813" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.104844, 0.127531, 0.280156", \
-            "0.141969, 0.162594, 0.304906", \
-            "0.187344, 0.193531, 0.321406" \
+            "0.292187, 0.304562, 0.543813", \
+            "0.304562, 0.323125, 0.5995", \
+            "0.325187, 0.337562, 0.601563" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0910938, 0.233406", \
-            "-0.0033125, 0.0622187, 0.192156", \
-            "-0.0233438, 0.0539687, 0.167406" \
+            "0.0360938, 0.0938438, 0.250594", \
+            "0.0160625, 0.0732187, 0.223781", \
+            "0.0360937, 0.0938437, 0.221719" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0323438, -0.0593437, 0.0110625", \
-            "-0.0559687, -0.0762188, -0.0001875", \
-            "-0.0610312, -0.0762187, 0.0016875" \
+            "-0.07875, -0.115875, -0.235687", \
+            "-0.09225, -0.129375, -0.235687", \
+            "-0.0939375, -0.127687, -0.225562" \
           );
         }
       }
@@ -374,13 +374,13 @@ library (kobias_plain_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00121618, 0.000862187, 0.000828257" \
+            "0.000952486, 0.000707465, 0.000580053" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000252188, 0.000255867, 0.00027007" \
+            "0.000175951, 0.000174787, 0.000179974" \
           );
         }
       }
@@ -389,13 +389,13 @@ library (kobias_plain_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00234341, 0.0020348, 0.0030073" \
+            "0.00205759, 0.00173337, 0.00292377" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00471083, 0.00459048, 0.00526169" \
+            "0.00381914, 0.00378561, 0.00454621" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (kobias_plain_ss_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       clock : true;
-      capacitance : 0.00629492;
-      rise_capacitance : 0.00629525;
-      fall_capacitance : 0.00629459;
+      capacitance : 0.00575552;
+      rise_capacitance : 0.00575518;
+      fall_capacitance : 0.00575586;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -416,13 +416,13 @@ library (kobias_plain_ss_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.240625, 0.341688, 0.828438" \
+            "0.2475, 0.348562, 0.839438" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.122031, 0.198344, 0.602594" \
+            "0.295625, 0.355438, 0.714313" \
           );
         }
       }
@@ -431,13 +431,13 @@ library (kobias_plain_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0010742, 0.00102305, 0.000983614" \
+            "0.000866154, 0.00081431, 0.000773002" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.00100971, -0.000989477, -0.000971644" \
+            "-0.000794966, -0.000780628, -0.000760586" \
           );
         }
       }
@@ -446,13 +446,13 @@ library (kobias_plain_ss_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00446512, 0.0040006, 0.00606747" \
+            "0.00499386, 0.00463955, 0.00650186" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00404851, 0.00397941, 0.00497969" \
+            "0.00387618, 0.00373719, 0.00480897" \
           );
         }
       }
@@ -472,44 +472,44 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.068145, 0.0815136, 0.113227, 0.200196, 0.441736", \
-            "0.0832472, 0.0968671, 0.128841, 0.215897, 0.457032", \
-            "0.118143, 0.132378, 0.164856, 0.252189, 0.493102", \
-            "0.181353, 0.19836, 0.233025, 0.321493, 0.56263", \
-            "0.280019, 0.30404, 0.345489, 0.436813, 0.680393" \
+            "0.0735203, 0.088323, 0.123532, 0.220064, 0.487721", \
+            "0.0875148, 0.102498, 0.137914, 0.234516, 0.501696", \
+            "0.121976, 0.137529, 0.173445, 0.270358, 0.53724", \
+            "0.187939, 0.20634, 0.244485, 0.342546, 0.609809", \
+            "0.290373, 0.315712, 0.360259, 0.461231, 0.731299" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0237418, 0.0393389, 0.0813607, 0.204838, 0.555533", \
-            "0.024452, 0.0399552, 0.0817626, 0.205081, 0.555756", \
-            "0.0265493, 0.0413828, 0.0824962, 0.205422, 0.556045", \
-            "0.0326725, 0.0466273, 0.0854342, 0.206213, 0.55613", \
-            "0.0502106, 0.0637004, 0.0968528, 0.20962, 0.556947" \
+            "0.0260814, 0.0434147, 0.0900848, 0.226832, 0.614827", \
+            "0.0265367, 0.0438089, 0.0903298, 0.22698, 0.614964", \
+            "0.0283539, 0.045056, 0.0909686, 0.227291, 0.615239", \
+            "0.0347187, 0.0503728, 0.0939706, 0.228132, 0.615536", \
+            "0.05212, 0.0669473, 0.104516, 0.231186, 0.616218" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0554541, 0.095249, 0.193876, 0.470947, 1.25355", \
-            "0.0679412, 0.108457, 0.208606, 0.489955, 1.28449", \
-            "0.100232, 0.141475, 0.24317, 0.528781, 1.33522", \
-            "0.156031, 0.224089, 0.336598, 0.625672, 1.44207", \
-            "0.19846, 0.333733, 0.539977, 0.886735, 1.71022" \
+            "0.0550251, 0.0980422, 0.200787, 0.485773, 1.28934", \
+            "0.0672983, 0.110976, 0.215229, 0.50427, 1.31907", \
+            "0.0994614, 0.143795, 0.249727, 0.543222, 1.37038", \
+            "0.154461, 0.226525, 0.342714, 0.639784, 1.47708", \
+            "0.19533, 0.33645, 0.547988, 0.899686, 1.74399" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0472296, 0.0975999, 0.231163, 0.614723, 1.6999", \
-            "0.0482043, 0.0994798, 0.235338, 0.625389, 1.72852", \
-            "0.0541096, 0.101422, 0.23933, 0.635863, 1.75705", \
-            "0.0969566, 0.14013, 0.252814, 0.64372, 1.78021", \
-            "0.19785, 0.264337, 0.393164, 0.699952, 1.79429" \
+            "0.0481849, 0.0999457, 0.236908, 0.629961, 1.74188", \
+            "0.0490724, 0.10169, 0.240805, 0.639912, 1.76855", \
+            "0.0556387, 0.103592, 0.244925, 0.65069, 1.79784", \
+            "0.0999577, 0.141573, 0.257184, 0.658687, 1.82118", \
+            "0.20372, 0.266975, 0.395193, 0.711478, 1.83517" \
           );
         }
       }
@@ -519,22 +519,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00540012, 0.00548661, 0.00554376, 0.00544818, 0.0046627", \
-            "0.00497742, 0.0050707, 0.0051464, 0.00506315, 0.00422336", \
-            "0.00453598, 0.00465039, 0.00476095, 0.00471375, 0.00383729", \
-            "0.00447316, 0.00459346, 0.00472798, 0.00475131, 0.00393767", \
-            "0.00571224, 0.00580654, 0.00593003, 0.00603416, 0.00550225" \
+            "0.00596508, 0.00605787, 0.00611866, 0.00600018, 0.00507807", \
+            "0.00565228, 0.00574998, 0.00582627, 0.00571436, 0.00472327", \
+            "0.00521353, 0.00533103, 0.0054422, 0.00536761, 0.00433129", \
+            "0.00501804, 0.00513983, 0.00527555, 0.0052806, 0.004317", \
+            "0.00577204, 0.00585933, 0.00597603, 0.00607243, 0.00542824" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00249417, 0.00243598, 0.0023714, 0.00232883, 0.00230712", \
-            "0.00243575, 0.00238242, 0.00231966, 0.00227884, 0.00226079", \
-            "0.00239592, 0.00234696, 0.00228469, 0.00224476, 0.0022301", \
-            "0.00241516, 0.00235975, 0.00228932, 0.00224546, 0.00223124", \
-            "0.00237515, 0.00226983, 0.00215823, 0.00208964, 0.00206726" \
+            "0.0022445, 0.00222399, 0.00216321, 0.00211577, 0.00209104", \
+            "0.0021805, 0.00216351, 0.00210508, 0.0020594, 0.00203783", \
+            "0.00212272, 0.00210685, 0.00204977, 0.00200513, 0.00198673", \
+            "0.00211168, 0.00208303, 0.00201936, 0.00197154, 0.00195375", \
+            "0.00222781, 0.00214193, 0.00203999, 0.0019694, 0.00194354" \
           );
         }
       }

@@ -280,23 +280,23 @@ library (kobias_plain_ss_zb) {
     }
   }
   cell (kb_tspc_1_plain) {
-    area : 17.7408;
-    cell_leakage_power : 4172.36;
+    area : 19.9584;
+    cell_leakage_power : 4134.47;
     leakage_power () {
       when : "!CLK & !D";
-      value : 339.698;
+      value : 374.342;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 944.315;
+      value : 744.694;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 506.914;
+      value : 584.258;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 14898.5;
+      value : 14834.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -321,9 +321,9 @@ library (kobias_plain_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       nextstate_type : data;
-      capacitance : 0.00271274;
-      rise_capacitance : 0.00271489;
-      fall_capacitance : 0.00271059;
+      capacitance : 0.00289345;
+      rise_capacitance : 0.00290962;
+      fall_capacitance : 0.00287728;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -332,18 +332,18 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0945312, 0.119281, 0.108969", \
-            "0.150219, 0.174969, 0.131656", \
-            "0.240969, 0.278094, 0.104844" \
+            "0.0584375, 0.0831875, 0.0666875", \
+            "0.112063, 0.13475, 0.056375", \
+            "0.136813, 0.204875, 0.006375" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.120313, 0.145062, 0.3575", \
-            "0.161562, 0.186312, 0.388437", \
-            "0.227562, 0.242, 0.421437" \
+            "0.34375, 0.356125, 0.5665", \
+            "0.364375, 0.37675, 0.694375", \
+            "0.39325, 0.405625, 0.719125" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0931562, 0.227219", \
-            "-0.0051875, 0.0642813, 0.190094", \
-            "-0.0199687, 0.0560313, 0.171531" \
+            "0.0378125, 0.0955625, 0.246125", \
+            "0.01575, 0.0749375, 0.219312", \
+            "0.0378125, 0.0955625, 0.219312" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0365625, -0.0703125, -0.088875", \
-            "-0.0669375, -0.095625, -0.107437", \
-            "-0.0905625, -0.1125, -0.124312" \
+            "-0.0928125, -0.133313, -0.329063", \
+            "-0.113062, -0.153563, -0.3375", \
+            "-0.12825, -0.16875, -0.34425" \
           );
         }
       }
@@ -374,13 +374,13 @@ library (kobias_plain_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00131358, 0.000949524, 0.000883294" \
+            "0.000962215, 0.000730659, 0.000587861" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000273613, 0.000274537, 0.000282211" \
+            "0.000229451, 0.000213974, 0.000211077" \
           );
         }
       }
@@ -389,13 +389,13 @@ library (kobias_plain_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0025218, 0.00219301, 0.0027267" \
+            "0.00218182, 0.00183627, 0.00252245" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0042585, 0.00413748, 0.0044479" \
+            "0.00344767, 0.00347315, 0.00383204" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (kobias_plain_ss_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       clock : true;
-      capacitance : 0.00614558;
-      rise_capacitance : 0.00614594;
-      fall_capacitance : 0.00614521;
+      capacitance : 0.00562502;
+      rise_capacitance : 0.00562443;
+      fall_capacitance : 0.00562561;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -416,13 +416,13 @@ library (kobias_plain_ss_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.237188, 0.33825, 0.829125" \
+            "0.245781, 0.344781, 0.839781" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.128906, 0.217594, 0.617719" \
+            "0.347187, 0.407, 0.906125" \
           );
         }
       }
@@ -431,13 +431,13 @@ library (kobias_plain_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000832047, 0.000805681, 0.000768237" \
+            "0.000610945, 0.00058547, 0.000546944" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.000762976, -0.000767305, -0.000757682" \
+            "-0.000535151, -0.000547167, -0.000536065" \
           );
         }
       }
@@ -446,13 +446,13 @@ library (kobias_plain_ss_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00442329, 0.00395761, 0.00532184" \
+            "0.00489294, 0.00453927, 0.00574875" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00394793, 0.00381831, 0.00444805" \
+            "0.00380011, 0.00362376, 0.00425268" \
           );
         }
       }
@@ -472,44 +472,44 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0716231, 0.0867563, 0.123341, 0.22452, 0.50587", \
-            "0.0870336, 0.102413, 0.139262, 0.240546, 0.521489", \
-            "0.122365, 0.138319, 0.17566, 0.277258, 0.557974", \
-            "0.185932, 0.204481, 0.243812, 0.346471, 0.627466", \
-            "0.276547, 0.301806, 0.346677, 0.451505, 0.735117" \
+            "0.0779969, 0.0949157, 0.135846, 0.248903, 0.562735", \
+            "0.0922256, 0.10931, 0.150451, 0.263602, 0.576954", \
+            "0.126694, 0.144298, 0.185926, 0.299433, 0.612475", \
+            "0.192724, 0.212951, 0.256557, 0.371144, 0.684649", \
+            "0.287744, 0.314545, 0.363477, 0.480486, 0.797021" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0258498, 0.0440507, 0.0930369, 0.23604, 0.641225", \
-            "0.0265722, 0.0446741, 0.0934518, 0.23632, 0.641491", \
-            "0.0284371, 0.0459577, 0.0941267, 0.236692, 0.641834", \
-            "0.0340877, 0.0506391, 0.0967747, 0.237413, 0.641991", \
-            "0.0511759, 0.0660746, 0.105774, 0.239803, 0.642721" \
+            "0.0286213, 0.0489464, 0.103577, 0.262691, 0.71323", \
+            "0.029077, 0.0493257, 0.103818, 0.262855, 0.713389", \
+            "0.0306269, 0.0503875, 0.104373, 0.263175, 0.713692", \
+            "0.0362827, 0.0549791, 0.106969, 0.263952, 0.714075", \
+            "0.0530859, 0.0698572, 0.115438, 0.266151, 0.714682" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0546735, 0.0940442, 0.191788, 0.467179, 1.24541", \
-            "0.0672631, 0.107204, 0.206252, 0.485469, 1.27453", \
-            "0.099866, 0.140397, 0.240846, 0.524135, 1.3247", \
-            "0.1563, 0.223319, 0.334765, 0.621481, 1.43192", \
-            "0.20116, 0.333887, 0.538398, 0.884068, 1.70173" \
+            "0.0558699, 0.0978635, 0.198815, 0.481875, 1.28103", \
+            "0.0682025, 0.11078, 0.213009, 0.499674, 1.30899", \
+            "0.100594, 0.143817, 0.247538, 0.538424, 1.35963", \
+            "0.157091, 0.227349, 0.341065, 0.635464, 1.46678", \
+            "0.201459, 0.340082, 0.546935, 0.896894, 1.7353" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0462122, 0.0963666, 0.229428, 0.611574, 1.69182", \
-            "0.0471092, 0.0980594, 0.233158, 0.621142, 1.71784", \
-            "0.0529663, 0.100027, 0.237034, 0.631241, 1.7455", \
-            "0.0947022, 0.139039, 0.251249, 0.639372, 1.76883", \
-            "0.190557, 0.261809, 0.393247, 0.698118, 1.7843" \
+            "0.0472608, 0.098783, 0.23519, 0.626858, 1.73396", \
+            "0.0480857, 0.100355, 0.23866, 0.635751, 1.75813", \
+            "0.0538502, 0.102192, 0.242637, 0.646089, 1.7864", \
+            "0.0959461, 0.139388, 0.255497, 0.654373, 1.81004", \
+            "0.193149, 0.261491, 0.394701, 0.709556, 1.82531" \
           );
         }
       }
@@ -519,22 +519,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00517138, 0.00526745, 0.00533159, 0.00524725, 0.00449648", \
-            "0.00476994, 0.00487208, 0.0049537, 0.00487915, 0.00407153", \
-            "0.00432658, 0.00445114, 0.00456927, 0.00453176, 0.00369092", \
-            "0.00414045, 0.00427651, 0.00442419, 0.00445805, 0.00367734", \
-            "0.00492075, 0.00504159, 0.00518985, 0.00530981, 0.00479771" \
+            "0.00567624, 0.00577943, 0.00584686, 0.00573672, 0.00484141", \
+            "0.00538577, 0.00549346, 0.00557702, 0.00547569, 0.00452033", \
+            "0.00494719, 0.00507577, 0.00519592, 0.00513323, 0.00413739", \
+            "0.00464905, 0.00478856, 0.00493976, 0.00495813, 0.00403213", \
+            "0.00497153, 0.00509114, 0.00523856, 0.00535588, 0.00473705" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00243382, 0.00235206, 0.00227993, 0.00223579, 0.00221399", \
-            "0.00238792, 0.00230885, 0.00223758, 0.00219389, 0.00217238", \
-            "0.00235538, 0.00227793, 0.00220614, 0.00216253, 0.00214099", \
-            "0.00236981, 0.00228587, 0.00220661, 0.00216022, 0.0021371", \
-            "0.00227914, 0.00215929, 0.00204684, 0.00198317, 0.00195328" \
+            "0.00220571, 0.00214133, 0.00206325, 0.00201354, 0.00198876", \
+            "0.00215291, 0.0020919, 0.00201503, 0.00196575, 0.00194114", \
+            "0.00210017, 0.00204163, 0.00196478, 0.00191553, 0.00189065", \
+            "0.00208023, 0.00201616, 0.00193273, 0.00188107, 0.00185448", \
+            "0.00215258, 0.00205387, 0.00193939, 0.00187188, 0.00183871" \
           );
         }
       }

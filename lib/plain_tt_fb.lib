@@ -280,23 +280,23 @@ library (kobias_plain_tt_fb) {
     }
   }
   cell (kb_tspc_1_plain) {
-    area : 17.7408;
-    cell_leakage_power : 309.151;
+    area : 19.9584;
+    cell_leakage_power : 293.37;
     leakage_power () {
       when : "!CLK & !D";
-      value : 139.598;
+      value : 137.914;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 345.899;
+      value : 347.058;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 306.884;
+      value : 303.651;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 444.222;
+      value : 384.855;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -321,9 +321,9 @@ library (kobias_plain_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       nextstate_type : data;
-      capacitance : 0.00285985;
-      rise_capacitance : 0.00286047;
-      fall_capacitance : 0.00285924;
+      capacitance : 0.00308046;
+      rise_capacitance : 0.00308359;
+      fall_capacitance : 0.00307734;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -332,18 +332,18 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.04125, 0.0474375, 0.121688", \
-            "0.0763125, 0.101062, 0.1485", \
-            "0.144375, 0.162938, -0.0253125" \
+            "0.0275, 0.0295625, 0.11", \
+            "0.048125, 0.0605, 0.11825", \
+            "0.08525, 0.0501875, -0.072" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0670313, 0.0959062, 0.215531", \
-            "0.0979687, 0.116531, 0.234094", \
-            "0.120656, 0.124781, 0.242344" \
+            "0.175313, 0.193875, 0.4455", \
+            "0.187688, 0.204188, 0.449625", \
+            "0.195938, 0.2145, 0.4455" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.017625, 0.064625, 0.163625", \
-            "-0.00675, 0.048125, 0.1265", \
-            "-0.021375, 0.0584375, 0.114125" \
+            "0.0223438, 0.0677187, 0.179094", \
+            "0.0110625, 0.0594688, 0.152281", \
+            "0.0367813, 0.0904063, 0.164656" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0225, -0.04275, 0.0735625", \
-            "-0.036, -0.0511875, 0.0694375", \
-            "-0.02925, -0.04275, 0.07975" \
+            "-0.050625, -0.0860625, -0.135", \
+            "-0.0556875, -0.091125, -0.123188", \
+            "-0.0523125, -0.0826875, -0.104625" \
           );
         }
       }
@@ -374,13 +374,13 @@ library (kobias_plain_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00136516, 0.000948154, 0.000986458" \
+            "0.00113205, 0.000797878, 0.000700848" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00032095, 0.000319182, 0.000334806" \
+            "0.000242029, 0.000226781, 0.000232496" \
           );
         }
       }
@@ -389,13 +389,13 @@ library (kobias_plain_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00271843, 0.00245032, 0.00522371" \
+            "0.00241717, 0.0021512, 0.00536583" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00597004, 0.00580697, 0.00819143" \
+            "0.0050146, 0.00479666, 0.00741873" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (kobias_plain_tt_fb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       clock : true;
-      capacitance : 0.00655658;
-      rise_capacitance : 0.00656321;
-      fall_capacitance : 0.00654995;
+      capacitance : 0.0059853;
+      rise_capacitance : 0.00598537;
+      fall_capacitance : 0.00598524;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -416,13 +416,13 @@ library (kobias_plain_tt_fb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.142656, 0.237531, 0.522156" \
+            "0.147813, 0.240625, 0.5335" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0773438, 0.145406, 0.673406" \
+            "0.182187, 0.25025, 0.668937" \
           );
         }
       }
@@ -431,13 +431,13 @@ library (kobias_plain_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0013603, 0.00128968, 0.00124316" \
+            "0.00109656, 0.00102202, 0.000973618" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.00129288, -0.0012583, -0.00123994" \
+            "-0.00102162, -0.000990755, -0.000970471" \
           );
         }
       }
@@ -446,13 +446,13 @@ library (kobias_plain_tt_fb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00560135, 0.00515973, 0.010266" \
+            "0.00634741, 0.00595634, 0.0107433" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00505697, 0.0050547, 0.00795835" \
+            "0.00482272, 0.0047615, 0.00788089" \
           );
         }
       }
@@ -472,44 +472,44 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0446708, 0.0536448, 0.0749674, 0.133892, 0.299193", \
-            "0.0584599, 0.0676518, 0.0892102, 0.148268, 0.313621", \
-            "0.0853169, 0.0953965, 0.117632, 0.176871, 0.342289", \
-            "0.127858, 0.140329, 0.164425, 0.22449, 0.390049", \
-            "0.192313, 0.210598, 0.241468, 0.304727, 0.47118" \
+            "0.0481365, 0.0581162, 0.0819128, 0.147783, 0.332575", \
+            "0.0611959, 0.0713337, 0.0953296, 0.161329, 0.346175", \
+            "0.0885824, 0.0995483, 0.124207, 0.190418, 0.375352", \
+            "0.133325, 0.146738, 0.173248, 0.240266, 0.42528", \
+            "0.200613, 0.219747, 0.252465, 0.322186, 0.508092" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.015756, 0.0263589, 0.0549071, 0.138646, 0.376348", \
-            "0.0164229, 0.0269024, 0.0552394, 0.138832, 0.376516", \
-            "0.0184957, 0.0286412, 0.0560948, 0.139032, 0.376642", \
-            "0.0241946, 0.0332513, 0.0585602, 0.1397, 0.376692", \
-            "0.0389099, 0.0488755, 0.0706182, 0.144231, 0.377587" \
+            "0.0173725, 0.0292103, 0.0610699, 0.154242, 0.418446", \
+            "0.0178494, 0.0295887, 0.0612903, 0.154368, 0.418562", \
+            "0.0198205, 0.0312059, 0.0621127, 0.154592, 0.418735", \
+            "0.0254025, 0.0358031, 0.0644329, 0.155216, 0.418851", \
+            "0.0399882, 0.0508289, 0.0754733, 0.158937, 0.41947" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0337938, 0.0573944, 0.115547, 0.278528, 0.738419", \
-            "0.0457507, 0.0697652, 0.128843, 0.294501, 0.761967", \
-            "0.0718425, 0.101205, 0.161022, 0.328877, 0.802577", \
-            "0.101986, 0.157688, 0.24612, 0.419649, 0.898056", \
-            "0.0926585, 0.204107, 0.371732, 0.649016, 1.15103" \
+            "0.0339465, 0.0593081, 0.11916, 0.285685, 0.755034", \
+            "0.0457783, 0.0715523, 0.132318, 0.301402, 0.777963", \
+            "0.0717497, 0.102874, 0.164409, 0.335719, 0.818587", \
+            "0.101672, 0.160376, 0.249809, 0.426171, 0.91365", \
+            "0.091786, 0.208327, 0.377632, 0.656503, 1.16586" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0270932, 0.0567635, 0.135459, 0.361407, 1", \
-            "0.0276825, 0.0579238, 0.13806, 0.368109, 1.01826", \
-            "0.0405652, 0.0642121, 0.140012, 0.373421, 1.03314", \
-            "0.0759324, 0.109087, 0.174161, 0.379904, 1.0435", \
-            "0.157135, 0.211081, 0.311673, 0.499087, 1.06313" \
+            "0.0275045, 0.0578104, 0.137985, 0.368114, 1.0185", \
+            "0.0280704, 0.0589074, 0.140443, 0.374437, 1.0357", \
+            "0.041212, 0.0646475, 0.142393, 0.379778, 1.0506", \
+            "0.0771492, 0.108834, 0.174777, 0.385651, 1.06071", \
+            "0.159516, 0.210237, 0.311263, 0.501929, 1.07892" \
           );
         }
       }
@@ -519,22 +519,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00661247, 0.00672749, 0.00682308, 0.00688331, 0.00690341", \
-            "0.00592094, 0.00604686, 0.00617591, 0.00626665, 0.0063007", \
-            "0.00548181, 0.0056325, 0.00580521, 0.0059399, 0.00599639", \
-            "0.0058757, 0.00601074, 0.00618903, 0.00636162, 0.00644837", \
-            "0.00890355, 0.00898934, 0.00911477, 0.00929737, 0.00942488" \
+            "0.0073894, 0.00751496, 0.00761767, 0.0076816, 0.00770121", \
+            "0.00683327, 0.0069674, 0.00710135, 0.00719453, 0.00722752", \
+            "0.00630532, 0.00646393, 0.00664291, 0.00678184, 0.00683805", \
+            "0.00650388, 0.00664324, 0.00682581, 0.00700298, 0.00709077", \
+            "0.00889168, 0.00896746, 0.00908419, 0.00926338, 0.00939491" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00301445, 0.00294157, 0.0028683, 0.00282519, 0.00280847", \
-            "0.00292754, 0.00285777, 0.00278488, 0.00274245, 0.00272749", \
-            "0.00289294, 0.00281624, 0.00273554, 0.00268979, 0.00267505", \
-            "0.00298839, 0.00286636, 0.00274766, 0.00268168, 0.00265987", \
-            "0.00311884, 0.00289856, 0.00266358, 0.00252417, 0.00247005" \
+            "0.00273403, 0.0026929, 0.00261423, 0.00256524, 0.0025457", \
+            "0.00264026, 0.00260237, 0.00252442, 0.00247639, 0.00245802", \
+            "0.00259147, 0.00254557, 0.00246058, 0.00240912, 0.00239085", \
+            "0.00266248, 0.0025686, 0.00244732, 0.00237596, 0.00235049", \
+            "0.00297346, 0.00277721, 0.00254254, 0.00239858, 0.0023411" \
           );
         }
       }

@@ -280,23 +280,23 @@ library (kobias_plain_tt_zb) {
     }
   }
   cell (kb_tspc_1_plain) {
-    area : 17.7408;
-    cell_leakage_power : 186021;
+    area : 19.9584;
+    cell_leakage_power : 689552;
     leakage_power () {
       when : "!CLK & !D";
-      value : 137.525;
+      value : 135.808;
     }
     leakage_power () {
       when : "!CLK & D";
-      value : 105.571;
+      value : 111.843;
     }
     leakage_power () {
       when : "CLK & !D";
-      value : 113.306;
+      value : 1.74441e+06;
     }
     leakage_power () {
       when : "CLK & D";
-      value : 743729;
+      value : 1.01355e+06;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -321,9 +321,9 @@ library (kobias_plain_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       nextstate_type : data;
-      capacitance : 0.00282915;
-      rise_capacitance : 0.00283004;
-      fall_capacitance : 0.00282825;
+      capacitance : 0.00304885;
+      rise_capacitance : 0.00305321;
+      fall_capacitance : 0.0030445;
       max_transition : 0.35;
       timing () {
         related_pin : "CLK";
@@ -332,18 +332,18 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0464063, 0.0608438, 0.143344", \
-            "0.0752813, 0.112406, 0.163969", \
-            "0.139219, 0.178406, -0.0045625" \
+            "0.0292188, 0.0415937, -0.0773438", \
+            "0.0477813, 0.0766562, -0.0570938", \
+            "0.0828438, 0.0580938, -0.0503437" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.075625, 0.108625, 0.279812", \
-            "0.11275, 0.1375, 0.3025", \
-            "0.151937, 0.16225, 0.323125" \
+            "0.202813, 0.221375, 0.51425", \
+            "0.221375, 0.239938, 0.536938", \
+            "0.244062, 0.26675, 0.543125" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.017625, 0.0666875, 0.143", \
-            "-0.00675, 0.0501875, 0.112063", \
-            "-0.016125, 0.0625625, 0.105875" \
+            "0.0223438, 0.0697812, 0.158469", \
+            "0.0129375, 0.0594688, 0.137844", \
+            "0.0409062, 0.0945312, 0.152281" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0253125, -0.0523125, -0.014875", \
-            "-0.0455625, -0.0675, -0.023625", \
-            "-0.050625, -0.0691875, -0.027" \
+            "-0.0576562, -0.0981563, -0.217969", \
+            "-0.0711562, -0.109969, -0.216281", \
+            "-0.0745312, -0.109969, -0.211219" \
           );
         }
       }
@@ -374,13 +374,13 @@ library (kobias_plain_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00147388, 0.0010368, 0.00104444" \
+            "0.000830292, 0.000317177, -0.00128749" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.000341909, 0.000342669, 0.00035444" \
+            "-3.7422e-05, -0.000341689, -0.00257214" \
           );
         }
       }
@@ -389,13 +389,13 @@ library (kobias_plain_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00289278, 0.00258535, 0.0043875" \
+            "0.00222015, 0.00173145, 0.00235888" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00551341, 0.00534257, 0.00677794" \
+            "0.00434345, 0.00387188, 0.00318918" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (kobias_plain_tt_zb) {
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
       clock : true;
-      capacitance : 0.00643799;
-      rise_capacitance : 0.00643828;
-      fall_capacitance : 0.00643769;
+      capacitance : 0.00587499;
+      rise_capacitance : 0.00587503;
+      fall_capacitance : 0.00587496;
       max_transition : 1;
       timing () {
         related_pin : "CLK";
@@ -416,13 +416,13 @@ library (kobias_plain_tt_zb) {
         rise_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.142656, 0.237531, 0.522156" \
+            "0.146094, 0.240969, 0.529719" \
           );
         }
         fall_constraint (width_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0807813, 0.163281, 0.666531" \
+            "0.209687, 0.279813, 0.663781" \
           );
         }
       }
@@ -431,13 +431,13 @@ library (kobias_plain_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00109915, 0.00105687, 0.00100989" \
+            "0.000356428, 0.000126784, -0.00140683" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "-0.00102862, -0.00102012, -0.00100703" \
+            "-0.00106321, -0.00124679, -0.00271825" \
           );
         }
       }
@@ -446,13 +446,13 @@ library (kobias_plain_tt_zb) {
         rise_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.0055711, 0.00508105, 0.00867651" \
+            "0.00578476, 0.00517351, 0.00703205" \
           );
         }
         fall_power (input_power_template_3) {
           index_1 ("0.01, 0.12, 1");
           values ( \
-            "0.00496492, 0.0048477, 0.00693623" \
+            "0.00444237, 0.00409951, 0.0047662" \
           );
         }
       }
@@ -472,44 +472,44 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0468348, 0.0568102, 0.0808728, 0.147803, 0.335716", \
-            "0.0607317, 0.0709087, 0.0952027, 0.162277, 0.350251", \
-            "0.0879237, 0.0989267, 0.12385, 0.191113, 0.379171", \
-            "0.129033, 0.142279, 0.168837, 0.236913, 0.425077", \
-            "0.182236, 0.20142, 0.233967, 0.304097, 0.492845" \
+            "0.0508541, 0.0620431, 0.0890909, 0.164391, 0.375797", \
+            "0.0639344, 0.0752615, 0.102507, 0.17795, 0.389419", \
+            "0.0913307, 0.10346, 0.131267, 0.206939, 0.418516", \
+            "0.134779, 0.149137, 0.178623, 0.255066, 0.466705", \
+            "0.190954, 0.211127, 0.245995, 0.324227, 0.536544" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0170357, 0.0290955, 0.0615582, 0.1563, 0.424751", \
-            "0.0176562, 0.0296067, 0.0618696, 0.156496, 0.424936", \
-            "0.0196148, 0.0312114, 0.0626568, 0.156701, 0.425098", \
-            "0.0247127, 0.035272, 0.0646375, 0.157315, 0.425174", \
-            "0.0395993, 0.050486, 0.0751582, 0.160314, 0.425679" \
+            "0.0189101, 0.0324472, 0.0688305, 0.174744, 0.474623", \
+            "0.0193504, 0.0327864, 0.0690256, 0.174872, 0.474744", \
+            "0.021167, 0.034204, 0.0697665, 0.175091, 0.474937", \
+            "0.0262386, 0.0381549, 0.0715799, 0.175615, 0.47512", \
+            "0.0406682, 0.0525432, 0.0808686, 0.178095, 0.475434" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0336787, 0.0570363, 0.114758, 0.277014, 0.735278", \
-            "0.0456794, 0.0693763, 0.127925, 0.292616, 0.757797", \
-            "0.0719103, 0.100912, 0.160176, 0.327006, 0.798255", \
-            "0.102438, 0.157376, 0.24544, 0.418131, 0.893995", \
-            "0.0946873, 0.203695, 0.370896, 0.648146, 1.14832" \
+            "0.0344608, 0.0591214, 0.118323, 0.284103, 0.751894", \
+            "0.0463239, 0.0713379, 0.131348, 0.299439, 0.773769", \
+            "0.0726459, 0.102762, 0.163502, 0.333754, 0.81421", \
+            "0.103463, 0.160452, 0.249062, 0.42455, 0.90955", \
+            "0.0958627, 0.208898, 0.376683, 0.655477, 1.16301" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0266628, 0.0562237, 0.134679, 0.359999, 0.996811", \
-            "0.0272176, 0.057295, 0.137056, 0.366113, 1.01349", \
-            "0.039888, 0.0636661, 0.139057, 0.371362, 1.02806", \
-            "0.0744345, 0.108624, 0.173859, 0.378313, 1.03855", \
-            "0.152429, 0.209837, 0.312258, 0.499431, 1.06002" \
+            "0.0271236, 0.0572914, 0.13723, 0.366789, 1.01555", \
+            "0.0276511, 0.0583005, 0.139461, 0.372516, 1.03116", \
+            "0.040095, 0.0640286, 0.141424, 0.377771, 1.04571", \
+            "0.0746497, 0.108076, 0.174476, 0.384088, 1.05598", \
+            "0.153008, 0.208129, 0.311832, 0.502264, 1.07587" \
           );
         }
       }
@@ -519,22 +519,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00639891, 0.00652266, 0.00662325, 0.00668595, 0.0067082", \
-            "0.00574082, 0.00587508, 0.00600995, 0.00610362, 0.00613974", \
-            "0.00524002, 0.00540258, 0.00558459, 0.00572421, 0.00578427", \
-            "0.00534283, 0.00549959, 0.00569695, 0.0058797, 0.00597034", \
-            "0.00745753, 0.00757438, 0.00773529, 0.00793947, 0.00807285" \
+            "0.00664829, 0.00666153, 0.00644516, 0.00557887, 0.00296505", \
+            "0.00607704, 0.00609767, 0.00591315, 0.00507682, 0.0024761", \
+            "0.00537159, 0.00542035, 0.00528444, 0.00449585, 0.00191946", \
+            "0.00491208, 0.00495328, 0.00483211, 0.00408797, 0.00154515", \
+            "0.00531093, 0.00530643, 0.00514016, 0.00441403, 0.0019187" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00296342, 0.00286521, 0.00278031, 0.00273282, 0.00271449", \
-            "0.0028887, 0.0027925, 0.00270783, 0.00266101, 0.00264317", \
-            "0.00285185, 0.00274926, 0.00265952, 0.00261058, 0.00259211", \
-            "0.00291698, 0.00277877, 0.00266235, 0.00259969, 0.00257575", \
-            "0.00297351, 0.00273013, 0.00252577, 0.00241099, 0.00236416" \
+            "0.00223231, 0.00202405, 0.00160544, 0.000619624, -0.0020363", \
+            "0.00210036, 0.0018953, 0.00147756, 0.000492296, -0.00216324", \
+            "0.00191313, 0.00170347, 0.00128072, 0.000293628, -0.00236266", \
+            "0.00156162, 0.00131879, 0.000869848, -0.000130718, -0.00279209", \
+            "0.000709858, 0.000366086, -0.000169788, -0.00122149, -0.00390542" \
           );
         }
       }

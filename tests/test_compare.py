@@ -177,7 +177,7 @@ def test_written_flipflop_figures_by_hand(rows):
     hand = ((1 - u) ** 2 * setup[0][0] + (1 - u) * u * (setup[0][1] + setup[1][0]) + u ** 2 * setup[1][1]) * 1e3
     assert rows["setup, D rising (ps)"][1] == f"{hand:.4g}"
 
-    assert rows["area (um2)"][:3] == ["17.74", "52.62", f"{17.7408 / 52.6176:.3f}"]
+    assert rows["area (um2)"][:3] == ["19.96", "52.62", f"{19.9584 / 52.6176:.3f}"]
     for path, cell, column in ((OURS_TT, FLOP, 0), (kit_path(), KIT_FLOP, 1)):
         library = parse(Path(path).read_text(), str(path))
         clock = named(named(library.children("cell"), cell).children("pin"), "CLK")

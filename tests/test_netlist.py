@@ -301,5 +301,5 @@ def test_filter_cell_needs_no_random_count(tmp_path, style):
 
 def test_pin_centres_from_the_lef():
     centres = netlist.pin_centres(netlist.read_config("signoff/central.toml"), "kb_tspc_1")
-    assert centres["D"] == pytest.approx((0.48, 2.31)) and centres["QN"] == pytest.approx((3.12, 2.725))
+    assert centres["D"] == pytest.approx((0.48, 2.31)) and centres["QN"] == pytest.approx((3.60, 2.725))
     assert set(centres) == {"D", "CLK", "QN", "VDD", "VSS", "VNW", "VPW"}

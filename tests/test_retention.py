@@ -25,6 +25,7 @@ def test_configuration_rows(config):
     times = {name: least for name, least in rows.items() if name.endswith("_ns")}
     assert len(times) == 9 and set(times.values()) == {20.0}
     assert rows["qn1_dip_share"] == 0.5 and rows["qn1_fall_share"] == rows["qn1_low_share"] == 0.8
+    assert rows["pair_qnf_share"] == rows["pair_qnr_share"] == 0.8
 
 
 def test_retention_row_is_the_operating_limit():

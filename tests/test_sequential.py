@@ -169,3 +169,27 @@ def test_a_constraint_beyond_the_reference_widens_its_phases():
     near = s.constraint_copy("a", ("setup_rising", "rise"), 0.3, 0.12, 0.12, VDD)
     far = s.constraint_copy("b", ("setup_rising", "rise"), 1.2, 0.12, 0.12, VDD)
     assert far.edges[2] - far.edges[1] > near.edges[2] - near.edges[1]
+
+
+# DELAY TABLES
+def found_with(setup):
+    table = [[0.1, 0.2], [0.3, setup]]
+    return {("setup_rising", "rise"): [[0.1]], ("setup_rising", "fall"): table,
+            ("hold_rising", "rise"): [[2.0]], ("hold_rising", "fall"): [[0.0]]}
+
+
+@pytest.mark.parametrize("setup, good", [(s.ARC_LEAD_NS - 0.001, True), (s.ARC_LEAD_NS, False)])
+def test_every_setup_lies_inside_the_arcs_lead(setup, good):
+    if good:
+        s.arc_lead_holds(found_with(setup))
+    else:
+        with pytest.raises(s.Failure, match="D lead"):
+            s.arc_lead_holds(found_with(setup))
+
+
+def test_arc_data_ends_the_lead_before_each_measured_edge():
+    for slew in (0.01, 1.0):
+        copy = s.arc_copy("a", slew, 0.001, 1.2)
+        for rise in copy.rises[1:]:
+            starts = rise - s.ramp(slew) / 2
+            assert min(starts - time for time, _ in copy.data if time < starts) >= s.ARC_LEAD_NS - 1e-9

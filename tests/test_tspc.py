@@ -67,3 +67,34 @@ def test_bad_column_length_fails(tmp_path, lengths, message):
 def test_least_length_draws(tmp_path):
     cell = with_lengths(tmp_path, 'l = { D = "0.13", CLK1 = "0.13", X = "0.13", CLK2 = "0.13", Y = "0.13", CLK3 = "0.13" }')
     cell.draw()
+
+
+# STAGE-1 PMOS WIDTHS
+def with_stage1(tmp_path, stage1):
+    text, count = re.subn(r"^stage1 = .*$", stage1, PARAMETERS.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "kb_tspc_9.toml").write_text(text)
+    return Cell("kb_tspc_9", "isolated", R, folder=tmp_path)
+
+
+def test_clocked_pmos_takes_its_own_width():
+    cell = Cell("kb_tspc_1", "isolated", R)
+    widths = {device.name: device.w for device in cell.devices()}
+    assert widths["MP1C"] == Decimal(cell.params["stage1"]["p_clocked"])
+    assert widths["MP1D"] == Decimal(cell.params["stage1"]["p"])
+
+
+@pytest.mark.parametrize("stage1, message", [
+    ('stage1 = { p = "1.40", n = "0.60" }', r"stage1.p_clocked must be a quoted size"),
+    ('stage1 = { p = "1.40", p_clocked = "1.45", n = "0.60" }', "must not be wider than stage1.p"),
+])
+def test_bad_stage1_width_fails(tmp_path, stage1, message):
+    with pytest.raises(ValueError, match=message):
+        with_stage1(tmp_path, stage1)
+
+
+@pytest.mark.parametrize("clocked", ["1.40", "0.56"])
+def test_stage1_pmos_draws_with_and_without_a_step(tmp_path, clocked):
+    cell = with_stage1(tmp_path, f'stage1 = {{ p = "1.40", p_clocked = "{clocked}", n = "0.60" }}')
+    drawn, devices = drawn_gates(cell, R)
+    assert drawn == devices

@@ -14,11 +14,11 @@ module kb_tspc_1 (D, CLK, QN);
   assign QN = IQN;
 
   specify
-    (posedge CLK => (QN : D)) = (0.123979, 0.160223);
-    $setuphold(posedge CLK, posedge D, 0.112406, 0.0501875, notifier);
-    $setuphold(posedge CLK, negedge D, 0.1375, -0.0675, notifier);
-    $width(posedge CLK, 0.237531, 0, notifier);
-    $width(negedge CLK, 0.165344, 0, notifier);
+    (posedge CLK => (QN : D)) = (0.131398, 0.16355);
+    $setuphold(posedge CLK, posedge D, 0.0763125, 0.0594687, notifier);
+    $setuphold(posedge CLK, negedge D, 0.242, -0.109969, notifier);
+    $width(posedge CLK, 0.240969, 0, notifier);
+    $width(negedge CLK, 0.281531, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

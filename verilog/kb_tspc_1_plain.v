@@ -14,11 +14,11 @@ module kb_tspc_1_plain (D, CLK, QN);
   assign QN = IQN;
 
   specify
-    (posedge CLK => (QN : D)) = (0.12385, 0.160176);
-    $setuphold(posedge CLK, posedge D, 0.112406, 0.0501875, notifier);
-    $setuphold(posedge CLK, negedge D, 0.1375, -0.0675, notifier);
-    $width(posedge CLK, 0.237531, 0, notifier);
-    $width(negedge CLK, 0.163281, 0, notifier);
+    (posedge CLK => (QN : D)) = (0.131267, 0.163502);
+    $setuphold(posedge CLK, posedge D, 0.0766562, 0.0594688, notifier);
+    $setuphold(posedge CLK, negedge D, 0.239938, -0.109969, notifier);
+    $width(posedge CLK, 0.240969, 0, notifier);
+    $width(negedge CLK, 0.279813, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -37,11 +37,14 @@ Sizes (um, from ``cells/kb_tspc_1.toml``):
    * - device
      - W
      - L
-   * - MP1D, MP1C
+   * - MP1D
      - 1.40
-     - 0.13, 0.25
+     - 0.13
+   * - MP1C
+     - 0.50
+     - 0.50
    * - MN1D
-     - 0.42
+     - 0.60
      - 0.13
    * - MP2C
      - 0.74
@@ -51,10 +54,10 @@ Sizes (um, from ``cells/kb_tspc_1.toml``):
      - 0.13
    * - MP3Y
      - 1.40
-     - 0.16
+     - 0.18
    * - MN3C, MN3Y
      - 0.42
-     - 0.16
+     - 0.16, 0.18
 
 Operating limits
 ----------------
@@ -94,16 +97,19 @@ Operating limits
 
 A clock transition limit is the largest transition of the sweep (20 ps, 120 ps, 350 ps, 700 ps,
 1 ns) up to which every row of the retention bench holds: each floating node for 20 ns, QN at 1
-above 80 % of vdd over the falling edge and the 10 ns low phase, and QN at 1 above 50 % of vdd
-over the next rising edge with D at 0 again. At the slower edges the rising-edge dip sets the
-limit at tt_fb, and at ff_fb a falling edge of 0.7 ns or more takes a stored 1 below 75 % of vdd
-at once.
+above 80 % of vdd over the falling edge and the 10 ns low phase, QN at 1 above 50 % of vdd
+over the next rising edge with D at 0 again, and a second ``kb_tspc_1`` on the same clock, whose D
+takes QN with no wire, within 20 % of vdd of the old value through the high phase after QN
+changes, for QN falling and rising. At the slower edges the rising-edge dip sets the
+limit at tt_fb in the isolated style. At ff_fb, with 0.7 ns edges, the second flip-flop captures
+the new value and the dip takes QN below 30 % of vdd.
 
 Measured limits
 ---------------
 
-The figures below come from ``make limits`` in the clean-clone CI run of db338ca (8 cores), on
-the netlists that ``signoff extract`` wrote.
+The figures below come from ``make limits`` on the commit that re-sized the cell for a second
+flip-flop on the same clock (design review 53), with 8 cores, on the netlists that ``signoff
+extract`` wrote.
 
 .. list-table:: Shortest retention at ff_fb, over every allowed clock transition
    :header-rows: 1
@@ -113,23 +119,23 @@ the netlists that ``signoff extract`` wrote.
      - node and case
      - clock transition
    * - isolated
-     - 27.0 ns
+     - 30.4 ns
      - QN at 0, CLK low, D fallen to 0
      - 0.12 ns
    * - plain
-     - 21.5 ns
+     - 22.5 ns
      - QN at 0, CLK low, D fallen to 0
      - 0.12 ns
 
-Retention alone would allow a clock down to 1 / (2 x 21.5 ns), about 23 MHz, in the plain style
+Retention alone would allow a clock down to 1 / (2 x 22.5 ns), about 22 MHz, in the plain style
 at ff_fb. We sell 50 MHz, which leaves every floating node twice the half period. At the four
 Liberty corners every node holds for the whole 100 ns window of the bench.
 
 The coupling limit is the largest ratio at which QN keeps 80 % of vdd from the opposite rail
 through a 10 ns low phase, with an aggressor swinging rail to rail in 50 ps, both at the lightest
-load sold (one ``kb_tspc_1`` D pin and no wire) and at the heaviest (6 fF). Every limit equals
-the one that the lightest load alone gave on commit 5869ba9. The least limit found is 0.137 (isolated style, ff_fb),
-and the sold 0.1 is at most 0.8 of it, as ``kobiasgen.coupling`` requires. At a ratio of 0.05 the
+load sold (one ``kb_tspc_1`` D pin and no wire) and at the heaviest (6 fF). QN at 0 against a
+rising aggressor sets every limit. The least limit found is 0.125 (plain style, ff_fb), and the
+sold 0.1 is 0.8 of it, the most that ``kobiasgen.coupling`` allows. At a ratio of 0.05 the
 step on QN agrees with the charge-sharing hand value, vdd times the ratio, within 2 % at every
 corner; the study fails beyond 25 %.
 

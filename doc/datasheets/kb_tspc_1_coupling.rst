@@ -14,40 +14,40 @@ kb_tspc_1 (central)
      - step at ratio 0.05, QN at 1 / 0, lightest load (share of vdd)
      - the same at the sold load
    * - tt_zb
-     - 0.203
-     - qn1_fall_kept
-     - 3.62 / 3.85
+     - 0.160
+     - qn0_rise_kept
+     - 3.83 / 3.99
      - 7.76 / 7.59
-     - 0.0500 / 0.0501
+     - 0.0500 / 0.0502
      - 0.0500 / 0.0500
    * - ss_zb
-     - 0.172
+     - 0.141
      - qn0_rise_kept
-     - 3.67 / 3.87
-     - 7.86 / 7.67
+     - 3.88 / 3.98
+     - 7.86 / 7.66
      - 0.0500 / 0.0502
      - 0.0500 / 0.0500
    * - tt_fb
-     - 0.199
-     - qn1_fall_kept
-     - 3.76 / 3.93
+     - 0.164
+     - qn0_rise_kept
+     - 3.97 / 4.05
      - 7.90 / 7.65
-     - 0.0500 / 0.0501
+     - 0.0500 / 0.0502
      - 0.0501 / 0.0500
    * - ss_fb
-     - 0.199
+     - 0.160
      - qn0_rise_kept
-     - 3.91 / 3.99
-     - 8.13 / 7.78
-     - 0.0501 / 0.0502
+     - 4.12 / 4.09
+     - 8.14 / 7.77
+     - 0.0500 / 0.0502
      - 0.0501 / 0.0500
    * - ff_fb
-     - 0.137
-     - qn1_fall_kept
-     - 4.07 / 3.87
-     - 7.91 / 7.47
-     - 0.0507 / 0.0498
-     - 0.0500 / 0.0493
+     - 0.148
+     - qn0_rise_kept
+     - 4.23 / 4.02
+     - 7.89 / 7.51
+     - 0.0505 / 0.0499
+     - 0.0499 / 0.0495
 
 kb_tspc_1_plain (plain)
 -----------------------
@@ -63,37 +63,37 @@ kb_tspc_1_plain (plain)
      - step at ratio 0.05, QN at 1 / 0, lightest load (share of vdd)
      - the same at the sold load
    * - tt_zb
-     - 0.203
-     - qn1_fall_kept
-     - 3.61 / 3.85
+     - 0.160
+     - qn0_rise_kept
+     - 3.83 / 3.98
      - 7.75 / 7.58
-     - 0.0500 / 0.0501
+     - 0.0500 / 0.0502
      - 0.0500 / 0.0500
    * - ss_zb
-     - 0.172
+     - 0.141
      - qn0_rise_kept
-     - 3.66 / 3.86
+     - 3.87 / 3.97
      - 7.85 / 7.66
      - 0.0500 / 0.0502
      - 0.0500 / 0.0500
    * - tt_fb
-     - 0.180
-     - qn1_fall_kept
-     - 3.72 / 3.87
+     - 0.172
+     - qn0_rise_kept
+     - 3.94 / 4.00
      - 7.88 / 7.60
      - 0.0500 / 0.0501
      - 0.0501 / 0.0500
    * - ss_fb
-     - 0.191
+     - 0.152
      - qn0_rise_kept
-     - 3.90 / 3.89
-     - 8.12 / 7.68
-     - 0.0500 / 0.0501
+     - 4.12 / 4.01
+     - 8.13 / 7.68
+     - 0.0500 / 0.0502
      - 0.0501 / 0.0500
    * - ff_fb
-     - 0.156
+     - 0.125
      - qn0_rise_kept
-     - 4.03 / 3.77
-     - 7.96 / 7.39
-     - 0.0507 / 0.0498
-     - 0.0501 / 0.0493
+     - 4.21 / 3.92
+     - 7.94 / 7.42
+     - 0.0505 / 0.0499
+     - 0.0500 / 0.0494

@@ -28,7 +28,7 @@ kb_tspc_1 (central)
      - none shorter
    * - ff_fb
      - 0.35
-     - 27
+     - 30.4
      - qn0_d0
 
 .. list-table:: kb_tspc_1 at tt_zb
@@ -95,23 +95,35 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.974
+     - 0.972
      - 0.996
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.974
+     - 0.972
      - 0.996
      - 0.998
      - 0.999
-     - 0.996
+     - 0.999
    * - qn1_dip_share
-     - 0.8
-     - 0.835
-     - 0.713
-     - 0.611
-     - 0.554
+     - 0.764
+     - 0.787
+     - 0.697
+     - 0.615
+     - 0.565
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -183,23 +195,35 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.963
-     - 0.994
+     - 0.969
+     - 0.995
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.963
-     - 0.994
+     - 0.969
+     - 0.995
      - 0.998
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.819
-     - 0.864
-     - 0.771
-     - 0.709
-     - 0.63
+     - 0.798
+     - 0.854
+     - 0.765
+     - 0.689
+     - 0.625
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -271,23 +295,35 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.978
-     - 0.996
+     - 0.98
+     - 0.997
      - 0.999
      - 0.999
-     - 0.957
+     - 0.969
    * - qn1_low_share
-     - 0.978
-     - 0.996
+     - 0.98
+     - 0.997
      - 0.999
-     - 0.993
-     - 0.951
+     - 0.999
+     - 0.962
    * - qn1_dip_share
-     - 0.789
-     - 0.843
-     - 0.718
-     - 0.583
-     - 0.468
+     - 0.769
+     - 0.797
+     - 0.741
+     - 0.57
+     - 0.473
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 0.999
+     - 0.998
    * - passes
      - yes
      - yes
@@ -359,23 +395,35 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.969
-     - 0.995
+     - 0.973
+     - 0.996
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.969
-     - 0.995
+     - 0.973
+     - 0.996
      - 0.998
      - 0.999
-     - 0.992
+     - 0.997
    * - qn1_dip_share
-     - 0.801
-     - 0.879
-     - 0.783
-     - 0.646
-     - 0.573
+     - 0.787
+     - 0.852
+     - 0.779
+     - 0.636
+     - 0.576
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -396,44 +444,44 @@ kb_tspc_1 (central)
      - 100
      - 100
      - 100
-     - 1.4
-     - 1.65
+     - 1.42
+     - 1.67
    * - qn1_d1_ns
      - 100
      - 100
      - 100
-     - 1.4
-     - 1.65
+     - 1.42
+     - 1.67
    * - qn0_d1_ns
-     - 28
-     - 27
-     - 32.6
-     - 32.4
-     - 32.4
+     - 36.3
+     - 30.4
+     - 39.1
+     - 44.2
+     - 44.2
    * - qn0_d0_ns
-     - 28
-     - 27
-     - 32.6
-     - 32.4
-     - 32.4
+     - 36.3
+     - 30.4
+     - 39.1
+     - 44.1
+     - 44.2
    * - x1_d0_ns
-     - 100
-     - 100
-     - 100
-     - 100
-     - 100
+     - 79.1
+     - 59.4
+     - 73.6
+     - 86.8
+     - 88.5
    * - x0_d0_ns
-     - 91.3
-     - 91.8
-     - 93.9
-     - 94.3
-     - 94.5
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
    * - y1_d0_ns
-     - 28.9
-     - 29.4
-     - 31.7
-     - 32.1
-     - 32.3
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
    * - y1_d1_ns
      - 100
      - 100
@@ -441,29 +489,41 @@ kb_tspc_1 (central)
      - 100
      - 100
    * - y0_d1_ns
-     - 41.5
-     - 41.6
-     - 41.9
-     - 42.1
-     - 42.4
+     - 44.9
+     - 44.8
+     - 45.1
+     - 45.5
+     - 45.8
    * - qn1_fall_share
-     - 0.98
-     - 0.996
-     - 0.936
-     - 0.735
-     - 0.58
+     - 0.983
+     - 0.997
+     - 0.952
+     - 0.772
+     - 0.628
    * - qn1_low_share
-     - 0.98
-     - 0.987
-     - 0.936
-     - 0.735
-     - 0.58
+     - 0.983
+     - 0.989
+     - 0.951
+     - 0.772
+     - 0.628
    * - qn1_dip_share
-     - 0.733
-     - 0.764
-     - 0.555
-     - 0.217
-     - 0.0494
+     - 0.708
+     - 0.726
+     - 0.577
+     - 0.207
+     - 0.0532
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 0.956
+     - 3.03e-05
+     - 3.01e-05
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 0.974
+     - 0.111
+     - 0.0002
    * - passes
      - yes
      - yes
@@ -499,7 +559,7 @@ kb_tspc_1_plain (plain)
      - none shorter
    * - ff_fb
      - 0.35
-     - 21.5
+     - 22.5
      - qn0_d0
 
 .. list-table:: kb_tspc_1_plain at tt_zb
@@ -566,23 +626,35 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.974
+     - 0.972
      - 0.996
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.974
+     - 0.972
      - 0.996
      - 0.998
      - 0.999
-     - 0.996
+     - 0.999
    * - qn1_dip_share
-     - 0.8
-     - 0.835
-     - 0.713
-     - 0.61
-     - 0.553
+     - 0.758
+     - 0.787
+     - 0.701
+     - 0.614
+     - 0.563
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -654,23 +726,35 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.963
-     - 0.994
+     - 0.969
+     - 0.995
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.963
-     - 0.994
+     - 0.969
+     - 0.995
      - 0.998
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.836
-     - 0.864
-     - 0.771
-     - 0.71
-     - 0.629
+     - 0.797
+     - 0.856
+     - 0.765
+     - 0.69
+     - 0.625
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -742,23 +826,35 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.976
-     - 0.996
+     - 0.98
+     - 0.997
      - 0.999
      - 0.999
-     - 0.976
+     - 0.986
    * - qn1_low_share
-     - 0.976
-     - 0.996
+     - 0.98
+     - 0.997
      - 0.999
      - 0.999
-     - 0.97
+     - 0.979
    * - qn1_dip_share
-     - 0.806
-     - 0.852
-     - 0.741
-     - 0.614
-     - 0.547
+     - 0.784
+     - 0.818
+     - 0.725
+     - 0.623
+     - 0.542
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -830,23 +926,35 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - qn1_fall_share
-     - 0.967
-     - 0.995
+     - 0.973
+     - 0.996
      - 0.998
      - 0.999
      - 0.999
    * - qn1_low_share
-     - 0.967
-     - 0.995
+     - 0.973
+     - 0.996
      - 0.998
      - 0.999
      - 0.999
    * - qn1_dip_share
-     - 0.834
-     - 0.87
-     - 0.78
-     - 0.706
-     - 0.617
+     - 0.8
+     - 0.85
+     - 0.769
+     - 0.685
+     - 0.619
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - passes
      - yes
      - yes
@@ -867,26 +975,26 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
      - 100
-     - 1.41
+     - 100
      - 1.66
    * - qn1_d1_ns
      - 100
      - 100
      - 100
-     - 1.41
+     - 100
      - 1.66
    * - qn0_d1_ns
-     - 23.1
-     - 21.5
-     - 27.7
-     - 27.7
-     - 27.6
+     - 27.8
+     - 22.5
+     - 29.1
+     - 35.4
+     - 35.8
    * - qn0_d0_ns
-     - 23.1
-     - 21.5
-     - 27.7
-     - 27.7
-     - 27.6
+     - 27.8
+     - 22.5
+     - 29.1
+     - 35.4
+     - 35.8
    * - x1_d0_ns
      - 100
      - 100
@@ -894,17 +1002,17 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - x0_d0_ns
-     - 79
-     - 79.2
-     - 81.5
-     - 82.1
-     - 82.3
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
    * - y1_d0_ns
-     - 37.2
-     - 37.4
-     - 39.8
-     - 40.5
-     - 40.7
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
    * - y1_d1_ns
      - 100
      - 100
@@ -912,29 +1020,41 @@ kb_tspc_1_plain (plain)
      - 100
      - 100
    * - y0_d1_ns
-     - 39.3
-     - 39.3
-     - 39.7
-     - 40
-     - 40.2
+     - 42.4
+     - 42.2
+     - 42.5
+     - 43.1
+     - 43.4
    * - qn1_fall_share
-     - 0.98
-     - 0.996
-     - 0.951
-     - 0.783
-     - 0.64
+     - 0.983
+     - 0.997
+     - 0.965
+     - 0.814
+     - 0.688
    * - qn1_low_share
-     - 0.98
-     - 0.996
-     - 0.951
-     - 0.783
-     - 0.64
+     - 0.983
+     - 0.997
+     - 0.965
+     - 0.814
+     - 0.688
    * - qn1_dip_share
-     - 0.753
-     - 0.767
-     - 0.605
-     - 0.294
-     - 0.101
+     - 0.724
+     - 0.735
+     - 0.617
+     - 0.28
+     - 0.0959
+   * - pair_qnf_share
+     - 1
+     - 1
+     - 0.999
+     - 9.65e-06
+     - 9.07e-06
+   * - pair_qnr_share
+     - 1
+     - 1
+     - 0.984
+     - 0.287
+     - 0.00342
    * - passes
      - yes
      - yes

@@ -13,6 +13,8 @@ def check(base, params):
     for stage in STAGES:
         for device in ("p", "n"):
             _size(base, params, stage, device)
+    if _size(base, params, "stage1", "p_clocked") > _size(base, params, "stage1", "p"):
+        raise ValueError(f"{base}: stage1.p_clocked must not be wider than stage1.p")
     check_lengths(base, params, load())
     if not isinstance(params.get("sites"), int) or params["sites"] < 1:
         raise ValueError(f"{base}: sites must be a whole number")
@@ -61,9 +63,10 @@ def devices(params, style):
     d, clk, qn = ff["next_state"], ff["clocked_on"], ff["output"]
     length = lengths(params)
     w = {(stage, kind): Decimal(params[stage][kind]) for stage in STAGES for kind in ("p", "n")}
+    clocked = Decimal(params["stage1"]["p_clocked"])
     return [
         ("MP1D", "sg13_lv_pmos", "P1", d, "VDD", "VNW", w["stage1", "p"], length["D"]),
-        ("MP1C", "sg13_lv_pmos", "X", clk, "P1", "VNW", w["stage1", "p"], length["CLK1"]),
+        ("MP1C", "sg13_lv_pmos", "X", clk, "P1", "VNW", clocked, length["CLK1"]),
         ("MN1D", "sg13_lv_nmos", "X", d, "VSS", body, w["stage1", "n"], length["D"]),
         ("MP2C", "sg13_lv_pmos", "Y", clk, "VDD", "VNW", w["stage2", "p"], length["CLK2"]),
         ("MN2X", "sg13_lv_nmos", "Y", "X", "N2", body, w["stage2", "n"], length["X"]),
@@ -79,7 +82,7 @@ def _over(value, limit, R):
     return value > limit + R("grid") / 10
 
 
-def _columns(R, length, stage2_wider, spread):
+def _columns(R, length, stage2_wider, spread, stage1_step):
     """Contact centres, gate left edges and Activ pieces, from the left Activ edge at x = 0.
 
         NMOS  VSS [D] X  |  Y [X] N2 [CLK2] VSS [Y] N3 [CLK3] QN
@@ -90,6 +93,7 @@ def _columns(R, length, stage2_wider, spread):
     gate in one row only.
     stage2_wider: per row, whether stage 2 is wider there than stage 3.
     spread: room added to the Act.b break between stage 1 and the rest.
+    stage1_step: MP1C is narrower than MP1D, so P1 holds an Activ step.
     """
     half = R("Cnt.a") / 2
     end = R("Cnt.c") + R("Cnt.a") + R("Cnt.f")
@@ -112,7 +116,9 @@ def _columns(R, length, stage2_wider, spread):
     x["n_qn"] = x["gate_clk3"] + length["CLK3"] + contact
     x["n2"] = (start, x["n_qn"] + half + R("Cnt.c"))
 
-    x["gate_clk1"] = x["gate_d"] + length["D"] + R("Gat.b")
+    # the wide part of a stepped P1 runs Act.c past the D gate, and the step keeps Gat.d from CLK1
+    gap = max(R("Gat.b"), R("Act.c") + R("Gat.d")) if stage1_step else R("Gat.b")
+    x["gate_clk1"] = x["gate_d"] + length["D"] + gap
     x["p_x"] = x["gate_clk1"] + length["CLK1"] + contact
     x["p1"] = (0, x["p_x"] + half + R("Cnt.c"))
     x["p_y"] = x["gate_clk2"] - contact
@@ -178,11 +184,12 @@ def draw(layout, template, params, style):
     pitch, site = template.pitch, template.site
     wider = {"n": wn[second] > wn[third], "p": wp[second] > wp[third]}
     origin = R("iso_side_margin")
-    x = _shifted(_columns(R, length, wider, 0), origin)
+    step = Decimal(params[first]["p_clocked"]) < Decimal(params[first]["p"])
+    x = _shifted(_columns(R, length, wider, 0, step), origin)
     clk_line = layout.grid.fits(width - R("M1.b") / 2 - landing, site) - 1
     spread = min(width - R("iso_side_margin") - x["n2"][1],
                  template.track_x(clk_line) - landing - R("M1.b") - half - x["vss2"])
-    x = _shifted(_columns(R, length, wider, layout.grid.down(max(spread, 0))), origin)
+    x = _shifted(_columns(R, length, wider, layout.grid.down(max(spread, 0)), step), origin)
     if _over(x["n2"][1], width - R("iso_side_margin"), R):
         raise ValueError(f"{layout.name}: devices do not fit {params['sites']} sites")
     if _over(x["p1"][1] + R("Act.b"), x["p2"][0], R):
@@ -192,8 +199,9 @@ def draw(layout, template, params, style):
     y0, y1 = R("nmos_y0"), R("pmos_y1")
     n_span = {stage: (y0, y0 + wn[stage]) for stage in STAGES}
     p_span = {stage: (y1 - wp[stage], y1) for stage in STAGES}
+    clocked_span = (y1 - float(params[first]["p_clocked"]), y1)
     layout.rect("Activ", x["n1"][0], y0, x["n1"][1], n_span[first][1])
-    layout.rect("Activ", x["p1"][0], p_span[first][0], x["p1"][1], y1)
+    _stepped(layout, *x["p1"], x["gate_d"] + length["D"] + R("Act.c"), p_span[first], clocked_span)
     narrow_split = x["gate_clk2"] + length["CLK2"] + R("Gat.d")
     n_split = x["vss2"] + half + R("Cnt.c") if wider["n"] else narrow_split
     p_split = x["vss2"] + half + R("Cnt.c") if wider["p"] else narrow_split
@@ -210,7 +218,7 @@ def draw(layout, template, params, style):
     n_x = _contact_column(layout, x["n_x"], n_span[first])
     n_y = _contact_column(layout, x["n_y"], n_span[second])
     n_qn = _contact_column(layout, x["n_qn"], n_span[third])
-    p_x = _contact_column(layout, x["p_x"], p_span[first])
+    p_x = _contact_column(layout, x["p_x"], clocked_span)
     p_y = _contact_column(layout, x["p_y"], p_span[second])
     p_qn = _contact_column(layout, x["p_qn"], p_span[third])
 

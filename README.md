@@ -43,6 +43,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `make limits` | at every corner of both configurations, each configuration's clock transition `tclk` is the largest of the sweep up to which every row of the retention bench holds (`kobiasgen/retention.py`); the sold QN coupling ratio is at most 0.8 of the least limit found, and at a ratio of 0.05 the step on QN agrees with vdd times the ratio within 25 % (`kobiasgen/coupling.py`). Both write their tables to doc/datasheets/ |
 | `make qn-extract` | the coupling of QN net `q0a` of each routed block, from OpenRCX, agrees within a factor of 2 with Magic's extraction of the same routes (`block/qn_extract.py`) |
 | `make voted-short` | a voted bit at central ss_zb with both clock pulses 60 % short of the Liberty fails the voted bench's rows; 30 % short it still passes them, a miss listed in `signoff/pending` (`tests/extracted/`) |
+| `make register-race` | at ff_fb in both styles, three `kb_tspc_1` in a chain on one clock from a `kb_inv_1`, loaded so that its slower edge takes the corner's `tclk`, capture a pattern of ten values and the second keeps the old value at every edge (`tests/extracted/`) |
 | `make calibration` | each kb_ggf cell's delay chain, taken from cells/calibration/delay.toml, removes pulses within 2 % of its δ when its schematic is simulated again at tt_zb |
 | `make steps` | every table entry of kb_inv_1 and kb_inv_8, and of kb_maj3_1 and kb_ggf_500 where the configuration holds them, at tt_zb and ss_fb, at the table's corners and middle, lies within 1 % of a run with 1 ps steps |
 | `pytest tests/test_pnp.py` | every P+ diffusion of a lone isolated cell lies in NWell over nBuLay that survives a 1.15 um shrink, so Magic extracts a PMOS and not a pnpMPA |
