@@ -173,15 +173,26 @@ table's transition.
   before each measured clock edge begins, longer than any setup entry, which the characteriser
   checks.
 - Setup and hold for both D edges: 3 x 3 tables over D transition (10, 120, 350 ps) and clock
-  transition (10 ps, 120 ps, 1 ns). A capture works when QN lies within 10 % of its rail 0.3 ns
-  after the clock's fall, counted from the fall's 50 % point plus half the copy's slowest clock
-  ramp, and the clock-to-QN delay is at most 1 % (1 ps at least) over that of a
-  relaxed reference, with D moved 0.5 ns beyond its ramp, run first at the same point. Every copy
-  of a point keeps the reference's clock phases, so that each meets the test edge from the same
-  state. The search starts from a bracket of 0 and 100 ps at the first point and of ±15 ps around
-  the neighbouring result afterwards, widens it until one end works and the other fails, and
-  bisects to 2 ps in at most six steps. Where a slow edge makes a shorter time work below one
-  that fails, the entry is the least time above every failure.
+  transition (10 ps, 120 ps, 1 ns), searched at the loads and clock the cell is sold for. QN
+  drives either the D pin of a second ``kb_tspc_1`` on the same clock or 6 fF, and each entry is
+  the larger of the two. The high phase after the test edge lasts 10 ns (``longest_phase_ns`` in
+  the operating table of ``cells/kb_tspc_1.toml``, 50 MHz at 50 % duty). D's previous edge comes
+  1.5 ns after a rising clock edge, as on a path from another flip-flop. For a hold, that is the
+  edge before the test edge's low phase. For a setup, D must hold its old value at that edge, so
+  its previous edge comes after a leading clock pulse.
+- A capture works when QN lies within 10 % of its rail 0.3 ns after the clock's fall, counted
+  from the fall's 50 % point plus half the copy's slowest clock ramp, and the clock-to-QN delay
+  is at most 1 % (1 ps at least) over that of a relaxed reference, with D moved 0.5 ns beyond its
+  ramp, run first at the same point. Every copy of a point keeps the reference's clock phases, so
+  that each meets the test edge from the same state. The search starts from a bracket of 0 and
+  100 ps at the first point and of ±15 ps around the neighbouring result afterwards, widens it
+  until one end works and the other fails, and bisects to 2 ps in at most six steps. Where a slow
+  edge makes a shorter time work below one that fails, the entry is the least time above every
+  failure.
+- The constraint runs take time steps of up to 10 ps, since their phases are long and flat. At
+  central tt_zb, at the middle point, the slowest corner and a 10 ps D with a 1 ns clock, the
+  entries lay 0 to 7 ps above those found with the step rule of the other runs. With 25 ps steps
+  the setup of a rising D at the last point came out 7 ps lower and failed the second deck.
 - Least high and low clock pulse: the same search over the pulse width at each clock transition,
   the worse of both captured values, with QN at its max_capacitance. That is the sold load of the
   operating table in ``cells/kb_tspc_1.toml`` (6 fF), and the Liberty carries it on QN in place of
@@ -254,8 +265,8 @@ Results
 
 The tables below are written by ``python3 -m kobiasgen.compare`` from the committed Liberty
 files, which ``make views`` produced on the 8-core development machine for the commit that
-re-sized ``kb_tspc_1`` so that a flip-flop fed by another's QN on one clock keeps the old value
-(design review 53), and from the kit's sg13g2_stdcell Liberty at the
+searched the constraints of ``kb_tspc_1`` at the loads and clock it is sold for (design review
+54), and from the kit's sg13g2_stdcell Liberty at the
 matching corner. Both are read by bilinear interpolation at the same input slew and load. The kit has no forward-bias corner.
 
 .. include:: characterisation_tables.rst
@@ -286,16 +297,19 @@ max_capacitance).
   kit's flip-flop with 41 % less area. The kit cell holds a reset and both outputs, ours neither.
 - Its clock pin is 2.1 times as heavy, since four of the nine gates are clocked and MP1C is
   0.50 by 0.50 um (doc/datasheets/kb_tspc_1.rst).
-- The hold of a rising D is positive (53 ps at tt_zb): D rising soon after the edge discharges
+- The hold of a rising D is positive (59 ps at tt_zb): D rising soon after the edge discharges
   X while Y evaluates. The kit's flip-flop holds with negative times on both edges.
 - Against the sizes of the first ``kb_tspc_1`` (commit 62bb59f), the re-size for retention
   costs 3 % on the worse clock-to-output edge at tt_zb and 5 % at ss_zb, 31 % on the setup of a
   rising D (78 to 102 ps at tt_zb), 50 % more clock capacitance and 22 % more energy per cycle.
-- The re-size of design review 53 (narrow, long MP1C, a ninth site) costs 2 % on the worse
+- The re-size of design review 53 (narrow, long MP1C, a ninth site) cost 2 % on the worse
   clock-to-output edge at tt_zb (107.8 to 110.1 ps) and 3 % at ss_zb, 84 % on the setup of a
   falling D (127.5 to 234.6 ps at tt_zb) and 2.6 times the least low clock pulse, and 12.5 %
-  in area. The setup of a rising D and the clock capacitance fell, and so did the energy per cycle
-  at tt_zb.
+  in area, in the Liberty of 3381c7a against that of 8fc39e9. The setup of a rising D and the
+  clock capacitance fell, and so did the energy per cycle at tt_zb.
+- Searching the constraints at the sold loads and clock (design review 54) then raised the setup
+  of a rising D at tt_zb from 65.3 to 94.2 ps and the hold of a rising D from 52.9 to 59.1 ps,
+  and moved the hold of a falling D from -100.7 to -84.1 ps.
 - Energy per cycle with D toggling is about a sixth of the kit cell's. The kit's output
   tables include the load's C vdd²/2 (about 4 fJ at 6 fF) and ours do not; the kit's second
   output is left out.

@@ -13,9 +13,9 @@ faults against our own checks. Findings 30 to 33 came from the first signoff run
 nets, and 38 from the first CI run after its re-size. Findings 39 to 41 came from
 characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, 42 to 45 from calibrating and characterising the guard-gate filters, and 46 to 52 from
 holding the flip-flop's pulses at its load, a second deck of its constraints at every corner, a
-second extraction of a QN net and a block with many ports, and 53 from one flip-flop feeding
-another on the same clock. Rows marked open have no covering test yet and stand in
-``signoff/pending``.
+second extraction of a QN net and a block with many ports. Finding 53 came from one flip-flop
+feeding another on the same clock, and 54 from holding the constraints at the sold loads and
+clock. Rows marked open have no covering test yet and stand in ``signoff/pending``.
 
 Findings
 --------
@@ -491,3 +491,8 @@ Findings
      - high
      - MP1C 0.50 by 0.50 um, MN1D 0.60 um, stage-3 L 0.18 um, nine sites.
      - spec rows ``retention_pair_*``; ``make limits``.
+   * - 54
+     - Setup and hold entries failed with QN on a D pin or 6 fF after a 10 ns high phase.
+     - high
+     - Searched at both loads, that phase and D's previous edge in a high phase.
+     - ``make crosscheck``.

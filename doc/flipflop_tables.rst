@@ -39,33 +39,33 @@
      - 359.4
      - 0.449
    * - setup, D rising (ps)
-     - 65.3
+     - 94.21
      - 126.3
-     - 0.517
-     - 121.2
+     - 0.746
+     - 141.3
      - 205.9
-     - 0.589
+     - 0.686
    * - setup, D falling (ps)
-     - 234.6
+     - 232.2
      - 123.6
-     - 1.899
-     - 372.7
+     - 1.879
+     - 373.7
      - 191.7
-     - 1.945
+     - 1.950
    * - hold, D rising (ps)
-     - 52.85
+     - 59.06
      - -69.31
      - n/a
-     - 67.97
+     - 72.64
      - -109.7
      - n/a
    * - hold, D falling (ps)
-     - -100.7
+     - -84.11
      - -41.15
-     - 2.447
-     - -142.5
+     - 2.044
+     - -117.4
      - -55.71
-     - 2.558
+     - 2.108
    * - CLK capacitance (fF)
      - 5.886
      - 2.796

@@ -5,13 +5,13 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .cells import CellError, read_parameters
-from .characterise import MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, problem_lines, run_ngspice
+from .characterise import LOADS, MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, cores, problem_lines, run_ngspice
 from .config import ConfigError, extracted_cell, liberty_corners, pdk_root, read_config, read_ports, \
     style_of, voltages
 from .libparse import LibertyParseError, indexed_table, indexed_vector, parse
 from .rules import read_text
 from . import retention
-from .sequential import CLOCK_SWEEP, CONSTRAINT_LOAD, pwl, sold_load
+from .sequential import CLOCK_SWEEP, longest_phase, pwl, sold_load
 
 # The characteriser's definitions of a capture, held here apart from kobiasgen/sequential.py, so
 # that a change to either side shows up as a disagreement.
@@ -38,10 +38,20 @@ CONSTRAINT_PHASE_NS = 0.3
 CONSTRAINT_TOLERANCE_NS = 0.005
 RELAXED_NS = 0.5             # D edge beyond its ramp away from the test edge, for the reference
 KINDS = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
+# Sold conditions of a setup or hold: D's previous edge comes HISTORY_NS after a rising clock edge,
+# as on a path from another flip-flop, in the high phase before the test edge's low phase (a
+# hold) or the one before that (a setup, whose D must hold its old value at the edge between).
+HISTORY_NS = 1.5
+HISTORY_HIGH_NS = 2.5        # the two high phases before the test edge's low phase
+# Fixed step of a deck of sold cases, whose high phase is long and flat. Against 1 ps steps on a
+# deck of central tt_zb it moved delays by up to 0.13 ps and QN's levels by up to 0.02 V.
+SOLD_STEP_NS = 0.005
 
 # widths (low, high) at 50 %; slews (fall before, rise, fall after); the value captured at the test
-# edge; QN's load in pF; data None, or (kind, value, D transition) of a setup or hold case
-Case = namedtuple("Case", "widths slews captured load data", defaults=(None,))
+# edge; QN's load in pF; data None, or (kind, value, D transition) of a setup or hold case;
+# history: D's previous edge after a clock edge, as HISTORY_NS says; follower: QN also drives D of
+# a second cell on the same clock
+Case = namedtuple("Case", "widths slews captured load data history follower", defaults=(None, False, False))
 
 
 class FlipFlopCheckError(Exception):
@@ -74,7 +84,7 @@ def liberty_figures(path, cell):
             raise FlipFlopCheckError(f"{where}: rise and fall are indexed differently")
         limit = float(pins["CLK"].attribute("max_transition", cell))
         load = float(pins["QN"].attribute("max_capacitance", cell))
-        constraints, slowest = {}, {}
+        constraints, slowest, tables = {}, {}, {}
         for timing in pins["D"].children("timing"):
             kind = timing.attribute("timing_type", cell)
             for edge in ("rise", "fall"):
@@ -84,6 +94,7 @@ def liberty_figures(path, cell):
                     where = f"{path}: {cell} {kind}"
                     constraints[(kind, edge)] = point_value(timing, f"{edge}_constraint", where)
                     slowest[(kind, edge)] = last_value(timing, f"{edge}_constraint", where)
+                    tables[(kind, edge)] = indexed_table(timing, f"{edge}_constraint", where)
         missing = [f"{kind} {edge}" for kind, edge in KINDS if (kind, edge) not in constraints]
         if missing:
             raise FlipFlopCheckError(f"{path}: {cell} D has no {missing[0]} table")
@@ -94,7 +105,7 @@ def liberty_figures(path, cell):
         raise FlipFlopCheckError(f"{path}: {cell} setup and hold tables end at different transitions")
     return {"slew": high_index[0], "high": high[0], "low": low[0], "max_transition": limit,
             "max_capacitance": load, "constraints": constraints, "slowest_point": points.pop(),
-            "slowest": {key: value for key, (_, value) in slowest.items()}}
+            "slowest": {key: value for key, (_, value) in slowest.items()}, "tables": tables}
 
 
 def last_value(timing, kind, where):
@@ -124,17 +135,30 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def data_points(case, first, fast, fall, rise, vdd):
+def data_points(case, first, fast, fall, rise, vdd, lead=None):
     """D's PWL points: the opposite of the captured value at the first edge, then the captured
     value right after it, or, for a setup or hold case, moved `value` ns before or after the test
     edge's 50 % point. A hold case takes the captured value early in the low phase, as the
-    characteriser's does."""
+    characteriser's does, or with history HISTORY_NS after the first edge; a setup case with
+    history starts at the captured value and leaves it HISTORY_NS after the leading edge."""
     before, after = (1 - case.captured) * vdd, case.captured * vdd
     swap = first + fast + 0.05
     if case.data is None:
         return [(0, before), (swap, before), (swap + fast, after)]
     kind, value, data_slew = case.data
     edge = ramp(data_slew)
+    if case.history:
+        if kind == "setup_rising":
+            centre, previous = rise - value, lead + HISTORY_NS
+            points = [(0, after), (previous - edge / 2, after), (previous + edge / 2, before),
+                      (centre - edge / 2, before), (centre + edge / 2, after)]
+        else:
+            centre, previous = rise + value, first + HISTORY_NS
+            points = [(0, before), (previous - edge / 2, before), (previous + edge / 2, after),
+                      (centre - edge / 2, after), (centre + edge / 2, before)]
+        if centre - edge / 2 <= previous + edge / 2:
+            raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before its previous edge has ended")
+        return points
     if kind == "setup_rising":
         centre = rise - value
         points = [(0, before), (centre - edge / 2, before), (centre + edge / 2, after)]
@@ -159,13 +183,20 @@ def sources(case, vdd):
     if low <= (fall_before + rise_slew) / 2 or high <= (rise_slew + fall_after) / 2:
         raise FlipFlopCheckError(f"a pulse of {min(low, high):.4f} ns is narrower than its edges")
     first, fast = 0.3, ramp(0.01)
-    fall = first + PHASE_NS
+    points, lead = [(0, 0)], None
+    if case.history:
+        # a leading pulse, so that the first edge proper is the one before the test edge's low phase
+        lead = first
+        points += [(lead - fast / 2, 0), (lead + fast / 2, vdd), (lead + HISTORY_HIGH_NS - fast / 2, vdd),
+                   (lead + HISTORY_HIGH_NS + fast / 2, 0)]
+        first = lead + HISTORY_HIGH_NS + PHASE_NS
+    fall = first + (HISTORY_HIGH_NS if case.history else PHASE_NS)
     rise = fall + low
     end = rise + high
-    points = [(0, 0), (first - fast / 2, 0), (first + fast / 2, vdd), (fall - fall_before / 2, vdd),
-              (fall + fall_before / 2, 0), (rise - rise_slew / 2, 0), (rise + rise_slew / 2, vdd),
-              (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
-    clock, data = pwl(points), pwl(data_points(case, first, fast, fall, rise, vdd))
+    points += [(first - fast / 2, 0), (first + fast / 2, vdd), (fall - fall_before / 2, vdd),
+               (fall + fall_before / 2, 0), (rise - rise_slew / 2, 0), (rise + rise_slew / 2, vdd),
+               (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
+    clock, data = pwl(points), pwl(data_points(case, first, fast, fall, rise, vdd, lead))
     fallen = end + fall_after / 2
     return clock, data, rise - rise_slew / 2, end + max(fall_before, rise_slew, fall_after) / 2 + INSTANT_NS, fallen
 
@@ -186,8 +217,12 @@ def deck(cell, corner, ports, rails, netlist, cases, kit_root):
         clock, data, start, read, fallen = sources(case, vdd)
         nodes = {port: f"{port.lower()}_{name}" if port in ("D", "CLK", "QN") else port.lower() for port, _ in ports}
         lines += [f"Vclk_{name} {nodes['CLK']} 0 {clock}", f"Vd_{name} {nodes['D']} 0 {data}",
-                  f"Cl_{name} {nodes['QN']} 0 {case.load}p",
                   f"X{name} {' '.join(nodes[port] for port, _ in ports)} {cell}"]
+        if case.load:
+            lines.append(f"Cl_{name} {nodes['QN']} 0 {case.load}p")
+        if case.follower:
+            follower = dict(nodes, D=nodes["QN"], QN=f"qf_{name}")
+            lines.append(f"Xf{name} {' '.join(follower[port] for port, _ in ports)} {cell}")
         extreme = "min" if case.captured == 0 else "max"
         measures += [
             (name, "delay", f"trig v({nodes['CLK']}) val={half} td={start:.7g}n rise=1 "
@@ -196,7 +231,8 @@ def deck(cell, corner, ports, rails, netlist, cases, kit_root):
             (name, "band", f"{extreme} v({nodes['QN']}) from={fallen:.7g}n to={read:.7g}n"),
         ]
         stop = max(stop, read)
-    lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {stop + 0.01:.7g}n 0 {STEP_NS}n"]
+    step = SOLD_STEP_NS if any(case.history for case in cases.values()) else STEP_NS
+    lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {stop + 0.01:.7g}n 0 {step}n"]
     lines += [f"meas tran f_{name}_{kind} {text}" for name, kind, text in measures]
     lines += [f'echo "CASE {name} {kind} $&f_{name}_{kind}"' for name, kind, _ in measures]
     lines += [".endc", ".end", ""]
@@ -305,49 +341,46 @@ def entry_problems(figures, found):
 
 
 # SETUP AND HOLD
-def constraint_case(kind, value, captured, load, point=CONSTRAINT_POINT):
-    """A capture with D moved `value` ns from the test edge; value None gives the reference, with D
-    moved RELAXED_NS beyond its ramp away from the edge. point: D and clock transition."""
-    data, clock = point
-    reach = ramp(data) + RELAXED_NS
-    if value is None:
-        value = reach
-    fast = 0.01
-    wide = ramp(data) + ramp(clock) + max(abs(value), reach) + CONSTRAINT_PHASE_NS
-    return Case((wide, wide), (fast, clock, fast), captured, load, (kind, value, data))
-
-
 # D's captured value by edge: a rising D edge captures 1 at a setup, and leaves 0 captured at a hold
 CAPTURED = {("setup_rising", "rise"): 1, ("setup_rising", "fall"): 0,
             ("hold_rising", "rise"): 0, ("hold_rising", "fall"): 1}
 
 
-def constraint_boundaries(run, vdd, load=CONSTRAINT_LOAD):
-    """Least setup and hold (ns) of each D edge at CONSTRAINT_POINT, by bisection over
-    CONSTRAINT_RANGE; a constraint that works at its low end or fails at its high end fails."""
-    names = {key: f"{key[0][0]}{key[1][0]}" for key in KINDS}
-    edges = {key: list(CONSTRAINT_RANGE) for key in KINDS}
+def constraint_boundaries(run, vdd, loads, phase):
+    """Least setup and hold (ns) of each D edge at CONSTRAINT_POINT under sold conditions, the
+    larger of the loads ({name: pF or None}), each by bisection over CONSTRAINT_RANGE; a
+    constraint that works at its low end or fails at its high end fails."""
+    keys = [(key, number) for key in KINDS for number in range(len(loads))]
+    names = {(key, number): f"{key[0][0]}{key[1][0]}l{number}" for key, number in keys}
+    load_of = dict(enumerate(loads.values()))
+    edges = {item: list(CONSTRAINT_RANGE) for item in keys}
+
+    def case(item, value):
+        (kind, edge), number = item
+        return sold_case((kind, edge), value, load_of[number], phase, CONSTRAINT_POINT)
+
     cases = {}
-    for key, name in names.items():
-        cases[f"{name}ref"] = constraint_case(key[0], None, CAPTURED[key], load)
-        cases[f"{name}lo"] = constraint_case(key[0], CONSTRAINT_RANGE[0], CAPTURED[key], load)
-        cases[f"{name}hi"] = constraint_case(key[0], CONSTRAINT_RANGE[1], CAPTURED[key], load)
+    for item, name in names.items():
+        cases[f"{name}ref"] = case(item, None)
+        cases[f"{name}lo"] = case(item, CONSTRAINT_RANGE[0])
+        cases[f"{name}hi"] = case(item, CONSTRAINT_RANGE[1])
     values = run(cases)
-    references = {key: values[f"{name}ref"]["delay"] for key, name in names.items()}
-    for key, name in names.items():
-        if references[key] is None:
-            raise FlipFlopCheckError(f"{key[0]} {key[1]}: the reference does not capture")
-        if captures(values[f"{name}lo"], references[key], CAPTURED[key], vdd) or \
-                not captures(values[f"{name}hi"], references[key], CAPTURED[key], vdd):
-            raise FlipFlopCheckError(f"{key[0]} {key[1]}: no boundary between {CONSTRAINT_RANGE[0]} and "
-                                     f"{CONSTRAINT_RANGE[1]} ns")
+    references = {item: values[f"{name}ref"]["delay"] for item, name in names.items()}
+    for item, name in names.items():
+        (kind, edge), number = item
+        if references[item] is None:
+            raise FlipFlopCheckError(f"{kind} {edge}, QN on {list(loads)[number]}: the reference does not capture")
+        if captures(values[f"{name}lo"], references[item], CAPTURED[item[0]], vdd) or \
+                not captures(values[f"{name}hi"], references[item], CAPTURED[item[0]], vdd):
+            raise FlipFlopCheckError(f"{kind} {edge}, QN on {list(loads)[number]}: no boundary between "
+                                     f"{CONSTRAINT_RANGE[0]} and {CONSTRAINT_RANGE[1]} ns")
     for _ in range(CONSTRAINT_STEPS):
-        middle = {key: sum(edges[key]) / 2 for key in KINDS}
-        values = run({names[key]: constraint_case(key[0], middle[key], CAPTURED[key], load) for key in KINDS})
-        for key in KINDS:
-            good = captures(values[names[key]], references[key], CAPTURED[key], vdd)
-            edges[key][1 if good else 0] = middle[key]
-    return {key: edges[key][1] for key in KINDS}
+        middle = {item: sum(edges[item]) / 2 for item in keys}
+        values = run({names[item]: case(item, middle[item]) for item in keys})
+        for item in keys:
+            good = captures(values[names[item]], references[item], CAPTURED[item[0]], vdd)
+            edges[item][1 if good else 0] = middle[item]
+    return {key: max(edges[(key, number)][1] for number in range(len(loads))) for key in KINDS}
 
 
 def constraint_problems(entries, found):
@@ -362,29 +395,73 @@ def constraint_problems(entries, found):
     return problems
 
 
-def slowest_problems(run, figures, vdd, load=CONSTRAINT_LOAD):
+def slowest_problems(run, figures, vdd, loads, phase):
     """At the tables' slowest corner, where slow clock edges meet, each setup and hold entry must
-    work, and must fail ENTRY_SPAN of its magnitude and CONSTRAINT_TOLERANCE_NS short of itself:
-    the same band as the bisected point, held by two runs of each case."""
+    work under sold conditions at every load, and must fail at one of them ENTRY_SPAN of its
+    magnitude and CONSTRAINT_TOLERANCE_NS short of itself: the same band as the bisected point."""
     point, entries = figures["slowest_point"], figures["slowest"]
     names = {key: f"{key[0][0]}{key[1][0]}" for key in KINDS}
     cases = {}
     for key, name in names.items():
         short = entries[key] - ENTRY_SPAN * abs(entries[key]) - CONSTRAINT_TOLERANCE_NS
-        cases[f"{name}ref"] = constraint_case(key[0], None, CAPTURED[key], load, point)
-        cases[f"{name}at"] = constraint_case(key[0], entries[key], CAPTURED[key], load, point)
-        cases[f"{name}short"] = constraint_case(key[0], short, CAPTURED[key], load, point)
+        for number, load in enumerate(loads.values()):
+            cases[f"{name}l{number}ref"] = sold_case(key, None, load, phase, point)
+            cases[f"{name}l{number}at"] = sold_case(key, entries[key], load, phase, point)
+            cases[f"{name}l{number}short"] = sold_case(key, short, load, phase, point)
     values = run(cases)
     problems = []
     for key, name in names.items():
-        reference = values[f"{name}ref"]["delay"]
-        if reference is None:
-            raise FlipFlopCheckError(f"{key[0]} {key[1]} at {point}: the reference does not capture")
         where = f"{key[0]} {key[1]} {entries[key] * 1000:.1f} ps at D {point[0]} ns, CLK {point[1]} ns"
-        if not captures(values[f"{name}at"], reference, CAPTURED[key], vdd):
-            problems.append(f"{where}: fails at the entry")
-        if captures(values[f"{name}short"], reference, CAPTURED[key], vdd):
+        short_works = []
+        for number, load_name in enumerate(loads):
+            reference = values[f"{name}l{number}ref"]["delay"]
+            if reference is None:
+                raise FlipFlopCheckError(f"{where}, QN on {load_name}: the reference does not capture")
+            if not captures(values[f"{name}l{number}at"], reference, CAPTURED[key], vdd):
+                problems.append(f"{where}: fails at the entry with QN on {load_name}")
+            short_works.append(captures(values[f"{name}l{number}short"], reference, CAPTURED[key], vdd))
+        if all(short_works):
             problems.append(f"{where}: still works short of its band")
+    return problems
+
+
+def sold_case(kind, value, load, phase, point):
+    """A setup or hold capture under sold conditions: D's history, `phase` ns high after the test
+    edge, QN on `load` (pF, or None for a kb_tspc_1 D pin on the same clock)."""
+    data, clock = point
+    reach = ramp(data) + RELAXED_NS
+    if value is None:
+        value = reach
+    fast = 0.01
+    wide = ramp(data) + ramp(clock) + max(abs(value), reach) + CONSTRAINT_PHASE_NS
+    return Case((wide, phase), (fast, clock, fast), CAPTURED[kind], load or 0.0, (kind[0], value, data),
+                history=True, follower=load is None)
+
+
+def sold_problems(run, figures, vdd, loads, phase):
+    """Every setup and hold entry of the tables must work under sold conditions at each load:
+    loads is {name: pF or None}. One run a table point, each case beside its reference."""
+    tables = figures["tables"]
+    index_1, index_2, _ = tables[KINDS[0]]
+    if any(tables[key][:2] != (index_1, index_2) for key in KINDS):
+        raise FlipFlopCheckError("setup and hold tables are indexed differently")
+    problems = []
+    for i, data in enumerate(index_1):
+        for j, clock in enumerate(index_2):
+            cases = {}
+            for k, key in enumerate(KINDS):
+                for l, load in enumerate(loads.values()):
+                    cases[f"s{k}l{l}ref"] = sold_case(key, None, load, phase, (data, clock))
+                    cases[f"s{k}l{l}at"] = sold_case(key, tables[key][2][i][j], load, phase, (data, clock))
+            values = run(cases)
+            for k, key in enumerate(KINDS):
+                for l, name in enumerate(loads):
+                    reference = values[f"s{k}l{l}ref"]["delay"]
+                    where = f"{key[0]} {key[1]} {tables[key][2][i][j] * 1000:.1f} ps at D {data} ns, CLK {clock} ns"
+                    if reference is None:
+                        raise FlipFlopCheckError(f"{where}, QN on {name}: the reference does not capture")
+                    if not captures(values[f"s{k}l{l}at"], reference, CAPTURED[key], vdd):
+                        problems.append(f"{where}: fails with QN on {name} and a {phase:g} ns high phase")
     return problems
 
 
@@ -396,7 +473,7 @@ def load_problems(figures, sold):
 
 # RUNS
 def run_file(job):
-    cell, corner, ports, rails, netlist, figures, folder, kit_root, (retention_deck, rows), sold = job
+    cell, corner, ports, rails, netlist, figures, folder, kit_root, (retention_deck, rows), sold, phase = job
     vdd, count = corner["vdd"], [0]
 
     def run(cases):
@@ -416,18 +493,21 @@ def run_file(job):
                                     folder / f"retention_{transition:g}", transition)
         return not retention.failing(values, rows)
 
+    loads = {"a D pin": None, f"{sold * 1000:g} fF": sold}
     pulses = pulse_boundaries(run, figures["slew"], vdd, sold)
-    limits = constraint_boundaries(run, vdd)
+    limits = constraint_boundaries(run, vdd, loads, phase)
     problems = load_problems(figures, sold) + entry_problems(figures, pulses) + \
-        constraint_problems(figures["constraints"], limits) + slowest_problems(run, figures, vdd) + \
-        slow_problems(run, figures["max_transition"], vdd, holds_retention, (CONSTRAINT_LOAD, sold))
+        constraint_problems(figures["constraints"], limits) + slowest_problems(run, figures, vdd, loads, phase) + \
+        slow_problems(run, figures["max_transition"], vdd, holds_retention, (LOADS[0], sold)) + \
+        sold_problems(run, figures, vdd, loads, phase)
     return pulses, limits, problems
 
 
 def check(config_paths, base, extracted, out, kit_root, jobs):
     jobs_list = []
     try:
-        sold = sold_load(read_parameters(base))
+        params = read_parameters(base)
+        sold, phase = sold_load(params), longest_phase(params)
     except (CellError, CharError, ValueError) as error:
         raise FlipFlopCheckError(f"{base}: {error}") from None
     for config_path in config_paths:
@@ -443,7 +523,7 @@ def check(config_paths, base, extracted, out, kit_root, jobs):
             jobs_list.append((lib, (cell, corner, read_ports(config["schematic"], cell),
                                     voltages(config, name, style_of(cell)), netlist, figures,
                                     Path(out) / config["name"] / name, kit_root, retention.bench_of(config_path),
-                                    sold)))
+                                    sold, phase)))
     if not jobs_list:
         raise FlipFlopCheckError("no Liberty file to check")
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:

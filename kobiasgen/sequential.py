@@ -1,6 +1,7 @@
 import math
 import re
 import time
+from collections import namedtuple
 from pathlib import Path
 
 from . import retention
@@ -14,7 +15,6 @@ CONSTRAINT_SLEWS = [0.01, 0.12, 1.0]
 DATA_SLEWS = [0.01, 0.12, 0.35]
 # clock transitions tried for max_transition; the sweep ends at 1 ns
 CLOCK_SWEEP = [0.12, 0.35, 0.7, 1.0]
-CONSTRAINT_LOAD = LOADS[0]
 START_NS = 0.1
 PHASE_NS = 0.3               # clock phase beyond the ramps and the load's settle
 SETTLED = 0.1                # a captured value lies within this share of vdd from its rail
@@ -87,8 +87,9 @@ class Copy:
     """One instance of the cell with its own clock, data and load. Measures name the copy's nodes
     as {D}, {CLK}, {QN} (the cell's pins) and its meters as {energy}, {clock}, {data}."""
 
-    def __init__(self, name, clock, data, load, step, meters=False):
+    def __init__(self, name, clock, data, load, step, meters=False, follower=False):
         self.name, self.clock, self.data, self.load, self.step, self.meters = name, clock, data, load, step, meters
+        self.follower = follower
         self.measures = []
         self.optional = set()
         self.stop = max(clock[-1][0], data[-1][0])
@@ -104,7 +105,8 @@ class Copy:
 
 
 def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
-    """Every copy in one transient. Supplies are shared unless a copy meters its own energy."""
+    """Every copy in one transient. Supplies are shared unless a copy meters its own energy. A
+    copy with a follower also drives D of a second cell on its own clock."""
     data, clock, output = pins
     step = min(copy.step for copy in copies)
     stop = max(copy.stop for copy in copies) + 10 * step
@@ -113,8 +115,9 @@ def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
     for copy in copies:
         name = copy.name
         lines += [f"Vclk_{name} {copy.node(clock)} 0 {pwl(copy.clock)}",
-                  f"Vd_{name} {copy.node(data)} 0 {pwl(copy.data)}",
-                  f"Cload_{name} {copy.node(output)} 0 {copy.load:.6g}p"]
+                  f"Vd_{name} {copy.node(data)} 0 {pwl(copy.data)}"]
+        if copy.load:
+            lines.append(f"Cload_{name} {copy.node(output)} 0 {copy.load:.6g}p")
         supply = {port: f"{port}_all" for port in rails}
         if copy.meters:
             # Supply energy and pin charges go to 1 pF meters, as in the combinational deck.
@@ -128,6 +131,9 @@ def deck(cell, corner, netlist, ports, pins, rails, kit_root, copies):
                 lines += [f"C{meter}_{name} {meter}_{name} 0 1p", f"R{meter}_{name} {meter}_{name} 0 1T"]
         nodes = [copy.node(port) if port in pins else supply[port] for port in ports]
         lines.append(f"X{name} {' '.join(nodes)} {cell}")
+        if copy.follower:
+            follower = {data: copy.node(output), clock: copy.node(clock), output: f"follower_{name}"}
+            lines.append(f"Xf{name} {' '.join(follower.get(port, supply.get(port)) for port in ports)} {cell}")
     meters = [f"v({meter}_{copy.name})=0" for copy in copies if copy.meters for meter in ("energy", "clock", "data")]
     if meters:
         lines.append(".ic " + " ".join(meters))
@@ -231,23 +237,34 @@ def holds(level, value, vdd, share=SETTLED):
     return level < share * vdd if value else level > (1 - share) * vdd
 
 
-def capture_copy(name, test_slews, low, high, start, data_edges, captured, vdd, data_slew, load=CONSTRAINT_LOAD):
+Times = namedtuple("Times", "lead first fall second")
+
+
+def capture_copy(name, test_slews, low, high, start, data_edges, captured, vdd, data_slew, load, follower=False,
+                 history=None):
     """A first rising edge stores !captured, then a low phase and a high phase of the given widths
     (50 % to 50 %) end at the test edge's fall. Only the test pulse's edges take the slews given
     (fall before the test edge, test rise, fall after it); the first edge is fast, so that no slow
     edge has moved QN before the test. Each D edge is given by a function of the clock's 50 %
-    times (first rise, fall, test rise)."""
+    times (Times). history: the high phase (ns) of a leading fast pulse and of the first one, in
+    which D's earlier edges come. follower: QN also drives D of a second cell on the same clock."""
     fast = CONSTRAINT_SLEWS[0]
     fall_slew, rise_slew, end_slew = test_slews
-    first = START_NS + ramp(data_slew) + ramp(fast)
-    fall = first + ramp(fast) + PHASE_NS + settle(load)
+    lead = first = START_NS + ramp(data_slew) + ramp(fast)
+    edges = []
+    if history:
+        edges = [(lead, 1, fast), (lead + history, 0, fast)]
+        first = lead + history + ramp(fast) + PHASE_NS
+    fall = first + (history or ramp(fast) + PHASE_NS + settle(load))
     second = fall + low
     end = second + high
-    clock = waveform(0, [(first, 1, fast), (fall, 0, fall_slew), (second, 1, rise_slew), (end, 0, end_slew)], vdd)
-    edges = [(time(first, fall, second), level, slew) for time, level, slew in data_edges]
+    clock = waveform(0, edges + [(first, 1, fast), (fall, 0, fall_slew), (second, 1, rise_slew), (end, 0, end_slew)],
+                     vdd)
+    times = Times(lead if history else None, first, fall, second)
+    edges = [(time(times), level, slew) for time, level, slew in data_edges]
     slowest = max(test_slews)
     step = CAPTURE_STEP_SHARE * min(ramp(min(test_slews)), expected(rise_slew, load))
-    copy = Copy(name, clock, waveform(start, edges, vdd), load, step)
+    copy = Copy(name, clock, waveform(start, edges, vdd), load, step, follower=follower)
     copy.stop = end + ramp(slowest) / 2 + PHASE_NS
     after = f"td={second - ramp(rise_slew) / 2:.7g}n"
     half = THRESHOLD * vdd
@@ -282,12 +299,22 @@ KINDS = {
     ("hold_rising", "fall"): (0, 1, 0),
 }
 REACH = 4.0                  # largest constraint the bench draws, ns
+# Largest time step of a constraint run. Its phases are long and flat, and ngspice's own error
+# control places the steps at the edges. 25 ps put the setup of a rising D at central tt_zb, 10 ps
+# D and 1 ns clock, 7 ps short of the finer runs, where the second deck failed it.
+CONSTRAINT_STEP_NS = 0.01
+HISTORY_NS = 1.5             # D's previous edge after a rising clock edge, as on a path from another
+                             # flip-flop
 ARC_LEAD_NS = 1.0            # D's edge ends this long before a measured clock edge begins; every
                              # setup entry must be shorter
 
 
-def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
-    """value None: D moves RELAXED_NS beyond its ramp away from the test edge, for the reference."""
+def constraint_copy(name, kind, value, data_slew, clock_slew, vdd, load, phase):
+    """value None: D moves RELAXED_NS beyond its ramp away from the test edge, for the reference.
+    Sold conditions: QN on `load` (pF, or None for a D pin of the cell on the same clock), `phase`
+    ns high after the test edge, and D's previous edge HISTORY_NS after a rising edge, in the high
+    phase before the test edge's low phase (a hold) or the one before that (a setup, whose D must
+    hold its old value at the edge between)."""
     timing, _ = kind
     if value is None:
         value = ramp(data_slew) + RELAXED_NS
@@ -300,18 +327,19 @@ def constraint_copy(name, kind, value, data_slew, clock_slew, vdd):
     # boundary of a rising D from 45 to 85 ps.
     wide = ramp(data_slew) + ramp(clock_slew) + max(abs(value), ramp(data_slew) + RELAXED_NS) + PHASE_NS
     fast = CONSTRAINT_SLEWS[0]
+    history = HISTORY_NS + ramp(data_slew) + PHASE_NS
 
-    def moved(first, fall, second):
-        return second - value if timing == "setup_rising" else second + value
-
-    def settled(first, fall, second):
-        return fall + (ramp(fast) + ramp(data_slew)) / 2 + 0.05
+    def moved(times):
+        return times.second - value if timing == "setup_rising" else times.second + value
 
     if timing == "setup_rising":
-        edges = [(moved, captured, data_slew)]
+        start, edges = captured, [(lambda times: times.lead + HISTORY_NS, before, data_slew), (moved, captured, data_slew)]
     else:
-        edges = [(settled, captured, data_slew), (moved, after, data_slew)]
-    return capture_copy(name, (fast, clock_slew, fast), wide, wide, before, edges, captured, vdd, data_slew)
+        start, edges = before, [(lambda times: times.first + HISTORY_NS, captured, data_slew), (moved, after, data_slew)]
+    copy = capture_copy(name, (fast, clock_slew, fast), wide, phase, start, edges, captured, vdd, data_slew,
+                        load=load or 0.0, follower=load is None, history=history)
+    copy.step = max(copy.step, CONSTRAINT_STEP_NS)
+    return copy
 
 
 def search(bench, points, make, scan, bracket, floor=None):
@@ -399,14 +427,17 @@ def arc_lead_holds(found):
         raise Failure(f"a setup of {longest:.3f} ns reaches the delay tables' D lead of {ARC_LEAD_NS:g} ns")
 
 
-def constraints(bench, clock_slews):
-    """Setup and hold tables, [D slew][clock slew], in ns."""
+def constraints(bench, clock_slews, loads, phase):
+    """Setup and hold tables, [D slew][clock slew], in ns, the larger entry of the loads (pF, or
+    None for a D pin of the cell on the same clock), with `phase` ns high after the test edge."""
     slews = DATA_SLEWS
-    make = {kind: (lambda name, value, point, kind=kind:
-                   constraint_copy(name, kind, value, slews[point[0]], clock_slews[point[1]], bench.vdd))
-            for kind in KINDS}
+    make = {(kind, number): (lambda name, value, point, kind=kind, load=load:
+                             constraint_copy(name, kind, value, slews[point[0]], clock_slews[point[1]], bench.vdd,
+                                             load, phase))
+            for kind in KINDS for number, load in enumerate(loads)}
     found = search(bench, snake(len(slews), len(clock_slews)), make, SCAN, BRACKET_NS)
-    return {kind: [[found[(i, j)][kind] for j in range(len(clock_slews))] for i in range(len(slews))]
+    return {kind: [[max(found[(i, j)][(kind, number)] for number in range(len(loads)))
+                    for j in range(len(clock_slews))] for i in range(len(slews))]
             for kind in KINDS}
 
 
@@ -424,8 +455,8 @@ def pulse_copy(name, phase, captured, width, clock_slew, vdd, load):
     else:
         low, high, slews = wide, width, (fast, clock_slew, clock_slew)
 
-    def after_first(first, fall, second):
-        return first + ramp(fast) + 0.05
+    def after_first(times):
+        return times.first + ramp(fast) + 0.05
 
     return capture_copy(name, slews, low, high, 1 - captured, [(after_first, captured, fast)], captured, vdd, fast,
                         load=load)
@@ -449,8 +480,8 @@ def sweep_copy(name, clock_slew, captured, vdd, load=LOADS[0]):
     fast = CONSTRAINT_SLEWS[0]
     wide = PHASE_NS + ramp(clock_slew) + settle(load)
 
-    def after_first(first, fall, second):
-        return first + ramp(fast) + 0.05
+    def after_first(times):
+        return times.first + ramp(fast) + 0.05
 
     copy = capture_copy(name, (clock_slew,) * 3, wide, wide, 1 - captured, [(after_first, captured, fast)],
                         captured, vdd, fast, load=load)
@@ -690,6 +721,14 @@ def sold_load(params):
     return float(value)
 
 
+def longest_phase(params):
+    """The longest clock phase sold, ns, from the operating table."""
+    value = params.get("operating", {}).get("longest_phase_ns")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+        raise CharError(f"[operating] longest_phase_ns {value!r} must be a time in ns above 0")
+    return float(value)
+
+
 def characterise_ff(bench, params):
     """Record fields of a positive-edge flip-flop: pins, ff, arcs, constraints, pin powers, leakage."""
     ff = params["ff"]
@@ -711,7 +750,7 @@ def characterise_ff(bench, params):
     clock_slews = capped(SLEWS, limit)
     constraint_slews = capped(CONSTRAINT_SLEWS, limit)
     arcs = timed("arcs", arc_tables, clock_slews, LOADS, leaked)
-    found = timed("constraints", constraints, constraint_slews)
+    found = timed("constraints", constraints, constraint_slews, [None, sold], longest_phase(params))
     arc_lead_holds(found)
     widths = timed("pulse_widths", pulse_widths, constraint_slews, sold)
     energy, capacitance = timed("pins", pin_tables, constraint_slews, leaked)

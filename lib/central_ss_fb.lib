@@ -348,18 +348,18 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.048125, 0.0625625, 0.147125", \
-            "0.0955625, 0.105875, 0.157438", \
-            "0.103812, 0.155375, -0.055125" \
+            "0.0653125, 0.083875, 0.102438", \
+            "0.116875, 0.131312, 0.127188", \
+            "0.180812, 0.193188, 0.14575" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.292187, 0.304562, 0.552063", \
-            "0.306625, 0.319, 0.620125", \
-            "0.32725, 0.337562, 0.626313" \
+            "0.281875, 0.300438, 0.552063", \
+            "0.300437, 0.319, 0.616", \
+            "0.3355, 0.333438, 0.622188" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0326562, 0.0842187, 0.191469", \
-            "0.0185625, 0.0697813, 0.170844", \
-            "0.0532813, 0.104844, 0.181156" \
+            "0.0378125, 0.0935, 0.227563", \
+            "0.01825, 0.077, 0.202813", \
+            "0.0543125, 0.107937, 0.211062" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0759375, -0.113063, -0.224437", \
-            "-0.08775, -0.124875, -0.221062", \
-            "-0.091125, -0.124875, -0.20925" \
+            "-0.0520313, -0.0908438, -0.168469", \
+            "-0.0655313, -0.100969, -0.158344", \
+            "-0.0689063, -0.0992813, -0.151594" \
           );
         }
       }

@@ -348,18 +348,18 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0601563, 0.0828437, 0.0663437", \
-            "0.113781, 0.134406, 0.0560312", \
-            "0.136469, 0.204531, 0.0079375" \
+            "0.075625, 0.102438, 0.0979688", \
+            "0.1375, 0.154, 0.130969", \
+            "0.207625, 0.230313, 0.16225" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.34375, 0.358188, 0.5665", \
-            "0.366438, 0.378813, 0.696438", \
-            "0.395313, 0.405625, 0.72325" \
+            "0.34375, 0.355438, 0.5665", \
+            "0.385, 0.37675, 0.693688", \
+            "0.378813, 0.402875, 0.716375" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0378125, 0.0955625, 0.246125", \
-            "0.01575, 0.0749375, 0.219312", \
-            "0.0378125, 0.0955625, 0.219312" \
+            "0.0429688, 0.100719, 0.284281", \
+            "0.017625, 0.0800938, 0.255406", \
+            "0.03575, 0.0986563, 0.253344" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0928125, -0.133313, -0.33075", \
-            "-0.113062, -0.153563, -0.3375", \
-            "-0.12825, -0.16875, -0.345938" \
+            "-0.0660938, -0.108281, -0.275344", \
+            "-0.0880312, -0.128531, -0.278719", \
+            "-0.104906, -0.142031, -0.287156" \
           );
         }
       }

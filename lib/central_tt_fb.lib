@@ -348,18 +348,18 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.02075, 0.00575, -0.0556875", \
-            "0.037125, 0.02075, -0.0388125", \
-            "0.05775, 0.0226875, -0.0388125" \
+            "0.0360938, 0.0464063, 0.0790625", \
+            "0.0773438, 0.0814688, 0.0873125", \
+            "0.120656, 0.118594, 0.0914375" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.173594, 0.192156, 0.398406", \
-            "0.183906, 0.202469, 0.402531", \
-            "0.198344, 0.214844, 0.408719" \
+            "0.180469, 0.190781, 0.394969", \
+            "0.178406, 0.205219, 0.401156", \
+            "0.196969, 0.219656, 0.405281" \
           );
         }
       }
@@ -370,18 +370,18 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "0.02075, 0.0598125, 0.113437", \
-            "0.015125, 0.0556875, 0.101062", \
-            "0.0515625, 0.0969375, 0.125812" \
+            "0.0240625, 0.067375, 0.135437", \
+            "0.0148125, 0.06325, 0.123063", \
+            "0.0491563, 0.102437, 0.14575" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 0.7");
           values ( \
-            "-0.0478125, -0.0849375, -0.138938", \
-            "-0.0545625, -0.0883125, -0.128813", \
-            "-0.0545625, -0.086625, -0.12375" \
+            "-0.03375, -0.0691875, -0.102938", \
+            "-0.0405, -0.070875, -0.0928125", \
+            "-0.0405, -0.0691875, -0.091125" \
           );
         }
       }

@@ -332,18 +332,18 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0567188, 0.0711562, 0.0484687", \
-            "0.112406, 0.122719, -0.0064375", \
-            "0.135094, 0.194906, -0.0497813" \
+            "0.0739063, 0.0904063, 0.0515625", \
+            "0.125469, 0.144031, 0.0825", \
+            "0.205906, 0.222406, 0.111375" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.292187, 0.304562, 0.543813", \
-            "0.304562, 0.323125, 0.5995", \
-            "0.325187, 0.337562, 0.601563" \
+            "0.292187, 0.3025, 0.543125", \
+            "0.306625, 0.321062, 0.59675", \
+            "0.325187, 0.338938, 0.594688" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0360938, 0.0938438, 0.250594", \
-            "0.0160625, 0.0732187, 0.223781", \
-            "0.0360937, 0.0938437, 0.221719" \
+            "0.04125, 0.101062, 0.290813", \
+            "0.017, 0.0804375, 0.259875", \
+            "0.0350625, 0.099, 0.257812" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.07875, -0.115875, -0.235687", \
-            "-0.09225, -0.129375, -0.235687", \
-            "-0.0939375, -0.127687, -0.225562" \
+            "-0.0548437, -0.0936562, -0.183094", \
+            "-0.0700312, -0.105469, -0.176344", \
+            "-0.0717187, -0.102094, -0.169594" \
           );
         }
       }

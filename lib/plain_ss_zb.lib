@@ -332,18 +332,18 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0584375, 0.0831875, 0.0666875", \
-            "0.112063, 0.13475, 0.056375", \
-            "0.136813, 0.204875, 0.006375" \
+            "0.075625, 0.102438, 0.0979688", \
+            "0.1375, 0.154, 0.130969", \
+            "0.207625, 0.230313, 0.16225" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.34375, 0.356125, 0.5665", \
-            "0.364375, 0.37675, 0.694375", \
-            "0.39325, 0.405625, 0.719125" \
+            "0.34375, 0.353375, 0.5665", \
+            "0.385, 0.378125, 0.691625", \
+            "0.384313, 0.4015, 0.714313" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0378125, 0.0955625, 0.246125", \
-            "0.01575, 0.0749375, 0.219312", \
-            "0.0378125, 0.0955625, 0.219312" \
+            "0.0429688, 0.100719, 0.284281", \
+            "0.017625, 0.0800938, 0.255406", \
+            "0.03575, 0.0986563, 0.253344" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0928125, -0.133313, -0.329063", \
-            "-0.113062, -0.153563, -0.3375", \
-            "-0.12825, -0.16875, -0.34425" \
+            "-0.0660938, -0.108281, -0.277031", \
+            "-0.0880312, -0.128531, -0.277031", \
+            "-0.104906, -0.140344, -0.287156" \
           );
         }
       }

@@ -332,18 +332,18 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0275, 0.0295625, 0.11", \
-            "0.048125, 0.0605, 0.11825", \
-            "0.08525, 0.0501875, -0.072" \
+            "0.0429688, 0.0512188, 0.053625", \
+            "0.0862812, 0.0945312, 0.0804375", \
+            "0.150219, 0.150219, 0.0845625" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.175313, 0.193875, 0.4455", \
-            "0.187688, 0.204188, 0.449625", \
-            "0.195938, 0.2145, 0.4455" \
+            "0.180469, 0.192844, 0.442406", \
+            "0.178406, 0.209344, 0.446531", \
+            "0.196969, 0.217594, 0.442406" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0223438, 0.0677187, 0.179094", \
-            "0.0110625, 0.0594688, 0.152281", \
-            "0.0367813, 0.0904063, 0.164656" \
+            "0.0257812, 0.0752812, 0.199031", \
+            "0.0110625, 0.0670313, 0.178406", \
+            "0.0367812, 0.0979688, 0.188719" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.050625, -0.0860625, -0.135", \
-            "-0.0556875, -0.091125, -0.123188", \
-            "-0.0523125, -0.0826875, -0.104625" \
+            "-0.0365625, -0.072, -0.0973125", \
+            "-0.0433125, -0.075375, -0.0871875", \
+            "-0.03825, -0.0669375, -0.075375" \
           );
         }
       }

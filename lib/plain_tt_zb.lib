@@ -332,18 +332,18 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0292188, 0.0415937, -0.0773438", \
-            "0.0477813, 0.0766562, -0.0570938", \
-            "0.0828438, 0.0580938, -0.0503437" \
+            "0.0429688, 0.0615313, 0.0883437", \
+            "0.0904062, 0.104844, 0.106906", \
+            "0.144031, 0.156406, 0.115156" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.202813, 0.221375, 0.51425", \
-            "0.221375, 0.239938, 0.536938", \
-            "0.244062, 0.26675, 0.543125" \
+            "0.207969, 0.218281, 0.513562", \
+            "0.210031, 0.240969, 0.532125", \
+            "0.245094, 0.268125, 0.53625" \
           );
         }
       }
@@ -354,18 +354,18 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "0.0223438, 0.0697812, 0.158469", \
-            "0.0129375, 0.0594688, 0.137844", \
-            "0.0409062, 0.0945312, 0.152281" \
+            "0.0257812, 0.0773438, 0.186656", \
+            "0.0123125, 0.0670313, 0.166031", \
+            "0.0405625, 0.100031, 0.178406" \
           );
         }
         fall_constraint (constraint_template_3x3) {
           index_1 ("0.01, 0.12, 0.35");
           index_2 ("0.01, 0.12, 1");
           values ( \
-            "-0.0576562, -0.0981563, -0.217969", \
-            "-0.0711562, -0.109969, -0.216281", \
-            "-0.0745312, -0.109969, -0.211219" \
+            "-0.0421875, -0.0826875, -0.1755", \
+            "-0.0556875, -0.0928125, -0.172125", \
+            "-0.0590625, -0.0928125, -0.16875" \
           );
         }
       }

@@ -141,16 +141,20 @@ def test_max_transition_against_the_second_run(limit, reaches, retains, problems
 KEYS = ffcheck.KINDS
 
 
-def constraint_run(boundary):
-    """A cell whose capture works once D moves at least the boundary of its kind from the edge."""
-    names = {f"{kind[0]}{edge[0]}": (kind, edge) for kind, edge in KEYS}
+SOLD = {"a D pin": None, "6 fF": 0.006}
+PHASE = 10.0
 
+
+def constraint_run(boundary, pin_boundary=None):
+    """A cell whose capture works once D moves at least the boundary of its kind from the edge;
+    with QN on a D pin, at least pin_boundary's where it is given."""
     def run(cases):
         values = {}
         for name, case in cases.items():
             kind, value, _ = case.data
-            key = names[name[:2]]
-            good = name.endswith("ref") or value >= boundary[key]
+            key = next(key for key in KEYS if key[0] == kind and ffcheck.CAPTURED[key] == case.captured)
+            limits = pin_boundary if case.follower and pin_boundary else boundary
+            good = name.endswith("ref") or value >= limits[key]
             level = (1.19 if case.captured == 0 else 0.01) if good else 0.6
             values[name] = result(100e-12 if good else 130e-12, level, level)
         return values
@@ -161,17 +165,26 @@ def constraint_run(boundary):
 def test_constraint_boundaries_of_each_kind(order):
     values = [0.182, 0.05, 0.062, -0.098][::order]
     boundary = dict(zip(KEYS, values))
-    found = ffcheck.constraint_boundaries(constraint_run(boundary), VDD)
+    found = ffcheck.constraint_boundaries(constraint_run(boundary), VDD, SOLD, PHASE)
     for key in KEYS:
         assert found[key] == pytest.approx(boundary[key], abs=0.0015)
         assert found[key] >= boundary[key]
+
+
+@pytest.mark.parametrize("pin_first", [True, False])
+def test_constraint_boundary_is_the_worse_load(pin_first):
+    low, high = dict(zip(KEYS, [0.05, 0.05, 0.05, -0.1])), dict(zip(KEYS, [0.08, 0.07, 0.09, -0.06]))
+    boundary, pin = (low, high) if pin_first else (high, low)
+    found = ffcheck.constraint_boundaries(constraint_run(boundary, pin), VDD, SOLD, PHASE)
+    for key in KEYS:
+        assert found[key] == pytest.approx(high[key], abs=0.0015)
 
 
 @pytest.mark.parametrize("value", [-0.6, 1.1])
 def test_constraint_outside_the_range_fails(value):
     boundary = dict(zip(KEYS, [0.1, 0.1, value, 0.0]))
     with pytest.raises(ffcheck.FlipFlopCheckError, match="no boundary"):
-        ffcheck.constraint_boundaries(constraint_run(boundary), VDD)
+        ffcheck.constraint_boundaries(constraint_run(boundary), VDD, SOLD, PHASE)
 
 
 FOUND_CONSTRAINTS = dict(zip(KEYS, [0.105, 0.17, 0.056, -0.109]))
@@ -252,7 +265,7 @@ WIDEST = (BOUNDARY[KEYS[1]] + ffcheck.CONSTRAINT_TOLERANCE_NS) / (1 - ffcheck.EN
 
 @pytest.mark.parametrize("key, entry, problems", [
     (None, None, 0),                                      # each 10 % beyond its boundary
-    (KEYS[0], BOUNDARY[KEYS[0]] - 0.0001, 1),             # below the boundary: fails at the entry
+    (KEYS[0], BOUNDARY[KEYS[0]] - 0.0001, 2),             # below the boundary: fails at the entry, either load
     (KEYS[1], WIDEST + 0.0005, 1),                        # far above: works short of the band
     (KEYS[1], WIDEST - 0.0005, 0),
     (KEYS[2], 0.114 * 2, 1),                              # doubled
@@ -263,20 +276,28 @@ def test_slowest_entries_against_two_runs(key, entry, problems):
     entries = dict(SLOWEST)
     if key is not None:
         entries[key] = entry
-    found = ffcheck.slowest_problems(constraint_run(boundary), slowest_figures(entries), VDD)
+    found = ffcheck.slowest_problems(constraint_run(boundary), slowest_figures(entries), VDD, SOLD, PHASE)
     assert len(found) == problems
 
 
+def test_slowest_entry_must_work_at_both_loads():
+    pin = dict(BOUNDARY)
+    pin[KEYS[2]] = SLOWEST[KEYS[2]] + 0.001
+    found = ffcheck.slowest_problems(constraint_run(BOUNDARY, pin), slowest_figures(dict(SLOWEST)), VDD, SOLD, PHASE)
+    assert len(found) == 1 and "D pin" in found[0]
+
+
 def test_slowest_cases_take_the_slow_transitions():
-    case = ffcheck.constraint_case("hold_rising", 0.1, 0, 0.001, (0.35, 1.0))
-    assert case.slews[1] == 1.0 and case.data[2] == 0.35
+    case = ffcheck.sold_case(("hold_rising", "rise"), 0.1, 0.006, PHASE, (0.35, 1.0))
+    assert case.slews[1] == 1.0 and case.data[2] == 0.35 and case.captured == 0
     reach = ffcheck.ramp(0.35) + ffcheck.RELAXED_NS
-    assert case.widths == pytest.approx((ffcheck.ramp(0.35) + ffcheck.ramp(1.0) + reach + 0.3,) * 2)
+    assert case.widths == pytest.approx((ffcheck.ramp(0.35) + ffcheck.ramp(1.0) + reach + 0.3, PHASE))
+    assert case.history and not case.follower and case.load == 0.006
 
 
 def test_constraint_cases_of_a_point_share_their_phases():
-    widths = {ffcheck.constraint_case(kind, value, 1, 0.001).widths
-              for kind, _ in KEYS for value in (None, -0.1, 0.0, 0.3)}
+    widths = {ffcheck.sold_case(key, value, load, PHASE, ffcheck.CONSTRAINT_POINT).widths
+              for key in KEYS for value in (None, -0.1, 0.0, 0.3) for load in SOLD.values()}
     assert len(widths) == 1
 
 
@@ -296,3 +317,57 @@ def test_hold_moved_back_before_it_settles_fails():
     case = ffcheck.Case((0.3, 1.0), (0.01, 0.12, 0.01), 0, 0.001, ("hold_rising", -0.25, 0.12))
     with pytest.raises(ffcheck.FlipFlopCheckError, match="before it has settled"):
         ffcheck.sources(case, VDD)
+
+
+# SOLD CONDITIONS
+def sold_figures(entry):
+    """Tables of two D by two clock transitions, every entry `entry` of its kind."""
+    return {"tables": {key: ([0.01, 0.12], [0.01, 0.12], [[entry[key]] * 2] * 2) for key in KEYS}}
+
+
+def test_every_entry_works_under_sold_conditions():
+    entries = {key: value + 0.01 for key, value in FOUND_CONSTRAINTS.items()}
+    assert ffcheck.sold_problems(constraint_run(FOUND_CONSTRAINTS), sold_figures(entries), VDD, SOLD, PHASE) == []
+
+
+@pytest.mark.parametrize("pin_worse", [True, False])
+def test_an_entry_failing_at_one_load_fails(pin_worse):
+    entries = {key: value + 0.01 for key, value in FOUND_CONSTRAINTS.items()}
+    worse = dict(FOUND_CONSTRAINTS)
+    worse[KEYS[3]] = entries[KEYS[3]] + 0.004
+    boundary, pin = (FOUND_CONSTRAINTS, worse) if pin_worse else (worse, FOUND_CONSTRAINTS)
+    found = ffcheck.sold_problems(constraint_run(boundary, pin), sold_figures(entries), VDD, SOLD, PHASE)
+    assert len(found) == 4 and all(("D pin" in line) is pin_worse and "hold_rising fall" in line for line in found)
+
+
+def test_sold_tables_indexed_apart_fail():
+    figures = sold_figures(FOUND_CONSTRAINTS)
+    index_1, index_2, rows = figures["tables"][KEYS[2]]
+    figures["tables"][KEYS[2]] = (index_1, [0.01, 0.13], rows)
+    with pytest.raises(ffcheck.FlipFlopCheckError, match="indexed differently"):
+        ffcheck.sold_problems(constraint_run(FOUND_CONSTRAINTS), figures, VDD, SOLD, PHASE)
+
+
+# The test edge lies 2.8 ns after the edge whose high phase holds a hold's previous edge, at 1.5 ns
+# and 0.2 ns long, so D may come back at most 1.1 ns before it; a setup's previous edge ends 4.7 ns
+# before the test edge.
+@pytest.mark.parametrize("kind, value, works", [("hold_rising", -1.2, False), ("hold_rising", -1.0, True),
+                                                ("setup_rising", 4.7, False), ("setup_rising", 4.5, True)])
+def test_sold_case_moved_before_its_previous_edge_fails(kind, value, works):
+    case = ffcheck.Case((0.3, PHASE), (0.01, 0.12, 0.01), 1, 0.006, (kind, value, 0.12), history=True)
+    if works:
+        ffcheck.sources(case, VDD)
+    else:
+        with pytest.raises(ffcheck.FlipFlopCheckError, match="before its previous edge"):
+            ffcheck.sources(case, VDD)
+
+
+def test_sold_case_history_and_follower_in_the_deck():
+    cases = {"a": ffcheck.sold_case(KEYS[3], -0.05, None, PHASE, (0.12, 0.12)),
+             "b": ffcheck.sold_case(KEYS[0], 0.05, 0.006, PHASE, (0.12, 0.12))}
+    ports = [("D", "I"), ("CLK", "I"), ("QN", "O"), ("VDD", "B"), ("VSS", "B")]
+    text = ffcheck.deck("ff", {"name": "tt", "process": "tt", "temp": 25, "vdd": VDD}, ports, {"VDD": VDD, "VSS": 0},
+                        "n.spice", cases, "/kit")
+    assert "Xfa qn_a clk_a qf_a vdd vss ff" in text and "Cl_a" not in text
+    assert "Cl_b qn_b 0 0.006p" in text and "Xfb" not in text
+    assert f"0 {ffcheck.SOLD_STEP_NS}n" in text

@@ -160,15 +160,54 @@ def test_sold_load_lies_inside_the_table(value, good):
 
 # CONSTRAINT PHASES
 def test_every_copy_of_a_point_meets_the_test_edge_after_the_same_phases():
-    edges = {s.constraint_copy(f"c{index}", kind, value, 0.12, 0.12, VDD).edges
-             for index, (kind, value) in enumerate((kind, value) for kind in s.KINDS for value in (None, -0.05, 0.3))}
+    edges = {s.constraint_copy(f"c{index}", kind, value, 0.12, 0.12, VDD, load, 10.0).edges
+             for index, (kind, value, load) in enumerate((kind, value, load) for kind in s.KINDS
+                                                         for value in (None, -0.05, 0.3) for load in (None, 0.006))}
     assert len(edges) == 1
 
 
 def test_a_constraint_beyond_the_reference_widens_its_phases():
-    near = s.constraint_copy("a", ("setup_rising", "rise"), 0.3, 0.12, 0.12, VDD)
-    far = s.constraint_copy("b", ("setup_rising", "rise"), 1.2, 0.12, 0.12, VDD)
+    near = s.constraint_copy("a", ("setup_rising", "rise"), 0.3, 0.12, 0.12, VDD, 0.006, 10.0)
+    far = s.constraint_copy("b", ("setup_rising", "rise"), 1.2, 0.12, 0.12, VDD, 0.006, 10.0)
     assert far.edges[2] - far.edges[1] > near.edges[2] - near.edges[1]
+
+
+def crossings(points, level):
+    """50 % times of a PWL wave, ns."""
+    return [t0 + (level - v0) / (v1 - v0) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:])
+            if min(v0, v1) < level <= max(v0, v1) and v0 != v1]
+
+
+@pytest.mark.parametrize("kind", s.KINDS)
+def test_sold_constraint_copy(kind):
+    copy = s.constraint_copy("a", kind, 0.05, 0.12, 0.12, VDD, None, 10.0)
+    rises = crossings(copy.clock, VDD / 2)[::2]
+    falls = crossings(copy.clock, VDD / 2)[1::2]
+    assert len(rises) == 3 and len(falls) == 3
+    assert falls[2] - rises[2] == pytest.approx(10.0)
+    data = crossings(copy.data, VDD / 2)
+    assert len(data) == 2
+    if kind[0] == "setup_rising":
+        # the previous edge in the leading pulse, and D moved 50 ps before the test edge
+        assert data[0] - rises[0] == pytest.approx(s.HISTORY_NS)
+        assert rises[2] - data[1] == pytest.approx(0.05)
+        assert copy.data[0][1] == pytest.approx(VDD * s.KINDS[kind][1])
+    else:
+        assert data[0] - rises[1] == pytest.approx(s.HISTORY_NS)
+        assert data[1] - rises[2] == pytest.approx(0.05)
+        assert copy.data[0][1] == pytest.approx(VDD * s.KINDS[kind][0])
+    assert rises[0] < data[0] < falls[0] if kind[0] == "setup_rising" else rises[1] < data[0] < falls[1]
+
+
+def test_follower_load_in_the_deck():
+    pins = ("D", "CLK", "QN")
+    ports = ["D", "CLK", "QN", "VDD", "VSS"]
+    rails = {"VDD": VDD, "VSS": 0.0}
+    text = s.deck("ff", {"name": "tt", "process": "tt", "temp": 25}, "n.spice", ports, pins, rails, "/kit",
+                  [s.constraint_copy("a", ("setup_rising", "rise"), 0.05, 0.12, 0.12, VDD, None, 10.0),
+                   s.constraint_copy("b", ("setup_rising", "rise"), 0.05, 0.12, 0.12, VDD, 0.006, 10.0)])
+    assert "Xfa QN_a CLK_a follower_a VDD_all VSS_all ff" in text
+    assert "Cload_a" not in text and "Xfb" not in text and "Cload_b QN_b 0 0.006p" in text
 
 
 # DELAY TABLES

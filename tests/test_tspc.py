@@ -17,11 +17,16 @@ COLUMN_OF = {"MP1D": "D", "MN1D": "D", "MP1C": "CLK1", "MN2X": "X", "MP2C": "CLK
              "MP3Y": "Y", "MN3Y": "Y", "MN3C": "CLK3"}
 
 
-def with_lengths(tmp_path, lengths):
-    text, count = re.subn(r"^l = .*$", lengths, PARAMETERS.read_text(), flags=re.M)
+def with_line(tmp_path, key, line):
+    """kb_tspc_1's parameter set with the line of one key replaced."""
+    text, count = re.subn(rf"^{key} = .*$", line, PARAMETERS.read_text(), flags=re.M)
     assert count == 1
     (tmp_path / "kb_tspc_9.toml").write_text(text)
     return Cell("kb_tspc_9", "isolated", R, folder=tmp_path)
+
+
+def with_lengths(tmp_path, lengths):
+    return with_line(tmp_path, "l", lengths)
 
 
 # PARAMETER SET
@@ -71,10 +76,7 @@ def test_least_length_draws(tmp_path):
 
 # STAGE-1 PMOS WIDTHS
 def with_stage1(tmp_path, stage1):
-    text, count = re.subn(r"^stage1 = .*$", stage1, PARAMETERS.read_text(), flags=re.M)
-    assert count == 1
-    (tmp_path / "kb_tspc_9.toml").write_text(text)
-    return Cell("kb_tspc_9", "isolated", R, folder=tmp_path)
+    return with_line(tmp_path, "stage1", stage1)
 
 
 def test_clocked_pmos_takes_its_own_width():

@@ -15,8 +15,8 @@ module kb_tspc_1 (D, CLK, QN);
 
   specify
     (posedge CLK => (QN : D)) = (0.131398, 0.16355);
-    $setuphold(posedge CLK, posedge D, 0.0763125, 0.0594687, notifier);
-    $setuphold(posedge CLK, negedge D, 0.242, -0.109969, notifier);
+    $setuphold(posedge CLK, posedge D, 0.104844, 0.0670312, notifier);
+    $setuphold(posedge CLK, negedge D, 0.240969, -0.0928125, notifier);
     $width(posedge CLK, 0.240969, 0, notifier);
     $width(negedge CLK, 0.281531, 0, notifier);
   endspecify

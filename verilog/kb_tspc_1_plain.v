@@ -15,8 +15,8 @@ module kb_tspc_1_plain (D, CLK, QN);
 
   specify
     (posedge CLK => (QN : D)) = (0.131267, 0.163502);
-    $setuphold(posedge CLK, posedge D, 0.0766562, 0.0594688, notifier);
-    $setuphold(posedge CLK, negedge D, 0.239938, -0.109969, notifier);
+    $setuphold(posedge CLK, posedge D, 0.104844, 0.0670313, notifier);
+    $setuphold(posedge CLK, negedge D, 0.240969, -0.0928125, notifier);
     $width(posedge CLK, 0.240969, 0, notifier);
     $width(negedge CLK, 0.279813, 0, notifier);
   endspecify

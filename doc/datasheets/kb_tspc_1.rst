@@ -90,6 +90,11 @@ Operating limits
      - the least clock pulses of the Liberty are found at this load; the retention and coupling
        benches run at it as well as at one ``kb_tspc_1`` D pin; the ``voted`` bench holds three
        flip-flops into ``kb_maj3_1`` at the Liberty's pulses
+   * - setup and hold
+     - the Liberty entries, each the worse of QN on one ``kb_tspc_1`` D pin and on 6 fF, with a
+       10 ns high phase after the edge and D's previous edge 1.5 ns after a rising clock edge
+     - the characteriser's search under those conditions; ``make crosscheck`` runs every entry
+       again under them
    * - clock gating
      - not allowed
      - a stopped clock loses QN once the retention time has passed, and with CLK stopped high and
