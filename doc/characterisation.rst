@@ -212,8 +212,10 @@ table's transition.
 - Pin energy with QN held: the clock's rising and falling edge with D at the stored value
   (``D & !QN`` and ``!D & QN``), and D's edges with the clock high and low.
 - Leakage: the operating point of each input state, as for the inverters. While the clock stops
-  high with D high, Y floats and the operating point leaves both stage 3 devices partly on, so
-  that state leaks about a thousand times more than the others. This is the cell's real state if
+  high, Y floats and the operating point leaves both stage 3 devices partly on, so at tt_zb the
+  two clock-high states leak seven to sixteen thousand times more than the others (1013.6 nW
+  with D high and 1744.4 nW with D low, against 111.8 and 135.8 pW). With D low, X is left
+  floating too and leaks down through MN1D. This is the cell's real state if
   its clock stops high, which is one more reason that clock gating is not allowed on it.
 
 A flip-flop record (``kb_tspc_1``) adds ``ff`` (clock and data pin), the setup, hold and

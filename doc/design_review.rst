@@ -286,9 +286,9 @@ Findings
      - Only the edges that define a figure take the table's transition; the others are 10 ps.
      - signoff arcs (delays and slews at every bend).
    * - 33
-     - With the clock stopped high and D high, Y floats, and at the operating point both stage 3
-       devices conduct: ``kb_tspc_1`` leaks 144 nW at tt_zb in that state against under 0.1 nW
-       in the others.
+     - With the clock stopped high, Y floats, and at the operating point both stage 3 devices
+       conduct: ``kb_tspc_1`` leaks 1013.6 nW at tt_zb with D high and 1744.4 nW with D low,
+       against 111.8 and 135.8 pW with the clock low (lib/central_tt_zb.lib).
      - low
      - The Liberty carries the state as it is, and ``doc/characterisation.rst`` says why clock
        gating is not allowed on the cell.

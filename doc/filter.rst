@@ -30,6 +30,11 @@ channel length of the delay element come from the calibration below.
      - bias
      - PMOS and NMOS bodies (VPW in the isolated style only)
 
+The Verilog model removes pulses narrower than its path delay rather than δ (``assign X = A``
+with the Liberty's delay, 0.263/0.266 ns for ``kb_ggf_180`` and 0.592/0.603 ns for
+``kb_ggf_500`` at central tt_zb), so which pulses the cell removes is given by the filter bench,
+not by gate-level simulation.
+
 .. list-table:: Devices (um)
    :header-rows: 1
 

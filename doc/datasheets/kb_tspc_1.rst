@@ -97,8 +97,9 @@ Operating limits
        again under them
    * - clock gating
      - not allowed
-     - a stopped clock loses QN once the retention time has passed, and with CLK stopped high and
-       D high Y floats and the cell draws 144 nW at tt_zb
+     - a stopped clock loses QN once the retention time has passed, and with CLK stopped high Y
+       floats and the cell draws 1013.6 nW at tt_zb with D high and 1744.4 nW with D low, the
+       Liberty leakage of those states
 
 A clock transition limit is the largest transition of the sweep (20 ps, 120 ps, 350 ps, 700 ps,
 1 ns) up to which every row of the retention bench holds: each floating node for 20 ns, QN at 1
