@@ -332,10 +332,13 @@ def constraint_copy(name, kind, value, data_slew, clock_slew, vdd, load, phase):
     def moved(times):
         return times.second - value if timing == "setup_rising" else times.second + value
 
+    def previous(times):
+        return (times.lead if timing == "setup_rising" else times.first) + HISTORY_NS
+
     if timing == "setup_rising":
-        start, edges = captured, [(lambda times: times.lead + HISTORY_NS, before, data_slew), (moved, captured, data_slew)]
+        start, edges = captured, [(previous, before, data_slew), (moved, captured, data_slew)]
     else:
-        start, edges = before, [(lambda times: times.first + HISTORY_NS, captured, data_slew), (moved, after, data_slew)]
+        start, edges = before, [(previous, captured, data_slew), (moved, after, data_slew)]
     copy = capture_copy(name, (fast, clock_slew, fast), wide, phase, start, edges, captured, vdd, data_slew,
                         load=load or 0.0, follower=load is None, history=history)
     copy.step = max(copy.step, CONSTRAINT_STEP_NS)
