@@ -48,10 +48,10 @@ HISTORY_HIGH_NS = 2.5        # the two high phases before the test edge's low ph
 SOLD_STEP_NS = 0.005
 
 # widths (low, high) at 50 %; slews (fall before, rise, fall after); the value captured at the test
-# edge; QN's load in pF; data None, or (kind, value, D transition) of a setup or hold case;
-# history: D's previous edge after a clock edge, as HISTORY_NS says; follower: QN also drives D of
-# a second cell on the same clock
-Case = namedtuple("Case", "widths slews captured load data history follower", defaults=(None, False, False))
+# edge; QN's load in pF; data None, or (kind, value, D transition) of a setup or hold case, whose
+# D has a previous edge as HISTORY_NS says; follower: QN also drives D of a second cell on the same
+# clock
+Case = namedtuple("Case", "widths slews captured load data follower", defaults=(None, False))
 
 
 class FlipFlopCheckError(Exception):
@@ -135,42 +135,27 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def data_points(case, first, fast, fall, rise, vdd, lead=None):
+def data_points(case, first, fast, rise, vdd, lead):
     """D's PWL points: the opposite of the captured value at the first edge, then the captured
     value right after it, or, for a setup or hold case, moved `value` ns before or after the test
-    edge's 50 % point. A hold case takes the captured value early in the low phase, as the
-    characteriser's does, or with history HISTORY_NS after the first edge; a setup case with
-    history starts at the captured value and leaves it HISTORY_NS after the leading edge."""
+    edge's 50 % point. A hold case takes the captured value HISTORY_NS after the first edge; a
+    setup case starts at the captured value and leaves it HISTORY_NS after the leading edge."""
     before, after = (1 - case.captured) * vdd, case.captured * vdd
     swap = first + fast + 0.05
     if case.data is None:
         return [(0, before), (swap, before), (swap + fast, after)]
     kind, value, data_slew = case.data
     edge = ramp(data_slew)
-    if case.history:
-        if kind == "setup_rising":
-            centre, previous = rise - value, lead + HISTORY_NS
-            points = [(0, after), (previous - edge / 2, after), (previous + edge / 2, before),
-                      (centre - edge / 2, before), (centre + edge / 2, after)]
-        else:
-            centre, previous = rise + value, first + HISTORY_NS
-            points = [(0, before), (previous - edge / 2, before), (previous + edge / 2, after),
-                      (centre - edge / 2, after), (centre + edge / 2, before)]
-        if centre - edge / 2 <= previous + edge / 2:
-            raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before its previous edge has ended")
-        return points
     if kind == "setup_rising":
-        centre = rise - value
-        points = [(0, before), (centre - edge / 2, before), (centre + edge / 2, after)]
+        centre, previous = rise - value, lead + HISTORY_NS
+        points = [(0, after), (previous - edge / 2, after), (previous + edge / 2, before),
+                  (centre - edge / 2, before), (centre + edge / 2, after)]
     else:
-        centre = rise + value
-        settled = fall + (fast + edge) / 2 + 0.05
-        points = [(0, before), (settled - edge / 2, before), (settled + edge / 2, after),
+        centre, previous = rise + value, first + HISTORY_NS
+        points = [(0, before), (previous - edge / 2, before), (previous + edge / 2, after),
                   (centre - edge / 2, after), (centre + edge / 2, before)]
-    if kind == "setup_rising" and centre - edge / 2 <= swap + fast:
-        raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before the first edge has stored")
-    if kind != "setup_rising" and centre - edge / 2 <= points[2][0]:
-        raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves back before it has settled")
+    if centre - edge / 2 <= previous + edge / 2:
+        raise FlipFlopCheckError(f"{kind} {value:.4f} ns: D moves before its previous edge has ended")
     return points
 
 
@@ -183,20 +168,21 @@ def sources(case, vdd):
     if low <= (fall_before + rise_slew) / 2 or high <= (rise_slew + fall_after) / 2:
         raise FlipFlopCheckError(f"a pulse of {min(low, high):.4f} ns is narrower than its edges")
     first, fast = 0.3, ramp(0.01)
+    history = case.data is not None
     points, lead = [(0, 0)], None
-    if case.history:
+    if history:
         # a leading pulse, so that the first edge proper is the one before the test edge's low phase
         lead = first
         points += [(lead - fast / 2, 0), (lead + fast / 2, vdd), (lead + HISTORY_HIGH_NS - fast / 2, vdd),
                    (lead + HISTORY_HIGH_NS + fast / 2, 0)]
         first = lead + HISTORY_HIGH_NS + PHASE_NS
-    fall = first + (HISTORY_HIGH_NS if case.history else PHASE_NS)
+    fall = first + (HISTORY_HIGH_NS if history else PHASE_NS)
     rise = fall + low
     end = rise + high
     points += [(first - fast / 2, 0), (first + fast / 2, vdd), (fall - fall_before / 2, vdd),
                (fall + fall_before / 2, 0), (rise - rise_slew / 2, 0), (rise + rise_slew / 2, vdd),
                (end - fall_after / 2, vdd), (end + fall_after / 2, 0)]
-    clock, data = pwl(points), pwl(data_points(case, first, fast, fall, rise, vdd, lead))
+    clock, data = pwl(points), pwl(data_points(case, first, fast, rise, vdd, lead))
     fallen = end + fall_after / 2
     return clock, data, rise - rise_slew / 2, end + max(fall_before, rise_slew, fall_after) / 2 + INSTANT_NS, fallen
 
@@ -231,7 +217,7 @@ def deck(cell, corner, ports, rails, netlist, cases, kit_root):
             (name, "band", f"{extreme} v({nodes['QN']}) from={fallen:.7g}n to={read:.7g}n"),
         ]
         stop = max(stop, read)
-    step = SOLD_STEP_NS if any(case.history for case in cases.values()) else STEP_NS
+    step = SOLD_STEP_NS if any(case.data for case in cases.values()) else STEP_NS
     lines += [".control", "set num_threads=1", f"tran {STEP_NS}n {stop + 0.01:.7g}n 0 {step}n"]
     lines += [f"meas tran f_{name}_{kind} {text}" for name, kind, text in measures]
     lines += [f'echo "CASE {name} {kind} $&f_{name}_{kind}"' for name, kind, _ in measures]
@@ -397,8 +383,9 @@ def constraint_problems(entries, found):
 
 def slowest_problems(run, figures, vdd, loads, phase):
     """At the tables' slowest corner, where slow clock edges meet, each setup and hold entry must
-    work under sold conditions at every load, and must fail at one of them ENTRY_SPAN of its
-    magnitude and CONSTRAINT_TOLERANCE_NS short of itself: the same band as the bisected point."""
+    fail under sold conditions at one of the loads ENTRY_SPAN of its magnitude and
+    CONSTRAINT_TOLERANCE_NS short of itself: the same band as the bisected point. sold_problems
+    runs the entry itself."""
     point, entries = figures["slowest_point"], figures["slowest"]
     names = {key: f"{key[0][0]}{key[1][0]}" for key in KINDS}
     cases = {}
@@ -406,7 +393,6 @@ def slowest_problems(run, figures, vdd, loads, phase):
         short = entries[key] - ENTRY_SPAN * abs(entries[key]) - CONSTRAINT_TOLERANCE_NS
         for number, load in enumerate(loads.values()):
             cases[f"{name}l{number}ref"] = sold_case(key, None, load, phase, point)
-            cases[f"{name}l{number}at"] = sold_case(key, entries[key], load, phase, point)
             cases[f"{name}l{number}short"] = sold_case(key, short, load, phase, point)
     values = run(cases)
     problems = []
@@ -417,8 +403,6 @@ def slowest_problems(run, figures, vdd, loads, phase):
             reference = values[f"{name}l{number}ref"]["delay"]
             if reference is None:
                 raise FlipFlopCheckError(f"{where}, QN on {load_name}: the reference does not capture")
-            if not captures(values[f"{name}l{number}at"], reference, CAPTURED[key], vdd):
-                problems.append(f"{where}: fails at the entry with QN on {load_name}")
             short_works.append(captures(values[f"{name}l{number}short"], reference, CAPTURED[key], vdd))
         if all(short_works):
             problems.append(f"{where}: still works short of its band")
@@ -435,7 +419,7 @@ def sold_case(kind, value, load, phase, point):
     fast = 0.01
     wide = ramp(data) + ramp(clock) + max(abs(value), reach) + CONSTRAINT_PHASE_NS
     return Case((wide, phase), (fast, clock, fast), CAPTURED[kind], load or 0.0, (kind[0], value, data),
-                history=True, follower=load is None)
+                follower=load is None)
 
 
 def sold_problems(run, figures, vdd, loads, phase):

@@ -218,13 +218,6 @@ def test_liberty_load_is_the_sold_load(load, problems):
     assert len(ffcheck.load_problems({"max_capacitance": load}, 0.006)) == problems
 
 
-def test_setup_moved_before_the_first_edge_fails():
-    # D moved 2 ns before a test edge that follows the first edge by a 1 ns high and 0.5 ns low phase
-    case = ffcheck.Case((0.5, 1.0), (0.01, 0.12, 0.01), 1, 0.001, ("setup_rising", 2.0, 0.12))
-    with pytest.raises(ffcheck.FlipFlopCheckError, match="before the first edge"):
-        ffcheck.sources(case, VDD)
-
-
 def garbled_liberty(tmp_path, old, new):
     text = (ROOT / "lib" / "central_tt_zb.lib").read_text()
     start = text.index("cell (kb_tspc_1)")
@@ -265,7 +258,6 @@ WIDEST = (BOUNDARY[KEYS[1]] + ffcheck.CONSTRAINT_TOLERANCE_NS) / (1 - ffcheck.EN
 
 @pytest.mark.parametrize("key, entry, problems", [
     (None, None, 0),                                      # each 10 % beyond its boundary
-    (KEYS[0], BOUNDARY[KEYS[0]] - 0.0001, 2),             # below the boundary: fails at the entry, either load
     (KEYS[1], WIDEST + 0.0005, 1),                        # far above: works short of the band
     (KEYS[1], WIDEST - 0.0005, 0),
     (KEYS[2], 0.114 * 2, 1),                              # doubled
@@ -280,11 +272,16 @@ def test_slowest_entries_against_two_runs(key, entry, problems):
     assert len(found) == problems
 
 
-def test_slowest_entry_must_work_at_both_loads():
-    pin = dict(BOUNDARY)
-    pin[KEYS[2]] = SLOWEST[KEYS[2]] + 0.001
-    found = ffcheck.slowest_problems(constraint_run(BOUNDARY, pin), slowest_figures(dict(SLOWEST)), VDD, SOLD, PHASE)
-    assert len(found) == 1 and "D pin" in found[0]
+@pytest.mark.parametrize("pin_first", [True, False])
+def test_slowest_entry_short_of_its_band_must_fail_at_one_load(pin_first):
+    # the entry lies 10 % beyond one load's boundary and far beyond the other's
+    far = dict(BOUNDARY)
+    far[KEYS[1]] = BOUNDARY[KEYS[1]] / 2
+    boundary, pin = (far, BOUNDARY) if pin_first else (BOUNDARY, far)
+    assert ffcheck.slowest_problems(constraint_run(boundary, pin), slowest_figures(dict(SLOWEST)), VDD, SOLD,
+                                    PHASE) == []
+    assert len(ffcheck.slowest_problems(constraint_run(far, far), slowest_figures(dict(SLOWEST)), VDD, SOLD,
+                                        PHASE)) == 1
 
 
 def test_slowest_cases_take_the_slow_transitions():
@@ -292,7 +289,7 @@ def test_slowest_cases_take_the_slow_transitions():
     assert case.slews[1] == 1.0 and case.data[2] == 0.35 and case.captured == 0
     reach = ffcheck.ramp(0.35) + ffcheck.RELAXED_NS
     assert case.widths == pytest.approx((ffcheck.ramp(0.35) + ffcheck.ramp(1.0) + reach + 0.3, PHASE))
-    assert case.history and not case.follower and case.load == 0.006
+    assert not case.follower and case.load == 0.006
 
 
 def test_constraint_cases_of_a_point_share_their_phases():
@@ -313,10 +310,6 @@ def test_tables_ending_apart_fail(tmp_path):
         ffcheck.liberty_figures(path, "kb_tspc_1")
 
 
-def test_hold_moved_back_before_it_settles_fails():
-    case = ffcheck.Case((0.3, 1.0), (0.01, 0.12, 0.01), 0, 0.001, ("hold_rising", -0.25, 0.12))
-    with pytest.raises(ffcheck.FlipFlopCheckError, match="before it has settled"):
-        ffcheck.sources(case, VDD)
 
 
 # SOLD CONDITIONS
@@ -354,7 +347,7 @@ def test_sold_tables_indexed_apart_fail():
 @pytest.mark.parametrize("kind, value, works", [("hold_rising", -1.2, False), ("hold_rising", -1.0, True),
                                                 ("setup_rising", 4.7, False), ("setup_rising", 4.5, True)])
 def test_sold_case_moved_before_its_previous_edge_fails(kind, value, works):
-    case = ffcheck.Case((0.3, PHASE), (0.01, 0.12, 0.01), 1, 0.006, (kind, value, 0.12), history=True)
+    case = ffcheck.Case((0.3, PHASE), (0.01, 0.12, 0.01), 1, 0.006, (kind, value, 0.12))
     if works:
         ffcheck.sources(case, VDD)
     else:

@@ -1,10 +1,8 @@
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from kobiasgen.characterise import MODELS, OSDI
+from kobiasgen.characterise import MODELS, run_ngspice
 from kobiasgen.config import extracted_cell, pdk_root, read_config
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,18 +30,13 @@ def instance(name, cell, netlist, signals):
 
 
 def run(folder, corner, cells, body, stop_ns):
-    inverter, flipflop = cells
     lines = [f"race at {corner['name']}", f".lib {pdk_root()}/{MODELS} mos_{corner['process']}",
              *(f".include {netlist}" for _, netlist in cells), f".temp {corner['temp']}", ".options reltol=1e-4",
              f"Vdd VDD 0 {corner['vdd']}", "Vss VSS 0 0", f"Vnw VNW 0 {corner['vdd'] - corner['fbb']}",
              f"Vpw VPW 0 {corner['fbb']}", *body, ".control", "set num_threads=1",
              f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p", "wrdata waves.txt v(clk) v(q1) v(q2)", ".endc", ".end", ""]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{pdk_root()}/{path}'\n" for path in OSDI))
-    (folder / "deck.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, f"ngspice exit {done.returncode}, see {folder}"
+    status, _ = run_ngspice(folder, "\n".join(lines), pdk_root())
+    assert status == 0, f"ngspice exit {status}, see {folder}"
     waves = {}
     for line in (folder / "waves.txt").read_text().splitlines():
         fields = [float(value) for value in line.split()]
