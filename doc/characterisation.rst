@@ -192,7 +192,8 @@ table's transition.
 - The constraint runs take time steps of up to 10 ps, since their phases are long and flat. At
   central tt_zb, at the middle point, the slowest corner and a 10 ps D with a 1 ns clock, the
   entries lay 0 to 7 ps above those found with the step rule of the other runs. With 25 ps steps
-  the setup of a rising D at the last point came out 7 ps lower and failed the second deck.
+  the setup of a rising D at the last point came out 7 ps lower and failed the second deck. These
+  were one-off searches at those points on the development tree of e393575.
 - Least high and low clock pulse: the same search over the pulse width at each clock transition,
   the worse of both captured values, with QN at its max_capacitance. That is the sold load of the
   operating table in ``cells/kb_tspc_1.toml`` (6 fF), and the Liberty carries it on QN in place of
