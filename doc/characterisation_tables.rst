@@ -29,7 +29,7 @@
      - 70.16
      - 55.68
      - 44.41
-     - 3.653
+     - 3.65
      - 62.53
      - 1.775
      - 1.93
@@ -39,7 +39,7 @@
      - 63.99
      - 53.28
      - 43.09
-     - 3.683
+     - 3.68
      - 221.6
      - 1.953
      - 2.035
@@ -49,7 +49,7 @@
      - 70.15
      - 55.67
      - 44.4
-     - 3.647
+     - 3.644
      - 62.53
      - 1.769
      - 1.929
@@ -59,9 +59,9 @@
      - 70.37
      - 53.39
      - 44.37
-     - 3.662
+     - 3.66
      - 186.9
-     - 1.96
+     - 1.961
      - 1.874
    * - sg13g2_inv_1
      - kit slow_1p08V_125C
@@ -79,7 +79,7 @@
      - 92.5
      - 75
      - 60.59
-     - 3.526
+     - 3.523
      - 327.4
      - 1.484
      - 1.631
@@ -89,7 +89,7 @@
      - 84.97
      - 69.48
      - 56.97
-     - 3.56
+     - 3.558
      - 1688
      - 1.591
      - 1.676
@@ -99,7 +99,7 @@
      - 92.48
      - 74.97
      - 60.57
-     - 3.52
+     - 3.517
      - 327.4
      - 1.479
      - 1.63
@@ -109,7 +109,7 @@
      - 92.71
      - 69.35
      - 60.74
-     - 3.537
+     - 3.535
      - 1397
      - 1.641
      - 1.547

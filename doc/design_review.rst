@@ -14,8 +14,8 @@ nets, and 38 from the first CI run after its re-size. Findings 39 to 41 came fro
 characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, 42 to 45 from calibrating and characterising the guard-gate filters, and 46 to 52 from
 holding the flip-flop's pulses at its load, a second deck of its constraints at every corner, a
 second extraction of a QN net and a block with many ports. Finding 53 came from one flip-flop
-feeding another on the same clock, and 54 from holding the constraints at the sold loads and
-clock. Rows marked open have no covering test yet and stand in ``signoff/pending``.
+feeding another on the same clock, 54 from holding the constraints at the sold loads and
+clock, and 55 from a run of the kit's M1.e rule on abutted cells outside signoff. Rows marked open have no covering test yet and stand in ``signoff/pending``.
 
 Findings
 --------
@@ -496,3 +496,11 @@ Findings
      - high
      - Searched at both loads, that phase and D's previous edge in a high phase.
      - ``make crosscheck``.
+   * - 55
+     - Two ``kb_inv_1`` side by side, one mirrored, put their A pins (0.545 um wide, 1.01 um
+       long) 0.18 um apart, under M1.e's 0.22 um; signoff's abutment check passed it.
+     - high
+     - The pin keeps half of M1.e from the side edge. ``Cell.draw`` refuses Metal1 between the
+       rails closer to a side edge than half of M1.b, or than half of M1.e where it runs more
+       than M1.e_cr along the edge (doc/template.rst).
+     - ``tests/test_cells.py``, every cell drawn by ``make build``.

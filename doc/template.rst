@@ -42,15 +42,21 @@ never touch at a pSD corner.
 Horizontal rules
 ----------------
 
-==============================================  ===========================================
-item                                            value
-==============================================  ===========================================
-cell width                                      whole sites of 0.48 um
-Metal2 tracks                                   x = 0.48 j, on the site edges
-Iso-PWell-Activ from a side edge                at least 0.24 um (iso_side_margin)
-nBuLay and NWell past each side edge            exactly 1.0 um (well_side_overhang)
-Metal1, GatPoly and PMOS Activ from a side edge  half of M1.b, Gat.b and Act.b
-==============================================  ===========================================
+====================================================  ===========================================
+item                                                  value
+====================================================  ===========================================
+cell width                                            whole sites of 0.48 um
+Metal2 tracks                                         x = 0.48 j, on the site edges
+Iso-PWell-Activ from a side edge                      at least 0.24 um (iso_side_margin)
+nBuLay and NWell past each side edge                  exactly 1.0 um (well_side_overhang)
+Metal1, GatPoly and PMOS Activ from a side edge       half of M1.b, Gat.b and Act.b
+Metal1 running more than 1.0 um along a side edge     half of M1.e, 0.11 um
+====================================================  ===========================================
+
+M1.e asks 0.22 um beside a line wider than 0.3 um over a run of more than 1.0 um (M1.e_w,
+M1.e_cr). A neighbour's width is unknown to the cell, so the half rule goes by run alone: two
+runs longer than 1.0 um face each other across an edge only when both keep 0.11 um. Between
+the rails, ``Cell.draw`` refuses Metal1 that breaks either half rule (``Template.side_problems``).
 
 The side overhang is the same in every isolated cell, so neighbours' nBuLay always overlaps
 and NBL.b never sees a gap. A lone cell then meets nmosi.b, 1.0 + 0.24 = 1.24 um.
@@ -104,7 +110,10 @@ The isolated ``kb_endcap`` (nine sites) is an ordinary isolated cell on its row 
 same tie column one site in from that edge. Its wall, NWell over nBuLay from the VSS edge to
 the top overhang, stands nmosi.c from the p-well tie, and its nBuLay ends under the wall's
 outer edge. A substrate tie to VSS sits NBL.f beyond the wall and NBL.f clear of the nBuLay a
-neighbour on the outer side would overhang, so the end-cap abuts any cell in any flip. The
+neighbour on the outer side would overhang. On its row side the end-cap abuts any cell in any
+flip. On its outer side an isolated neighbour's nBuLay ends 1.3 um from the wall's, under
+NBL.b (1.5 um) once both are on VNW, so only the core's edge may lie there, as ``tapcell``
+places it in the block flow. The
 plain ``kb_endcap_plain`` is the plain tap column in two sites. A row of isolated cells is one
 p-well strip, closed below by the ring strip, above by the NWell band and at both ends by the
 walls.

@@ -1,3 +1,5 @@
+import gdstk
+
 from .config import supplies_of
 from .layout import CellLayout, Rect
 from .rules import RuleError
@@ -81,6 +83,37 @@ class Template:
         well = square(layout, "NWell_pin", label_x, label_y, R("well_pin_size"))
         layout.text("NWell_pin", "VNW", well.cx, well.cy)
         return width
+
+    def side_problems(self, layout: CellLayout):
+        """Metal1 that a neighbour in any flip could meet across a side edge closer than the deck allows.
+
+        Between the rails, Metal1 keeps half of M1.b from each side edge, and half of M1.e where it
+        runs more than M1.e_cr along the edge. Two runs longer than M1.e_cr face each other only when
+        both keep half of M1.e, so any pair meets M1.e whatever the widths.
+        """
+        R = self.R
+        if layout.boundary is None:
+            raise ValueError(f"{layout.name}: no boundary")
+        slack = layout.grid.step / 10
+        width = layout.boundary.width
+        low, high = R("rail_width") / 2, self.height - R("rail_width") / 2
+        near, far, run = R("M1.b") / 2, R("M1.e") / 2, R("M1.e_cr")
+        metal = [gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1))
+                 for name, box, _ in layout.metal if name == "Metal1"]
+        problems = []
+        for side, x0, x1 in (("left", -far, far), ("right", width - far, width + far)):
+            strip = gdstk.rectangle((x0, low), (x1, high))
+            for piece in gdstk.boolean(metal, strip, "and"):
+                (px0, py0), (px1, py1) = piece.bounding_box()
+                gap = px0 if side == "left" else width - px1
+                where = f"Metal1 at y {py0:.3f}..{py1:.3f}"
+                if gap < near - slack:
+                    problems.append(f"{where} lies {gap:.3f} um from the {side} edge, under half of M1.b "
+                                    f"({near:.3f} um)")
+                elif py1 - py0 > run + slack:
+                    problems.append(f"{where} runs {py1 - py0:.3f} um, more than M1.e_cr, {gap:.3f} um "
+                                    f"from the {side} edge, under half of M1.e ({far:.3f} um)")
+        return problems
 
 
 def check_bias_track(R):

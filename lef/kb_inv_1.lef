@@ -14,7 +14,7 @@ MACRO kb_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 2.04 0.635 3.05 ;
+        RECT 0.11 2.04 0.635 3.05 ;
     END
   END A
   PIN Y

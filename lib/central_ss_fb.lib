@@ -80,9 +80,9 @@ library (kobias_central_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00356025;
-      rise_capacitance : 0.00356025;
-      fall_capacitance : 0.00356025;
+      capacitance : 0.00355758;
+      rise_capacitance : 0.00355758;
+      fall_capacitance : 0.00355758;
       max_transition : 1;
     }
     pin (Y) {
@@ -147,22 +147,22 @@ library (kobias_central_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00162985, 0.00174124, 0.00182247, 0.00186419, 0.00187987", \
-            "0.00146069, 0.00155546, 0.00168941, 0.00180014, 0.00185481", \
-            "0.00152533, 0.00152842, 0.00158366, 0.00170258, 0.00180566", \
-            "0.00210151, 0.00197114, 0.00182831, 0.00174564, 0.00177521", \
-            "0.0041987, 0.00383842, 0.00332305, 0.00271968, 0.00223195" \
+            "0.00162988, 0.00174126, 0.00182252, 0.00186426, 0.00188043", \
+            "0.00146072, 0.00155548, 0.00168947, 0.0018002, 0.00185437", \
+            "0.00152535, 0.00152844, 0.00158371, 0.00170254, 0.00180522", \
+            "0.00210153, 0.00197117, 0.00182827, 0.0017457, 0.00177477", \
+            "0.00419872, 0.00383838, 0.00332311, 0.00271974, 0.00223251" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00172949, 0.00182985, 0.00189805, 0.00193168, 0.00194465", \
-            "0.00153805, 0.00164757, 0.00178166, 0.00187918, 0.00192418", \
-            "0.00157719, 0.00159359, 0.00167145, 0.00179613, 0.00188599", \
-            "0.002156, 0.00202851, 0.00189495, 0.00183662, 0.00187323", \
-            "0.0042828, 0.00393362, 0.0034162, 0.00280866, 0.00233943" \
+            "0.00172946, 0.00182984, 0.00189803, 0.00193166, 0.00194463", \
+            "0.00153802, 0.00164756, 0.00178165, 0.00187916, 0.00192416", \
+            "0.00157717, 0.00159356, 0.00167143, 0.00179611, 0.00188597", \
+            "0.00215598, 0.00202849, 0.00189494, 0.0018366, 0.00187321", \
+            "0.00428278, 0.0039336, 0.00341617, 0.00280864, 0.00233941" \
           );
         }
       }

@@ -80,9 +80,9 @@ library (kobias_central_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00352562;
-      rise_capacitance : 0.00352562;
-      fall_capacitance : 0.00352562;
+      capacitance : 0.00352295;
+      rise_capacitance : 0.00352295;
+      fall_capacitance : 0.00352295;
       max_transition : 1;
     }
     pin (Y) {
@@ -147,22 +147,22 @@ library (kobias_central_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00155644, 0.00166576, 0.00173597, 0.00176983, 0.00178324", \
-            "0.00137094, 0.00148331, 0.00161826, 0.00171642, 0.00176224", \
-            "0.00133297, 0.00137592, 0.00147564, 0.0016155, 0.00171522", \
-            "0.00155698, 0.00150427, 0.00147629, 0.00152335, 0.00163516", \
-            "0.00255148, 0.00232601, 0.00205393, 0.00180219, 0.001683" \
+            "0.0015564, 0.00166573, 0.00173593, 0.00176979, 0.0017828", \
+            "0.00137091, 0.00148328, 0.00161822, 0.00171638, 0.00176179", \
+            "0.00133293, 0.0013759, 0.0014756, 0.00161556, 0.00171577", \
+            "0.00155695, 0.00150424, 0.00147624, 0.00152331, 0.00163472", \
+            "0.00255145, 0.00232597, 0.00205388, 0.00180214, 0.00168356" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00171037, 0.00180835, 0.00186599, 0.00189244, 0.00190245", \
-            "0.00150997, 0.00163519, 0.00176577, 0.00184967, 0.00188619", \
-            "0.00145168, 0.00150795, 0.00162663, 0.00176478, 0.00184975", \
-            "0.00168416, 0.00163355, 0.00161448, 0.00167982, 0.0017879", \
-            "0.0027215, 0.00250391, 0.00222835, 0.00197203, 0.00185913" \
+            "0.0017104, 0.00180838, 0.00186602, 0.00189246, 0.00190248", \
+            "0.00151, 0.00163523, 0.0017658, 0.0018497, 0.00188622", \
+            "0.00145171, 0.00150799, 0.00162666, 0.00176481, 0.00184977", \
+            "0.00168419, 0.00163358, 0.00161451, 0.00167984, 0.00178792", \
+            "0.00272153, 0.00250394, 0.00222838, 0.00197206, 0.00185916" \
           );
         }
       }

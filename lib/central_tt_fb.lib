@@ -80,9 +80,9 @@ library (kobias_central_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.0036825;
-      rise_capacitance : 0.0036825;
-      fall_capacitance : 0.0036825;
+      capacitance : 0.00367982;
+      rise_capacitance : 0.00367982;
+      fall_capacitance : 0.00367982;
       max_transition : 1;
     }
     pin (Y) {
@@ -147,22 +147,22 @@ library (kobias_central_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0018347, 0.00200198, 0.00214893, 0.00223333, 0.00226812", \
-            "0.00172683, 0.00179597, 0.00194483, 0.00211622, 0.00221811", \
-            "0.00207975, 0.00200156, 0.00195731, 0.00202221, 0.00215009", \
-            "0.00359844, 0.00329771, 0.00290017, 0.00250156, 0.00229405", \
-            "0.00854331, 0.00790169, 0.00686755, 0.00547504, 0.00406793" \
+            "0.00183471, 0.002002, 0.00214896, 0.00223335, 0.00226904", \
+            "0.00172686, 0.00179599, 0.00194485, 0.00211624, 0.00221803", \
+            "0.00207977, 0.00200158, 0.00195734, 0.00202223, 0.00215001", \
+            "0.00359846, 0.00329773, 0.0029002, 0.00250158, 0.00229397", \
+            "0.00854333, 0.00790171, 0.00686758, 0.00547506, 0.00406785" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00196734, 0.00212961, 0.00225298, 0.00231754, 0.00234342", \
-            "0.00179874, 0.00190104, 0.00207156, 0.00222635, 0.00230625", \
-            "0.00209975, 0.00203857, 0.00203646, 0.00214068, 0.0022582", \
-            "0.00358489, 0.00327365, 0.00288027, 0.00253567, 0.00239172", \
-            "0.00851469, 0.0078424, 0.00674981, 0.00531553, 0.00398656" \
+            "0.00196732, 0.00212959, 0.00225296, 0.00231751, 0.00234341", \
+            "0.00179872, 0.00190102, 0.00207154, 0.00222634, 0.00230623", \
+            "0.00209973, 0.00203856, 0.00203644, 0.00214066, 0.00225818", \
+            "0.00358487, 0.00327363, 0.00288024, 0.00253565, 0.0023917", \
+            "0.00851468, 0.00784238, 0.00674979, 0.00531551, 0.00398655" \
           );
         }
       }

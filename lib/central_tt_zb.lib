@@ -80,9 +80,9 @@ library (kobias_central_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW VPW";
-      capacitance : 0.00365292;
-      rise_capacitance : 0.00365292;
-      fall_capacitance : 0.00365292;
+      capacitance : 0.00365025;
+      rise_capacitance : 0.00365025;
+      fall_capacitance : 0.00365025;
       max_transition : 1;
     }
     pin (Y) {
@@ -147,22 +147,22 @@ library (kobias_central_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00178658, 0.00195489, 0.00208718, 0.00215813, 0.0021867", \
-            "0.00161014, 0.00171309, 0.00188517, 0.00205222, 0.00214269", \
-            "0.00173381, 0.00171928, 0.00176317, 0.00190562, 0.00206069", \
-            "0.00251781, 0.00233107, 0.00212455, 0.0019853, 0.00200667", \
-            "0.00530774, 0.00481342, 0.00411431, 0.00330686, 0.00263963" \
+            "0.00178655, 0.00195481, 0.0020871, 0.00215805, 0.00218662", \
+            "0.0016101, 0.00171301, 0.00188509, 0.00205215, 0.00214262", \
+            "0.00173377, 0.00171931, 0.00176309, 0.00190554, 0.00206061", \
+            "0.00251777, 0.00233099, 0.00212457, 0.00198523, 0.0020066", \
+            "0.0053077, 0.00481335, 0.00411423, 0.00330688, 0.00263955" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00197185, 0.00213169, 0.00224003, 0.00229311, 0.00231384", \
-            "0.00175007, 0.00188307, 0.0020666, 0.00221177, 0.00228172", \
-            "0.001833, 0.00183812, 0.00192014, 0.00208508, 0.00222022", \
-            "0.00258637, 0.00240335, 0.00221654, 0.00212598, 0.00218082", \
-            "0.00535278, 0.00484567, 0.0041314, 0.0033406, 0.00274365" \
+            "0.00197188, 0.00213172, 0.00224006, 0.00229315, 0.00231388", \
+            "0.00175011, 0.0018831, 0.00206664, 0.00221181, 0.00228175", \
+            "0.00183304, 0.00183815, 0.00192017, 0.00208512, 0.00222026", \
+            "0.00258641, 0.00240338, 0.00221658, 0.00212602, 0.00218086", \
+            "0.00535281, 0.0048457, 0.00413144, 0.00334064, 0.00274369" \
           );
         }
       }

@@ -74,9 +74,9 @@ library (kobias_plain_ss_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00353733;
-      rise_capacitance : 0.00353733;
-      fall_capacitance : 0.00353733;
+      capacitance : 0.00353482;
+      rise_capacitance : 0.00353482;
+      fall_capacitance : 0.00353482;
       max_transition : 1;
     }
     pin (Y) {
@@ -141,22 +141,22 @@ library (kobias_plain_ss_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00169317, 0.00179908, 0.00186823, 0.00190161, 0.00191426", \
-            "0.00152214, 0.00162568, 0.00175439, 0.00184967, 0.00189422", \
-            "0.00153122, 0.00155498, 0.001634, 0.00175888, 0.00185114", \
-            "0.00191899, 0.00182401, 0.00173965, 0.00172803, 0.00179888", \
-            "0.00345281, 0.00313851, 0.00272902, 0.0023033, 0.00201915" \
+            "0.0016934, 0.00179931, 0.00186849, 0.00190187, 0.00191472", \
+            "0.00152237, 0.0016259, 0.00175466, 0.00184994, 0.00189469", \
+            "0.00153145, 0.00155521, 0.00163427, 0.00175905, 0.0018516", \
+            "0.00191923, 0.00182424, 0.00173991, 0.00172829, 0.00179934", \
+            "0.00345305, 0.00313874, 0.00272929, 0.00230356, 0.00201862" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00162597, 0.00172999, 0.00179959, 0.00183359, 0.00184665", \
-            "0.00141791, 0.00153621, 0.00167775, 0.00177904, 0.00182547", \
-            "0.00140797, 0.00144134, 0.00154011, 0.00168246, 0.00178156", \
-            "0.00181938, 0.00172785, 0.00164646, 0.00164813, 0.00173117", \
-            "0.00341867, 0.00313421, 0.00273202, 0.00228811, 0.00198924" \
+            "0.00162574, 0.00172976, 0.00179936, 0.00183336, 0.00184642", \
+            "0.00141767, 0.00153598, 0.00167752, 0.00177881, 0.00182524", \
+            "0.00140774, 0.00144111, 0.00153988, 0.00168223, 0.00178133", \
+            "0.00181914, 0.00172762, 0.00164623, 0.0016479, 0.00173094", \
+            "0.00341844, 0.00313398, 0.00273179, 0.00228788, 0.00198901" \
           );
         }
       }

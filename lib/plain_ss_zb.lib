@@ -74,9 +74,9 @@ library (kobias_plain_ss_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00351961;
-      rise_capacitance : 0.00351961;
-      fall_capacitance : 0.00351961;
+      capacitance : 0.0035171;
+      rise_capacitance : 0.0035171;
+      fall_capacitance : 0.0035171;
       max_transition : 1;
     }
     pin (Y) {
@@ -141,22 +141,22 @@ library (kobias_plain_ss_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00155123, 0.00166077, 0.00173108, 0.00176494, 0.00177775", \
-            "0.00136581, 0.00147827, 0.00161327, 0.00171153, 0.00175774", \
-            "0.00132801, 0.00137097, 0.00147075, 0.00161061, 0.00171072", \
-            "0.00155223, 0.00149943, 0.00147139, 0.00151845, 0.00162967", \
-            "0.00254709, 0.00232137, 0.00204913, 0.00179729, 0.00167851" \
+            "0.00155118, 0.00166073, 0.00173104, 0.0017649, 0.00177821", \
+            "0.00136578, 0.00147824, 0.00161323, 0.00171149, 0.0017572", \
+            "0.00132797, 0.00137092, 0.00147071, 0.00161057, 0.00171019", \
+            "0.00155219, 0.00149939, 0.00147136, 0.00151842, 0.00163013", \
+            "0.00254705, 0.00232133, 0.0020491, 0.00179726, 0.00167797" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00170937, 0.00180756, 0.00186527, 0.00189173, 0.00190174", \
-            "0.001509, 0.00163435, 0.00176502, 0.00184896, 0.00188549", \
-            "0.00145089, 0.00150716, 0.00162587, 0.00176406, 0.00184904", \
-            "0.00168359, 0.00163289, 0.00161376, 0.0016791, 0.00178719", \
-            "0.00272127, 0.00250347, 0.00222775, 0.00197135, 0.00185843" \
+            "0.00170941, 0.00180761, 0.00186531, 0.00189177, 0.00190178", \
+            "0.00150904, 0.00163439, 0.00176506, 0.001849, 0.00188553", \
+            "0.00145093, 0.0015072, 0.00162591, 0.0017641, 0.00184908", \
+            "0.00168363, 0.00163293, 0.00161381, 0.00167913, 0.00178723", \
+            "0.0027213, 0.00250351, 0.00222779, 0.00197139, 0.00185846" \
           );
         }
       }

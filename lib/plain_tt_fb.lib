@@ -74,9 +74,9 @@ library (kobias_plain_tt_fb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00366233;
-      rise_capacitance : 0.00366233;
-      fall_capacitance : 0.00366233;
+      capacitance : 0.00365983;
+      rise_capacitance : 0.00365983;
+      fall_capacitance : 0.00365983;
       max_transition : 1;
     }
     pin (Y) {
@@ -141,22 +141,22 @@ library (kobias_plain_tt_fb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00191436, 0.00207661, 0.0022062, 0.00227635, 0.00230491", \
-            "0.00177061, 0.00185831, 0.00201659, 0.00217544, 0.00226291", \
-            "0.00199949, 0.00195271, 0.00195569, 0.00206104, 0.00219391", \
-            "0.0031382, 0.00288319, 0.00257587, 0.00231383, 0.00223189", \
-            "0.00700235, 0.00640434, 0.00549583, 0.00437308, 0.00335285" \
+            "0.00191461, 0.00207681, 0.0022065, 0.00227656, 0.00230472", \
+            "0.00177085, 0.00185852, 0.0020168, 0.00217576, 0.00226272", \
+            "0.00199975, 0.00195301, 0.00195599, 0.00206135, 0.00219472", \
+            "0.00313845, 0.0028834, 0.00257608, 0.00231403, 0.0022317", \
+            "0.00700266, 0.00640455, 0.00549603, 0.00437329, 0.00335366" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00186685, 0.00203618, 0.00216294, 0.00222854, 0.00225471", \
-            "0.0016656, 0.00178201, 0.00196717, 0.0021313, 0.00221535", \
-            "0.00186334, 0.00183193, 0.00186807, 0.00200961, 0.00215051", \
-            "0.0029946, 0.0027464, 0.00245093, 0.00222428, 0.00218314", \
-            "0.00686642, 0.00628305, 0.00537988, 0.0042557, 0.00327022" \
+            "0.00186659, 0.00203592, 0.00216269, 0.00222829, 0.00225446", \
+            "0.00166534, 0.00178175, 0.00196691, 0.00213105, 0.0022151", \
+            "0.00186309, 0.00183168, 0.00186782, 0.00200935, 0.00215025", \
+            "0.00299435, 0.00274615, 0.00245068, 0.00222403, 0.00218288", \
+            "0.00686618, 0.0062828, 0.00537964, 0.00425545, 0.00326996" \
           );
         }
       }

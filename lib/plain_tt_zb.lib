@@ -74,9 +74,9 @@ library (kobias_plain_tt_zb) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : "VNW";
-      capacitance : 0.00364691;
-      rise_capacitance : 0.00364691;
-      fall_capacitance : 0.00364691;
+      capacitance : 0.0036444;
+      rise_capacitance : 0.0036444;
+      fall_capacitance : 0.0036444;
       max_transition : 1;
     }
     pin (Y) {
@@ -141,22 +141,22 @@ library (kobias_plain_tt_zb) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00178012, 0.00194871, 0.0020811, 0.00215205, 0.00218102", \
-            "0.00160391, 0.00170692, 0.0018791, 0.00204615, 0.00213702", \
-            "0.00172784, 0.00171331, 0.00175709, 0.00189955, 0.00205401", \
-            "0.00251219, 0.0023252, 0.00211868, 0.00197923, 0.002001", \
-            "0.00530272, 0.00480795, 0.00410853, 0.00330098, 0.00263395" \
+            "0.00178007, 0.00194862, 0.00208101, 0.00215196, 0.00218083", \
+            "0.00160387, 0.00170682, 0.00187901, 0.00204606, 0.00213683", \
+            "0.00172779, 0.00171322, 0.001757, 0.00189956, 0.00205383", \
+            "0.00251214, 0.0023252, 0.00211858, 0.00197924, 0.00200081", \
+            "0.00530266, 0.00480796, 0.00410854, 0.0033009, 0.00263377" \
           );
         }
         fall_power (power_template_5x5) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00197054, 0.00213067, 0.00223913, 0.00229223, 0.00231297", \
-            "0.00174896, 0.00188202, 0.00206567, 0.00221088, 0.00228085", \
-            "0.00183217, 0.00183721, 0.00191922, 0.00208419, 0.00221934", \
-            "0.00258593, 0.00240267, 0.00221573, 0.00212511, 0.00217994", \
-            "0.00535296, 0.00484543, 0.00413083, 0.00333982, 0.0027428" \
+            "0.00197059, 0.00213072, 0.00223918, 0.00229229, 0.00231302", \
+            "0.00174901, 0.00188207, 0.00206572, 0.00221094, 0.00228089", \
+            "0.00183222, 0.00183726, 0.00191927, 0.00208424, 0.00221939", \
+            "0.00258598, 0.00240272, 0.00221578, 0.00212516, 0.00218", \
+            "0.005353, 0.00484548, 0.00413088, 0.00333987, 0.00274285" \
           );
         }
       }

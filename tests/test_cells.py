@@ -6,7 +6,9 @@ import pytest
 
 from kobiasgen import build
 from kobiasgen.cells import Cell, CellError, bases
+from kobiasgen.layout import CellLayout
 from kobiasgen.rules import load
+from kobiasgen.template import Template
 from kobiasgen.views import cdl, lef
 
 R = load()
@@ -128,3 +130,69 @@ def test_build_unknown_cell_writes_nothing(tmp_path, capsys):
     assert build.main(["kb_nothing", "--out", str(tmp_path / "out")]) == 2
     assert "no parameter set for kb_nothing" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# SIDE EDGES
+def framed(*shapes, sites=4):
+    """A plain frame of some sites with Metal1 rectangles (x0, y0, x1, y1) in um."""
+    layout = CellLayout("kb_sides", R)
+    Template(R).frame(layout, sites, "plain")
+    for box in shapes:
+        layout.rect("Metal1", *box)
+    return layout
+
+
+def sides(*shapes):
+    return Template(R).side_problems(framed(*shapes))
+
+
+NEAR, FAR, RUN, STEP = R("M1.b") / 2, R("M1.e") / 2, R("M1.e_cr"), R("grid")
+WIDTH = 4 * R("site_width")
+
+
+def test_short_run_at_half_m1b_passes():
+    assert sides((NEAR, 1, NEAR + 0.5, 1 + RUN), (WIDTH - NEAR - 0.5, 1, WIDTH - NEAR, 1 + RUN)) == []
+
+
+@pytest.mark.parametrize("box, side", [((NEAR - STEP, 1, 0.6, 1.5), "left"),
+                                       ((WIDTH - 0.6, 1, WIDTH - NEAR + STEP, 1.5), "right")])
+def test_one_step_inside_half_m1b_fails(box, side):
+    (problem,) = sides(box)
+    assert f"from the {side} edge, under half of M1.b" in problem
+
+
+def test_long_run_at_half_m1e_passes():
+    assert sides((FAR, 1, 0.7, 1 + RUN + STEP), (WIDTH - 0.7, 1, WIDTH - FAR, 1 + RUN + STEP)) == []
+
+
+@pytest.mark.parametrize("box, side", [((FAR - STEP, 1, 0.7, 1 + RUN + STEP), "left"),
+                                       ((WIDTH - 0.7, 1, WIDTH - FAR + STEP, 1 + RUN + STEP), "right")])
+def test_long_run_one_step_inside_half_m1e_fails(box, side):
+    (problem,) = sides(box)
+    assert f"more than M1.e_cr, {FAR - STEP:.3f} um from the {side} edge" in problem
+
+
+def test_narrow_long_run_inside_half_m1e_fails():
+    # a narrow line may face a wide one of the neighbour's
+    (problem,) = sides((NEAR, 1, NEAR + R("M1.a"), 1 + RUN + STEP))
+    assert "more than M1.e_cr" in problem
+
+
+def test_run_of_touching_shapes_counts_as_one():
+    (problem,) = sides((NEAR, 1, 0.6, 1 + RUN / 2), (NEAR, 1 + RUN / 2, 0.6, 1 + RUN + STEP))
+    assert "more than M1.e_cr" in problem
+
+
+def test_rails_cross_the_side_edges():
+    assert sides() == []
+
+
+def test_side_check_needs_a_boundary():
+    with pytest.raises(ValueError, match="no boundary"):
+        Template(R).side_problems(CellLayout("kb_sides", R))
+
+
+def test_draw_refuses_a_side_problem(monkeypatch):
+    monkeypatch.setattr(Template, "side_problems", lambda self, layout: ["Metal1 too near"])
+    with pytest.raises(CellError, match="kb_inv_1: Metal1 too near"):
+        Cell("kb_inv_1", "isolated", R).draw()

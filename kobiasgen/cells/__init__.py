@@ -74,4 +74,7 @@ class Cell:
     def draw(self):
         layout = CellLayout(self.name, self.R)
         self.drawer.draw(layout, self.template, self.params, self.style)
+        problems = self.template.side_problems(layout)
+        if problems:
+            raise CellError(f"{self.name}: " + "; ".join(problems))
         return layout

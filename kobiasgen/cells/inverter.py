@@ -135,8 +135,9 @@ def draw_single(layout, template, params):
     square(layout, "Cont", contact_x, contact_y, R("Cnt.a"))
     if contact_y - poly - ny1 < R("Gat.d") or py0 - contact_y - poly < R("Gat.d"):
         raise ValueError(f"{layout.name}: gate contact too close to Activ")
-    # The pin is wider than M1.e_w and runs beside the output for more than M1.e_cr, so it keeps M1.e.
-    pin = layout.rect("Metal1", R("M1.b") / 2, rows["strap_top"] + R("M1.b"), drain_x - strip - R("M1.e"),
+    # The pin is wider than M1.e_w and longer than M1.e_cr, so it keeps M1.e from the output and half
+    # of M1.e from the side edge, where a mirrored neighbour's pin may face it.
+    pin = layout.rect("Metal1", R("M1.e") / 2, rows["strap_top"] + R("M1.b"), drain_x - strip - R("M1.e"),
                       rows["strap_bottom"] - R("M1.b"), net="A")
     layout.pin("A", "Metal1", pin, direction="INPUT")
 

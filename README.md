@@ -38,6 +38,7 @@ Each configuration includes its locked limits file, `signoff/NAME.limits.toml`, 
 | `python3 -m kobiasgen.rules` | every deck entry of the rule table equals the kit deck's value as an exact decimal, every rule the generator names is in the table, and every layer matches the deck's layer map |
 | `make isolation` | a row of each isolated cell between end-caps, and a row longer than 2 LU.b with one tap in the middle, is one p-well closed by an unbroken NWell over nBuLay ring at least nmosi.d wide, and each N+Activ in it lies within LU.b of a P+ tie in the same ring (`checks/isolation.py`) |
 | `make block-central`, `make block-plain` | the routed block's bias stripes and their vias leave every Metal3 track free but their own (`block/tracks.py`), and every net that a `kb_tspc_1` QN drives stays below the sold coupling ratio (`block/qn_coupling.py`) |
+| `python3 -m kobiasgen.build` | every cell, as `Cell.draw` draws it, keeps between its rails half of M1.b from each side edge, and half of M1.e where Metal1 runs more than M1.e_cr along it, so that neighbours in any flip meet M1.b and M1.e (`kobiasgen/template.py`, doc/template.rst) |
 | `pytest tests/test_pins.py` | every signal pin of every committed LEF offers at least two Via1 landings on the routing grid (`kobiasgen/pins.py`) |
 | `make crosscheck` | one point of kb_inv_1 in every committed Liberty file (both delays, both energies, and the forward-bias speed-up) agrees with a second ngspice deck of our own within 1 %, and so does the arc from A of kb_maj3_1 at the side state its Liberty names, in each configuration that holds the voter; every kb_ggf cell's widest removed and narrowest passed pulse at tt_zb, from the bisection of the filter bench, hold against fixed pulses 3 % inside each bound (`kobiasgen/filtercheck.py`); in every Liberty file of both configurations, kb_tspc_1's least high and low clock pulse at 10 ps with QN at its max_capacitance, and its setup and hold for each D edge at 120 ps on D and clock, lie between the boundary that a second deck of its own finds and 25 % above it (2 ps either side for the pulses, 5 ps for the constraints); every setup and hold entry works with QN on a `kb_tspc_1` D pin on the same clock and on 6 fF, a 10 ns high phase after the test edge and D's previous edge 1.5 ns after a rising clock edge, the conditions under which the constraints are sold and found; at the tables' slowest corner each setup and hold also fails 25 % and 5 ps short of it at one of those loads; QN's max_capacitance is the sold load of `cells/kb_tspc_1.toml`; and both captures work with QN in its band at the clock's max_transition at the lightest and the sold load, which must be the 1 ns end of the sweep unless the cell fails there, in a capture or in a row of the retention bench (`kobiasgen/ffcheck.py`) |
 | `make limits` | at every corner of both configurations, each configuration's clock transition `tclk` is the largest of the sweep up to which every row of the retention bench holds (`kobiasgen/retention.py`); the sold QN coupling ratio is at most 0.8 of the least limit found, and at a ratio of 0.05 the step on QN agrees with vdd times the ratio within 25 % (`kobiasgen/coupling.py`). Both write their tables to doc/datasheets/ |
