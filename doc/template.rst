@@ -111,12 +111,11 @@ same tie column one site in from that edge. Its wall, NWell over nBuLay from the
 the top overhang, stands nmosi.c from the p-well tie, and its nBuLay ends under the wall's
 outer edge. A substrate tie to VSS sits NBL.f beyond the wall and NBL.f clear of the nBuLay a
 neighbour on the outer side would overhang. On its row side the end-cap abuts any cell in any
-flip. On its outer side an isolated neighbour's nBuLay ends 1.3 um from the wall's, under
-NBL.b (1.5 um) once both are on VNW, so only the core's edge may lie there, as ``tapcell``
-places it in the block flow. The
-plain ``kb_endcap_plain`` is the plain tap column in two sites. A row of isolated cells is one
-p-well strip, closed below by the ring strip, above by the NWell band and at both ends by the
-walls.
+flip. On its outer side an isolated neighbour's nBuLay ends two NBL.f and the tie, 1.3 um,
+from the wall's, under NBL.b (1.5 um) once both are on VNW, so only the core's edge may lie
+there, as ``tapcell`` places it in the block flow. The plain ``kb_endcap_plain`` is the plain
+tap column in two sites. A row of isolated cells is one p-well strip, closed below by the ring
+strip, above by the NWell band and at both ends by the walls.
 
 Every N+Activ in a p-well must lie within LU.b (20 um) of a p-well tie in the same isolated
 well, and every P+Activ in an NWell within LU.a of an NWell tie, so a block places the tap at
