@@ -580,6 +580,9 @@ proc guard_hops {nets} {
   if {$clearance >= $pitch} {
     error "a Metal2 via pad with its spacing reaches the next track"
   }
+  # A corridor lies a track or more inside its row, so Metal2 beyond the row edge is closed up to
+  # the last track nearer than the reach to a corridor on the row's edge track.
+  set reach [expr {(int(ceil(round($::qn_coupling_reach * [$block getDbUnitsPerMicron]) / double($pitch))) - 2) * $pitch + $half}]
 
   # hops from the netlist
   set hops {}
@@ -706,20 +709,61 @@ proc guard_hops {nets} {
       }
       lappend report [format "%s on y = %.2f um" [dict get $hop net] [um [lindex $tracks $track]]]
     }
+    # each way out runs on through the closed Metal2 beside the row
+    set ways {}
     foreach pin $pins {
       set way [pin_escape $pin [covering $routes $pin] $centre]
       set low [lindex $tracks [tcl::mathfunc::min {*}[dict get $pin tracks]]]
       set high [lindex $tracks [tcl::mathfunc::max {*}[dict get $pin tracks]]]
-      lappend opening [list [expr {[dict get $pin x0] - $clearance}] [expr {$way eq "up" ? $low - $clearance : $y0}] \
-        [expr {[dict get $pin x1] + $clearance}] [expr {$way eq "up" ? $y1 : $high + $clearance}]]
+      lappend ways [list [expr {[dict get $pin x0] - $clearance}] [expr {$way eq "up" ? $low - $clearance : $y0 - $reach}] \
+        [expr {[dict get $pin x1] + $clearance}] [expr {$way eq "up" ? $y1 + $reach : $high + $clearance}]]
       lappend report "[dict get $pin name] $way"
     }
+    lappend opening {*}$ways
     set closed [list [list $from $y0 $to $y1]]
     foreach hole $opening {
       set closed [subtract $closed $hole]
     }
     foreach box $closed {
       lappend guards [odb::dbObstruction_create $block $layer {*}$box]
+    }
+
+    # Metal2 of the rows on either side, within reach of the corridors, is closed but for the
+    # columns of those rows' pins, from the via tracks nearest the register away from it.
+    set core [$block getCoreArea]
+    set beside [list [list $from [expr {max([$core yMin], $y0 - $reach)}] $to $y0] \
+      [list $from $y1 $to [expr {min([$core yMax], $y1 + $reach)}]]]
+    foreach way $ways {
+      set beside [subtract $beside $way]
+    }
+    foreach inst [$block getInsts] {
+      set box [$inst getBBox]
+      if {[$box yMin] == $y0 || [$box yMax] <= $y0 - $reach || [$box yMin] >= $y1 + $reach || \
+          [$box xMax] <= $from || [$box xMin] >= $to} {
+        continue
+      }
+      foreach iterm [$inst getITerms] {
+        set net [$iterm getNet]
+        if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} {
+          continue
+        }
+        set pin [pin_access $iterm $tracks $pads]
+        set x0 [expr {[dict get $pin x0] - $clearance}]
+        set x1 [expr {[dict get $pin x1] + $clearance}]
+        if {[$box yMin] >= $y1} {
+          set low [lindex $tracks [tcl::mathfunc::min {*}[dict get $pin tracks]]]
+          set beside [subtract $beside [list $x0 [expr {$low - $clearance}] $x1 [$box yMax]]]
+        } else {
+          set high [lindex $tracks [tcl::mathfunc::max {*}[dict get $pin tracks]]]
+          set beside [subtract $beside [list $x0 [$box yMin] $x1 [expr {$high + $clearance}]]]
+        }
+      }
+    }
+    foreach box $beside {
+      lassign $box x0 low x1 high
+      if {$high > $low} {
+        lappend guards [odb::dbObstruction_create $block $layer {*}$box]
+      }
     }
     puts "register: [join $report {, }]"
   }
@@ -747,6 +791,8 @@ set isolated [expr {"VPW" in $supply_nets}]
 # The ORFS platform's rules table holds no lateral coupling beyond 0.42 um spacing, so every QN
 # corridor, a free track from its neighbours, read 0 fF where Magic finds 0.3 fF. The kit's
 # Magic-derived table at its max corner keeps that coupling for the QN check.
+# That table holds Metal2 coupling between wires out to 2.1 um apart and none at 2.52 um.
+set qn_coupling_reach 2.52
 set rcx_rules [setting RCX_RULES $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules]
 if {![file exists $rcx_rules]} {
   error "OpenRCX rules $rcx_rules not found: set PDK_ROOT to the kit's root or RCX_RULES to the file"

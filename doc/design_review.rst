@@ -15,7 +15,8 @@ characterising ``kb_maj3_1`` and placing voted bits in the CI blocks, 42 to 45 f
 holding the flip-flop's pulses at its load, a second deck of its constraints at every corner, a
 second extraction of a QN net and a block with many ports. Finding 53 came from one flip-flop
 feeding another on the same clock, 54 from holding the constraints at the sold loads and
-clock, and 55 from a run of the kit's M1.e rule on abutted cells outside signoff. Rows marked open have no covering test yet and stand in ``signoff/pending``.
+clock, 55 from a run of the kit's M1.e rule on abutted cells outside signoff, and 56 from the
+central block that 55's pin change re-routed. Rows marked open have no covering test yet and stand in ``signoff/pending``.
 
 Findings
 --------
@@ -504,3 +505,16 @@ Findings
        rails closer to a side edge than half of M1.b, or than half of M1.e where it runs more
        than M1.e_cr along the edge (doc/template.rst).
      - ``tests/test_cells.py``, every cell drawn by ``make build``.
+   * - 56
+     - Once ``kb_inv_1``'s A pin moved 20 nm, the central block routed net ``n4`` on Metal2 for
+       2.4 um three tracks above ``q3a``'s corridor, in the next row, and ``q3a`` reached a ratio
+       of 0.108. The kit's Magic-derived OpenRCX table couples Metal2 out to 2.1 um, and only
+       the register's own rows were closed.
+     - high
+     - Metal2 of the rows on either side of each bit is closed up to the last track nearer than
+       2.52 um to the row's edge tracks, but for the register pins' ways out and the columns of
+       those rows' pins from their via track nearest the register outward (README, routed
+       blocks). With BLOCK_SEED 1 to 8 the worst QN ratio of either block lies between 0.077
+       and 0.080, each between two QN nets of one bit (runs of ``make block-central`` and
+       ``make block-plain`` on the commit of this row).
+     - ``block/qn_coupling.py`` in ``make block-central`` and ``make block-plain``.

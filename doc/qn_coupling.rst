@@ -70,25 +70,24 @@ Net ``q0a`` (``rs0a`` QN to ``rv0`` C) is the longest QN net of bit 0. It runs 1
      - 0.253
    * - Cc total
      - 0.000
-     - 0.357
-     - 0.334
-     - 1.349
+     - 0.400
+     - 0.332
+     - 1.354
    * - C_net
      - 4.707
-     - 5.437
-     - 4.505
-     - 5.056
+     - 5.418
+     - 4.504
+     - 5.057
    * - ratio
      - 0.000
-     - 0.062
+     - 0.069
      - 0.069
      - 0.211
 
-In the plain block ``q0a`` gives 0.529 fF from OpenRCX with the kit's table and 0.306 fF from
-Magic on the routes. The worst QN ratio is 0.081 in the central block (``q2a``) and 0.093 in the
-plain block (``q0a``), under the sold 0.1.
+In the plain block ``q0a`` gives 0.376 fF from OpenRCX with the kit's table and 0.274 fF from
+Magic on the routes. The worst QN ratio is 0.078 in both blocks (``q4b``), under the sold 0.1.
 
-Of the 1.349 fF with the cells, 0.702 fF is the end cells' own coupling onto their pins
+Of the 1.354 fF with the cells, 0.702 fF is the end cells' own coupling onto their pins
 (``kb_maj3_1`` C 0.566 fF, ``kb_tspc_1`` QN 0.136 fF), which their extracted netlists and Liberty
 already hold. The rest, about 0.65 fF, is mostly coupling to ``q0b`` and ``q0c`` at the voter's
 pins and 0.07 fF to the inner nodes of ``rs0b``, which the corridor crosses. It would make the
@@ -98,6 +97,6 @@ twice the ORFS table's coupling at the 0.21 um minimum spacing, so it may read h
 Magic-derived tables are not independent of Magic, so their agreement shows that the flow reads
 them as intended, and the plate term bounds the coupling from below.
 
-The figures come from ``make qn-extract`` on the commit that re-sized ``kb_tspc_1`` for a second
-flip-flop on the same clock (design review 53), with 8 cores, where Magic took 3 to 7 s a run.
-The ORFS table's column is from the block of d518c9e.
+The figures come from ``make qn-extract`` on the commit that closes Metal2 beside the register's
+rows (design review 56), with 8 cores, where Magic took 4 to 11 s a run. The ORFS table's column
+is from the block of d518c9e.
