@@ -59,6 +59,51 @@ proc edge_slots {layer spacing} {
   return [expr {2 * max(0, ($tracks - 1 - 2 * $clear) / $step + 1)}]
 }
 
+# Spacing in um from which the OpenRCX rules hold no coupling between two wires of Metal n: the
+# last row of each of its OVER, UNDER and OVERUNDER tables, whose coupling must be 0.
+proc coupling_reach {rules n} {
+  set file [open $rules]
+  set lines [split [read $file] "\n"]
+  close $file
+  set reach ""
+  set inside 0
+  set last {}
+  foreach line $lines {
+    if {[regexp {^Metal (\d+) (\w+)} $line -> layer kind]} {
+      set inside [expr {$layer == $n && $kind in {OVER UNDER OVERUNDER}}]
+    } elseif {[regexp {^END DIST} $line]} {
+      if {$inside} {
+        if {[llength $last] != 4 || ![string is double -strict [lindex $last 1]]} {
+          error "$rules: Metal $n table ends without a row of four numbers"
+        }
+        if {[lindex $last 1] != 0} {
+          error "$rules: Metal $n coupling at [lindex $last 0] um, the last spacing of its table, is not 0"
+        }
+        set reach [expr {$reach eq "" ? [lindex $last 0] : max($reach, [lindex $last 0])}]
+      }
+      set last {}
+    } elseif {[regexp {^[0-9.]} $line]} {
+      set last [regexp -all -inline {\S+} $line]
+    }
+  }
+  if {$reach eq ""} {
+    error "$rules: no coupling table of Metal $n"
+  }
+  return $reach
+}
+
+# Pins of an instance on signal nets.
+proc signal_iterms {inst} {
+  set iterms {}
+  foreach iterm [$inst getITerms] {
+    set net [$iterm getNet]
+    if {$net ne "NULL" && [$net getSigType] ni {POWER GROUND}} {
+      lappend iterms $iterm
+    }
+  }
+  return $iterms
+}
+
 # Ports of the block, supplies left out.
 proc signal_ports {} {
   set ports {}
@@ -649,9 +694,8 @@ proc guard_hops {nets} {
       if {[$box yMin] != $y0 || [$box xMax] <= $from || [$box xMin] >= $to} {
         continue
       }
-      foreach iterm [$inst getITerms] {
-        set net [$iterm getNet]
-        if {$net eq "NULL" || [$net getSigType] in {POWER GROUND} || [pin_name $iterm] in $own} {
+      foreach iterm [signal_iterms $inst] {
+        if {[pin_name $iterm] in $own} {
           continue
         }
         set pin_box [$iterm getBBox]
@@ -742,11 +786,7 @@ proc guard_hops {nets} {
           [$box xMax] <= $from || [$box xMin] >= $to} {
         continue
       }
-      foreach iterm [$inst getITerms] {
-        set net [$iterm getNet]
-        if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} {
-          continue
-        }
+      foreach iterm [signal_iterms $inst] {
         set pin [pin_access $iterm $tracks $pads]
         set x0 [expr {[dict get $pin x0] - $clearance}]
         set x1 [expr {[dict get $pin x1] + $clearance}]
@@ -791,12 +831,11 @@ set isolated [expr {"VPW" in $supply_nets}]
 # The ORFS platform's rules table holds no lateral coupling beyond 0.42 um spacing, so every QN
 # corridor, a free track from its neighbours, read 0 fF where Magic finds 0.3 fF. The kit's
 # Magic-derived table at its max corner keeps that coupling for the QN check.
-# That table holds Metal2 coupling between wires out to 2.1 um apart and none at 2.52 um.
-set qn_coupling_reach 2.52
 set rcx_rules [setting RCX_RULES $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules]
 if {![file exists $rcx_rules]} {
   error "OpenRCX rules $rcx_rules not found: set PDK_ROOT to the kit's root or RCX_RULES to the file"
 }
+set qn_coupling_reach [coupling_reach $rcx_rules 2]
 
 set_thread_count $num_cores
 

@@ -78,6 +78,6 @@ The CI blocks hold a register of six voted bits (`--voted kb_tspc_1=6:kb_inv_8:k
 
 Before global placement the flow places each bit as `rfB rsBa rsBb rvB rsBc`, so that `rsBb` and the mirrored `rsBc` abut the voter and only `rsBa`'s QN crosses a cell. The filter leads its bit, where its X abuts `rsBa`'s D and lies one cell from `rsBb`'s, and it is mirrored if its X pin lies in the half of the cell away from the flip-flops. Any cell between the flip-flops and the voter would lengthen a QN net, so `rsBc`'s D, at the far end of the bit, is the one long branch of `fB`. `block/netlist.py` gives each flip-flop the voter input that suits its place: `rsBb` the leftmost, `rsBa`, whose QN runs above `rsBb`'s, the higher of the other two, and `rsBc` the last. The bits fill the fewest rows from the top with breaks at tap cells only between bits. The register's rows are one row apart, so that the clock, vote and filter nets leave each of them through a free row, and data turns at each row's end.
 
-While routing, Metal3 over the register's rows is closed and each QN net keeps a Metal2 corridor from its driver pin to its load pin. A corridor is one track of the row, with a climb over each pin to the tracks that hold its via. QN corridors that share some width keep a free track between them, since coupling between two QN nets of one bit counts as Cc too. Every other pin under a corridor keeps its vias two tracks away and a way out of the row. Metal2 over each bit is closed but for the corridors and those ways out. The kit's Magic-derived OpenRCX table couples two Metal2 wires out to 2.1 um apart and not at 2.52 um, so Metal2 of the rows on either side is closed too, over the bit's width and up to the last track nearer than 2.52 um to the row's edge tracks. The ways out run on through it, and each pin of those rows keeps its column from the via track nearest the register outward.
+While routing, Metal3 over the register's rows is closed and each QN net keeps a Metal2 corridor from its driver pin to its load pin. A corridor is one track of the row, with a climb over each pin to the tracks that hold its via. QN corridors that share some width keep a free track between them, since coupling between two QN nets of one bit counts as Cc too. Every other pin under a corridor keeps its vias two tracks away and a way out of the row. Metal2 over each bit is closed but for the corridors and those ways out. The kit's Magic-derived OpenRCX table couples two Metal2 wires out to 2.1 um apart and not at 2.52 um, the last spacing of its Metal2 tables, which the flow reads from it; so Metal2 of the rows on either side is closed too, over the bit's width and up to the last track nearer than 2.52 um to the row's edge tracks. The ways out run on through it, and each pin of those rows keeps its column from the via track nearest the register outward.
 
 `--register CELL=STAGES:BUFFER[:OUTPUT]` still writes a plain shift register, which the flow places and guards in the same way, with a break at a tap cell allowed between any two stages.
